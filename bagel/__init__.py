@@ -1,0 +1,1 @@
+# BAGEL Python tools

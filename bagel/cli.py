@@ -1,0 +1,100 @@
+# bagel command line
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def fail(message):
+    print(f"bagel: error: {message}", file=sys.stderr)
+    return 2
+
+
+def find_geo():
+    geo = Path(os.environ.get("BAGEL_GEO") or ROOT / "build" / "core" / "bagel-geo")
+    if not geo.is_file():
+        return geo, f"bagel-geo not found at {geo} (run 'make core' or set BAGEL_GEO)"
+    if not os.access(geo, os.X_OK):
+        return geo, f"bagel-geo at {geo} is not executable"
+    return geo, None
+
+
+def run(command):
+    print("bagel: " + " ".join(str(part) for part in command), flush=True)
+    code = subprocess.run([str(part) for part in command]).returncode
+    return 128 - code if code < 0 else code
+
+
+def cell(args):
+    geo, problem = find_geo()
+    problems = [problem] if problem else []
+
+    # Locate the stick file
+    cell_name = f"bagel_{args.name}_{args.drive}"
+    stick = ROOT / "cells" / cell_name / f"{cell_name}.stick"
+    if not stick.is_file():
+        problems.append(f"stick file not found: {stick}")
+    if problems:
+        for problem in problems:
+            fail(problem)
+        return 2
+
+    # Prepare the output folders
+    lef = args.lef or ROOT / "build" / "views" / "lef" / f"{cell_name}.lef"
+    outputs = [args.out, lef] + ([args.shapes] if args.shapes else [])
+    for output in outputs:
+        Path(output).parent.mkdir(parents=True, exist_ok=True)
+
+    command = [geo, "cell", stick, "--out", args.out, "--lef", lef]
+    if args.shapes:
+        command += ["--shapes", args.shapes]
+    return run(command)
+
+
+def prim(args):
+    geo, problem = find_geo()
+    if problem:
+        return fail(problem)
+    return run([geo, "prim", args.kind, *args.args])
+
+
+def parse_name(text):
+    if not re.fullmatch(r"[a-z0-9]+", text):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a cell name (lower-case letters and digits)")
+    return text
+
+
+def parse_drive(text):
+    if not re.fullmatch(r"[1-9][0-9]*", text):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a drive strength (1, 2, 4, ...)")
+    return int(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="bagel", description="Generate BAGEL cells with bagel-geo.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    cell_parser = commands.add_parser("cell", help="generate one cell from its stick file")
+    cell_parser.add_argument("name", type=parse_name, metavar="NAME", help="cell name without prefix and drive (fa14)")
+    cell_parser.add_argument("--drive", type=parse_drive, required=True, metavar="N")
+    cell_parser.add_argument("--out", type=Path, required=True, metavar="GDS")
+    cell_parser.add_argument("--lef", type=Path, metavar="LEF")
+    cell_parser.add_argument("--shapes", type=Path, metavar="TSV")
+    cell_parser.set_defaults(handler=cell)
+
+    prim_parser = commands.add_parser("prim", help="pass a primitive request to bagel-geo")
+    prim_parser.add_argument("kind", metavar="KIND")
+    prim_parser.add_argument("args", nargs=argparse.REMAINDER)
+    prim_parser.set_defaults(handler=prim)
+
+    args = parser.parse_args(argv)
+    return args.handler(args)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,400 @@
+#!/usr/bin/env python3
+"""Schematic sizing sweep of bagel_fa14_1 in ngspice over the IHP SG13G2 corners.
+
+Each run simulates the exhaustive sequence of all 56 ordered transitions between
+the 8 input states (a fixed Eulerian sequence of 57 states) with the cell behind
+kit sg13g2_inv_1 drivers and each output loading a kit sg13g2_inv_1 with 20 fF.
+From the waveforms it takes, per run:
+
+  errors          sampled S or CO at the end of a state that is not above 90 %
+                  of VDD for a 1, or not below 10 % of VDD for a 0
+  swing_loss_pct  worst share of VDD by which a sampled output misses its rail
+  delay_ps        worst 50 %-to-50 % delay from the switching input at the cell
+                  (the earliest one when several switch) to the last crossing of
+                  each output whose value changes
+
+The script uses no random numbers; the sequence and the grid are fixed.  It runs
+at most --jobs ngspice processes at once (6 at most), each with one thread, and
+has no time limits: runs are bounded by count (--max-runs).  It exits non-zero
+when ngspice fails, a run stops short of its end time, or a measure is missing.
+
+Usage:
+  $PYTHON_EXE benches/sizing/fa14_sweep.py --out build/sizing
+  $PYTHON_EXE benches/sizing/fa14_sweep.py --out build/sizing/point \\
+      --point 0.30,0.45,0.30,0.13,0.30,0.13 --period 20 --ref
+"""
+
+import argparse
+import csv
+import json
+import os
+import shutil
+import string
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+TEMPLATE = os.path.join(HERE, "fa14_bench.sp.tpl")
+KIT = "ihp-sg13g2"
+
+# name, .lib section, VDD, temperature
+CORNERS = [
+    ("tt_1p20V_25C", "mos_tt", 1.20, 25),
+    ("ss_1p08V_m40C", "mos_ss", 1.08, -40),
+    ("ss_1p08V_125C", "mos_ss", 1.08, 125),
+    ("ff_1p32V_m40C", "mos_ff", 1.32, -40),
+    ("sf_1p20V_m40C", "mos_sf", 1.20, -40),
+    ("fs_1p20V_m40C", "mos_fs", 1.20, -40),
+]
+SLOW_CORNER = "ss_1p08V_m40C"
+
+# Coarse grid.  Non-feedback devices: L = 0.13 um, one Wn for the six NMOS and
+# one Wp for the six PMOS, Wn, Wp >= 0.30 and Wn + Wp <= 0.75 um.
+SPLITS = [(0.30, 0.30), (0.30, 0.45), (0.35, 0.40), (0.40, 0.35)]
+# Feedback pair: MP5 (W, L) and MN6 (W, L), each W in [0.30, 0.70], L in [0.13, 0.50].
+FEEDBACK = [(0.30, 0.13), (0.50, 0.13), (0.70, 0.13), (0.30, 0.30), (0.30, 0.50)]
+
+EDGE = 50e-12          # input ramp time
+EDGE_START = 0.1e-9    # ramps start this long after the state starts
+L_MAIN = 0.13
+DELAY_NEAR_BEST = 0.05  # choice: smallest gate area within 5 % of the best ss -40 C delay
+
+REF_BLOCK = """
+* kit reference adder, own drivers and loads
+XRDA ra ina vdd 0 sg13g2_inv_1
+XRDB rb inb vdd 0 sg13g2_inv_1
+XRDC rci inci vdd 0 sg13g2_inv_1
+XRX1 rh ra rb vdd 0 sg13g2_xor2_1
+XRX2 rs rh rci vdd 0 sg13g2_xor2_1
+XRAN rab ra rb vdd 0 sg13g2_and2_1
+XRAO rco rh rci rab vdd 0 sg13g2_a21o_1
+XRLS rsl rs vdd 0 sg13g2_inv_1
+XRLC rcol rco vdd 0 sg13g2_inv_1
+CRLS rsl 0 20f
+CRLC rcol 0 20f
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def on_grid(x):
+    return abs(round(x / 0.005) * 0.005 - x) < 1e-9
+
+
+def check_point(p):
+    wn, wp, w5, l5, w6, l6 = p
+    ok = (wn >= 0.30 - 1e-9 and wp >= 0.30 - 1e-9 and wn + wp <= 0.75 + 1e-9
+          and 0.30 - 1e-9 <= w5 <= 0.70 + 1e-9 and 0.30 - 1e-9 <= w6 <= 0.70 + 1e-9
+          and 0.13 - 1e-9 <= l5 <= 0.50 + 1e-9 and 0.13 - 1e-9 <= l6 <= 0.50 + 1e-9
+          and all(on_grid(x) for x in p))
+    if not ok:
+        raise BenchError("point %s breaks the layout constraints" % (p,))
+
+
+def gate_area(p):
+    wn, wp, w5, l5, w6, l6 = p
+    return 6 * wn * L_MAIN + 6 * wp * L_MAIN + w5 * l5 + w6 * l6
+
+
+def tag_of(p):
+    return "n%03d_p%03d_f%03dx%03d_k%03dx%03d" % tuple(round(x * 1000) for x in p)
+
+
+def euler_sequence():
+    """Fixed Eulerian circuit over the 56 ordered transitions of 8 states."""
+    unused = {u: [v for v in range(8) if v != u] for u in range(8)}
+    stack, out = [0], []
+    while stack:
+        u = stack[-1]
+        if unused[u]:
+            stack.append(unused[u].pop(0))
+        else:
+            out.append(stack.pop())
+    seq = out[::-1]
+    pairs = set(zip(seq, seq[1:]))
+    assert len(seq) == 57 and len(pairs) == 56
+    return seq
+
+
+def bits(s):
+    """(A, B, CI) of a state number."""
+    return (s >> 2) & 1, (s >> 1) & 1, s & 1
+
+
+def expected(s):
+    a, b, ci = bits(s)
+    h = a ^ b
+    return {"s": h ^ ci, "co": ci if h else a}
+
+
+def pwl(seq, idx, vdd, period):
+    """Source PWL for input idx (0 = A, 1 = B, 2 = CI): the inverse of the cell value."""
+    level = lambda s: vdd * (1 - bits(s)[idx])
+    pts = [(0.0, level(seq[0]))]
+    for k in range(1, len(seq)):
+        old, new = level(seq[k - 1]), level(seq[k])
+        if old != new:
+            t0 = k * period + EDGE_START
+            pts.append((t0, old))
+            pts.append((t0 + EDGE, new))
+    return " ".join("%.6g %.6g" % p for p in pts)
+
+
+def write_deck(rundir, p, corner, period, ref, seq):
+    name, lib, vdd, temp = corner
+    wn, wp, w5, l5, w6, l6 = p
+    with open(TEMPLATE) as f:
+        tpl = string.Template(f.read())
+    vectors = ["v(a)", "v(b)", "v(ci)", "v(s)", "v(co)"]
+    if ref:
+        vectors += ["v(ra)", "v(rb)", "v(rci)", "v(rs)", "v(rco)"]
+    deck = tpl.substitute(
+        tag=tag_of(p), corner=name, mos_lib=lib, temp=temp, vdd=vdd,
+        wn="%.3f" % wn, wp="%.3f" % wp, w5="%.3f" % w5, l5="%.3f" % l5,
+        w6="%.3f" % w6, l6="%.3f" % l6,
+        pwl_a=pwl(seq, 0, vdd, period), pwl_b=pwl(seq, 1, vdd, period),
+        pwl_ci=pwl(seq, 2, vdd, period),
+        ref_block=REF_BLOCK if ref else "",
+        tstep="5p", tstop="%.6g" % (len(seq) * period), tmax="20p",
+        datafile="wave.dat", vectors=" ".join(vectors))
+    with open(os.path.join(rundir, "bench.sp"), "w") as f:
+        f.write(deck)
+    shutil.copy(os.path.join(os.environ["PDK_ROOT"], KIT, "libs.tech", "ngspice", ".spiceinit"),
+                os.path.join(rundir, ".spiceinit"))
+
+
+def read_wave(path):
+    with open(path) as f:
+        header = f.readline().split()
+        cols = [[] for _ in header]
+        for line in f:
+            vals = line.split()
+            if len(vals) != len(header):
+                continue
+            for c, v in zip(cols, vals):
+                c.append(float(v))
+    return {h.lower(): c for h, c in zip(header, cols)}
+
+
+def value_at(t, y, tx, lo=0):
+    """Linear interpolation of y at time tx (t ascending)."""
+    import bisect
+    i = bisect.bisect_left(t, tx, lo)
+    if i <= 0:
+        return y[0]
+    if i >= len(t):
+        return y[-1]
+    t0, t1 = t[i - 1], t[i]
+    return y[i - 1] + (y[i] - y[i - 1]) * (tx - t0) / (t1 - t0) if t1 > t0 else y[i]
+
+
+def crossings(t, y, level, t_from, t_to):
+    import bisect
+    i0 = max(1, bisect.bisect_left(t, t_from))
+    i1 = bisect.bisect_right(t, t_to)
+    out = []
+    for i in range(i0, min(i1 + 1, len(t))):
+        y0, y1 = y[i - 1] - level, y[i] - level
+        if (y0 < 0 <= y1) or (y0 > 0 >= y1):
+            tc = t[i - 1] + (t[i] - t[i - 1]) * (-y0) / (y1 - y0) if y1 != y0 else t[i]
+            if t_from <= tc <= t_to:
+                out.append(tc)
+    return out
+
+
+def measure(wave, prefix, seq, vdd, period):
+    """Errors, worst swing loss (%) and worst delay (ps) of one adder in a run."""
+    t = wave["time"]
+    sig = {k: wave["v(%s%s)" % (prefix, k)] for k in ("a", "b", "ci", "s", "co")}
+    errors, swing, delay, missing = 0, 0.0, 0.0, []
+    for k, s in enumerate(seq):
+        ts = (k + 1) * period
+        exp = expected(s)
+        for o in ("s", "co"):
+            v = value_at(t, sig[o], ts)
+            loss = (vdd - v) / vdd if exp[o] else v / vdd
+            swing = max(swing, loss)
+            bad = (v <= 0.9 * vdd) if exp[o] else (v >= 0.1 * vdd)
+            errors += int(bad)
+            if k == 0:
+                continue
+            if expected(seq[k - 1])[o] == exp[o] or bad:
+                continue
+            t_from, t_to = k * period, ts
+            t_in = []
+            for idx, name in enumerate(("a", "b", "ci")):
+                if bits(seq[k - 1])[idx] != bits(s)[idx]:
+                    c = crossings(t, sig[name], vdd / 2, t_from, t_to)
+                    if not c:
+                        missing.append("%s%s rise/fall in state %d" % (prefix, name, k))
+                    else:
+                        t_in.append(c[0])
+            c_out = crossings(t, sig[o], vdd / 2, t_from, t_to)
+            if not c_out or not t_in:
+                missing.append("%s%s crossing in state %d" % (prefix, o, k))
+                continue
+            delay = max(delay, c_out[-1] - min(t_in))
+    return {"errors": errors, "swing_loss_pct": 100.0 * swing,
+            "delay_ps": 1e12 * delay, "missing": missing}
+
+
+def run_one(job):
+    p, corner, period, ref, seq, outdir = job
+    name, _, vdd, _ = corner
+    rundir = os.path.join(outdir, "runs", tag_of(p), name)
+    os.makedirs(rundir, exist_ok=True)
+    write_deck(rundir, p, corner, period, ref, seq)
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    t0 = time.time()
+    with open(os.path.join(rundir, "ngspice.log"), "w") as log:
+        rc = subprocess.call(["ngspice", "-b", "bench.sp"], cwd=rundir, env=env,
+                             stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    wall = time.time() - t0
+    datafile = os.path.join(rundir, "wave.dat")
+    if rc != 0:
+        raise BenchError("ngspice failed (exit %d) in %s" % (rc, rundir))
+    if not os.path.exists(datafile):
+        raise BenchError("ngspice wrote no data in %s" % rundir)
+    wave = read_wave(datafile)
+    tstop = len(seq) * period
+    if "time" not in wave or not wave["time"] or wave["time"][-1] < tstop * (1 - 1e-6):
+        raise BenchError("run stopped short of %.3g s in %s" % (tstop, rundir))
+    res = {"tag": tag_of(p), "wn": p[0], "wp": p[1], "w5": p[2], "l5": p[3],
+           "w6": p[4], "l6": p[5], "gate_area_um2": round(gate_area(p), 5),
+           "corner": name, "period_ns": period * 1e9, "sim_s": round(wall, 1)}
+    m = measure(wave, "", seq, vdd, period)
+    if m["missing"]:
+        raise BenchError("missing measure in %s: %s" % (rundir, "; ".join(m["missing"])))
+    res.update(errors=m["errors"], swing_loss_pct=round(m["swing_loss_pct"], 3),
+               delay_ps=round(m["delay_ps"], 1))
+    if ref:
+        r = measure(wave, "r", seq, vdd, period)
+        if r["missing"]:
+            raise BenchError("missing measure in %s: %s" % (rundir, "; ".join(r["missing"])))
+        res.update(ref_errors=r["errors"], ref_swing_loss_pct=round(r["swing_loss_pct"], 3),
+                   ref_delay_ps=round(r["delay_ps"], 1),
+                   delay_ratio=round(m["delay_ps"] / r["delay_ps"], 3))
+    os.remove(datafile)
+    return res
+
+
+def choose(rows):
+    by_point = {}
+    for r in rows:
+        by_point.setdefault(r["tag"], []).append(r)
+    summary = []
+    for tag, rs in sorted(by_point.items()):
+        ok = all(r["errors"] == 0 and r["swing_loss_pct"] < 2.0 for r in rs)
+        d = {r["corner"]: r["delay_ps"] for r in rs}
+        summary.append({"tag": tag, "pass": ok, "gate_area_um2": rs[0]["gate_area_um2"],
+                        "sizes": [rs[0][k] for k in ("wn", "wp", "w5", "l5", "w6", "l6")],
+                        "delay_ps": d,
+                        "worst_swing_loss_pct": max(r["swing_loss_pct"] for r in rs),
+                        "errors": sum(r["errors"] for r in rs)})
+    passing = [s for s in summary if s["pass"] and SLOW_CORNER in s["delay_ps"]]
+    chosen = None
+    if passing:
+        best = min(s["delay_ps"][SLOW_CORNER] for s in passing)
+        near = [s for s in passing if s["delay_ps"][SLOW_CORNER] <= best * (1 + DELAY_NEAR_BEST)]
+        chosen = min(near, key=lambda s: (s["gate_area_um2"], s["delay_ps"][SLOW_CORNER]))
+    return summary, chosen
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--out", default="build/sizing", help="folder for decks and results")
+    ap.add_argument("--jobs", type=int, default=6, help="ngspice processes at once (1..6)")
+    ap.add_argument("--period", type=float, default=5.0,
+                    help="ns per state for every corner but ss_1p08V_m40C")
+    ap.add_argument("--slow-period", type=float, default=20.0,
+                    help="ns per state at ss_1p08V_m40C")
+    ap.add_argument("--point", help="one point Wn,Wp,W5,L5,W6,L6 in um instead of the grid")
+    ap.add_argument("--corners", help="comma list of corner names (default all)")
+    ap.add_argument("--ref", action="store_true", help="add the kit reference adder")
+    ap.add_argument("--max-runs", type=int, default=1000, help="refuse more runs than this")
+    args = ap.parse_args()
+
+    if not 1 <= args.jobs <= 6:
+        ap.error("--jobs must be 1..6")
+    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    if shutil.which("ngspice") is None:
+        raise SystemExit("ngspice not on PATH")
+
+    if args.point:
+        points = [tuple(float(x) for x in args.point.split(","))]
+        if len(points[0]) != 6:
+            ap.error("--point needs six numbers")
+    else:
+        points = [(wn, wp) + f5 + f6 for wn, wp in SPLITS for f5 in FEEDBACK for f6 in FEEDBACK]
+    for p in points:
+        check_point(p)
+    corners = CORNERS
+    if args.corners:
+        want = args.corners.split(",")
+        corners = [c for c in CORNERS if c[0] in want]
+        if len(corners) != len(want):
+            ap.error("unknown corner in %s" % args.corners)
+
+    seq = euler_sequence()
+    jobs = []
+    for p in points:
+        for c in corners:
+            period = (args.slow_period if c[0] == SLOW_CORNER else args.period) * 1e-9
+            jobs.append((p, c, period, args.ref, seq, args.out))
+    if len(jobs) > args.max_runs:
+        raise SystemExit("%d runs exceed --max-runs %d" % (len(jobs), args.max_runs))
+    os.makedirs(args.out, exist_ok=True)
+    print("fa14_sweep: %d points x %d corners = %d runs, %d at once, sequence %s"
+          % (len(points), len(corners), len(jobs), args.jobs, "".join(map(str, seq))), flush=True)
+
+    rows, failed = [], []
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futs = {pool.submit(run_one, j): j for j in jobs}
+        for n, fut in enumerate(as_completed(futs), 1):
+            p, c = futs[fut][0], futs[fut][1]
+            try:
+                r = fut.result()
+            except BenchError as e:
+                failed.append(str(e))
+                print("[%d/%d] %s %s FAILED: %s" % (n, len(jobs), tag_of(p), c[0], e), flush=True)
+                continue
+            rows.append(r)
+            extra = ""
+            if "ref_delay_ps" in r:
+                extra = " ref_delay=%.1fps ratio=%.3f" % (r["ref_delay_ps"], r["delay_ratio"])
+            print("[%d/%d] %s %s errors=%d swing=%.2f%% delay=%.1fps%s (%.0fs)"
+                  % (n, len(jobs), r["tag"], r["corner"], r["errors"], r["swing_loss_pct"],
+                     r["delay_ps"], extra, r["sim_s"]), flush=True)
+
+    order = {c[0]: i for i, c in enumerate(CORNERS)}
+    rows.sort(key=lambda r: (r["tag"], order[r["corner"]]))
+    if rows:
+        keys = list(rows[0].keys())
+        for r in rows:
+            keys += [k for k in r if k not in keys]
+        with open(os.path.join(args.out, "results.csv"), "w", newline="") as f:
+            w = csv.DictWriter(f, fieldnames=keys)
+            w.writeheader()
+            w.writerows(rows)
+    summary, chosen = choose(rows)
+    with open(os.path.join(args.out, "summary.json"), "w") as f:
+        json.dump({"runs": len(jobs), "failed": failed, "points": summary, "chosen": chosen,
+                   "sequence": seq}, f, indent=1)
+    npass = sum(s["pass"] for s in summary)
+    print("fa14_sweep: %d of %d points pass every corner run" % (npass, len(summary)))
+    if chosen:
+        print("fa14_sweep: chosen %s  Wn,Wp,W5,L5,W6,L6 = %s  gate area %.4f um2  delays(ps) %s"
+              % (chosen["tag"], chosen["sizes"], chosen["gate_area_um2"],
+                 json.dumps(chosen["delay_ps"])))
+    if failed:
+        print("fa14_sweep: %d runs failed" % len(failed), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,216 @@
+// Stick diagram reader
+#include "bagel/stick.hpp"
+
+#include <cmath>
+#include <fstream>
+#include <map>
+#include <sstream>
+
+#include "bagel/tech.hpp"
+
+namespace bagel {
+
+int Stick::column_index(const std::string& name) const {
+    for (size_t i = 0; i < columns.size(); ++i)
+        if (columns[i].name == name) return static_cast<int>(i);
+    return -1;
+}
+
+namespace {
+
+struct Reader {
+    const std::string& path;
+    int line = 0;
+
+    [[noreturn]] void fail(const std::string& message) const {
+        throw Error(path + ":" + std::to_string(line) + ": " + message);
+    }
+
+    Coord micrometres(const std::string& key, const std::string& text) const {
+        char* end = nullptr;
+        double value = std::strtod(text.c_str(), &end);
+        if (text.empty() || *end != '\0' || value <= 0) fail("bad value for " + key + ": '" + text + "'");
+        Coord nm = static_cast<Coord>(std::llround(value * 1000.0));
+        if (std::fabs(value * 1000.0 - nm) > 1e-6 || nm % 5) fail(key + " is off the 5 nm grid: " + text);
+        return nm;
+    }
+};
+
+std::map<std::string, std::string> split_options(const std::vector<std::string>& words, size_t first,
+                                                 const Reader& reader, std::vector<std::string>* rest) {
+    std::map<std::string, std::string> options;
+    for (size_t i = first; i < words.size(); ++i) {
+        auto equal = words[i].find('=');
+        if (equal == std::string::npos) {
+            if (!rest) reader.fail("expected key=value, got '" + words[i] + "'");
+            rest->push_back(words[i]);
+            continue;
+        }
+        std::string key = words[i].substr(0, equal);
+        if (options.count(key)) reader.fail("repeated option " + key);
+        options[key] = words[i].substr(equal + 1);
+    }
+    return options;
+}
+
+Terminal parse_terminal(const Stick& stick, const std::string& word, const Reader& reader) {
+    Terminal terminal;
+    std::string name = word;
+    auto dot = word.find('.');
+    if (dot != std::string::npos) {
+        name = word.substr(0, dot);
+        std::string side = word.substr(dot + 1);
+        if (side == "p") terminal.side = Side::P;
+        else if (side == "n") terminal.side = Side::N;
+        else reader.fail("terminal side must be p or n: '" + word + "'");
+    }
+    terminal.column = stick.column_index(name);
+    if (terminal.column < 0) reader.fail("unknown column '" + name + "'");
+    return terminal;
+}
+
+std::string terminal_net(const Stick& stick, const Terminal& terminal, const Reader& reader) {
+    const Column& column = stick.columns[terminal.column];
+    if (terminal.side == Side::P) return column.net_p;
+    if (terminal.side == Side::N) return column.net_n;
+    if (column.net_p != column.net_n)
+        reader.fail("column " + column.name + " has nets " + column.net_p + " and " + column.net_n + ": name a side");
+    return column.net_p;
+}
+
+}  // namespace
+
+Stick parse_stick_text(const std::string& text, const std::string& path) {
+    Stick stick;
+    stick.path = path;
+    Reader reader{path};
+    std::istringstream input(text);
+    std::string raw;
+    int chain = 0;
+    bool chain_open = false;
+
+    while (std::getline(input, raw)) {
+        ++reader.line;
+        auto hash = raw.find('#');
+        if (hash != std::string::npos) raw.erase(hash);
+        std::istringstream fields(raw);
+        std::vector<std::string> words;
+        for (std::string word; fields >> word;) words.push_back(word);
+        if (words.empty()) continue;
+        const std::string& keyword = words[0];
+
+        if (keyword == "cell") {
+            if (words.size() != 2) reader.fail("expected 'cell NAME'");
+            stick.cell = words[1];
+        } else if (keyword == "diff" || keyword == "gate") {
+            if (words.size() < 2) reader.fail("expected a column name");
+            if (stick.column_index(words[1]) >= 0) reader.fail("repeated column " + words[1]);
+            Column column;
+            column.name = words[1];
+            column.kind = keyword == "diff" ? ColumnKind::Diff : ColumnKind::Gate;
+            column.line = reader.line;
+            auto options = split_options(words, 2, reader, nullptr);
+            for (auto& [key, value] : options) {
+                if (key == "p") column.net_p = value;
+                else if (key == "n") column.net_n = value;
+                else if (key == "net") column.net_p = column.net_n = value;
+                else if (column.kind == ColumnKind::Gate && key == "wp") column.wp = reader.micrometres(key, value);
+                else if (column.kind == ColumnKind::Gate && key == "wn") column.wn = reader.micrometres(key, value);
+                else if (column.kind == ColumnKind::Gate && key == "l") column.lp = column.ln = reader.micrometres(key, value);
+                else if (column.kind == ColumnKind::Gate && key == "lp") column.lp = reader.micrometres(key, value);
+                else if (column.kind == ColumnKind::Gate && key == "ln") column.ln = reader.micrometres(key, value);
+                else reader.fail("unknown option " + key + " for " + keyword);
+            }
+            if (column.net_p.empty() || column.net_n.empty()) reader.fail("column " + column.name + " needs p= and n= (or net=)");
+            if (column.kind == ColumnKind::Gate && (!column.wp || !column.wn || !column.lp || !column.ln))
+                reader.fail("gate " + column.name + " needs wp=, wn= and l=");
+            bool is_gate = column.kind == ColumnKind::Gate;
+            bool last_gate = chain_open && stick.columns.back().kind == ColumnKind::Gate;
+            if (!chain_open && is_gate) reader.fail("a chain must start with a diff column");
+            if (chain_open && is_gate == last_gate) reader.fail("diff and gate columns must alternate within a chain");
+            column.chain = chain;
+            chain_open = true;
+            stick.columns.push_back(column);
+        } else if (keyword == "break") {
+            if (!chain_open || stick.columns.back().kind != ColumnKind::Diff) reader.fail("a chain must end with a diff column");
+            chain_open = false;
+            ++chain;
+        } else if (keyword == "rail") {
+            if (words.size() != 2) reader.fail("expected 'rail COLUMN.p|n'");
+            Rail rail{parse_terminal(stick, words[1], reader), reader.line};
+            if (rail.terminal.side == Side::Both || stick.columns[rail.terminal.column].kind != ColumnKind::Diff)
+                reader.fail("a rail joins one side of a diff column");
+            std::string net = terminal_net(stick, rail.terminal, reader);
+            if (net != (rail.terminal.side == Side::P ? "VDD" : "VSS")) reader.fail("rail on a column side whose net is " + net);
+            stick.rails.push_back(rail);
+        } else if (keyword == "strap") {
+            if (words.size() != 2) reader.fail("expected 'strap COLUMN'");
+            int column = stick.column_index(words[1]);
+            if (column < 0) reader.fail("unknown column '" + words[1] + "'");
+            const Column& strapped = stick.columns[column];
+            if (strapped.kind != ColumnKind::Diff || strapped.net_p != strapped.net_n)
+                reader.fail("a strap joins a diff column whose two sides share a net");
+            stick.straps.push_back(column);
+        } else if (keyword == "wire") {
+            if (words.size() < 5) reader.fail("expected 'wire top|bottom|channel NET m1|poly TERMINAL...'");
+            Wire wire;
+            wire.line = reader.line;
+            if (words[1] == "top") wire.region = Region::Top;
+            else if (words[1] == "bottom") wire.region = Region::Bottom;
+            else if (words[1] == "channel") wire.region = Region::Channel;
+            else reader.fail("region must be top, bottom or channel: '" + words[1] + "'");
+            wire.net = words[2];
+            if (words[3] == "m1") wire.layer = WireLayer::Metal1;
+            else if (words[3] == "poly") wire.layer = WireLayer::Poly;
+            else reader.fail("wire layer must be m1 or poly: '" + words[3] + "'");
+            std::vector<std::string> rest;
+            auto options = split_options(words, 4, reader, &rest);
+            for (auto& word : rest) {
+                if (word == "pin") { wire.pin = true; continue; }
+                Terminal terminal = parse_terminal(stick, word, reader);
+                std::string net = terminal_net(stick, terminal, reader);
+                if (net != wire.net) reader.fail("terminal " + word + " is on net " + net + ", not " + wire.net);
+                wire.terminals.push_back(terminal);
+            }
+            for (auto& [key, value] : options) {
+                if (key != "span") reader.fail("unknown wire option " + key);
+                auto dots = value.find("..");
+                if (dots == std::string::npos) reader.fail("span must be FROM..TO");
+                wire.span_lo = stick.column_index(value.substr(0, dots));
+                wire.span_hi = stick.column_index(value.substr(dots + 2));
+                if (wire.span_lo < 0 || wire.span_hi < 0 || wire.span_lo > wire.span_hi) reader.fail("bad span " + value);
+            }
+            if (wire.terminals.empty()) reader.fail("a wire needs a terminal");
+            if (wire.terminals.size() < 2 && wire.span_lo < 0) reader.fail("a wire with one terminal needs span=");
+            if (wire.pin && wire.layer != WireLayer::Metal1) reader.fail("a pin must be Metal1");
+            stick.wires.push_back(wire);
+        } else if (keyword == "pin") {
+            if (words.size() != 3) reader.fail("expected 'pin NAME input|output'");
+            std::string direction = words[2] == "input" ? "INPUT" : words[2] == "output" ? "OUTPUT" : "";
+            if (direction.empty()) reader.fail("pin direction must be input or output");
+            stick.pins.push_back({words[1], direction});
+        } else {
+            reader.fail("unknown keyword '" + keyword + "'");
+        }
+    }
+
+    if (stick.cell.empty()) throw Error(path + ": no 'cell' line");
+    if (stick.columns.empty()) throw Error(path + ": no columns");
+    if (stick.columns.back().kind != ColumnKind::Diff) throw Error(path + ": the last chain must end with a diff column");
+    for (auto& pin : stick.pins) {
+        bool drawn = false;
+        for (auto& wire : stick.wires) drawn = drawn || (wire.pin && wire.net == pin.name);
+        if (!drawn) throw Error(path + ": pin " + pin.name + " has no wire marked pin");
+    }
+    return stick;
+}
+
+Stick parse_stick_file(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) throw Error(path + ": cannot open stick file");
+    std::stringstream buffer;
+    buffer << file.rdbuf();
+    return parse_stick_text(buffer.str(), path);
+}
+
+}  // namespace bagel

@@ -1,0 +1,102 @@
+Design review
+=============
+
+BAGEL's central cell, bagel_fa14_1, drives its outputs through pass devices and restores its inner nodes with a feedback pair, and half of the design review's findings follow from those two choices. The plan was changed for each finding before design work began. Each row below names the test or run that covers the change, or, where it says "not yet covered", the part that will cover it once that part is built.
+
+Findings
+--------
+
+Severity is critical where the plan could not work as written, major where a stated check or requirement would fail, and minor otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 8 26 26 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - Crossings in transmission-gate cells
+     - critical
+     - In bagel_mux2pg_1 the select nets S and SN must cross the Metal1 strap of output X, so a compactor with only horizontal channel tracks shorts one of them to X.
+     - The compactor gains poly jumpers under Metal1 straps, Metal1 over the device rows and doglegs, with a Metal2 strap under OBS as the last resort. It names every net that it cannot place.
+     - tests/test_compactor (the compactor's crossing cases, run with the core's ctest tests)
+   * - 2
+     - Negative internal energy on pass-gate arcs
+     - major
+     - On the arc A0 to X of bagel_mux2pg_1 the load is charged from the A0 source, so subtracting the load's CV\ :sup:`2` in every case makes the internal energy negative.
+     - The characteriser integrates the current of every input source as well as the supplies, and subtracts the load's CV\ :sup:`2` only for the share that the supplies delivered.
+     - Not yet covered. The characteriser's energy test will compare one pass arc and one arc of bagel_fa28_1 with a hand calculation and with report.json.
+   * - 3
+     - Input capacitance at max_capacitance defeats chains of pass-gate cells
+     - major
+     - With A unequal to B, CI is joined to CO, so a CI capacitance taken at the max_capacitance of CO exceeds the max_capacitance of the CO that drives it on every carry net of rca8.
+     - Input capacitance is measured at the sign-off's comparison load, the max_capacitance of a pass-gate output counts the pass-through load of the next stage, and the blocks restore carry and sum paths after the number of pass stages that the driver bench allows.
+     - Not yet covered. The chain case of the driver_fa14_1 bench (row fa14_1_chain) and the routed rca8 block will cover it.
+   * - 4
+     - Pins sized for a routing grid that the platform does not have
+     - major
+     - The platform's Metal2 tracks lie every 0.42 um against the 0.48 um site, so a narrow vertical pin meets an on-track Via1 in only about one placement of seven.
+     - Layer directions and pitches are read from the technology LEF and the platform's make_tracks.tcl, and every signal pin is a horizontal Metal1 bar at least 0.63 um long.
+     - tests/test_pin_access.py (each cell placed at seven consecutive site positions in OpenROAD)
+   * - 5
+     - CI budget on a 2-core machine
+     - critical
+     - Characterising every view at every corner in CI needs more parallel work than a 2-core machine can finish within its 60 minutes.
+     - CI is held to 10 minutes of serial work and 80 core-minutes of parallel work. It characterises only the corners that it signs off, one ngspice job serves one cell, corner, pin and table point with every side state and both edges, and the time step is the largest that agrees with a 2 ps run.
+     - The per-stage print of wall time and core-minutes in .ci/run
+   * - 6
+     - Planted faults patch files that the sign-off never reads
+     - major
+     - The sign-off builds nothing, so a patch to the stick file alone leaves the old GDS in place and lvs passes, while a build of the whole library stops on the fault, which is a crash and not a catch.
+     - Each fault's build remakes only the patched cell's GDS and LEF, and the fault names the item that must fail.
+     - The fault fa14_cut_h in signoff/bagel.toml (build ``make cells CELLS=bagel_fa14_1``, must fail lvs)
+   * - 7
+     - Feedback pair slow at the slow process when cold
+     - major
+     - When A = B = 0 follows A unequal to B, MP5 pulls HN up with a gate drive of VDD less \|Vtp\|, which is close to zero at ss, 1.08 V and -40 C, and no corner of the plan was cold.
+     - The davis, swing and driver rows run at -40 C and 125 C at every corner, MP5 and MN6 are sized at ss and -40 C, and the datasheet states the cold delay.
+     - Not yet covered. The davis_fa14_1 bench (rows fa14_1_errors and fa14_1_swing at -40 C) will cover it.
+   * - 8
+     - Abutment junction limit passed by the full library
+     - minor
+     - With the sign-off's three kit neighbours, ten BAGEL cells give 640 junctions against the 500 of a normal run.
+     - Once the library passes 500 junctions, the user guide states which pairs the normal run leaves out, and a release run, whose limit is 5,000, takes every pair.
+     - Not yet covered. A release run will cover it once the ninth cell is added.
+
+Second review
+-------------
+
+A second review of the plan gave five cases that no part of the plan answers yet. Each stands in ``signoff/pending`` under a key that begins with ``review2/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 46 14 36
+
+   * - No.
+     - Case
+     - Status
+     - Part that will take it
+   * - 1
+     - Liberty has no corner at ss, 1.08 V and -40 C, although the adder is far slower there than at the slow corner.
+     - open
+     - The characteriser, with a slow and cold corner
+   * - 2
+     - The chain limit is measured only from CO into CI, but it applies to S driving A or B as well.
+     - not built yet
+     - The driver_fa14_1 bench, with a chain case of S into A
+   * - 3
+     - Liberty times legal chains of pass stages optimistically.
+     - open
+     - The driver_fa14_1 bench's chain cases, compared with a static timing run of the same chain
+   * - 4
+     - max_capacitance cannot limit the number of pass stages in a chain.
+     - open
+     - The datasheet's pass-stage rule and the restoring stages of the blocks
+   * - 5
+     - The required driver is found with inverters only, while weaker drive-1 gates such as sg13g2_nor4_1 may drive the inputs.
+     - not built yet
+     - The driver_fa14_1 bench, with the weakest drive-1 kit gates as drivers
