@@ -6,8 +6,9 @@
 .lib cornerMOSlv.lib ${mos_lib}
 .include sg13g2_stdcell.spice
 .temp ${temp}
-* KLU solver: the default sparse solver stops with "timestep too small" on some edges here
-.option klu
+* KLU solver, and abstol 100 pA: with the defaults the run can stop at an input edge with
+* "timestep too small" on a supply branch current
+.option klu abstol=1e-10
 
 .subckt bagel_fa14_1 A B CI CO S VDD VSS
 * H = A^B, HN = !(A^B)

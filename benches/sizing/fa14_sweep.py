@@ -144,7 +144,7 @@ def pwl(seq, idx, vdd, period):
     return " ".join("%.6g %.6g" % p for p in pts)
 
 
-def write_deck(rundir, p, corner, period, ref, seq):
+def write_deck(rundir, p, corner, period, ref, seq, tmax):
     name, lib, vdd, temp = corner
     wn, wp, w5, l5, w6, l6 = p
     with open(TEMPLATE) as f:
@@ -159,7 +159,7 @@ def write_deck(rundir, p, corner, period, ref, seq):
         pwl_a=pwl(seq, 0, vdd, period), pwl_b=pwl(seq, 1, vdd, period),
         pwl_ci=pwl(seq, 2, vdd, period),
         ref_block=REF_BLOCK if ref else "",
-        tstep="5p", tstop="%.6g" % (len(seq) * period), tmax="20p",
+        tstep="5p", tstop="%.6g" % (len(seq) * period), tmax="%gp" % tmax,
         datafile="wave.dat", vectors=" ".join(vectors))
     with open(os.path.join(rundir, "bench.sp"), "w") as f:
         f.write(deck)
@@ -210,44 +210,50 @@ def measure(wave, prefix, seq, vdd, period):
     """Errors, worst swing loss (%) and worst delay (ps) of one adder in a run."""
     t = wave["time"]
     sig = {k: wave["v(%s%s)" % (prefix, k)] for k in ("a", "b", "ci", "s", "co")}
-    errors, swing, delay, missing = 0, 0.0, 0.0, []
+    errors, swing, delay, missing, worst = 0, 0.0, 0.0, [], ""
+    good = []
     for k, s in enumerate(seq):
         ts = (k + 1) * period
         exp = expected(s)
+        ok = {}
         for o in ("s", "co"):
             v = value_at(t, sig[o], ts)
-            loss = (vdd - v) / vdd if exp[o] else v / vdd
-            swing = max(swing, loss)
-            bad = (v <= 0.9 * vdd) if exp[o] else (v >= 0.1 * vdd)
-            errors += int(bad)
-            if k == 0:
+            swing = max(swing, (vdd - v) / vdd if exp[o] else v / vdd)
+            ok[o] = (v > 0.9 * vdd) if exp[o] else (v < 0.1 * vdd)
+            errors += int(not ok[o])
+        good.append(ok)
+    for k in range(1, len(seq)):
+        s, prev = seq[k], seq[k - 1]
+        t_from, t_to = k * period, (k + 1) * period
+        for o in ("s", "co"):
+            # a delay only where the output changes and both samples are right
+            if expected(prev)[o] == expected(s)[o] or not (good[k][o] and good[k - 1][o]):
                 continue
-            if expected(seq[k - 1])[o] == exp[o] or bad:
-                continue
-            t_from, t_to = k * period, ts
             t_in = []
             for idx, name in enumerate(("a", "b", "ci")):
-                if bits(seq[k - 1])[idx] != bits(s)[idx]:
+                if bits(prev)[idx] != bits(s)[idx]:
                     c = crossings(t, sig[name], vdd / 2, t_from, t_to)
                     if not c:
-                        missing.append("%s%s rise/fall in state %d" % (prefix, name, k))
+                        missing.append("%s%s edge in state %d" % (prefix, name, k))
                     else:
                         t_in.append(c[0])
             c_out = crossings(t, sig[o], vdd / 2, t_from, t_to)
             if not c_out or not t_in:
                 missing.append("%s%s crossing in state %d" % (prefix, o, k))
                 continue
-            delay = max(delay, c_out[-1] - min(t_in))
+            if c_out[-1] - min(t_in) > delay:
+                delay = c_out[-1] - min(t_in)
+                worst = "%s %d->%d" % (o.upper(), prev, s)
     return {"errors": errors, "swing_loss_pct": 100.0 * swing,
-            "delay_ps": 1e12 * delay, "missing": missing}
+            "delay_ps": 1e12 * delay, "worst": worst, "missing": missing}
 
 
 def run_one(job):
-    p, corner, period, ref, seq, outdir = job
+    p, corner, period, ref, seq, outdir, tmax = job
     name, _, vdd, _ = corner
     rundir = os.path.join(outdir, "runs", tag_of(p), name)
     os.makedirs(rundir, exist_ok=True)
-    write_deck(rundir, p, corner, period, ref, seq)
+    write_deck(rundir, p, corner, period, ref, seq, tmax)
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     t0 = time.time()
     with open(os.path.join(rundir, "ngspice.log"), "w") as log:
@@ -270,13 +276,13 @@ def run_one(job):
     if m["missing"]:
         raise BenchError("missing measure in %s: %s" % (rundir, "; ".join(m["missing"])))
     res.update(errors=m["errors"], swing_loss_pct=round(m["swing_loss_pct"], 3),
-               delay_ps=round(m["delay_ps"], 1))
+               delay_ps=round(m["delay_ps"], 1), worst=m["worst"])
     if ref:
         r = measure(wave, "r", seq, vdd, period)
         if r["missing"]:
             raise BenchError("missing measure in %s: %s" % (rundir, "; ".join(r["missing"])))
         res.update(ref_errors=r["errors"], ref_swing_loss_pct=round(r["swing_loss_pct"], 3),
-                   ref_delay_ps=round(r["delay_ps"], 1),
+                   ref_delay_ps=round(r["delay_ps"], 1), ref_worst=r["worst"],
                    delay_ratio=round(m["delay_ps"] / r["delay_ps"], 3))
     os.remove(datafile)
     return res
@@ -312,9 +318,11 @@ def main():
                     help="ns per state for every corner but ss_1p08V_m40C")
     ap.add_argument("--slow-period", type=float, default=20.0,
                     help="ns per state at ss_1p08V_m40C")
-    ap.add_argument("--point", help="one point Wn,Wp,W5,L5,W6,L6 in um instead of the grid")
+    ap.add_argument("--point", action="append",
+                    help="a point Wn,Wp,W5,L5,W6,L6 in um instead of the grid (repeatable)")
     ap.add_argument("--corners", help="comma list of corner names (default all)")
     ap.add_argument("--ref", action="store_true", help="add the kit reference adder")
+    ap.add_argument("--tmax", type=float, default=20.0, help="largest time step in ps")
     ap.add_argument("--max-runs", type=int, default=1000, help="refuse more runs than this")
     args = ap.parse_args()
 
@@ -325,8 +333,8 @@ def main():
         raise SystemExit("ngspice not on PATH")
 
     if args.point:
-        points = [tuple(float(x) for x in args.point.split(","))]
-        if len(points[0]) != 6:
+        points = [tuple(float(x) for x in pt.split(",")) for pt in args.point]
+        if any(len(p) != 6 for p in points):
             ap.error("--point needs six numbers")
     else:
         points = [(wn, wp) + f5 + f6 for wn, wp in SPLITS for f5 in FEEDBACK for f6 in FEEDBACK]
@@ -344,7 +352,7 @@ def main():
     for p in points:
         for c in corners:
             period = (args.slow_period if c[0] == SLOW_CORNER else args.period) * 1e-9
-            jobs.append((p, c, period, args.ref, seq, args.out))
+            jobs.append((p, c, period, args.ref, seq, args.out, args.tmax))
     if len(jobs) > args.max_runs:
         raise SystemExit("%d runs exceed --max-runs %d" % (len(jobs), args.max_runs))
     os.makedirs(args.out, exist_ok=True)
@@ -366,9 +374,9 @@ def main():
             extra = ""
             if "ref_delay_ps" in r:
                 extra = " ref_delay=%.1fps ratio=%.3f" % (r["ref_delay_ps"], r["delay_ratio"])
-            print("[%d/%d] %s %s errors=%d swing=%.2f%% delay=%.1fps%s (%.0fs)"
+            print("[%d/%d] %s %s errors=%d swing=%.2f%% delay=%.1fps (%s)%s (%.0fs)"
                   % (n, len(jobs), r["tag"], r["corner"], r["errors"], r["swing_loss_pct"],
-                     r["delay_ps"], extra, r["sim_s"]), flush=True)
+                     r["delay_ps"], r["worst"], extra, r["sim_s"]), flush=True)
 
     order = {c[0]: i for i, c in enumerate(CORNERS)}
     rows.sort(key=lambda r: (r["tag"], order[r["corner"]]))

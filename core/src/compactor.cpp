@@ -717,6 +717,35 @@ std::vector<std::string> check_layout(const CellLayout& cell, const Tech& tech) 
                                    " nm between " + shapes[i].net + " " + where(a) + " and " + shapes[j].net + " " + where(b));
         }
     }
+
+    // spacing between layers: diff contact to gate, poly contact to diffusion, poly to diffusion
+    struct CrossRule {
+        Layer first;
+        bool poly_contact;
+        Layer second;
+        const char* rule;
+    };
+    auto is_poly_contact = [&](const Shape& contact) {
+        for (auto& other : shapes)
+            if (other.layer == Layer::GatPoly && other.rect.overlaps(contact.rect)) return true;
+        return false;
+    };
+    for (auto cross : {CrossRule{Layer::Cont, false, Layer::GatPoly, "Cnt.f"}, CrossRule{Layer::Cont, true, Layer::Activ, "Cnt.e"},
+                       CrossRule{Layer::GatPoly, false, Layer::Activ, "Gat.d"}}) {
+        Coord limit = rules.nm(cross.rule);
+        for (auto& a : shapes) {
+            if (a.layer != cross.first) continue;
+            if (a.layer == Layer::Cont && is_poly_contact(a) != cross.poly_contact) continue;
+            for (auto& b : shapes) {
+                if (b.layer != cross.second || a.rect.touches(b.rect)) continue;
+                Coord dx = std::max<Coord>(0, std::max(a.rect.x0 - b.rect.x1, b.rect.x0 - a.rect.x1));
+                Coord dy = std::max<Coord>(0, std::max(a.rect.y0 - b.rect.y1, b.rect.y0 - a.rect.y1));
+                if (dx * dx + dy * dy < limit * limit)
+                    problems.push_back(std::string(cross.rule) + ": " + layer_info(a.layer).name + " " + where(a.rect) + " within " +
+                                       std::to_string(limit) + " nm of " + layer_info(b.layer).name + " " + where(b.rect));
+            }
+        }
+    }
     return problems;
 }
 

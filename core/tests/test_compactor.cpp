@@ -1,0 +1,153 @@
+// Compactor tests
+#include <algorithm>
+#include <limits>
+
+#include "bagel/compactor.hpp"
+#include "bagel/stick.hpp"
+#include "bagel/tech.hpp"
+#include "check.hpp"
+
+using namespace bagel;
+
+namespace {
+
+struct Gap {
+    Coord value = std::numeric_limits<Coord>::max();
+    size_t moved = 0;
+    int axis = 0;  // 0 moves in x, 1 in y
+    int sense = 1; // towards the neighbour
+};
+
+bool poly_contact(const CellLayout& cell, const Shape& contact) {
+    for (auto& shape : cell.shapes)
+        if (shape.layer == Layer::GatPoly && shape.rect.overlaps(contact.rect)) return true;
+    return false;
+}
+
+// Closest facing pair of shapes on two layers, of different nets where the layers are one
+Gap closest(const CellLayout& cell, Layer first, Layer second, int contact_kind) {
+    Gap gap;
+    for (size_t i = 0; i < cell.shapes.size(); ++i) {
+        const Shape& a = cell.shapes[i];
+        if (a.layer != first) continue;
+        if (contact_kind >= 0 && poly_contact(cell, a) != (contact_kind == 1)) continue;
+        for (size_t j = 0; j < cell.shapes.size(); ++j) {
+            const Shape& b = cell.shapes[j];
+            if (b.layer != second || i == j) continue;
+            if (first == second && a.net == b.net && a.net != "-") continue;
+            const Rect &p = a.rect, &q = b.rect;
+            bool facing_x = p.y0 < q.y1 && q.y0 < p.y1, facing_y = p.x0 < q.x1 && q.x0 < p.x1;
+            Coord candidates[4][3] = {{facing_x, q.x0 - p.x1, 0}, {facing_x, p.x0 - q.x1, 1},
+                                      {facing_y, q.y0 - p.y1, 2}, {facing_y, p.y0 - q.y1, 3}};
+            for (auto& [facing, distance, kind] : candidates)
+                if (facing && distance > 0 && distance < gap.value)
+                    gap = {distance, i, kind >= 2 ? 1 : 0, kind % 2 ? -1 : 1};
+        }
+    }
+    return gap;
+}
+
+bool mentions(const std::vector<std::string>& problems, const std::string& words) {
+    return std::any_of(problems.begin(), problems.end(), [&](auto& text) { return text.find(words) != std::string::npos; });
+}
+
+const std::string pair_stick =
+    "cell tgate_pair\n"
+    "diff a net=A\n"
+    "gate g p=GN n=G wp=0.5 wn=0.4 l=0.13\n"
+    "diff x net=X\n"
+    "gate h p=GN n=G wp=0.5 wn=0.4 l=0.13\n"
+    "diff b net=B\n"
+    "strap a\nstrap x\nstrap b\n"
+    "wire channel G LAYER g.n h.n\n"
+    "wire channel GN LAYER g.p h.p\n"
+    "wire top GN m1 g.p span=a..g\n"
+    "wire bottom G m1 g.n span=a..g\n";
+
+std::string pair_with(const std::string& layer) {
+    std::string text = pair_stick;
+    for (auto at = text.find("LAYER"); at != std::string::npos; at = text.find("LAYER")) text.replace(at, 5, layer);
+    return text;
+}
+
+}  // namespace
+
+int main() {
+    Tech tech = Tech::load(".");
+
+    std::cout << "compacting bagel_fa14_1\n";
+    CellLayout cell = compact(parse_stick_file("cells/bagel_fa14_1/bagel_fa14_1.stick"), tech);
+    EXPECT(check_layout(cell, tech).empty(), "bagel_fa14_1 passes its own check");
+    EXPECT(cell.width % cell.site == 0, "width is whole sites");
+    for (auto& shape : cell.shapes)
+        EXPECT(shape.rect.x0 % 5 == 0 && shape.rect.y0 % 5 == 0 && shape.rect.x1 % 5 == 0 && shape.rect.y1 % 5 == 0,
+               "every vertex on the 5 nm grid");
+
+    std::cout << "each spacing the compactor uses, and 5 nm short of it\n";
+    struct Case {
+        Layer first, second;
+        int contact_kind;  // -1 any, 0 on diffusion, 1 on poly
+        const char* rule;
+        const char* words;
+        bool binding;      // the least-width placement sits exactly on it
+    };
+    const Case cases[] = {
+        {Layer::Metal1, Layer::Metal1, -1, "M1.b", "Metal1 space under", false},
+        {Layer::GatPoly, Layer::GatPoly, -1, "Gat.b", "GatPoly space under", false},
+        {Layer::Cont, Layer::Cont, -1, "Cnt.b", "Cont space under", false},
+        {Layer::Activ, Layer::Activ, -1, "Act.b", "Activ space under", true},
+        {Layer::Cont, Layer::GatPoly, 0, "Cnt.f", "Cnt.f", true},
+        {Layer::Cont, Layer::Activ, 1, "Cnt.e", "Cnt.e", false},
+        {Layer::GatPoly, Layer::Activ, -1, "Gat.d", "Gat.d", false},
+    };
+    for (auto& item : cases) {
+        Gap gap = closest(cell, item.first, item.second, item.contact_kind);
+        Coord rule = tech.rules.nm(item.rule);
+        std::cout << "  " << item.rule << ": closest " << gap.value << " nm, rule " << rule << " nm\n";
+        EXPECT(gap.value != std::numeric_limits<Coord>::max(), std::string(item.rule) + " has a pair to measure");
+        EXPECT(gap.value >= rule, std::string(item.rule) + " is met");
+        if (item.binding) EXPECT(gap.value == rule, std::string(item.rule) + " binds the width");
+
+        // shift the pair 5 nm under the rule
+        CellLayout short_copy = cell;
+        Rect& moved = short_copy.shapes[gap.moved].rect;
+        Coord shift = (gap.value - rule + 5) * gap.sense;
+        (gap.axis ? moved.y0 : moved.x0) += shift;
+        (gap.axis ? moved.y1 : moved.x1) += shift;
+        EXPECT(mentions(check_layout(short_copy, tech), item.words), std::string(item.rule) + " 5 nm short is caught");
+    }
+
+    std::cout << "a transmission-gate pair whose output strap is crossed in poly\n";
+    CellLayout pair = compact(parse_stick_text(pair_with("poly"), "pair.stick"), tech);
+    EXPECT(check_layout(pair, tech).empty(), "the pair passes its own check");
+    Rect strap{};
+    for (auto& shape : pair.shapes)
+        if (shape.layer == Layer::Metal1 && shape.net == "X" && shape.rect.height() > strap.height()) strap = shape.rect;
+    int under = 0;
+    for (auto& shape : pair.shapes)
+        if (shape.layer == Layer::GatPoly && (shape.net == "G" || shape.net == "GN") && shape.rect.overlaps(strap)) ++under;
+    EXPECT(under == 2, "G and GN both pass under the X strap");
+
+    std::cout << "the same pair crossed in Metal1 must fail with the nets named\n";
+    EXPECT_ERROR(compact(parse_stick_text(pair_with("m1"), "pair.stick"), tech), "cannot cross net X at column x on Metal1");
+
+    std::cout << "a cycle of vertical constraints names its nets\n";
+    std::string mux = pair_with("poly");
+    mux.replace(mux.find("gate h p=GN n=G"), 15, "gate h p=G n=GN");
+    mux.replace(mux.find("wire channel G poly g.n h.n"), 27, "wire channel G poly g.n h.p");
+    mux.replace(mux.find("wire channel GN poly g.p h.p"), 28, "wire channel GN poly g.p h.n");
+    EXPECT_ERROR(compact(parse_stick_text(mux, "mux.stick"), tech), "cannot order nets");
+
+    std::cout << "a channel too short for its levels\n";
+    std::string tall = pair_with("poly");
+    for (auto at = tall.find("wp=0.5"); at != std::string::npos; at = tall.find("wp=0.5")) tall.replace(at, 6, "wp=0.98");
+    for (auto at = tall.find("wn=0.4"); at != std::string::npos; at = tall.find("wn=0.4")) tall.replace(at, 6, "wn=0.70");
+    EXPECT_ERROR(compact(parse_stick_text(tall, "tall.stick"), tech), "nm too short at column");
+
+    std::cout << "a width that crosses the NWell edge\n";
+    std::string wide = pair_with("poly");
+    for (auto at = wide.find("wn=0.4"); at != std::string::npos; at = wide.find("wn=0.4")) wide.replace(at, 6, "wn=0.75");
+    EXPECT_ERROR(compact(parse_stick_text(wide, "wide.stick"), tech), "wn reaches within NW.d");
+
+    return finish("test_compactor");
+}

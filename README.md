@@ -1,0 +1,55 @@
+# BAGEL
+
+BAGEL (Bit-Adder Generator for Efficient Layout) is a library of arithmetic standard cells for the IHP SG13G2 process at 1.2 V. Every cell is generated from source: a stick diagram is compacted into a layout by the project's own geometry core, and the cells abut the kit's sg13g2_stdcell rows on CoreSite. The central cell is bagel_fa14_1, the 14-transistor full adder of "A Low-Power Small-Area 1-bit Full Adder Cell in a 0.35 um CMOS Technology for Biomedical-Oriented System-on-Chip Applications" (Section II), re-sized for sg13_lv_nmos and sg13_lv_pmos.
+
+## Setting up
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, CMake with gcc, and the sign-off command `signoff` on your PATH. The sign-off is the project's judge of a cell: only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items that stand in `signoff/pending`.
+
+    make        # geometry core, then every cell's GDS and LEF (the main job, typical corner)
+    make ci     # build, unit tests, the whole sign-off, then the open items
+
+`.ci/run` installs what CI uses, makes `build/venv` from `$PYTHON_EXE` and runs `make ci`. It prints the wall time and core-minutes of each stage.
+
+## Commands
+
+| command | does |
+|---|---|
+| `make` | builds `build/core/bagel-geo` and each cell's `build/gds/CELL.gds`, `build/views/lef/CELL.lef` and `build/shapes/CELL.tsv` |
+| `make test` | the core's ctest tests and the pytest tests |
+| `make signoff` | `signoff run signoff/bagel.toml` |
+| `bagel cell fa14 --drive 1 --out build/gds/bagel_fa14_1.gds` | one cell's GDS and LEF, through bagel-geo |
+| `bagel prim tgate --wn 0.5 --wp 0.8 --out build/tg.gds` | a primitive (tgate or mosstack) |
+| `bagel-geo cell STICK --out GDS --lef LEF --shapes TSV` | the geometry core itself |
+| `$PYTHON_EXE scripts/measure_template.py --check` | measures the kit's row again and compares it with `core/template/sg13g2_row.tsv` |
+| `$PYTHON_EXE scripts/pin_access.py --lef LEF --cell CELL` | places the cell at seven consecutive sites in OpenROAD and looks for an access point on every pin |
+
+## Cells
+
+| cell | function | transistors | width | status |
+|---|---|---|---|---|
+| bagel_fa14_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 14 | 12 sites (5.76 um) | drawn; DRC, LVS, extraction, LEF, abutment and originality pass |
+
+The width was measured by `signoff run signoff/bagel.toml --only drc,lvs,pex,lef,original,abutment`, whose lef item reads a size of 5.76 by 3.78 um. The kit reference adder (two sg13g2_xor2_1, one sg13g2_a21o_1 and one sg13g2_and2_1) takes 28 sites. Timing views, benches and the other cells of the plan are not built yet. Each one stands in `signoff/pending` with its reason.
+
+## How a cell is drawn
+
+A cell is written as a stick diagram in `cells/CELL/CELL.stick` next to its schematic `cells/CELL/CELL.cdl`, which is written by hand and never derived from the layout. The stick file lists the columns of a two-row cell from left to right (`diff` and `gate`, each with its PMOS and NMOS nets, and `break` where a diffusion ends), then the connections:
+
+| line | meaning |
+|---|---|
+| `rail d0.p` | the column's PMOS contacts go up to VDD (`.n`: down to VSS) |
+| `strap d5` | the column's PMOS and NMOS contacts are joined by a Metal1 strap across the channel |
+| `wire top NET m1 TERMINALS` | a Metal1 track between the PMOS row and the VDD rail (`bottom`: between the NMOS row and VSS) |
+| `wire channel NET poly TERMINALS` | a poly jumper in the channel, which may pass under the Metal1 straps of other nets |
+| `wire channel NET m1 TERMINALS [span=A..B] [pin]` | a Metal1 track in the channel; `pin` makes it the pin bar |
+
+bagel-geo places the columns at the least x that the rule table allows (a longest path over every spacing rule between the shapes of two columns), assigns the channel wires to levels with a constrained left-edge algorithm, splits wires into doglegs where the vertical constraints form a cycle, and rounds the width up to whole sites. It fails with the names of the nets that it cannot place. Before it writes anything, it checks its own layout for connectivity (one piece a net, one net a piece) and for the spacing rules that it uses.
+
+Every rule value comes from `core/rules/sg13g2.rules`, which a test compares with the kit's own KLayout rule values. The row frame (height, rails, tap strips under both rails, NWell and pSD) comes from `core/template/sg13g2_row.tsv`, which is measured from the kit's cell layouts. Cells tie their wells in every cell, as the kit's cells do, so no tap cell is needed.
+
+## Sign-off
+
+`signoff/bagel.toml` names the cells, views, corners and faults, and includes the locked specification `signoff/bagel.limits.toml`. Keep that file equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .` in a working copy. The fault fa14_cut_h (`tests/faults/fa14_cut_h.patch`) cuts node H in the stick file only, and the sign-off must catch it in lvs.
+
+`signoff/pending` lists every item that is not met yet, and every cell, specification row and fault of the plan that is not built yet. No release is made while it holds a row.
