@@ -22,8 +22,8 @@ Severity is critical where the plan could not work as written, major where a sta
      - Crossings in transmission-gate cells
      - critical
      - In bagel_mux2pg_1 the select nets S and SN must cross the Metal1 strap of output X, so a compactor with only horizontal channel tracks shorts one of them to X.
-     - The compactor gains poly jumpers under Metal1 straps, Metal1 over the device rows and doglegs, with a Metal2 strap under OBS as the last resort. It names every net that it cannot place.
-     - tests/test_compactor (the compactor's crossing cases, run with the core's ctest tests)
+     - The compactor gains poly jumpers under Metal1 straps, Metal1 tracks outside the device rows and doglegs. It names every net that it cannot place and checks its own layout before writing it.
+     - core/tests/test_compactor.cpp (ctest): a transmission-gate pair whose strap is crossed in poly passes, the same pair crossed in Metal1 fails with both nets named, and a crossed pair fails as a constraint cycle. Doglegs have no case that they resolve yet, and Metal1 over the rows and Metal2 straps are not built (both in ``signoff/pending``).
    * - 2
      - Negative internal energy on pass-gate arcs
      - major
@@ -41,7 +41,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - major
      - The platform's Metal2 tracks lie every 0.42 um against the 0.48 um site, so a narrow vertical pin meets an on-track Via1 in only about one placement of seven.
      - Layer directions and pitches are read from the technology LEF and the platform's make_tracks.tcl, and every signal pin is a horizontal Metal1 bar at least 0.63 um long.
-     - tests/test_pin_access.py (each cell placed at seven consecutive site positions in OpenROAD)
+     - tests/test_pin_access.py places bagel_fa14_1 at seven consecutive site positions in OpenROAD and finds an access point on every pin. Its on-track variant fails for bagel_fa14_1, whose 0.16 um pin bars are too thin for an on-track Via1 in every phase, and stands as a listed miss.
    * - 5
      - CI budget on a 2-core machine
      - critical
@@ -53,7 +53,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - major
      - The sign-off builds nothing, so a patch to the stick file alone leaves the old GDS in place and lvs passes, while a build of the whole library stops on the fault, which is a crash and not a catch.
      - Each fault's build remakes only the patched cell's GDS and LEF, and the fault names the item that must fail.
-     - The fault fa14_cut_h in signoff/bagel.toml (build ``make cells CELLS=bagel_fa14_1``, must fail lvs)
+     - The fault fa14_cut_h in signoff/bagel.toml, whose build runs bagel-geo on the patched stick file alone. The faults check of ``signoff run signoff/bagel.toml`` catches it in lvs.
    * - 7
      - Feedback pair slow at the slow process when cold
      - major
