@@ -50,7 +50,7 @@ def cell(args):
     for output in outputs:
         Path(output).parent.mkdir(parents=True, exist_ok=True)
 
-    command = [geo, "cell", stick, "--out", args.out, "--lef", lef]
+    command = [geo, "cell", stick, "--out", args.out, "--lef", lef, "--root", ROOT]
     if args.shapes:
         command += ["--shapes", args.shapes]
     return run(command)
@@ -60,7 +60,7 @@ def prim(args):
     geo, problem = find_geo()
     if problem:
         return fail(problem)
-    return run([geo, "prim", args.kind, *args.args])
+    return run([geo, "prim", args.kind, *args.args, "--root", ROOT])
 
 
 def parse_name(text):

@@ -35,14 +35,14 @@ def test_cell_passes_arguments_and_exit_code(tmp_path, fake_geo):
 
     assert code == 3
     assert fake_geo.read_text().split("\n")[:-1] == [
-        "cell", str(stick), "--out", str(gds), "--lef", str(lef), "--shapes", str(shapes)
+        "cell", str(stick), "--out", str(gds), "--lef", str(lef), "--root", str(tmp_path), "--shapes", str(shapes)
     ]
     assert gds.parent.is_dir() and lef.parent.is_dir() and shapes.parent.is_dir()
 
 
-def test_prim_passes_arguments_and_exit_code(fake_geo):
-    assert cli.main(["prim", "nmos", "--w", "0.5", "--l", "0.13"]) == 3
-    assert fake_geo.read_text().split("\n")[:-1] == ["prim", "nmos", "--w", "0.5", "--l", "0.13"]
+def test_prim_passes_arguments_and_exit_code(tmp_path, fake_geo):
+    assert cli.main(["prim", "tgate", "--wn", "0.5", "--l", "0.13"]) == 3
+    assert fake_geo.read_text().split("\n")[:-1] == ["prim", "tgate", "--wn", "0.5", "--l", "0.13", "--root", str(tmp_path)]
 
 
 def test_killed_geo_reports_signal(tmp_path, monkeypatch):

@@ -173,10 +173,8 @@ def test_bagel_fa14_1():
 
 
 
-# Listed miss (signoff/pending, miss/fa14_1_pins_on_track): the channel pin bars are
-# 0.16 um tall, so a Via1 pad overhangs them and some placements find no on-track access.
-@pytest.mark.xfail(strict=True, reason="pin bars of bagel_fa14_1 are too thin for an on-track Via1 in every phase")
+
 def test_bagel_fa14_1_on_track():
-    assert BAGEL_LEF.is_file(), f"{BAGEL_LEF} is missing; run make first"
+    assert BAGEL_LEF.is_file(), f"{BAGEL_LEF.relative_to(ROOT)} is missing"
     result, rows = run(BAGEL_LEF, "bagel_fa14_1", "--on-track")
     assert result.returncode == 0, result.stdout + result.stderr

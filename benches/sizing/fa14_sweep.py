@@ -52,9 +52,10 @@ SLOW_CORNER = "ss_1p08V_m40C"
 
 # Coarse grid.  Non-feedback devices: L = 0.13 um, one Wn for the six NMOS and
 # one Wp for the six PMOS, Wn, Wp >= 0.30 and Wn + Wp <= 0.75 um.
-SPLITS = [(0.30, 0.30), (0.30, 0.45), (0.35, 0.40), (0.40, 0.35)]
-# Feedback pair: MP5 (W, L) and MN6 (W, L), each W in [0.30, 0.70], L in [0.13, 0.50].
-FEEDBACK = [(0.30, 0.13), (0.50, 0.13), (0.70, 0.13), (0.30, 0.30), (0.30, 0.50)]
+SPLITS = [(0.30, 0.30), (0.30, 0.40), (0.30, 0.45), (0.35, 0.40)]
+# Feedback pair, each W in [0.30, 0.70] and L in [0.13, 0.50] um.
+MP5_CHOICES = [(0.30, 0.13), (0.50, 0.13), (0.50, 0.25), (0.70, 0.13), (0.70, 0.25), (0.70, 0.35)]
+MN6_CHOICES = [(0.30, 0.13), (0.30, 0.20), (0.30, 0.30), (0.50, 0.20)]
 
 EDGE = 50e-12          # input ramp time
 EDGE_START = 0.1e-9    # ramps start this long after the state starts
@@ -337,7 +338,8 @@ def main():
         if any(len(p) != 6 for p in points):
             ap.error("--point needs six numbers")
     else:
-        points = [(wn, wp) + f5 + f6 for wn, wp in SPLITS for f5 in FEEDBACK for f6 in FEEDBACK]
+        points = [(wn, wp) + f5 + f6 for wn, wp in SPLITS for f5 in MP5_CHOICES
+                  for f6 in MN6_CHOICES]
     for p in points:
         check_point(p)
     corners = CORNERS

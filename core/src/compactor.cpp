@@ -92,6 +92,9 @@ private:
 
 // A short jog to a pad is drawn as tall as the pad, to leave no poly notch beside the gate
 Coord Compactor::wire_half(const Wire& wire) const {
+    // pin bars take a Via1 with its enclosure, so the router's via pad stays inside them
+    if (wire.layer == WireLayer::Metal1 && wire.pin)
+        return std::max(rules_.nm("M1.a"), rules_.nm("V1.a") + 2 * rules_.nm("V1.c")) / 2;
     if (wire.layer == WireLayer::Metal1) return rules_.nm("M1.a") / 2;
     bool landing = false;
     for (auto& terminal : wire.terminals) landing = landing || !is_gate(terminal.column);
@@ -168,6 +171,8 @@ void Compactor::setup_rows() {
 // Split channel wires into two-terminal doglegs only where the vertical constraints form a cycle
 void Compactor::expand_wires() {
     wires_ = stick_.wires;
+    for (auto& wire : wires_)
+        if (wire.pin && wire.region != Region::Channel) fail("pin " + wire.net + ": pin bars go in the channel");
     for (int attempt = 0; attempt < 2; ++attempt) {
         try {
             assign_levels();
@@ -564,7 +569,7 @@ CellLayout Compactor::place() {
     cell.name = stick_.cell;
     cell.site = tech_.row.get("site");
     cell.height = height_;
-    cell.width = snap_up(used, cell.site);
+    cell.width = std::max(snap_up(used, cell.site), stick_.sites * cell.site);
     Coord shift = snap_down((cell.width - used) / 2, 5);
 
     for (auto& p : pieces_) {
@@ -599,11 +604,19 @@ void add_row_frame(CellLayout& cell, const Tech& tech) {
 }
 
 CellLayout Compactor::run() {
-    setup_rows();
-    expand_wires();
-    place_levels();
-    build_pieces();
-    CellLayout cell = place();
+    CellLayout cell;
+    if (stick_.columns.empty()) {
+        cell.name = stick_.cell;
+        cell.site = tech_.row.get("site");
+        cell.height = tech_.row.get("height");
+        cell.width = stick_.sites * cell.site;
+    } else {
+        setup_rows();
+        expand_wires();
+        place_levels();
+        build_pieces();
+        cell = place();
+    }
     add_row_frame(cell, tech_);
 
     // pins and labels

@@ -44,8 +44,21 @@ Stick primitive_stick(const std::string& kind, const std::map<std::string, std::
         text << "\nwire channel A m1 g0 span=d0..g0 pin\npin A input\n";
         text << "wire channel Y m1 d1 span=d1..d" << (fingers > 1 ? 2 : 1) << " pin\n";
         text << "pin Y output\n";
+    } else if (kind == "xpair") {
+        // cross-coupled pass pair: H = A ^ B on the PMOS side, HN on the NMOS side
+        text << "cell bagel_xpair\n"
+             << "diff d0 net=B\ngate g1 net=A" << sizes << "\ndiff d2 p=H n=HN\ngate g3 net=B" << sizes << "\ndiff d4 net=A\n"
+             << "strap d0\nstrap d4\n"
+             << "wire top H m1 d2.p span=g1..g3\nwire bottom HN m1 d2.n span=g1..g3\n"
+             << "wire channel A m1 g1 d4 pin\nwire channel B m1 d0 g3 pin\n"
+             << "pin A input\npin B input\n";
+    } else if (kind == "tap") {
+        // one site leaves the tap's pSD strip under the pSD.k area when it stands alone
+        int sites = std::stoi(option(options, "--sites", "2"));
+        if (sites < 2 || sites > 64) throw Error("tap: --sites must be 2 to 64");
+        text << "cell bagel_tap\nsites " << sites << "\n";
     } else {
-        throw Error("unknown primitive '" + kind + "' (tgate, mosstack)");
+        throw Error("unknown primitive '" + kind + "' (tgate, mosstack, xpair, tap)");
     }
     return parse_stick_text(text.str(), "prim " + kind);
 }

@@ -184,6 +184,11 @@ Stick parse_stick_text(const std::string& text, const std::string& path) {
             if (wire.terminals.size() < 2 && wire.span_lo < 0) reader.fail("a wire with one terminal needs span=");
             if (wire.pin && wire.layer != WireLayer::Metal1) reader.fail("a pin must be Metal1");
             stick.wires.push_back(wire);
+        } else if (keyword == "sites") {
+            if (words.size() != 2 || words[1].find_first_not_of("0123456789") != std::string::npos || words[1].size() > 3)
+                reader.fail("expected 'sites N'");
+            stick.sites = std::stoi(words[1]);
+            if (stick.sites < 1) reader.fail("sites must be at least 1");
         } else if (keyword == "pin") {
             if (words.size() != 3) reader.fail("expected 'pin NAME input|output'");
             std::string direction = words[2] == "input" ? "INPUT" : words[2] == "output" ? "OUTPUT" : "";
@@ -195,8 +200,9 @@ Stick parse_stick_text(const std::string& text, const std::string& path) {
     }
 
     if (stick.cell.empty()) throw Error(path + ": no 'cell' line");
-    if (stick.columns.empty()) throw Error(path + ": no columns");
-    if (stick.columns.back().kind != ColumnKind::Diff) throw Error(path + ": the last chain must end with a diff column");
+    if (stick.columns.empty() && !stick.sites) throw Error(path + ": no columns");
+    if (!stick.columns.empty() && stick.columns.back().kind != ColumnKind::Diff)
+        throw Error(path + ": the last chain must end with a diff column");
     for (auto& pin : stick.pins) {
         bool drawn = false;
         for (auto& wire : stick.wires) drawn = drawn || (wire.pin && wire.net == pin.name);

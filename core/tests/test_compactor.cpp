@@ -1,6 +1,7 @@
 // Compactor tests
 #include <algorithm>
 #include <limits>
+#include <set>
 
 #include "bagel/compactor.hpp"
 #include "bagel/stick.hpp"
@@ -148,6 +149,29 @@ int main() {
     std::string wide = pair_with("poly");
     for (auto at = wide.find("wn=0.4"); at != std::string::npos; at = wide.find("wn=0.4")) wide.replace(at, 6, "wn=0.75");
     EXPECT_ERROR(compact(parse_stick_text(wide, "wide.stick"), tech), "wn reaches within NW.d");
+
+    std::cout << "a cycle that a dogleg at the middle terminal resolves\n";
+    const std::string dogleg =
+        "cell dogleg\n"
+        "diff d1 p=A n=B\n"
+        "gate g2 net=X wp=0.5 wn=0.4 l=0.13\n"
+        "diff d3 p=VDD n=VSS\n"
+        "gate g4 net=A wp=0.5 wn=0.4 l=0.13\n"
+        "diff d5 p=VDD n=VSS\n"
+        "gate g6 net=Y wp=0.5 wn=0.4 l=0.13\n"
+        "diff d7 p=B n=A\n"
+        "rail d3.p\nrail d3.n\nrail d5.p\nrail d5.n\n"
+        "wire channel A m1 d1.p g4 d7.n\n"
+        "wire channel B m1 d1.n d7.p\n";
+    CellLayout split = compact(parse_stick_text(dogleg, "dogleg.stick"), tech);
+    EXPECT(check_layout(split, tech).empty(), "the dogleg layout passes its own check");
+    std::set<Coord> heights;
+    for (auto& shape : split.shapes)
+        if (shape.layer == Layer::Metal1 && shape.net == "A" && shape.rect.width() > shape.rect.height()) heights.insert(shape.rect.y0);
+    EXPECT(heights.size() == 2, "A runs on two levels joined at its gate");
+    std::string no_middle = dogleg;
+    no_middle.replace(no_middle.find("d1.p g4 d7.n"), 12, "d1.p d7.n");
+    EXPECT_ERROR(compact(parse_stick_text(no_middle, "dogleg.stick"), tech), "cannot order nets");
 
     return finish("test_compactor");
 }

@@ -55,6 +55,7 @@ struct Stick {
     std::vector<Rail> rails;
     std::vector<int> straps;  // diffusion columns joined across the channel
     std::vector<PinSpec> pins;
+    int sites = 0;  // least width, in sites
 
     int column_index(const std::string& name) const;
 };
