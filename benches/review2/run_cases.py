@@ -255,10 +255,12 @@ def run_chain(job):
         edge = crossings(t, wave["a"], vdd / 2, k * PERIOD, end)
         if not edge:
             raise BenchError("no A edge in state %d of %s" % (k, rundir))
-        cross = crossings(t, wave["s"], vdd / 2, k * PERIOD, end)
-        if not cross:
-            raise BenchError("no S crossing in state %d of %s" % (k, rundir))
-        row["s1_delay_ps"] = round(1e12 * (cross[-1] - edge[0]), 1)
+        row["s1_delay_ps"] = ""
+        if all(is_right(value_at(t, wave["s"], (j + 1) * PERIOD), seconds[j][0]["s"], vdd) for j in (k - 1, k)):
+            cross = crossings(t, wave["s"], vdd / 2, k * PERIOD, end)
+            if not cross:
+                raise BenchError("no S crossing in state %d of %s" % (k, rundir))
+            row["s1_delay_ps"] = round(1e12 * (cross[-1] - edge[0]), 1)
 
         # Time HN' from the A edge until it last enters its 10 % or 90 % band
         row["hn2_settle_ps"] = ""

@@ -18,13 +18,14 @@ at most --jobs ngspice processes at once (6 at most), each with one thread, and
 has no time limits: runs are bounded by count (--max-runs).  It exits non-zero
 when ngspice fails, a run stops short of its end time, or a measure is missing.
 
-Usage:
+Usage (from the repository root; PDK_ROOT defaults to /opt/pdk):
   $PYTHON_EXE benches/sizing/fa14_sweep.py --out build/sizing
-  $PYTHON_EXE benches/sizing/fa14_sweep.py --out build/sizing/point \\
-      --point 0.30,0.45,0.30,0.13,0.30,0.13 --period 20 --ref
+  $PYTHON_EXE benches/sizing/fa14_sweep.py --out build/sizing/chosen \\
+      --point 0.30,0.45,0.70,0.25,0.30,0.20 --period 20 --ref
 """
 
 import argparse
+import bisect
 import csv
 import json
 import os
@@ -183,7 +184,6 @@ def read_wave(path):
 
 def value_at(t, y, tx, lo=0):
     """Linear interpolation of y at time tx (t ascending)."""
-    import bisect
     i = bisect.bisect_left(t, tx, lo)
     if i <= 0:
         return y[0]
@@ -194,7 +194,6 @@ def value_at(t, y, tx, lo=0):
 
 
 def crossings(t, y, level, t_from, t_to):
-    import bisect
     i0 = max(1, bisect.bisect_left(t, t_from))
     i1 = bisect.bisect_right(t, t_to)
     out = []
@@ -341,7 +340,10 @@ def main():
         points = [(wn, wp) + f5 + f6 for wn, wp in SPLITS for f5 in MP5_CHOICES
                   for f6 in MN6_CHOICES]
     for p in points:
-        check_point(p)
+        try:
+            check_point(p)
+        except BenchError as e:
+            ap.error(str(e))
     corners = CORNERS
     if args.corners:
         want = args.corners.split(",")

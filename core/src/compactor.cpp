@@ -41,8 +41,12 @@ struct Level {
 struct LevelShape {
     bool metal;
     std::string net;
-    Coord half;
+    Coord below, above;  // extent from the wire's centre line
     bool contact;
+};
+
+struct Extent {
+    Coord below, above;
 };
 
 class Compactor {
@@ -62,14 +66,17 @@ private:
 
     // fixed rows
     Coord height_ = 0, rail_half_ = 0, bottom_track_ = 0, top_track_ = 0, nrow_y0_ = 0, prow_y1_ = 0;
+    std::vector<Coord> chain_n0_, chain_p1_;  // row edges next to the rails, per chain
     std::vector<Coord> chain_wn_, chain_wp_;
 
     [[noreturn]] void fail(const std::string& message) const { throw Error(stick_.path + ": " + message); }
     const Column& column(int index) const { return stick_.columns[index]; }
     bool is_gate(int index) const { return column(index).kind == ColumnKind::Gate; }
     bool is_cut(int index) const { return is_gate(index) && column(index).net_p != column(index).net_n; }
-    Coord nrow_y1(int index) const { return nrow_y0_ + chain_wn_[column(index).chain]; }
-    Coord prow_y0(int index) const { return prow_y1_ - chain_wp_[column(index).chain]; }
+    Coord nrow_y0(int index) const { return chain_n0_[column(index).chain]; }
+    Coord prow_y1(int index) const { return chain_p1_[column(index).chain]; }
+    Coord nrow_y1(int index) const { return nrow_y0(index) + chain_wn_[column(index).chain]; }
+    Coord prow_y0(int index) const { return prow_y1(index) - chain_wp_[column(index).chain]; }
     bool strapped(int index) const {
         return std::find(stick_.straps.begin(), stick_.straps.end(), index) != stick_.straps.end();
     }
@@ -78,7 +85,7 @@ private:
     void expand_wires();
     std::map<int, std::vector<Vertical>> verticals() const;
     void assign_levels();
-    void place_levels();
+    void place_levels(int reach);
     std::vector<std::vector<LevelShape>> wire_shapes(int wire) const;
     std::vector<std::pair<Coord, Coord>> contact_stack(int index, Side side) const;
     void build_pieces();
@@ -87,19 +94,31 @@ private:
     int span_hi(const Wire& wire) const;
     bool attaches(const Wire& wire, int index, Side side) const;
     Coord wire_y(int wire) const;
-    Coord wire_half(const Wire& wire) const;
+    Extent wire_extent(const Wire& wire) const;
 };
 
-// A short jog to a pad is drawn as tall as the pad, to leave no poly notch beside the gate
-Coord Compactor::wire_half(const Wire& wire) const {
+Extent Compactor::wire_extent(const Wire& wire) const {
     // pin bars take a Via1 with its enclosure, so the router's via pad stays inside them
-    if (wire.layer == WireLayer::Metal1 && wire.pin)
-        return std::max(rules_.nm("M1.a"), rules_.nm("V1.a") + 2 * rules_.nm("V1.c")) / 2;
-    if (wire.layer == WireLayer::Metal1) return rules_.nm("M1.a") / 2;
+    if (wire.layer == WireLayer::Metal1 && wire.pin) {
+        Coord half = std::max(rules_.nm("M1.a"), rules_.nm("V1.a") + 2 * rules_.nm("V1.c")) / 2;
+        return {half, half};
+    }
+    if (wire.layer == WireLayer::Metal1) return {rules_.nm("M1.a") / 2, rules_.nm("M1.a") / 2};
+
+    // fill a short jog to a pad on the side its gate comes from, to leave no poly notch there
+    Coord poly_half = rules_.nm("Gat.a") / 2, pad_half = rules_.nm("Cnt.a") / 2 + rules_.nm("Cnt.d");
+    Extent extent{poly_half, poly_half};
     bool landing = false;
     for (auto& terminal : wire.terminals) landing = landing || !is_gate(terminal.column);
-    if (landing && span_hi(wire) - span_lo(wire) == 1) return rules_.nm("Cnt.a") / 2 + rules_.nm("Cnt.d");
-    return rules_.nm("Gat.a") / 2;
+    if (!landing || span_hi(wire) - span_lo(wire) != 1) return extent;
+    for (auto& terminal : wire.terminals) {
+        if (!is_gate(terminal.column)) continue;
+        bool from_top = terminal.side == Side::P || !is_cut(terminal.column);
+        bool from_bottom = terminal.side == Side::N || !is_cut(terminal.column);
+        if (from_top) extent.above = pad_half;
+        if (from_bottom) extent.below = pad_half;
+    }
+    return extent;
 }
 
 int Compactor::span_lo(const Wire& wire) const {
@@ -155,15 +174,27 @@ void Compactor::setup_rows() {
             chain_width = width;
         }
     }
+    // narrow rows: move a chain's rows in until its contact strips clear the outer tracks
+    chain_n0_.assign(chains, nrow_y0_);
+    chain_p1_.assign(chains, prow_y1_);
+    for (int chain = 0; chain < chains; ++chain) {
+        auto least = [&](Coord width) {
+            Coord offset = std::max(rules_.nm("Cnt.c"), snap_down((width - rules_.nm("Cnt.a")) / 2, 5));
+            return bottom_track_ + rules_.nm("M1.a") / 2 + rules_.nm("M1.b") + rules_.nm("M1.c1") - offset;
+        };
+        chain_n0_[chain] = std::max(nrow_y0_, least(chain_wn_[chain]));
+        chain_p1_[chain] = std::min(prow_y1_, height_ - least(chain_wp_[chain]));
+    }
+
     Coord nwell = row.get("nwell_y0");
     Coord least = 2 * rules_.nm("Cnt.c") + rules_.nm("Cnt.a");
     for (int chain = 0; chain < chains; ++chain) {
         if (!chain_wn_[chain] || !chain_wp_[chain]) fail("chain " + std::to_string(chain) + " has no gate");
         if (chain_wn_[chain] < least || chain_wp_[chain] < least)
             fail("chain " + std::to_string(chain) + ": widths under " + std::to_string(least) + " nm leave no room for a contact");
-        if (nrow_y0_ + chain_wn_[chain] > nwell - rules_.nm("NW.d"))
+        if (chain_n0_[chain] + chain_wn_[chain] > nwell - rules_.nm("NW.d"))
             fail("chain " + std::to_string(chain) + ": wn reaches within NW.d of the NWell");
-        if (prow_y1_ - chain_wp_[chain] < nwell + rules_.nm("NW.c"))
+        if (chain_p1_[chain] - chain_wp_[chain] < nwell + rules_.nm("NW.c"))
             fail("chain " + std::to_string(chain) + ": wp reaches outside NW.c of the NWell");
     }
 }
@@ -304,16 +335,18 @@ std::vector<std::vector<LevelShape>> Compactor::wire_shapes(int w) const {
     const Wire& wire = wires_[w];
     bool metal = wire.layer == WireLayer::Metal1;
     for (int c = span_lo(wire); c <= span_hi(wire); ++c) {
-        shapes[c].push_back({metal, wire.net, wire_half(wire), false});
+        Extent extent = wire_extent(wire);
+        shapes[c].push_back({metal, wire.net, extent.below, extent.above, false});
         bool terminal = attaches(wire, c, Side::P) || attaches(wire, c, Side::N);
-        if (terminal && metal == is_gate(c)) shapes[c].push_back({false, wire.net, pad_half, true});
-        if (terminal && !metal && !is_gate(c)) shapes[c].push_back({true, wire.net, metal_half, false});
+        if (terminal && metal == is_gate(c)) shapes[c].push_back({false, wire.net, pad_half, pad_half, true});
+        if (terminal && !metal && !is_gate(c)) shapes[c].push_back({true, wire.net, metal_half, metal_half, false});
     }
     return shapes;
 }
 
-// Wire heights, level by level: least y from the NMOS row up, then a check against the PMOS row
-void Compactor::place_levels() {
+// Wire heights, level by level: least y from the NMOS row up, then a check against the PMOS row.
+// Shapes interact in their own column, or also in the next ones with reach 1.
+void Compactor::place_levels(int reach) {
     int count = static_cast<int>(wires_.size());
     Coord metal_space = rules_.nm("M1.b"), poly_space = rules_.nm("Gat.b");
     Coord endcap = rules_.nm("Gat.c"), poly_activ = rules_.nm("Gat.d");
@@ -329,19 +362,20 @@ void Compactor::place_levels() {
         const Column& col = column(c);
         Coord row_edge = bottom ? nrow_y1(c) : prow_y0(c);
         std::string row_net = bottom ? col.net_n : col.net_p;
-        Coord need = 0;
+        Coord need = 0, half = bottom ? shape.below : shape.above;
         if (col.kind == ColumnKind::Gate) {
             if (shape.metal) return 0;
-            if (shape.net != row_net) need = endcap + poly_space + shape.half;
-            else if (shape.contact) need = std::max(shape.half + poly_activ, contact_half + contact_activ);
-            else need = endcap + shape.half;
+            if (shape.net != row_net) need = endcap + poly_space + half;
+            else if (shape.contact) need = std::max(half + poly_activ, contact_half + contact_activ);
+            // own gate: the jog keeps Gat.d from the diffusion beside the gate, and the gate its end cap
+            else need = std::max(half + poly_activ, endcap - (bottom ? shape.above : shape.below));
         } else if (!shape.metal) {
-            need = shape.contact ? std::max(shape.half + poly_activ, contact_half + contact_activ) : shape.half + poly_activ;
+            need = shape.contact ? std::max(half + poly_activ, contact_half + contact_activ) : half + poly_activ;
         } else if (shape.net != row_net) {
             auto stack = contact_stack(c, bottom ? Side::N : Side::P);
             Coord strip_edge = bottom ? stack.back().second + metal_end : stack.front().first - metal_end;
             Coord gap = bottom ? strip_edge - row_edge : row_edge - strip_edge;
-            need = gap + metal_space + shape.half;
+            need = gap + metal_space + half;
         }
         return need;
     };
@@ -349,21 +383,34 @@ void Compactor::place_levels() {
     std::vector<int> order;
     for (auto& level : levels_)
         for (int w : level.wires) order.push_back(w);
+    auto room = [&](int w) {
+        Coord least = std::numeric_limits<Coord>::max();
+        for (int c = 0; c < columns; ++c)
+            for (auto& shape : shapes[w][c]) least = std::min(least, prow_y0(c) - clearance(c, shape, false));
+        return least;
+    };
     for (size_t k = 0; k < order.size(); ++k) {
         int w = order[k];
-        Coord y = 0;
+        Coord floor = 0;
         for (int c = 0; c < columns; ++c)
-            for (auto& shape : shapes[w][c]) y = std::max(y, nrow_y1(c) + clearance(c, shape, true));
-        for (size_t j = 0; j < k; ++j) {
-            int u = order[j];
-            if (level_of_[u] == level_of_[w]) continue;
-            for (int c = 0; c < columns; ++c)
-                for (auto& lower : shapes[u][c])
-                    for (auto& upper : shapes[w][c])
-                        if (lower.metal == upper.metal && lower.net != upper.net)
-                            y = std::max(y, wire_y_[u] + lower.half + (upper.metal ? metal_space : poly_space) + upper.half);
-        }
-        wire_y_[w] = snap_up(y, 5);
+            for (auto& shape : shapes[w][c]) floor = std::max(floor, nrow_y1(c) + clearance(c, shape, true));
+        auto height = [&](int distance) {
+            Coord y = floor;
+            for (size_t j = 0; j < k; ++j) {
+                int u = order[j];
+                if (level_of_[u] == level_of_[w]) continue;
+                for (int c = 0; c < columns; ++c)
+                    for (int next = std::max(0, c - distance); next <= std::min(columns - 1, c + distance); ++next)
+                        for (auto& lower : shapes[u][c])
+                            for (auto& upper : shapes[w][next])
+                                if (lower.metal == upper.metal && lower.net != upper.net)
+                                    y = std::max(y, wire_y_[u] + lower.above + (upper.metal ? metal_space : poly_space) + upper.below);
+            }
+            return snap_up(y, 5);
+        };
+        Coord y = height(0);
+        if (reach && height(reach) <= room(w)) y = height(reach);
+        wire_y_[w] = y;
         if (std::getenv("BAGEL_DEBUG"))
             fprintf(stderr, "level %d y=%lld: %s [%s..%s]\n", level_of_[w], static_cast<long long>(wire_y_[w]), wires_[w].net.c_str(),
                     column(span_lo(wires_[w])).name.c_str(), column(span_hi(wires_[w])).name.c_str());
@@ -381,7 +428,7 @@ void Compactor::place_levels() {
 
 std::vector<std::pair<Coord, Coord>> Compactor::contact_stack(int index, Side side) const {
     Coord size = rules_.nm("Cnt.a"), space = rules_.nm("Cnt.b"), enclosure = rules_.nm("Cnt.c");
-    Coord y0 = side == Side::N ? nrow_y0_ : prow_y0(index);
+    Coord y0 = side == Side::N ? nrow_y0(index) : prow_y0(index);
     Coord width = side == Side::N ? chain_wn_[column(index).chain] : chain_wp_[column(index).chain];
     Coord count = std::max<Coord>(1, (width - 2 * enclosure + space) / (size + space));
     Coord stack = count * size + (count - 1) * space;
@@ -406,8 +453,9 @@ void Compactor::build_pieces() {
         int last = first;
         while (last + 1 < count && column(last + 1).chain == column(first).chain) ++last;
         int chain = column(first).chain;
-        pieces_.push_back({Layer::Activ, "-", first, last, -activ_edge, activ_edge, nrow_y0_, nrow_y0_ + chain_wn_[chain], false, chain});
-        pieces_.push_back({Layer::Activ, "-", first, last, -activ_edge, activ_edge, prow_y1_ - chain_wp_[chain], prow_y1_, false, chain});
+        Coord n0 = chain_n0_[chain], p1 = chain_p1_[chain];
+        pieces_.push_back({Layer::Activ, "-", first, last, -activ_edge, activ_edge, n0, n0 + chain_wn_[chain], false, chain});
+        pieces_.push_back({Layer::Activ, "-", first, last, -activ_edge, activ_edge, p1 - chain_wp_[chain], p1, false, chain});
         first = last + 1;
     }
 
@@ -458,7 +506,7 @@ void Compactor::build_pieces() {
         }
 
         // gate poly and its contacts
-        Coord low = nrow_y0_ - endcap, high = prow_y1_ + endcap;
+        Coord low = nrow_y0(c) - endcap, high = prow_y1(c) + endcap;
         Coord cut_high = nrow_y1(c) + endcap, cut_low = prow_y0(c) - endcap;
         for (size_t w = 0; w < wires_.size(); ++w) {
             const Wire& wire = wires_[w];
@@ -466,12 +514,12 @@ void Compactor::build_pieces() {
             if (!on_p && !on_n) continue;
             Coord y = wire_y(static_cast<int>(w));
             bool metal = wire.layer == WireLayer::Metal1;
-            Coord half = metal ? pad_half : wire_half(wire);
+            Extent extent = metal ? Extent{pad_half, pad_half} : wire_extent(wire);
             if (metal) pad(c, y, wire.net);
-            if (wire.region == Region::Top) high = y + half;
-            else if (wire.region == Region::Bottom) low = y - half;
-            else if (on_p && is_cut(c)) cut_low = std::min(cut_low, y - half);
-            else if (on_n && is_cut(c)) cut_high = std::max(cut_high, y + half);
+            if (wire.region == Region::Top) high = y + extent.above;
+            else if (wire.region == Region::Bottom) low = y - extent.below;
+            else if (on_p && is_cut(c)) cut_low = std::min(cut_low, y - extent.below);
+            else if (on_n && is_cut(c)) cut_high = std::max(cut_high, y + extent.above);
         }
         Coord lp = col.lp / 2, ln = col.ln / 2;
         if (is_cut(c)) {
@@ -495,8 +543,8 @@ void Compactor::build_pieces() {
             if (!metal) return terminal && !is_gate(c) ? pad_half : poly_half;
             return terminal && is_gate(c) ? contact_half + metal_end : metal_half;
         };
-        Coord half = wire_half(wire);
-        Piece piece{metal ? Layer::Metal1 : Layer::GatPoly, wire.net, lo, hi, -end(lo), end(hi), y - half, y + half};
+        Extent extent = wire_extent(wire);
+        Piece piece{metal ? Layer::Metal1 : Layer::GatPoly, wire.net, lo, hi, -end(lo), end(hi), y - extent.below, y + extent.above};
         pieces_.push_back(piece);
         if (wire.pin) {
             piece.layer = Layer::Metal1Pin;
@@ -510,6 +558,7 @@ CellLayout Compactor::place() {
     int count = static_cast<int>(stick_.columns.size());
     std::vector<std::vector<Coord>> separation(count, std::vector<Coord>(count, std::numeric_limits<Coord>::min()));
     std::vector<Coord> left_margin(count, 0);
+    std::vector<std::vector<std::string>> reason(count, std::vector<std::string>(count));
 
     auto spacing = [&](const Piece& a, const Piece& b) -> Coord {
         auto is = [](const Piece& p, Layer layer) { return p.layer == layer; };
@@ -545,7 +594,10 @@ CellLayout Compactor::place() {
             Coord gap = std::max(a.y0 - b.y1, b.y0 - a.y1);
             if (gap >= space) continue;
             Coord dx = gap <= 0 ? space : snap_up(static_cast<Coord>(std::ceil(std::sqrt(double(space * space - gap * gap)))), 5);
-            separation[a.right][b.left] = std::max(separation[a.right][b.left], a.dx1 + dx - b.dx0);
+            if (a.dx1 + dx - b.dx0 > separation[a.right][b.left]) {
+                separation[a.right][b.left] = a.dx1 + dx - b.dx0;
+                reason[a.right][b.left] = std::string(layer_info(a.layer).name) + " " + a.net + " / " + layer_info(b.layer).name + " " + b.net;
+            }
         }
     }
 
@@ -558,9 +610,16 @@ CellLayout Compactor::place() {
     std::vector<Coord> x(count, 0);
     for (int j = 0; j < count; ++j) {
         x[j] = left_margin[j];
+        int bound = -1;
         for (int i = 0; i < j; ++i)
-            if (separation[i][j] != std::numeric_limits<Coord>::min()) x[j] = std::max(x[j], x[i] + separation[i][j]);
+            if (separation[i][j] != std::numeric_limits<Coord>::min() && x[i] + separation[i][j] > x[j]) {
+                x[j] = x[i] + separation[i][j];
+                bound = i;
+            }
         for (int i = 0; i < j; ++i) x[j] = std::max(x[j], x[i]);
+        if (std::getenv("BAGEL_DEBUG"))
+            fprintf(stderr, "column %s x=%lld%s%s\n", column(j).name.c_str(), static_cast<long long>(x[j]),
+                    bound >= 0 ? (" from " + column(bound).name + ": ").c_str() : "", bound >= 0 ? reason[bound][j].c_str() : "");
     }
     Coord used = 0;
     for (auto& p : pieces_) used = std::max(used, x[p.right] + p.dx1 + margin(p));
@@ -613,7 +672,14 @@ CellLayout Compactor::run() {
     } else {
         setup_rows();
         expand_wires();
-        place_levels();
+
+        // stack shapes of neighbouring columns too where the channel has room, to save width
+        try {
+            place_levels(1);
+        } catch (const Error& error) {
+            if (std::getenv("BAGEL_DEBUG")) fprintf(stderr, "neighbouring columns not stacked: %s\n", error.what());
+            place_levels(0);
+        }
         build_pieces();
         cell = place();
     }
