@@ -59,7 +59,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - major
      - When A = B = 0 follows A unequal to B, MP5 pulls HN up with a gate drive of VDD less \|Vtp\|, which is close to zero at ss, 1.08 V and -40 C, and no corner of the plan was cold.
      - The davis, swing and driver rows run at -40 C and 125 C at every corner, MP5 and MN6 are sized at ss and -40 C, and the datasheet states the cold delay.
-     - Not yet covered. The davis_fa14_1 bench (rows fa14_1_errors and fa14_1_swing at -40 C) will cover it.
+     - Partly covered. MP5 and MN6 were sized by the schematic sweep of doc/fa14_sizing.md at ss, 1.08 V and -40 C, with the contention checked at ff, sf and fs at -40 C. The davis_fa14_1 bench on the extracted cell (rows fa14_1_errors and fa14_1_swing at -40 C) is not built yet.
    * - 8
      - Abutment junction limit passed by the full library
      - minor

@@ -1,28 +1,5 @@
 #!/usr/bin/env python3
-"""Schematic sizing sweep of bagel_fa14_1 in ngspice over the IHP SG13G2 corners.
-
-Each run simulates the exhaustive sequence of all 56 ordered transitions between
-the 8 input states (a fixed Eulerian sequence of 57 states) with the cell behind
-kit sg13g2_inv_1 drivers and each output loading a kit sg13g2_inv_1 with 20 fF.
-From the waveforms it takes, per run:
-
-  errors          sampled S or CO at the end of a state that is not above 90 %
-                  of VDD for a 1, or not below 10 % of VDD for a 0
-  swing_loss_pct  worst share of VDD by which a sampled output misses its rail
-  delay_ps        worst 50 %-to-50 % delay from the switching input at the cell
-                  (the earliest one when several switch) to the last crossing of
-                  each output whose value changes
-
-The script uses no random numbers; the sequence and the grid are fixed.  It runs
-at most --jobs ngspice processes at once (6 at most), each with one thread, and
-has no time limits: runs are bounded by count (--max-runs).  It exits non-zero
-when ngspice fails, a run stops short of its end time, or a measure is missing.
-
-Usage (from the repository root; PDK_ROOT defaults to /opt/pdk):
-  $PYTHON_EXE benches/sizing/fa14_sweep.py --out build/sizing
-  $PYTHON_EXE benches/sizing/fa14_sweep.py --out build/sizing/chosen \\
-      --point 0.30,0.45,0.70,0.25,0.30,0.20 --period 20 --ref
-"""
+# bagel_fa14_1 sizing sweep
 
 import argparse
 import bisect
@@ -51,17 +28,19 @@ CORNERS = [
 ]
 SLOW_CORNER = "ss_1p08V_m40C"
 
-# Coarse grid.  Non-feedback devices: L = 0.13 um, one Wn for the six NMOS and
-# one Wp for the six PMOS, Wn, Wp >= 0.30 and Wn + Wp <= 0.75 um.
+# grid
 SPLITS = [(0.30, 0.30), (0.30, 0.40), (0.30, 0.45), (0.35, 0.40)]
-# Feedback pair, each W in [0.30, 0.70] and L in [0.13, 0.50] um.
 MP5_CHOICES = [(0.30, 0.13), (0.50, 0.13), (0.50, 0.25), (0.70, 0.13), (0.70, 0.25), (0.70, 0.35)]
 MN6_CHOICES = [(0.30, 0.13), (0.30, 0.20), (0.30, 0.30), (0.50, 0.20)]
 
-EDGE = 50e-12          # input ramp time
-EDGE_START = 0.1e-9    # ramps start this long after the state starts
+EDGE = 50e-12
+EDGE_START = 0.1e-9
 L_MAIN = 0.13
-DELAY_NEAR_BEST = 0.05  # choice: smallest gate area within 5 % of the best ss -40 C delay
+MAX_SWING_LOSS_PCT = 2.0
+DELAY_NEAR_BEST = 0.05
+CHOICE_RULE = ("zero errors and swing loss under 2 % at every corner, Wn + Wp within the "
+               "row budget, then the smallest gate area whose ss_1p08V_m40C delay is within "
+               "5 % of the best such point")
 
 REF_BLOCK = """
 * kit reference adder, own drivers and loads
@@ -107,7 +86,6 @@ def tag_of(p):
 
 
 def euler_sequence():
-    """Fixed Eulerian circuit over the 56 ordered transitions of 8 states."""
     unused = {u: [v for v in range(8) if v != u] for u in range(8)}
     stack, out = [0], []
     while stack:
@@ -123,7 +101,6 @@ def euler_sequence():
 
 
 def bits(s):
-    """(A, B, CI) of a state number."""
     return (s >> 2) & 1, (s >> 1) & 1, s & 1
 
 
@@ -134,7 +111,7 @@ def expected(s):
 
 
 def pwl(seq, idx, vdd, period):
-    """Source PWL for input idx (0 = A, 1 = B, 2 = CI): the inverse of the cell value."""
+    # drive the inverse because the kit inverter sits between source and pin
     level = lambda s: vdd * (1 - bits(s)[idx])
     pts = [(0.0, level(seq[0]))]
     for k in range(1, len(seq)):
@@ -183,7 +160,6 @@ def read_wave(path):
 
 
 def value_at(t, y, tx, lo=0):
-    """Linear interpolation of y at time tx (t ascending)."""
     i = bisect.bisect_left(t, tx, lo)
     if i <= 0:
         return y[0]
@@ -207,11 +183,12 @@ def crossings(t, y, level, t_from, t_to):
 
 
 def measure(wave, prefix, seq, vdd, period):
-    """Errors, worst swing loss (%) and worst delay (ps) of one adder in a run."""
     t = wave["time"]
     sig = {k: wave["v(%s%s)" % (prefix, k)] for k in ("a", "b", "ci", "s", "co")}
     errors, swing, delay, missing, worst = 0, 0.0, 0.0, [], ""
     good = []
+
+    # sample both outputs at the end of every state
     for k, s in enumerate(seq):
         ts = (k + 1) * period
         exp = expected(s)
@@ -222,11 +199,12 @@ def measure(wave, prefix, seq, vdd, period):
             ok[o] = (v > 0.9 * vdd) if exp[o] else (v < 0.1 * vdd)
             errors += int(not ok[o])
         good.append(ok)
+
+    # time each output change from the earliest switching input
     for k in range(1, len(seq)):
         s, prev = seq[k], seq[k - 1]
         t_from, t_to = k * period, (k + 1) * period
         for o in ("s", "co"):
-            # a delay only where the output changes and both samples are right
             if expected(prev)[o] == expected(s)[o] or not (good[k][o] and good[k - 1][o]):
                 continue
             t_in = []
@@ -256,10 +234,14 @@ def run_one(job):
     write_deck(rundir, p, corner, period, ref, seq, tmax)
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     t0 = time.time()
+
+    # run ngspice
     with open(os.path.join(rundir, "ngspice.log"), "w") as log:
         rc = subprocess.call(["ngspice", "-b", "bench.sp"], cwd=rundir, env=env,
                              stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     wall = time.time() - t0
+
+    # check the run
     datafile = os.path.join(rundir, "wave.dat")
     if rc != 0:
         raise BenchError("ngspice failed (exit %d) in %s" % (rc, rundir))
@@ -269,6 +251,8 @@ def run_one(job):
     tstop = len(seq) * period
     if "time" not in wave or not wave["time"] or wave["time"][-1] < tstop * (1 - 1e-6):
         raise BenchError("run stopped short of %.3g s in %s" % (tstop, rundir))
+
+    # measure the cell and the reference
     res = {"tag": tag_of(p), "wn": p[0], "wp": p[1], "w5": p[2], "l5": p[3],
            "w6": p[4], "l6": p[5], "gate_area_um2": round(gate_area(p), 5),
            "corner": name, "period_ns": period * 1e9, "sim_s": round(wall, 1)}
@@ -288,70 +272,61 @@ def run_one(job):
     return res
 
 
-def choose(rows):
+def within_budget(wn, wp, budget):
+    return budget is None or wn + wp <= budget + 1e-9
+
+
+def choose(rows, budget=None):
     by_point = {}
     for r in rows:
         by_point.setdefault(r["tag"], []).append(r)
+
+    # summarise each point over its corners
     summary = []
     for tag, rs in sorted(by_point.items()):
-        ok = all(r["errors"] == 0 and r["swing_loss_pct"] < 2.0 for r in rs)
+        ok = all(r["errors"] == 0 and r["swing_loss_pct"] < MAX_SWING_LOSS_PCT for r in rs)
         d = {r["corner"]: r["delay_ps"] for r in rs}
-        summary.append({"tag": tag, "pass": ok, "gate_area_um2": rs[0]["gate_area_um2"],
+        summary.append({"tag": tag, "pass": ok,
+                        "within_row_budget": within_budget(rs[0]["wn"], rs[0]["wp"], budget),
+                        "gate_area_um2": rs[0]["gate_area_um2"],
                         "sizes": [rs[0][k] for k in ("wn", "wp", "w5", "l5", "w6", "l6")],
                         "delay_ps": d,
                         "worst_swing_loss_pct": max(r["swing_loss_pct"] for r in rs),
                         "errors": sum(r["errors"] for r in rs)})
-    passing = [s for s in summary if s["pass"] and SLOW_CORNER in s["delay_ps"]]
+
+    # apply the choice rule
+    eligible = [s for s in summary
+                if s["pass"] and s["within_row_budget"] and SLOW_CORNER in s["delay_ps"]]
     chosen = None
-    if passing:
-        best = min(s["delay_ps"][SLOW_CORNER] for s in passing)
-        near = [s for s in passing if s["delay_ps"][SLOW_CORNER] <= best * (1 + DELAY_NEAR_BEST)]
+    if eligible:
+        best = min(s["delay_ps"][SLOW_CORNER] for s in eligible)
+        near = [s for s in eligible if s["delay_ps"][SLOW_CORNER] <= best * (1 + DELAY_NEAR_BEST)]
         chosen = min(near, key=lambda s: (s["gate_area_um2"], s["delay_ps"][SLOW_CORNER]))
     return summary, chosen
 
 
-def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--out", default="build/sizing", help="folder for decks and results")
-    ap.add_argument("--jobs", type=int, default=6, help="ngspice processes at once (1..6)")
-    ap.add_argument("--period", type=float, default=5.0,
-                    help="ns per state for every corner but ss_1p08V_m40C")
-    ap.add_argument("--slow-period", type=float, default=20.0,
-                    help="ns per state at ss_1p08V_m40C")
-    ap.add_argument("--point", action="append",
-                    help="a point Wn,Wp,W5,L5,W6,L6 in um instead of the grid (repeatable)")
-    ap.add_argument("--corners", help="comma list of corner names (default all)")
-    ap.add_argument("--ref", action="store_true", help="add the kit reference adder")
-    ap.add_argument("--tmax", type=float, default=20.0, help="largest time step in ps")
-    ap.add_argument("--max-runs", type=int, default=1000, help="refuse more runs than this")
-    args = ap.parse_args()
+def read_results(path):
+    rows = []
+    with open(path, newline="") as f:
+        for raw in csv.DictReader(f):
+            row = {}
+            for key, text in raw.items():
+                for kind in (int, float):
+                    try:
+                        row[key] = kind(text)
+                        break
+                    except (TypeError, ValueError):
+                        row[key] = text
+            rows.append(row)
+    need = {"tag", "wn", "wp", "w5", "l5", "w6", "l6", "gate_area_um2", "corner",
+            "errors", "swing_loss_pct", "delay_ps"}
+    if not rows or need - set(rows[0]):
+        raise BenchError("%s has no rows or lacks columns %s"
+                         % (path, ", ".join(sorted(need - set(rows[0] if rows else {})))))
+    return rows
 
-    if not 1 <= args.jobs <= 6:
-        ap.error("--jobs must be 1..6")
-    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
-    if shutil.which("ngspice") is None:
-        raise SystemExit("ngspice not on PATH")
 
-    if args.point:
-        points = [tuple(float(x) for x in pt.split(",")) for pt in args.point]
-        if any(len(p) != 6 for p in points):
-            ap.error("--point needs six numbers")
-    else:
-        points = [(wn, wp) + f5 + f6 for wn, wp in SPLITS for f5 in MP5_CHOICES
-                  for f6 in MN6_CHOICES]
-    for p in points:
-        try:
-            check_point(p)
-        except BenchError as e:
-            ap.error(str(e))
-    corners = CORNERS
-    if args.corners:
-        want = args.corners.split(",")
-        corners = [c for c in CORNERS if c[0] in want]
-        if len(corners) != len(want):
-            ap.error("unknown corner in %s" % args.corners)
-
-    seq = euler_sequence()
+def simulate(args, points, corners, seq):
     jobs = []
     for p in points:
         for c in corners:
@@ -363,6 +338,7 @@ def main():
     print("fa14_sweep: %d points x %d corners = %d runs, %d at once, sequence %s"
           % (len(points), len(corners), len(jobs), args.jobs, "".join(map(str, seq))), flush=True)
 
+    # run the jobs and report each as it ends
     rows, failed = [], []
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futs = {pool.submit(run_one, j): j for j in jobs}
@@ -382,6 +358,7 @@ def main():
                   % (n, len(jobs), r["tag"], r["corner"], r["errors"], r["swing_loss_pct"],
                      r["delay_ps"], r["worst"], extra, r["sim_s"]), flush=True)
 
+    # write results.csv
     order = {c[0]: i for i, c in enumerate(CORNERS)}
     rows.sort(key=lambda r: (r["tag"], order[r["corner"]]))
     if rows:
@@ -392,16 +369,125 @@ def main():
             w = csv.DictWriter(f, fieldnames=keys)
             w.writeheader()
             w.writerows(rows)
-    summary, chosen = choose(rows)
+    return rows, failed, len(jobs)
+
+
+EPILOG = """\
+Each run walks a fixed Eulerian sequence of 57 input states, which covers all
+56 ordered transitions between the 8 states, with the cell behind kit
+sg13g2_inv_1 drivers and each output loading a kit sg13g2_inv_1 with 20 fF.
+Per run it records:
+  errors          samples of S or CO at the end of a state that are not above
+                  90 %% of VDD for a 1, or not below 10 %% of VDD for a 0
+  swing_loss_pct  largest share of VDD by which a sampled output misses its rail
+  delay_ps        worst delay from the 50 %% crossing of the earliest switching
+                  input at the cell pin to the last 50 %% crossing of each output
+                  that changes
+
+The choice rule takes %s.
+
+Without --point the script runs the full grid (96 points x 6 corners). Every
+ngspice process runs with one thread and no time limit, and --max-runs bounds
+the number of runs. The script writes OUT/results.csv and OUT/summary.json, and
+exits non-zero when ngspice fails, a run stops short of its end time, a measure
+is missing, or the --from-results file cannot be read.
+
+Examples, from the repository root (PDK_ROOT defaults to /opt/pdk):
+  %%(prog)s --out build/sizing/grid
+  %%(prog)s --from-results build/sizing/grid/results.csv --row-budget 0.72 \\
+      --out build/sizing/choice
+  %%(prog)s --out build/sizing/chosen --point 0.30,0.40,0.70,0.25,0.30,0.20 \\
+      --period 20 --ref
+""" % CHOICE_RULE.replace("%", "%%")
+
+
+def main():
+    ap = argparse.ArgumentParser(description="Schematic sizing sweep of bagel_fa14_1 in ngspice "
+                                 "over the IHP SG13G2 corners.", epilog=EPILOG,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--out", default="build/sizing", help="folder for decks and results")
+    ap.add_argument("--jobs", type=int, default=6, help="ngspice processes at once (1..6)")
+    ap.add_argument("--period", type=float, default=5.0,
+                    help="ns per state for every corner but ss_1p08V_m40C")
+    ap.add_argument("--slow-period", type=float, default=20.0,
+                    help="ns per state at ss_1p08V_m40C")
+    ap.add_argument("--point", action="append",
+                    help="a point Wn,Wp,W5,L5,W6,L6 in um instead of the grid (repeatable)")
+    ap.add_argument("--corners", help="comma list of corner names (default all)")
+    ap.add_argument("--ref", action="store_true", help="add the kit reference adder")
+    ap.add_argument("--tmax", type=float, default=20.0, help="largest time step in ps")
+    ap.add_argument("--max-runs", type=int, default=1000, help="refuse more runs than this")
+    ap.add_argument("--row-budget", type=float, metavar="UM",
+                    help="largest Wn + Wp that the layout takes; points above it stay in the "
+                    "results and the summary but are never chosen")
+    ap.add_argument("--from-results", metavar="CSV",
+                    help="skip simulation and apply the choice rule to an existing results.csv")
+    args = ap.parse_args()
+
+    if not 1 <= args.jobs <= 6:
+        ap.error("--jobs must be 1..6")
+    if args.row_budget is not None and args.row_budget <= 0:
+        ap.error("--row-budget must be positive")
+    seq = euler_sequence()
+
+    # read or simulate the rows
+    if args.from_results:
+        if not os.path.isfile(args.from_results):
+            ap.error("--from-results: no file %s" % args.from_results)
+        try:
+            rows = read_results(args.from_results)
+        except (BenchError, OSError, csv.Error) as e:
+            raise SystemExit("fa14_sweep: %s" % e)
+        failed, runs = [], len(rows)
+        os.makedirs(args.out, exist_ok=True)
+        print("fa14_sweep: read %d runs from %s" % (runs, args.from_results), flush=True)
+    else:
+        os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+        if shutil.which("ngspice") is None:
+            raise SystemExit("ngspice not on PATH")
+        if args.point:
+            points = [tuple(float(x) for x in pt.split(",")) for pt in args.point]
+            if any(len(p) != 6 for p in points):
+                ap.error("--point needs six numbers")
+        else:
+            points = [(wn, wp) + f5 + f6 for wn, wp in SPLITS for f5 in MP5_CHOICES
+                      for f6 in MN6_CHOICES]
+        for p in points:
+            try:
+                check_point(p)
+            except BenchError as e:
+                ap.error(str(e))
+        corners = CORNERS
+        if args.corners:
+            want = args.corners.split(",")
+            corners = [c for c in CORNERS if c[0] in want]
+            if len(corners) != len(want):
+                ap.error("unknown corner in %s" % args.corners)
+        rows, failed, runs = simulate(args, points, corners, seq)
+
+    # choose and write summary.json
+    summary, chosen = choose(rows, args.row_budget)
+    over = [s["tag"] for s in summary if not s["within_row_budget"]]
+    record = {"runs": runs, "failed": failed, "choice_rule": CHOICE_RULE,
+              "row_budget_um": args.row_budget, "over_row_budget": over,
+              "points": summary, "chosen": chosen, "sequence": seq}
+    if args.from_results:
+        record["from_results"] = os.path.abspath(args.from_results)
     with open(os.path.join(args.out, "summary.json"), "w") as f:
-        json.dump({"runs": len(jobs), "failed": failed, "points": summary, "chosen": chosen,
-                   "sequence": seq}, f, indent=1)
+        json.dump(record, f, indent=1)
+
+    # report the choice
     npass = sum(s["pass"] for s in summary)
     print("fa14_sweep: %d of %d points pass every corner run" % (npass, len(summary)))
+    if args.row_budget is not None:
+        print("fa14_sweep: %d points exceed the row budget Wn + Wp <= %.3f um and are not chosen"
+              % (len(over), args.row_budget))
     if chosen:
         print("fa14_sweep: chosen %s  Wn,Wp,W5,L5,W6,L6 = %s  gate area %.4f um2  delays(ps) %s"
               % (chosen["tag"], chosen["sizes"], chosen["gate_area_um2"],
                  json.dumps(chosen["delay_ps"])))
+    elif summary:
+        print("fa14_sweep: no point meets the choice rule")
     if failed:
         print("fa14_sweep: %d runs failed" % len(failed), file=sys.stderr)
         return 1

@@ -178,12 +178,16 @@ void Compactor::setup_rows() {
     chain_n0_.assign(chains, nrow_y0_);
     chain_p1_.assign(chains, prow_y1_);
     for (int chain = 0; chain < chains; ++chain) {
-        auto least = [&](Coord width) {
-            Coord offset = std::max(rules_.nm("Cnt.c"), snap_down((width - rules_.nm("Cnt.a")) / 2, 5));
-            return bottom_track_ + rules_.nm("M1.a") / 2 + rules_.nm("M1.b") + rules_.nm("M1.c1") - offset;
+        auto least = [&](Coord width, bool top) {
+            Coord size = rules_.nm("Cnt.a"), space = rules_.nm("Cnt.b");
+            Coord count = std::max<Coord>(1, (width - 2 * rules_.nm("Cnt.c") + space) / (size + space));
+            Coord stack = count * size + (count - 1) * space;
+            Coord below = snap_down((width - stack) / 2, 5);
+            Coord outer = top ? width - stack - below : below;
+            return bottom_track_ + rules_.nm("M1.a") / 2 + rules_.nm("M1.b") + rules_.nm("M1.c1") - outer;
         };
-        chain_n0_[chain] = std::max(nrow_y0_, least(chain_wn_[chain]));
-        chain_p1_[chain] = std::min(prow_y1_, height_ - least(chain_wp_[chain]));
+        chain_n0_[chain] = std::max(nrow_y0_, least(chain_wn_[chain], false));
+        chain_p1_[chain] = std::min(prow_y1_, height_ - least(chain_wp_[chain], true));
     }
 
     Coord nwell = row.get("nwell_y0");

@@ -13,27 +13,34 @@ bool parse_double(const std::string& text, double& value) {
     value = std::strtod(text.c_str(), &end);
     return end && *end == '\0' && !text.empty();
 }
+
+// Reads NAME VALUE rows with a fixed count of further fields; '#' starts a comment line
+std::map<std::string, double> read_rows(const std::string& path, const std::string& what, int extra_fields,
+                                        const std::string& form) {
+    std::ifstream file(path);
+    if (!file) throw Error(path + ": cannot open " + what);
+    std::map<std::string, double> rows;
+    std::string line;
+    for (int number = 1; std::getline(file, line); ++number) {
+        std::istringstream fields(line);
+        std::string name, value_text, field;
+        if (!(fields >> name) || name[0] == '#') continue;
+        int count = 0;
+        double value = 0;
+        bool good = static_cast<bool>(fields >> value_text) && parse_double(value_text, value);
+        while (fields >> field) ++count;
+        if (!good || count != extra_fields) throw Error(path + ":" + std::to_string(number) + ": expected '" + form + "'");
+        rows[name] = value;
+    }
+    if (rows.empty()) throw Error(path + ": no rows in the " + what);
+    return rows;
+}
 }  // namespace
 
 RuleTable RuleTable::load(const std::string& path) {
-    std::ifstream file(path);
-    if (!file) throw Error(path + ": cannot open rule table");
     RuleTable table;
     table.path_ = path;
-    std::string line;
-    int number = 0;
-    while (std::getline(file, line)) {
-        ++number;
-        if (line.empty() || line[0] == '#') continue;
-        std::istringstream fields(line);
-        std::string rule, value_text, layers, kind;
-        if (!(fields >> rule)) continue;
-        double value = 0;
-        if (!(fields >> value_text >> layers >> kind) || !parse_double(value_text, value))
-            throw Error(path + ":" + std::to_string(number) + ": expected 'rule value_um layers kind'");
-        table.values_[rule] = value;
-    }
-    if (table.values_.empty()) throw Error(path + ": no rules");
+    table.values_ = read_rows(path, "rule table", 2, "rule value_um layers kind");
     return table;
 }
 
@@ -50,22 +57,9 @@ double RuleTable::area_um2(const std::string& rule) const {
 }
 
 RowTemplate RowTemplate::load(const std::string& path) {
-    std::ifstream file(path);
-    if (!file) throw Error(path + ": cannot open row template");
     RowTemplate row;
     row.path_ = path;
-    std::string line;
-    int number = 0;
-    while (std::getline(file, line)) {
-        ++number;
-        if (line.empty() || line[0] == '#') continue;
-        std::istringstream fields(line);
-        std::string key, value_text, extra;
-        double value = 0;
-        if (!(fields >> key >> value_text) || !parse_double(value_text, value) || (fields >> extra))
-            throw Error(path + ":" + std::to_string(number) + ": expected 'key value_nm'");
-        row.values_[key] = static_cast<Coord>(std::llround(value));
-    }
+    for (auto& [key, value] : read_rows(path, "row template", 0, "key value_nm")) row.values_[key] = static_cast<Coord>(std::llround(value));
     return row;
 }
 

@@ -1,5 +1,7 @@
 // Compactor tests
 #include <algorithm>
+#include <fstream>
+#include <iterator>
 #include <limits>
 #include <set>
 
@@ -140,10 +142,13 @@ int main() {
     EXPECT_ERROR(compact(parse_stick_text(mux, "mux.stick"), tech), "cannot order nets");
 
     std::cout << "a channel too short for its levels\n";
-    std::string tall = pair_with("poly");
-    for (auto at = tall.find("wp=0.5"); at != std::string::npos; at = tall.find("wp=0.5")) tall.replace(at, 6, "wp=0.98");
-    for (auto at = tall.find("wn=0.4"); at != std::string::npos; at = tall.find("wn=0.4")) tall.replace(at, 6, "wn=0.70");
-    EXPECT_ERROR(compact(parse_stick_text(tall, "tall.stick"), tech), "nm too short at column");
+    std::ifstream source("cells/bagel_fa14_1/bagel_fa14_1.stick");
+    std::string tall((std::istreambuf_iterator<char>(source)), std::istreambuf_iterator<char>());
+    int widened = 0;
+    for (auto at = tall.find("wp=0.40 wn=0.30"); at != std::string::npos; at = tall.find("wp=0.40 wn=0.30"), ++widened)
+        tall.replace(at, 15, "wp=0.45 wn=0.30");
+    EXPECT(widened == 6, "six gates of bagel_fa14_1 widened");
+    EXPECT_ERROR(compact(parse_stick_text(tall, "tall.stick"), tech), "nm too short at column g6 for net CI");
 
     std::cout << "a width that crosses the NWell edge\n";
     std::string wide = pair_with("poly");

@@ -19,7 +19,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTH
 | `make test` | the core's ctest tests and the pytest tests |
 | `make signoff` | `signoff run signoff/bagel.toml` |
 | `bagel cell fa14 --drive 1 --out build/gds/bagel_fa14_1.gds` | one cell's GDS and LEF, through bagel-geo |
-| `bagel prim tgate --wn 0.5 --wp 0.8 --out build/tg.gds` | a primitive (tgate or mosstack) |
+| `bagel prim tgate --wn 0.5 --wp 0.8 --out build/tg.gds` | a primitive: tgate, mosstack (`--fingers N`), xpair (the cross-coupled pass pair) or tap (`--sites N`) |
 | `bagel-geo cell STICK --out GDS --lef LEF --shapes TSV` | the geometry core itself |
 | `$PYTHON_EXE scripts/measure_template.py --check` | measures the kit's row again and compares it with `core/template/sg13g2_row.tsv` |
 | `$PYTHON_EXE scripts/pin_access.py --lef LEF --cell CELL` | places the cell at seven consecutive sites in OpenROAD and looks for an access point on every pin |
@@ -30,7 +30,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTH
 |---|---|---|---|---|
 | bagel_fa14_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 14 | 12 sites (5.76 um) | drawn; DRC, LVS, extraction, LEF, abutment and originality pass |
 
-The width was measured by `signoff run signoff/bagel.toml --only drc,lvs,pex,lef,original,abutment`, whose lef item reads a size of 5.76 by 3.78 um. The kit reference adder (two sg13g2_xor2_1, one sg13g2_a21o_1 and one sg13g2_and2_1) takes 28 sites. Timing views, benches and the other cells of the plan are not built yet. Each one stands in `signoff/pending` with its reason.
+The width was measured by `signoff run signoff/bagel.toml --only drc,lvs,pex,lef,original,abutment`, whose lef item reads a size of 5.76 by 3.78 um. Note that the sign-off's figure bagel_fa14_1.width_um is taken over the bounding box, which includes the NWell's 0.24 um overhang on each side, so it reads 6.24 um. The transistor sizes and the sweep that chose them are in `doc/fa14_sizing.md`. The kit reference adder (two sg13g2_xor2_1, one sg13g2_a21o_1 and one sg13g2_and2_1) takes 28 sites. Timing views, benches and the other cells of the plan are not built yet. Each one stands in `signoff/pending` with its reason.
 
 ## How a cell is drawn
 
@@ -43,6 +43,8 @@ A cell is written as a stick diagram in `cells/CELL/CELL.stick` next to its sche
 | `wire top NET m1 TERMINALS` | a Metal1 track between the PMOS row and the VDD rail (`bottom`: between the NMOS row and VSS) |
 | `wire channel NET poly TERMINALS` | a poly jumper in the channel, which may pass under the Metal1 straps of other nets |
 | `wire channel NET m1 TERMINALS [span=A..B] [pin]` | a Metal1 track in the channel; `pin` makes it the pin bar |
+
+The rows sit between two outer Metal1 tracks, one under each rail, which carry the nets that must pass the output straps (H and HN in bagel_fa14_1). Note that the channel between the rows must hold every channel wire, so the device widths and the channel share the height of the cell. When a stick asks for more, bagel-geo reports how many nanometres the channel lacks and at which column.
 
 bagel-geo places the columns at the least x that the rule table allows (a longest path over every spacing rule between the shapes of two columns), assigns the channel wires to levels with a constrained left-edge algorithm, splits wires into doglegs where the vertical constraints form a cycle, and rounds the width up to whole sites. It fails with the names of the nets that it cannot place. Before it writes anything, it checks its own layout for connectivity (one piece a net, one net a piece) and for the spacing rules that it uses.
 
