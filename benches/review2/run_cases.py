@@ -53,10 +53,9 @@ CHAIN_COLUMNS = ["time", "a", "b", "ci", "s", "co", "h", "hn",
 DRIVERS = [("inv_1", "driver_inv1.sp"), ("nor4_1", "driver_nor4.sp"), ("nand4_1", "driver_nand4.sp")]
 DRIVER_COLUMNS = ["time", "ina", "a", "b", "ci", "s", "co", "h", "hn"]
 
-# Besides the drawn sizes, run the strongest feedback pair that the sizing limits allow
-# (W up to 0.70 um, L down to 0.13 um) and, for the chain only, the MP5 sizes of the sizing grid,
-# since the sizing sweep may still enlarge MP5 and MN6.
-# name, device sizes that replace the drawn ones, cases
+# Run the strongest feedback pair that the sizing limits allow (W up to 0.70 um, L down to 0.13 um)
+# and, for the chain only, the MP5 sizes of the sizing grid, because the sizes are not frozen yet.
+# name, sizes that replace the drawn ones, cases
 VARIANTS = [("drawn", None, "25"), ("strong_feedback", {"MP5": (0.70, 0.13), "MN6": (0.70, 0.13)}, "25")]
 for width, gate in [(0.40, 0.13), (0.50, 0.13), (0.50, 0.25), (0.70, 0.13), (0.70, 0.25), (0.70, 0.35)]:
     VARIANTS.append(("mp5_%03dx%03d" % (round(width * 1000), round(gate * 1000)), {"MP5": (width, gate)}, "2"))
@@ -112,7 +111,7 @@ def size_summary(sizes):
     for name, w, length in sizes:
         groups.setdefault((name[:2], w, length), []).append(name)
     parts = []
-    for (kind, w, length), names in sorted(groups.items(), key=lambda g: int(g[1][0][2:])):
+    for (_, w, length), names in sorted(groups.items(), key=lambda g: int(g[1][0][2:])):
         parts.append("%s %.2f/%.2f" % (",".join(names), w, length))
     return "; ".join(parts)
 
@@ -217,12 +216,16 @@ def simulate(rundir, deck, corner, cell_text, sources, columns, states):
 def run_chain(job):
     variant, name, deck, sink, fixed, corner, cell_text, outdir = job
     _, vdd, _ = CORNERS[corner]
-    seconds = []
+
+    # Work out both cells in every state
+    stages = []
     for a, b, ci in CHAIN_SEQUENCE:
         first = adder(a, b, ci)
         pins = dict(fixed)
         pins[sink] = first["s"]
-        seconds.append((first, pins, adder(pins["a"], pins["b"], pins["ci"])))
+        stages.append((first, pins, adder(pins["a"], pins["b"], pins["ci"])))
+
+    # Simulate
     sources = {
         "ina": ramp([s[0] for s in CHAIN_SEQUENCE], vdd),
         "inb": ramp([s[1] for s in CHAIN_SEQUENCE], vdd),
@@ -236,14 +239,15 @@ def run_chain(job):
 
     # Sample the outputs at the end of every state
     settled = []
-    for k, (first, pins, second) in enumerate(seconds):
+    for k, (first, pins, second) in enumerate(stages):
         end = (k + 1) * PERIOD
         settled.append({out: is_right(value_at(t, wave[out + "2"], end), second[out], vdd)
                         for out in ("s", "co")})
 
+    # Measure the falling and the rising state
     rows = []
     for k in (1, 2):
-        first, pins, second = seconds[k]
+        first, pins, second = stages[k]
         end = (k + 1) * PERIOD
         sink_level = value_at(t, wave[sink + "2"], end)
         hn_level = value_at(t, wave["hn2"], end)
@@ -251,12 +255,16 @@ def run_chain(job):
                "sink": sink.upper() + "'", "sink_v": round(sink_level, 3) + 0.0,
                "sink_ok": is_right(sink_level, pins[sink], vdd),
                "hn2_expected": second["hn"], "hn2_v": round(hn_level, 3) + 0.0,
-               "hn2_ok": is_right(hn_level, second["hn"], vdd), "errors": 0, "sim_s": round(wall, 1)}
+               "hn2_ok": is_right(hn_level, second["hn"], vdd),
+               "hn2_drift_mv": round(1e3 * abs(hn_level - value_at(t, wave["hn2"], end - PERIOD / 2)), 1),
+               "errors": 0, "sim_s": round(wall, 1)}
         edge = crossings(t, wave["a"], vdd / 2, k * PERIOD, end)
         if not edge:
             raise BenchError("no A edge in state %d of %s" % (k, rundir))
+
+        # Time S of the first cell
         row["s1_delay_ps"] = ""
-        if all(is_right(value_at(t, wave["s"], (j + 1) * PERIOD), seconds[j][0]["s"], vdd) for j in (k - 1, k)):
+        if all(is_right(value_at(t, wave["s"], (j + 1) * PERIOD), stages[j][0]["s"], vdd) for j in (k - 1, k)):
             cross = crossings(t, wave["s"], vdd / 2, k * PERIOD, end)
             if not cross:
                 raise BenchError("no S crossing in state %d of %s" % (k, rundir))
@@ -265,21 +273,26 @@ def run_chain(job):
         # Time HN' from the A edge until it last enters its 10 % or 90 % band
         row["hn2_settle_ps"] = ""
         hn_before = value_at(t, wave["hn2"], k * PERIOD)
-        if second["hn"] != seconds[k - 1][2]["hn"] and is_right(hn_before, 1 - second["hn"], vdd):
+        if second["hn"] != stages[k - 1][2]["hn"] and is_right(hn_before, 1 - second["hn"], vdd):
             band = crossings(t, wave["hn2"], (0.9 if second["hn"] else 0.1) * vdd, k * PERIOD, end)
             if band and row["hn2_ok"]:
                 row["hn2_settle_ps"] = round(1e12 * (band[-1] - edge[0]), 1)
+
+        # Check and time S and CO of the second cell
         for out in ("s", "co"):
             level = value_at(t, wave[out + "2"], end)
             ok = is_right(level, second[out], vdd)
             row["errors"] += int(not ok)
             row[out + "2_v"] = round(level, 3) + 0.0
+            row[out + "2_ok"] = ok
             row[out + "2_delay_ps"] = ""
-            if second[out] != seconds[k - 1][2][out] and ok and settled[k - 1][out]:
+            if second[out] != stages[k - 1][2][out] and ok and settled[k - 1][out]:
                 cross = crossings(t, wave[out + "2"], vdd / 2, k * PERIOD, end)
                 if not cross:
                     raise BenchError("no %s' crossing in state %d of %s" % (out.upper(), k, rundir))
                 row[out + "2_delay_ps"] = round(1e12 * (cross[-1] - edge[0]), 1)
+
+        # Check the first cell
         for out in ("s", "co"):
             level = value_at(t, wave[out], end)
             row["errors"] += int(not is_right(level, first[out], vdd))
@@ -290,12 +303,15 @@ def run_chain(job):
 def run_driver(job):
     variant, driver, deck, corner, cell_text, outdir = job
     _, vdd, _ = CORNERS[corner]
+
+    # Simulate
     states = euler_sequence()
     sources = {node: ramp([s[i] for s in states], vdd) for i, node in enumerate(("ina", "inb", "inci"))}
     rundir = os.path.join(outdir, variant, "driver", driver, corner)
     wave, vdd, wall = simulate(rundir, deck, corner, cell_text, sources, DRIVER_COLUMNS, states)
     t = wave["time"]
 
+    # Sample A, S and CO at the end of every state
     errors, a_errors, a_high, a_low = 0, 0, vdd, 0.0
     good = []
     for k, state in enumerate(states):
@@ -311,6 +327,7 @@ def run_driver(job):
         errors += sum(not v for v in ok.values())
         good.append(ok)
 
+    # Time every output edge from the first input edge at the cell
     delay, worst, a_delay = 0.0, "", 0.0
     for k in range(1, len(states)):
         before, after = states[k - 1], states[k]
@@ -341,6 +358,63 @@ def run_driver(job):
              "worst": worst, "sim_s": round(wall, 1)}]
 
 
+def chain_cell(row, out):
+    if row[out + "2_delay_ps"] != "":
+        return "%.0f" % row[out + "2_delay_ps"]
+    if not row[out + "2_ok"]:
+        return "wrong (%.2f V)" % row[out + "2_v"]
+    return "stays"
+
+
+def chain_tables(rows):
+    lines = []
+    by_key = {(r["variant"], r["run"], r["corner"], r["edge"]): r for r in rows}
+    shown = ["s_to_a_ci0", "s_to_b_ci0", "s_to_ci"]
+    lines += ["Chain with the drawn sizes (CI' = 0 where S drives A' or B'), delays in ps from A of the first cell", "",
+              "| corner | S drives | A falls: pin (V) | HN' (V) | S (ps) | S' (ps) | CO' (ps) "
+              "| A rises: S (ps) | S' (ps) | CO' (ps) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        for run in shown:
+            fall, rise = by_key.get(("drawn", run, corner, "A fall")), by_key.get(("drawn", run, corner, "A rise"))
+            if not fall or not rise:
+                continue
+            lines.append("| %s | %s | %.2f | %.2f | %s | %s | %s | %s | %s | %s |" % (
+                corner, fall["sink"], fall["sink_v"], fall["hn2_v"], fall["s1_delay_ps"] or "-",
+                chain_cell(fall, "s"), chain_cell(fall, "co"), rise["s1_delay_ps"] or "-",
+                chain_cell(rise, "s"), chain_cell(rise, "co")))
+    variants = [v[0] for v in VARIANTS if any(r["variant"] == v[0] for r in rows)]
+    lines += ["", "Highest A' or B' level (V) after A falls, every chain run; ok means every sample right", "",
+              "| sizes | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for variant in variants:
+        cells = []
+        for corner in CORNERS:
+            mine = [r for r in rows if r["variant"] == variant and r["corner"] == corner]
+            if not mine:
+                cells.append("")
+                continue
+            level = max(r["sink_v"] for r in mine if r["edge"] == "A fall" and r["run"] != "s_to_ci")
+            errors = sum(r["errors"] for r in mine)
+            cells.append("ok" if errors == 0 else "%d errors, %.2f" % (errors, level))
+        lines.append("| %s | %s |" % (variant, " | ".join(cells)))
+    return lines
+
+
+def driver_tables(rows):
+    lines = []
+    for variant in dict.fromkeys(r["variant"] for r in rows):
+        lines += ["", "Exhaustive run, sizes %s, delays in ps" % variant, "",
+                  "| corner | driver of A | errors | A high, lowest (V) | A low, highest (V) "
+                  "| driver delay (ps) | worst delay (ps) | worst arc |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for r in rows:
+            if r["variant"] == variant:
+                lines.append("| %s | %s | %d | %.3f | %.3f | %.0f | %.0f | %s |" % (
+                    r["corner"], r["driver"], r["errors"], r["a_high_min_v"], r["a_low_max_v"],
+                    r["a_pin_delay_ps"], r["delay_ps"], r["worst"]))
+    return lines
+
+
 def write_csv(path, rows):
     with open(path, "w", newline="") as f:
         writer = csv.DictWriter(f, fieldnames=list(rows[0].keys()))
@@ -360,7 +434,7 @@ def main():
     if shutil.which("ngspice") is None:
         raise SystemExit("ngspice not on PATH")
 
-    # Read the schematic once, so every run of this call uses the same sizes
+    # Read the schematic once for every run
     outdir = os.path.abspath(args.out)
     os.makedirs(outdir, exist_ok=True)
     schematic, digest = read_schematic()
@@ -389,7 +463,7 @@ def main():
                                  "%s driver %s %s" % (variant, driver, corner)))
     print("run_cases: %d runs, %d at once" % (len(jobs), args.jobs), flush=True)
 
-    # Run them
+    # Run
     start = time.time()
     chain_rows, driver_rows, failed = [], [], []
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -427,8 +501,14 @@ def main():
     if driver_rows:
         driver_rows.sort(key=lambda r: (variant_order[r["variant"]], corner_order[r["corner"]], driver_order[r["driver"]]))
         write_csv(os.path.join(outdir, "driver.csv"), driver_rows)
-    with open(os.path.join(outdir, "sizes.txt"), "w") as f:
-        f.write("%s sha256 %s\n%s\n" % (os.path.relpath(CDL, ROOT), digest, "\n".join(size_lines)))
+    summary = ["%s sha256 %s, W/L in um" % (os.path.relpath(CDL, ROOT), digest), ""]
+    summary += ["- " + line for line in size_lines]
+    if chain_rows:
+        summary += [""] + chain_tables(chain_rows)
+    if driver_rows:
+        summary += driver_tables(driver_rows)
+    with open(os.path.join(outdir, "summary.md"), "w") as f:
+        f.write("\n".join(summary) + "\n")
 
     # Warn when the schematic changed under the runs
     if read_schematic()[1] != digest:

@@ -28,7 +28,7 @@ CORNERS = [
 ]
 SLOW_CORNER = "ss_1p08V_m40C"
 
-# grid
+# sweep grid
 SPLITS = [(0.30, 0.30), (0.30, 0.40), (0.30, 0.45), (0.35, 0.40)]
 MP5_CHOICES = [(0.30, 0.13), (0.50, 0.13), (0.50, 0.25), (0.70, 0.13), (0.70, 0.25), (0.70, 0.35)]
 MN6_CHOICES = [(0.30, 0.13), (0.30, 0.20), (0.30, 0.30), (0.50, 0.20)]
@@ -38,9 +38,9 @@ EDGE_START = 0.1e-9
 L_MAIN = 0.13
 MAX_SWING_LOSS_PCT = 2.0
 DELAY_NEAR_BEST = 0.05
-CHOICE_RULE = ("zero errors and swing loss under 2 % at every corner, Wn + Wp within the "
-               "row budget, then the smallest gate area whose ss_1p08V_m40C delay is within "
-               "5 % of the best such point")
+CHOICE_RULE = ("zero errors and swing loss under %g %% at every corner, Wn + Wp within the "
+               "row budget, then the smallest gate area whose %s delay is within %g %% of the "
+               "best such point" % (MAX_SWING_LOSS_PCT, SLOW_CORNER, 100 * DELAY_NEAR_BEST))
 
 REF_BLOCK = """
 * kit reference adder, own drivers and loads
@@ -86,6 +86,7 @@ def tag_of(p):
 
 
 def euler_sequence():
+    # walk every ordered transition once
     unused = {u: [v for v in range(8) if v != u] for u in range(8)}
     stack, out = [0], []
     while stack:
@@ -111,7 +112,8 @@ def expected(s):
 
 
 def pwl(seq, idx, vdd, period):
-    # drive the inverse because the kit inverter sits between source and pin
+    # Drive the inverse of the cell value, because a kit inverter sits between
+    # each source and its cell pin.
     level = lambda s: vdd * (1 - bits(s)[idx])
     pts = [(0.0, level(seq[0]))]
     for k in range(1, len(seq)):
@@ -281,7 +283,7 @@ def choose(rows, budget=None):
     for r in rows:
         by_point.setdefault(r["tag"], []).append(r)
 
-    # summarise each point over its corners
+    # summarize each point over its corners
     summary = []
     for tag, rs in sorted(by_point.items()):
         ok = all(r["errors"] == 0 and r["swing_loss_pct"] < MAX_SWING_LOSS_PCT for r in rs)
@@ -384,21 +386,24 @@ Per run it records:
                   input at the cell pin to the last 50 %% crossing of each output
                   that changes
 
-The choice rule takes %s.
+The choice rule keeps the points with zero errors and under 2 %% swing loss at
+every corner and with Wn + Wp within --row-budget. Among them it takes the
+smallest gate area whose ss_1p08V_m40C delay is within 5 %% of the best.
 
 Without --point the script runs the full grid (96 points x 6 corners). Every
 ngspice process runs with one thread and no time limit, and --max-runs bounds
-the number of runs. The script writes OUT/results.csv and OUT/summary.json, and
-exits non-zero when ngspice fails, a run stops short of its end time, a measure
-is missing, or the --from-results file cannot be read.
+the number of runs. A sweep writes OUT/results.csv and OUT/summary.json, and
+--from-results writes only OUT/summary.json. The script exits non-zero when
+ngspice fails, a run stops short of its end time, a measure is missing, or the
+--from-results file cannot be read.
 
 Examples, from the repository root (PDK_ROOT defaults to /opt/pdk):
-  %%(prog)s --out build/sizing/grid
-  %%(prog)s --from-results build/sizing/grid/results.csv --row-budget 0.72 \\
+  %(prog)s --out build/sizing/grid
+  %(prog)s --from-results build/sizing/grid/results.csv --row-budget 0.72 \\
       --out build/sizing/choice
-  %%(prog)s --out build/sizing/chosen --point 0.30,0.40,0.70,0.25,0.30,0.20 \\
+  %(prog)s --out build/sizing/chosen --point 0.30,0.40,0.70,0.25,0.30,0.20 \\
       --period 20 --ref
-""" % CHOICE_RULE.replace("%", "%%")
+"""
 
 
 def main():
@@ -418,12 +423,13 @@ def main():
     ap.add_argument("--tmax", type=float, default=20.0, help="largest time step in ps")
     ap.add_argument("--max-runs", type=int, default=1000, help="refuse more runs than this")
     ap.add_argument("--row-budget", type=float, metavar="UM",
-                    help="largest Wn + Wp that the layout takes; points above it stay in the "
-                    "results and the summary but are never chosen")
+                    help="largest Wn + Wp that the layout takes (default none); points above it "
+                    "stay in the results and the summary but are never chosen")
     ap.add_argument("--from-results", metavar="CSV",
                     help="skip simulation and apply the choice rule to an existing results.csv")
     args = ap.parse_args()
 
+    # check the options
     if not 1 <= args.jobs <= 6:
         ap.error("--jobs must be 1..6")
     if args.row_budget is not None and args.row_budget <= 0:
@@ -445,6 +451,7 @@ def main():
         os.environ.setdefault("PDK_ROOT", "/opt/pdk")
         if shutil.which("ngspice") is None:
             raise SystemExit("ngspice not on PATH")
+        # build the points and corners
         if args.point:
             points = [tuple(float(x) for x in pt.split(",")) for pt in args.point]
             if any(len(p) != 6 for p in points):
@@ -486,8 +493,6 @@ def main():
         print("fa14_sweep: chosen %s  Wn,Wp,W5,L5,W6,L6 = %s  gate area %.4f um2  delays(ps) %s"
               % (chosen["tag"], chosen["sizes"], chosen["gate_area_um2"],
                  json.dumps(chosen["delay_ps"])))
-    elif summary:
-        print("fa14_sweep: no point meets the choice rule")
     if failed:
         print("fa14_sweep: %d runs failed" % len(failed), file=sys.stderr)
         return 1
