@@ -41,7 +41,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - major
      - The platform's Metal2 tracks lie every 0.42 um against the 0.48 um site, so a narrow vertical pin meets an on-track Via1 in only about one placement of seven.
      - Layer directions and pitches are read from the technology LEF and the platform's make_tracks.tcl, and every signal pin is a horizontal Metal1 bar at least 0.63 um long.
-     - tests/test_pin_access.py places bagel_fa14_1 at seven consecutive site positions in OpenROAD and finds an access point on every pin, and an on-track one with ``--on-track``. Pin bars are 0.21 um tall (a Via1 and its enclosure), because the first 0.16 um bars lost their on-track access in five of the seven phases.
+     - tests/test_pin_access.py places bagel_fa14_1 at seven consecutive site positions in OpenROAD, upright and mirrored (MY), and finds an on-track access point on every pin. Pin bars are 0.29 um tall, as tall as an upright Via1 pad, because 0.16 um bars lost their on-track access in some phases and 0.21 um bars in one.
    * - 5
      - CI budget on a 2-core machine
      - critical

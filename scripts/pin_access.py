@@ -107,7 +107,7 @@ def probe(argv):
     import odb
     from openroad import Design, Tech
 
-    tech_lef, kit_lef, cell_lef, cell, positions, tracks, bottom, top = argv
+    tech_lef, kit_lef, cell_lef, cell, positions, tracks, bottom, top, orient = argv
     positions = int(positions)
 
     # Read the kit and the cell
@@ -184,8 +184,8 @@ def probe(argv):
 
         # Place a fixed instance
         inst = odb.dbInst.create(block, master, name)
-        inst.setOrient("R0")
-        inst.setOrigin(x, site_height)
+        inst.setOrient(orient)
+        inst.setLocation(x, site_height)
         inst.setPlacementStatus("FIRM")
         for mterm in pins:
             net = odb.dbNet.create(block, f"{name}_{mterm.getName()}")
@@ -202,6 +202,7 @@ def probe(argv):
             count = counts.get(point.getMPin().getMTerm().getName())
             if count is None:
                 fail(f"access point on unconnected pin {point.getMPin().getMTerm().getName()}")
+            # access points lie in the placed frame, from the instance's lower left corner
             count[0] += 1
             count[1] += x + point.getPoint()[0] in track_set
         return counts
@@ -298,7 +299,7 @@ class Records:
             raise ValueError(kind)
 
 
-def check(lef, cell, positions):
+def check(lef, cell, positions, orient="R0"):
     # Find the kit, platform and cell
     tech_lef, kit_lef = kit_lefs()
     tracks, config = platform_files()
@@ -315,11 +316,11 @@ def check(lef, cell, positions):
         raise PinAccessError("openroad not found on PATH")
 
     # Run the probe in OpenROAD
-    print(f"pin_access: {cell} from {lef}, {positions} site offsets, routing {bottom}-{top}")
+    print(f"pin_access: {cell} from {lef}, {positions} site offsets, orientation {orient}, routing {bottom}-{top}")
     command = [
         openroad, "-python", "-exit", "-no_init", "-no_splash", "-threads", "1",
         str(Path(__file__).resolve()), "--probe",
-        str(tech_lef), str(kit_lef), str(lef.resolve()), cell, str(positions), str(tracks), bottom, top,
+        str(tech_lef), str(kit_lef), str(lef.resolve()), cell, str(positions), str(tracks), bottom, top, orient,
     ]
     print("pin_access: " + " ".join(command))
     records = Records()
@@ -362,12 +363,13 @@ def main(argv=None):
     parser.add_argument("--cell", required=True, help="cell (MACRO) name")
     parser.add_argument("--positions", type=int, default=7, help="consecutive site offsets to place (default 7)")
     parser.add_argument("--on-track", action="store_true", help="count only access points on a Metal2 track")
+    parser.add_argument("--orient", choices=("R0", "MY"), default="R0", help="placement orientation (default R0)")
     args = parser.parse_args(argv)
     if args.positions < 1:
         parser.error("--positions must be at least 1")
 
     try:
-        rows, grid = check(args.lef, args.cell, args.positions)
+        rows, grid = check(args.lef, args.cell, args.positions, args.orient)
     except PinAccessError as error:
         print(f"pin_access: error: {error}", file=sys.stderr)
         return 2
@@ -377,7 +379,7 @@ def main(argv=None):
     if failures:
         print(f"FAIL {args.cell}: {failures} of {len(rows)} pin placements lack {kind}")
         return 1
-    print(f"PASS {args.cell}: every signal pin has {kind} at all {args.positions} site offsets")
+    print(f"PASS {args.cell}: every signal pin has {kind} at all {args.positions} site offsets in {args.orient}")
     return 0
 
 

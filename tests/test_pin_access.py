@@ -178,3 +178,14 @@ def test_bagel_fa14_1_on_track():
     assert BAGEL_LEF.is_file(), f"{BAGEL_LEF.relative_to(ROOT)} is missing"
     result, rows = run(BAGEL_LEF, "bagel_fa14_1", "--on-track")
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_bagel_fa14_1_mirrored_on_track():
+    assert BAGEL_LEF.is_file(), f"{BAGEL_LEF.relative_to(ROOT)} is missing"
+    result, rows = run(BAGEL_LEF, "bagel_fa14_1", "--on-track", "--orient", "MY")
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_unknown_orientation_fails():
+    result, _ = run(BAGEL_LEF, "bagel_fa14_1", "--orient", "R90")
+    assert result.returncode == 2

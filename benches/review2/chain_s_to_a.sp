@@ -6,7 +6,7 @@ bagel_fa14_1 chain, S of the first cell into A of the second
 .include bagel_fa14_1.inc
 .include stimulus.inc
 
-* KLU and abstol 100 pA, because the default settings can stop at an input edge with "timestep too small"
+* KLU and abstol 100 pA, as in the sizing bench
 .option klu abstol=1e-10
 
 VDD vdd 0 {vdd}

@@ -6,13 +6,12 @@ bagel_fa14_1 with A behind sg13g2_nand4_1
 .include bagel_fa14_1.inc
 .include stimulus.inc
 
-* KLU and abstol 100 pA, because the default settings can stop at an input edge with "timestep too small"
+* KLU and abstol 100 pA, as in the sizing bench
 .option klu abstol=1e-10
 
 VDD vdd 0 {vdd}
 
-* driver of A
-* Drive input D of the NAND, whose NMOS sits at VSS, so a falling output discharges the whole series stack.
+* Drive the NAND on input D, whose NMOS sits at VSS, so that a falling output discharges the whole series stack.
 XDA a vdd vdd vdd ina vdd 0 sg13g2_nand4_1
 
 * B and CI behind inverters

@@ -6,13 +6,12 @@ bagel_fa14_1 with A behind sg13g2_nor4_1
 .include bagel_fa14_1.inc
 .include stimulus.inc
 
-* KLU and abstol 100 pA, because the default settings can stop at an input edge with "timestep too small"
+* KLU and abstol 100 pA, as in the sizing bench
 .option klu abstol=1e-10
 
 VDD vdd 0 {vdd}
 
-* driver of A
-* Drive input A of the NOR, whose PMOS sits at VDD, so a rising output charges the whole series stack.
+* Drive the NOR on input A, whose PMOS sits at VDD, so that a rising output charges the whole series stack.
 XDA a ina 0 0 0 vdd 0 sg13g2_nor4_1
 
 * B and CI behind inverters

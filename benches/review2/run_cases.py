@@ -54,10 +54,10 @@ DRIVERS = [("inv_1", "driver_inv1.sp"), ("nor4_1", "driver_nor4.sp"), ("nand4_1"
 DRIVER_COLUMNS = ["time", "ina", "a", "b", "ci", "s", "co", "h", "hn"]
 
 # Run the strongest feedback pair that the sizing limits allow (W up to 0.70 um, L down to 0.13 um)
-# and, for the chain only, the MP5 sizes of the sizing grid, because the sizes are not frozen yet.
+# and, for the chain only, the MP5 sizes of the sizing grid plus 0.40/0.13, because the sizes are not frozen yet.
 # name, sizes that replace the drawn ones, cases
 VARIANTS = [("drawn", None, "25"), ("strong_feedback", {"MP5": (0.70, 0.13), "MN6": (0.70, 0.13)}, "25")]
-for width, gate in [(0.40, 0.13), (0.50, 0.13), (0.50, 0.25), (0.70, 0.13), (0.70, 0.25), (0.70, 0.35)]:
+for width, gate in [(0.30, 0.13), (0.40, 0.13), (0.50, 0.13), (0.50, 0.25), (0.70, 0.13), (0.70, 0.25), (0.70, 0.35)]:
     VARIANTS.append(("mp5_%03dx%03d" % (round(width * 1000), round(gate * 1000)), {"MP5": (width, gate)}, "2"))
 
 
@@ -109,7 +109,8 @@ def cell_subcircuit(text, override=None):
 def size_summary(sizes):
     groups = {}
     for name, w, length in sizes:
-        groups.setdefault((name[:2], w, length), []).append(name)
+        kind = name if name in ("MP5", "MN6") else name[:2]
+        groups.setdefault((kind, w, length), []).append(name)
     parts = []
     for (_, w, length), names in sorted(groups.items(), key=lambda g: int(g[1][0][2:])):
         parts.append("%s %.2f/%.2f" % (",".join(names), w, length))
@@ -358,6 +359,10 @@ def run_driver(job):
              "worst": worst, "sim_s": round(wall, 1)}]
 
 
+def first_cell(row):
+    return "-" if row["s1_delay_ps"] == "" else "%.0f" % row["s1_delay_ps"]
+
+
 def chain_cell(row, out):
     if row[out + "2_delay_ps"] != "":
         return "%.0f" % row[out + "2_delay_ps"]
@@ -380,8 +385,8 @@ def chain_tables(rows):
             if not fall or not rise:
                 continue
             lines.append("| %s | %s | %.2f | %.2f | %s | %s | %s | %s | %s | %s |" % (
-                corner, fall["sink"], fall["sink_v"], fall["hn2_v"], fall["s1_delay_ps"] or "-",
-                chain_cell(fall, "s"), chain_cell(fall, "co"), rise["s1_delay_ps"] or "-",
+                corner, fall["sink"], fall["sink_v"], fall["hn2_v"], first_cell(fall),
+                chain_cell(fall, "s"), chain_cell(fall, "co"), first_cell(rise),
                 chain_cell(rise, "s"), chain_cell(rise, "co")))
     variants = [v[0] for v in VARIANTS if any(r["variant"] == v[0] for r in rows)]
     lines += ["", "Highest A' or B' level (V) after A falls, every chain run; ok means every sample right", "",

@@ -98,9 +98,10 @@ private:
 };
 
 Extent Compactor::wire_extent(const Wire& wire) const {
-    // pin bars take a Via1 with its enclosure, so the router's via pad stays inside them
+    // pin bars are as tall as an upright Via1 pad (V1.c1 ends above and below), so a via fits
+    // anywhere along the bar with only V1.c at its sides
     if (wire.layer == WireLayer::Metal1 && wire.pin) {
-        Coord half = std::max(rules_.nm("M1.a"), rules_.nm("V1.a") + 2 * rules_.nm("V1.c")) / 2;
+        Coord half = std::max(rules_.nm("M1.a"), rules_.nm("V1.a") + 2 * rules_.nm("V1.c1")) / 2;
         return {half, half};
     }
     if (wire.layer == WireLayer::Metal1) return {rules_.nm("M1.a") / 2, rules_.nm("M1.a") / 2};
