@@ -70,33 +70,33 @@ Severity is critical where the plan could not work as written, major where a sta
 Second review
 -------------
 
-A second review of the plan gave five cases that no part of the plan answers yet. Each stands in ``signoff/pending`` under a key that begins with ``review2/``.
+A second review of the plan gave five cases, found by reading and not by simulation. Each was run on the schematic where a simulation could show it. The runs are described in doc/review2_cases.md and doc/fa14_sizing.md.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 46 14 36
+   :widths: 4 32 30 34
 
    * - No.
      - Case
-     - Status
-     - Part that will take it
+     - Finding
+     - Status and the part that takes it
    * - 1
      - Liberty has no corner at ss, 1.08 V and -40 C, although the adder is far slower there than at the slow corner.
-     - open
-     - The characteriser, with a slow and cold corner
+     - Holds. The sizing sweep gives a worst delay of 4994 ps at ss, 1.08 V and -40 C against 1091 ps at ss, 1.08 V and 125 C.
+     - Open, in ``signoff/pending`` as review2/cold_liberty_corner. The characteriser must write a corner at ss, 1.08 V and -40 C for the BAGEL cells, and a block must be timed with it next to the kit's slow corner.
    * - 2
-     - The chain limit is measured only from CO into CI, but it applies to S driving A or B as well.
-     - not built yet
-     - The driver_fa14_1 bench, with a chain case of S into A
+     - The chain limit is measured from CO into CI only, but S also drives A or B of the next adder.
+     - Held for the first sizing (MP5 0.70/0.25). S into A or B stalled at a middle level at ss, ff and fs at -40 C, because MN4, MN10 and MN4' in series could not beat MP5 of the next cell.
+     - Fixed. MP5 is now 0.60/0.30, chosen by the sizing sweep with the two-cell chain as a pass condition. The row fa14_1_chain_into_ab of signoff/bagel.toml runs the chain bench benches/chain_fa14_1.sp on the extracted netlists at both corners, at -40 C and 125 C.
    * - 3
-     - Liberty times legal chains of pass stages optimistically.
-     - open
-     - The driver_fa14_1 bench's chain cases, compared with a static timing run of the same chain
+     - Liberty times legal chains of pass stages optimistically, and the driver bench ignores delay.
+     - Not simulated. No Liberty exists yet.
+     - Not built yet, in ``signoff/pending`` as review2/pass_chain_timing. The driver bench must compare each allowed chain's simulated delay, driver included, with the sum of its Liberty arcs, and the limit is shortened until they agree within the arcs tolerance.
    * - 4
-     - max_capacitance cannot limit the number of pass stages in a chain.
-     - open
-     - The datasheet's pass-stage rule and the restoring stages of the blocks
+     - max_capacitance cannot limit the number of pass stages.
+     - Holds for the plan as written, because one pin capacitance is the same on every carry net of a chain.
+     - Not built yet, in ``signoff/pending`` as review2/max_capacitance_stages. The project makes no such claim. A netlist check that counts successive pass stages must come with the blocks, and pass-output cells are marked dont_use for synthesis.
    * - 5
      - The required driver is found with inverters only, while weaker drive-1 gates such as sg13g2_nor4_1 may drive the inputs.
-     - not built yet
-     - The driver_fa14_1 bench, with the weakest drive-1 kit gates as drivers
+     - Does not hold for bagel_fa14_1 as sized. Behind sg13g2_nor4_1 and sg13g2_nand4_1 on A, the pin reaches its rail and S and CO are right at all eight corners of the runs.
+     - The driver_fa14_1 bench must keep the case as a row, with the weakest drive-1 kit gates as drivers (review2/weak_gate_drivers in ``signoff/pending``).

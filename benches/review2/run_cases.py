@@ -2,21 +2,22 @@
 """Review cases 2 and 5 of bagel_fa14_1"""
 
 import argparse
-import bisect
 import csv
 import hashlib
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 
+from fa14_sim import (CHAINS as SIZING_CHAINS, PERIOD, BenchError, adder, chain_failures, crossings,
+                      euler_states, is_right, ramp, run_chain as simulate_chain, simulate, state_bits,
+                      value_at)
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 CDL = os.path.join(ROOT, "cells", "bagel_fa14_1", "bagel_fa14_1.cdl")
-KIT = "ihp-sg13g2"
 
 # name, .lib section, VDD, temperature
 CORNERS = {
@@ -33,41 +34,22 @@ CORNERS = {
 CHAIN_CORNERS = list(CORNERS)
 DRIVER_CORNERS = list(CORNERS)
 
-PERIOD = 20e-9
-EDGE = 50e-12
-EDGE_START = 0.1e-9
-
-# chain runs: name, deck, pin of the second cell that S drives, fixed values of its other pins
-CHAINS = [
-    ("s_to_a_ci0", "chain_s_to_a.sp", "a", {"b": 1, "ci": 0}),
-    ("s_to_a_ci1", "chain_s_to_a.sp", "a", {"b": 1, "ci": 1}),
-    ("s_to_b_ci0", "chain_s_to_b.sp", "b", {"a": 1, "ci": 0}),
-    ("s_to_b_ci1", "chain_s_to_b.sp", "b", {"a": 1, "ci": 1}),
-    ("s_to_ci", "chain_s_to_ci.sp", "ci", {"a": 1, "b": 0}),
+# chain runs: the sizing sweep's four, CI' = 1 with the other pin at 1, and S into CI'
+CHAINS = SIZING_CHAINS + [
+    ("s_to_a_b1_ci1", "a", {"b": 1, "ci": 1}),
+    ("s_to_b_a1_ci1", "b", {"a": 1, "ci": 1}),
+    ("s_to_ci", "ci", {"a": 1, "b": 0}),
 ]
-# first cell: A = B = CI = 1, then A falls, then A rises
-CHAIN_SEQUENCE = [(1, 1, 1), (0, 1, 1), (1, 1, 1)]
-CHAIN_COLUMNS = ["time", "a", "b", "ci", "s", "co", "h", "hn",
-                 "a2", "b2", "ci2", "s2", "co2", "h2", "hn2"]
 
 DRIVERS = [("inv_1", "driver_inv1.sp"), ("nor4_1", "driver_nor4.sp"), ("nand4_1", "driver_nand4.sp")]
 DRIVER_COLUMNS = ["time", "ina", "a", "b", "ci", "s", "co", "h", "hn"]
 
 # Run the strongest feedback pair that the sizing limits allow (W up to 0.70 um, L down to 0.13 um)
-# and, for the chain only, the MP5 sizes of the sizing grid plus 0.40/0.13, because the sizes are not frozen yet.
+# and, for the chain only, a range of MP5 sizes that includes the sizes before this review (0.70/0.25).
 # name, sizes that replace the drawn ones, cases
 VARIANTS = [("drawn", None, "25"), ("strong_feedback", {"MP5": (0.70, 0.13), "MN6": (0.70, 0.13)}, "25")]
 for width, gate in [(0.30, 0.13), (0.40, 0.13), (0.50, 0.13), (0.50, 0.25), (0.70, 0.13), (0.70, 0.25), (0.70, 0.35)]:
     VARIANTS.append(("mp5_%03dx%03d" % (round(width * 1000), round(gate * 1000)), {"MP5": (width, gate)}, "2"))
-
-
-class BenchError(Exception):
-    pass
-
-
-def adder(a, b, ci):
-    h = a ^ b
-    return {"h": h, "hn": 1 - h, "s": h ^ ci, "co": ci if h else a}
 
 
 def read_schematic():
@@ -117,188 +99,15 @@ def size_summary(sizes):
     return "; ".join(parts)
 
 
-def ramp(levels, vdd):
-    """PWL text of an inverting driver's source for a list of cell-pin values, one per state."""
-    points = [(0.0, vdd * (1 - levels[0]))]
-    for k in range(1, len(levels)):
-        if levels[k] != levels[k - 1]:
-            start = k * PERIOD + EDGE_START
-            points.append((start, vdd * (1 - levels[k - 1])))
-            points.append((start + EDGE, vdd * (1 - levels[k])))
-    return "PWL(%s)" % " ".join("%.6g %.6g" % p for p in points)
-
-
-def euler_sequence():
-    """Fixed Eulerian circuit over the 56 ordered transitions of the 8 states of A, B, CI."""
-    unused = {u: [v for v in range(8) if v != u] for u in range(8)}
-    stack, order = [0], []
-    while stack:
-        u = stack[-1]
-        if unused[u]:
-            stack.append(unused[u].pop(0))
-        else:
-            order.append(stack.pop())
-    order.reverse()
-    assert len(order) == 57 and len(set(zip(order, order[1:]))) == 56
-    return [((s >> 2) & 1, (s >> 1) & 1, s & 1) for s in order]
-
-
-def read_wave(path, columns):
-    data = [[] for _ in columns]
-    with open(path) as f:
-        f.readline()
-        for line in f:
-            values = line.split()
-            if len(values) != len(columns):
-                raise BenchError("%s: %d columns, expected %d" % (path, len(values), len(columns)))
-            for column, value in zip(data, values):
-                column.append(float(value))
-    return dict(zip(columns, data))
-
-
-def value_at(t, y, when):
-    i = bisect.bisect_left(t, when)
-    if i <= 0:
-        return y[0]
-    if i >= len(t):
-        return y[-1]
-    t0, t1 = t[i - 1], t[i]
-    return y[i - 1] + (y[i] - y[i - 1]) * (when - t0) / (t1 - t0) if t1 > t0 else y[i]
-
-
-def crossings(t, y, level, start, stop):
-    found = []
-    for i in range(max(1, bisect.bisect_left(t, start)), min(bisect.bisect_right(t, stop) + 1, len(t))):
-        y0, y1 = y[i - 1] - level, y[i] - level
-        if (y0 < 0 <= y1) or (y0 > 0 >= y1):
-            tc = t[i - 1] + (t[i] - t[i - 1]) * (-y0) / (y1 - y0) if y1 != y0 else t[i]
-            if start <= tc <= stop:
-                found.append(tc)
-    return found
-
-
-def is_right(v, bit, vdd):
-    return v > 0.9 * vdd if bit else v < 0.1 * vdd
-
-
-def simulate(rundir, deck, corner, cell_text, sources, columns, states):
-    lib, vdd, temp = CORNERS[corner]
-    os.makedirs(rundir, exist_ok=True)
-    shutil.copy(os.path.join(HERE, deck), os.path.join(rundir, deck))
-    shutil.copy(os.path.join(os.environ["PDK_ROOT"], KIT, "libs.tech", "ngspice", ".spiceinit"),
-                os.path.join(rundir, ".spiceinit"))
-    with open(os.path.join(rundir, "corner.inc"), "w") as f:
-        f.write("* corner %s\n.lib cornerMOSlv.lib %s\n.temp %g\n.param vdd=%g\n" % (corner, lib, temp, vdd))
-    with open(os.path.join(rundir, "bagel_fa14_1.inc"), "w") as f:
-        f.write(cell_text)
-    with open(os.path.join(rundir, "stimulus.inc"), "w") as f:
-        for node, text in sources.items():
-            f.write("V%s %s 0 %s\n" % (node.upper(), node, text))
-
-    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    wave_path = os.path.join(rundir, "wave.dat")
-    if os.path.exists(wave_path):
-        os.remove(wave_path)
-    start = time.time()
-    with open(os.path.join(rundir, "ngspice.log"), "w") as log:
-        code = subprocess.call(["ngspice", "-b", deck], cwd=rundir, env=env, stdout=log,
-                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    wall = time.time() - start
-    if code != 0:
-        raise BenchError("ngspice exit %d in %s" % (code, rundir))
-    if not os.path.exists(wave_path):
-        raise BenchError("no wave.dat in %s" % rundir)
-    wave = read_wave(wave_path, columns)
-    if not wave["time"] or wave["time"][-1] < len(states) * PERIOD * (1 - 1e-6):
-        raise BenchError("run stopped short in %s" % rundir)
-    return wave, vdd, wall
+def corner_of(name):
+    return (name,) + CORNERS[name]
 
 
 def run_chain(job):
-    variant, name, deck, sink, fixed, corner, cell_text, outdir = job
-    _, vdd, _ = CORNERS[corner]
-
-    # Work out both cells in every state
-    stages = []
-    for a, b, ci in CHAIN_SEQUENCE:
-        first = adder(a, b, ci)
-        pins = dict(fixed)
-        pins[sink] = first["s"]
-        stages.append((first, pins, adder(pins["a"], pins["b"], pins["ci"])))
-
-    # Simulate
-    sources = {
-        "ina": ramp([s[0] for s in CHAIN_SEQUENCE], vdd),
-        "inb": ramp([s[1] for s in CHAIN_SEQUENCE], vdd),
-        "inci": ramp([s[2] for s in CHAIN_SEQUENCE], vdd),
-    }
-    for pin in ("a", "b", "ci"):
-        sources["in%s2" % pin] = "DC %g" % (vdd * (1 - fixed.get(pin, 0)))
+    variant, name, sink, fixed, corner, cell_text, outdir = job
     rundir = os.path.join(outdir, variant, "chain", name, corner)
-    wave, vdd, wall = simulate(rundir, deck, corner, cell_text, sources, CHAIN_COLUMNS, CHAIN_SEQUENCE)
-    t = wave["time"]
-
-    # Sample the outputs at the end of every state
-    settled = []
-    for k, (first, pins, second) in enumerate(stages):
-        end = (k + 1) * PERIOD
-        settled.append({out: is_right(value_at(t, wave[out + "2"], end), second[out], vdd)
-                        for out in ("s", "co")})
-
-    # Measure the falling and the rising state
-    rows = []
-    for k in (1, 2):
-        first, pins, second = stages[k]
-        end = (k + 1) * PERIOD
-        sink_level = value_at(t, wave[sink + "2"], end)
-        hn_level = value_at(t, wave["hn2"], end)
-        row = {"variant": variant, "run": name, "corner": corner, "edge": "A fall" if k == 1 else "A rise",
-               "sink": sink.upper() + "'", "sink_v": round(sink_level, 3) + 0.0,
-               "sink_ok": is_right(sink_level, pins[sink], vdd),
-               "hn2_expected": second["hn"], "hn2_v": round(hn_level, 3) + 0.0,
-               "hn2_ok": is_right(hn_level, second["hn"], vdd),
-               "hn2_drift_mv": round(1e3 * abs(hn_level - value_at(t, wave["hn2"], end - PERIOD / 2)), 1),
-               "errors": 0, "sim_s": round(wall, 1)}
-        edge = crossings(t, wave["a"], vdd / 2, k * PERIOD, end)
-        if not edge:
-            raise BenchError("no A edge in state %d of %s" % (k, rundir))
-
-        # Time S of the first cell
-        row["s1_delay_ps"] = ""
-        if all(is_right(value_at(t, wave["s"], (j + 1) * PERIOD), stages[j][0]["s"], vdd) for j in (k - 1, k)):
-            cross = crossings(t, wave["s"], vdd / 2, k * PERIOD, end)
-            if not cross:
-                raise BenchError("no S crossing in state %d of %s" % (k, rundir))
-            row["s1_delay_ps"] = round(1e12 * (cross[-1] - edge[0]), 1)
-
-        # Time HN' from the A edge until it last enters its 10 % or 90 % band
-        row["hn2_settle_ps"] = ""
-        hn_before = value_at(t, wave["hn2"], k * PERIOD)
-        if second["hn"] != stages[k - 1][2]["hn"] and is_right(hn_before, 1 - second["hn"], vdd):
-            band = crossings(t, wave["hn2"], (0.9 if second["hn"] else 0.1) * vdd, k * PERIOD, end)
-            if band and row["hn2_ok"]:
-                row["hn2_settle_ps"] = round(1e12 * (band[-1] - edge[0]), 1)
-
-        # Check and time S and CO of the second cell
-        for out in ("s", "co"):
-            level = value_at(t, wave[out + "2"], end)
-            ok = is_right(level, second[out], vdd)
-            row["errors"] += int(not ok)
-            row[out + "2_v"] = round(level, 3) + 0.0
-            row[out + "2_ok"] = ok
-            row[out + "2_delay_ps"] = ""
-            if second[out] != stages[k - 1][2][out] and ok and settled[k - 1][out]:
-                cross = crossings(t, wave[out + "2"], vdd / 2, k * PERIOD, end)
-                if not cross:
-                    raise BenchError("no %s' crossing in state %d of %s" % (out.upper(), k, rundir))
-                row[out + "2_delay_ps"] = round(1e12 * (cross[-1] - edge[0]), 1)
-
-        # Check the first cell
-        for out in ("s", "co"):
-            level = value_at(t, wave[out], end)
-            row["errors"] += int(not is_right(level, first[out], vdd))
-        rows.append(row)
-    return rows
+    rows = simulate_chain(rundir, corner_of(corner), cell_text, sink, fixed)
+    return [dict({"variant": variant, "run": name, "corner": corner}, **row) for row in rows]
 
 
 def run_driver(job):
@@ -306,10 +115,11 @@ def run_driver(job):
     _, vdd, _ = CORNERS[corner]
 
     # Simulate
-    states = euler_sequence()
+    states = [state_bits(s) for s in euler_states()]
     sources = {node: ramp([s[i] for s in states], vdd) for i, node in enumerate(("ina", "inb", "inci"))}
     rundir = os.path.join(outdir, variant, "driver", driver, corner)
-    wave, vdd, wall = simulate(rundir, deck, corner, cell_text, sources, DRIVER_COLUMNS, states)
+    wave, wall = simulate(rundir, deck, corner_of(corner), cell_text, sources, DRIVER_COLUMNS,
+                          len(states) * PERIOD)
     t = wave["time"]
 
     # Sample A, S and CO at the end of every state
@@ -374,22 +184,21 @@ def chain_cell(row, out):
 def chain_tables(rows):
     lines = []
     by_key = {(r["variant"], r["run"], r["corner"], r["edge"]): r for r in rows}
-    shown = ["s_to_a_ci0", "s_to_b_ci0", "s_to_ci"]
-    lines += ["Chain with the drawn sizes (CI' = 0 where S drives A' or B'), delays in ps from A of the first cell", "",
-              "| corner | S drives | A falls: pin (V) | HN' (V) | S (ps) | S' (ps) | CO' (ps) "
-              "| A rises: S (ps) | S' (ps) | CO' (ps) |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+    lines += ["Chain with the drawn sizes, levels at the end of each state, delays in ps from A of the first cell", "",
+              "| corner | run | A falls: pin (V) | HN' (V) | S (ps) | S' (ps) | CO' (ps) "
+              "| A rises: pin (V) | HN' (V) | S (ps) | S' (ps) | CO' (ps) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
-        for run in shown:
+        for run, _, _ in CHAINS:
             fall, rise = by_key.get(("drawn", run, corner, "A fall")), by_key.get(("drawn", run, corner, "A rise"))
             if not fall or not rise:
                 continue
-            lines.append("| %s | %s | %.2f | %.2f | %s | %s | %s | %s | %s | %s |" % (
-                corner, fall["sink"], fall["sink_v"], fall["hn2_v"], first_cell(fall),
-                chain_cell(fall, "s"), chain_cell(fall, "co"), first_cell(rise),
-                chain_cell(rise, "s"), chain_cell(rise, "co")))
+            lines.append("| %s | %s | %s |" % (corner, run, " | ".join(
+                "%.2f | %.2f | %s | %s | %s" % (r["sink_v"], r["hn2_v"], first_cell(r),
+                                               chain_cell(r, "s"), chain_cell(r, "co")) for r in (fall, rise))))
     variants = [v[0] for v in VARIANTS if any(r["variant"] == v[0] for r in rows)]
-    lines += ["", "Highest A' or B' level (V) after A falls, every chain run; ok means every sample right", "",
+    lines += ["", "Failed samples over every chain run (wrong S, CO, S', CO' or a pin of the second cell off its "
+              "rail) and the pin level furthest from its rail; ok means every sample right", "",
               "| sizes | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     for variant in variants:
         cells = []
@@ -398,9 +207,10 @@ def chain_tables(rows):
             if not mine:
                 cells.append("")
                 continue
-            level = max(r["sink_v"] for r in mine if r["edge"] == "A fall" and r["run"] != "s_to_ci")
-            errors = sum(r["errors"] for r in mine)
-            cells.append("ok" if errors == 0 else "%d errors, %.2f" % (errors, level))
+            failures = sum(chain_failures(r) for r in mine)
+            rail = {"A fall": 0.0, "A rise": corner_of(corner)[2]}
+            worst = max(mine, key=lambda r: abs(r["sink_v"] - rail[r["edge"]]))
+            cells.append("ok" if failures == 0 else "%d failed, %.2f" % (failures, worst["sink_v"]))
         lines.append("| %s | %s |" % (variant, " | ".join(cells)))
     return lines
 
@@ -457,9 +267,9 @@ def main():
     for variant, _, cases in VARIANTS:
         cell_text = cells[variant]
         if args.case in ("2", "all") and "2" in cases:
-            for name, deck, sink, fixed in CHAINS:
+            for name, sink, fixed in CHAINS:
                 for corner in CHAIN_CORNERS:
-                    jobs.append((run_chain, (variant, name, deck, sink, fixed, corner, cell_text, outdir),
+                    jobs.append((run_chain, (variant, name, sink, fixed, corner, cell_text, outdir),
                                  "%s chain %s %s" % (variant, name, corner)))
         if args.case in ("5", "all") and "5" in cases:
             for driver, deck in DRIVERS:
@@ -490,9 +300,9 @@ def main():
             else:
                 chain_rows += rows
                 print("[%d/%d] %s %s" % (n, len(jobs), label, "  ".join(
-                    "%s: %s'=%.3f V HN'=%.3f V S' %s CO' %s ps errors=%d" % (
+                    "%s: %s'=%.3f V HN'=%.3f V S' %s CO' %s ps failed=%d" % (
                         r["edge"], r["sink"][:-1], r["sink_v"], r["hn2_v"], r["s2_delay_ps"] or "-",
-                        r["co2_delay_ps"] or "-", r["errors"]) for r in rows)) + " %.0f s" % rows[0]["sim_s"], flush=True)
+                        r["co2_delay_ps"] or "-", chain_failures(r)) for r in rows)) + " %.0f s" % rows[0]["sim_s"], flush=True)
     wall = time.time() - start
 
     # Write the tables

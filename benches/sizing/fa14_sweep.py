@@ -2,20 +2,23 @@
 # bagel_fa14_1 sizing sweep
 
 import argparse
-import bisect
 import csv
 import json
 import os
 import shutil
 import string
-import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+
+# shared chain and wave code of benches/review2
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "review2"))
+from fa14_sim import (CHAINS, BenchError, adder, chain_failures, copy_spiceinit, crossings,
+                      euler_states, ramp, read_wave, run_chain, run_ngspice, state_bits, value_at)
+
 TEMPLATE = os.path.join(HERE, "fa14_bench.sp.tpl")
-KIT = "ihp-sg13g2"
+CELL_TEMPLATE = os.path.join(HERE, "fa14_cell.sp.tpl")
 
 # name, .lib section, VDD, temperature
 CORNERS = [
@@ -30,17 +33,19 @@ SLOW_CORNER = "ss_1p08V_m40C"
 
 # sweep grid
 SPLITS = [(0.30, 0.30), (0.30, 0.40), (0.30, 0.45), (0.35, 0.40)]
-MP5_CHOICES = [(0.30, 0.13), (0.50, 0.13), (0.50, 0.25), (0.70, 0.13), (0.70, 0.25), (0.70, 0.35)]
+MP5_CHOICES = [(0.30, 0.13), (0.50, 0.13), (0.50, 0.25), (0.60, 0.25), (0.60, 0.30), (0.70, 0.13),
+               (0.70, 0.25), (0.70, 0.35), (0.70, 0.40), (0.70, 0.50)]
 MN6_CHOICES = [(0.30, 0.13), (0.30, 0.20), (0.30, 0.30), (0.50, 0.20)]
 
-EDGE = 50e-12
-EDGE_START = 0.1e-9
 L_MAIN = 0.13
 MAX_SWING_LOSS_PCT = 2.0
 DELAY_NEAR_BEST = 0.05
 CHOICE_RULE = ("zero errors and swing loss under %g %% at every corner, Wn + Wp within the "
                "row budget, then the smallest gate area whose %s delay is within %g %% of the "
                "best such point" % (MAX_SWING_LOSS_PCT, SLOW_CORNER, 100 * DELAY_NEAR_BEST))
+CHAIN_RULE = ("every chain run (%s) at every corner with S, CO, S', CO' right and the pins "
+              "of the second cell at their rails at the end of each state"
+              % ", ".join(c[0] for c in CHAINS))
 
 REF_BLOCK = """
 * kit reference adder, own drivers and loads
@@ -85,103 +90,36 @@ def tag_of(p):
     return "n%03d_p%03d_f%03dx%03d_k%03dx%03d" % tuple(round(x * 1000) for x in p)
 
 
-def euler_sequence():
-    # walk every ordered transition once
-    unused = {u: [v for v in range(8) if v != u] for u in range(8)}
-    stack, out = [0], []
-    while stack:
-        u = stack[-1]
-        if unused[u]:
-            stack.append(unused[u].pop(0))
-        else:
-            out.append(stack.pop())
-    seq = out[::-1]
-    pairs = set(zip(seq, seq[1:]))
-    assert len(seq) == 57 and len(pairs) == 56
-    return seq
-
-
-def bits(s):
-    return (s >> 2) & 1, (s >> 1) & 1, s & 1
-
-
 def expected(s):
-    a, b, ci = bits(s)
-    h = a ^ b
-    return {"s": h ^ ci, "co": ci if h else a}
+    return adder(*state_bits(s))
 
 
-def pwl(seq, idx, vdd, period):
-    # Drive the inverse of the cell value, because a kit inverter sits between
-    # each source and its cell pin.
-    level = lambda s: vdd * (1 - bits(s)[idx])
-    pts = [(0.0, level(seq[0]))]
-    for k in range(1, len(seq)):
-        old, new = level(seq[k - 1]), level(seq[k])
-        if old != new:
-            t0 = k * period + EDGE_START
-            pts.append((t0, old))
-            pts.append((t0 + EDGE, new))
-    return " ".join("%.6g %.6g" % p for p in pts)
+def cell_text(p):
+    wn, wp, w5, l5, w6, l6 = p
+    with open(CELL_TEMPLATE) as f:
+        tpl = string.Template(f.read())
+    return tpl.substitute(tag=tag_of(p), wn="%.3f" % wn, wp="%.3f" % wp, w5="%.3f" % w5, l5="%.3f" % l5,
+                          w6="%.3f" % w6, l6="%.3f" % l6)
 
 
 def write_deck(rundir, p, corner, period, ref, seq, tmax):
     name, lib, vdd, temp = corner
-    wn, wp, w5, l5, w6, l6 = p
     with open(TEMPLATE) as f:
         tpl = string.Template(f.read())
     vectors = ["v(a)", "v(b)", "v(ci)", "v(s)", "v(co)"]
     if ref:
         vectors += ["v(ra)", "v(rb)", "v(rci)", "v(rs)", "v(rco)"]
+    levels = [[state_bits(s)[idx] for s in seq] for idx in range(3)]
     deck = tpl.substitute(
-        tag=tag_of(p), corner=name, mos_lib=lib, temp=temp, vdd=vdd,
-        wn="%.3f" % wn, wp="%.3f" % wp, w5="%.3f" % w5, l5="%.3f" % l5,
-        w6="%.3f" % w6, l6="%.3f" % l6,
-        pwl_a=pwl(seq, 0, vdd, period), pwl_b=pwl(seq, 1, vdd, period),
-        pwl_ci=pwl(seq, 2, vdd, period),
+        tag=tag_of(p), corner=name, mos_lib=lib, temp=temp, vdd=vdd, cell=cell_text(p),
+        pwl_a=ramp(levels[0], vdd, period), pwl_b=ramp(levels[1], vdd, period),
+        pwl_ci=ramp(levels[2], vdd, period),
         ref_block=REF_BLOCK if ref else "",
         tstep="5p", tstop="%.6g" % (len(seq) * period), tmax="%gp" % tmax,
         datafile="wave.dat", vectors=" ".join(vectors))
     with open(os.path.join(rundir, "bench.sp"), "w") as f:
         f.write(deck)
-    shutil.copy(os.path.join(os.environ["PDK_ROOT"], KIT, "libs.tech", "ngspice", ".spiceinit"),
-                os.path.join(rundir, ".spiceinit"))
-
-
-def read_wave(path):
-    with open(path) as f:
-        header = f.readline().split()
-        cols = [[] for _ in header]
-        for line in f:
-            vals = line.split()
-            if len(vals) != len(header):
-                continue
-            for c, v in zip(cols, vals):
-                c.append(float(v))
-    return {h.lower(): c for h, c in zip(header, cols)}
-
-
-def value_at(t, y, tx, lo=0):
-    i = bisect.bisect_left(t, tx, lo)
-    if i <= 0:
-        return y[0]
-    if i >= len(t):
-        return y[-1]
-    t0, t1 = t[i - 1], t[i]
-    return y[i - 1] + (y[i] - y[i - 1]) * (tx - t0) / (t1 - t0) if t1 > t0 else y[i]
-
-
-def crossings(t, y, level, t_from, t_to):
-    i0 = max(1, bisect.bisect_left(t, t_from))
-    i1 = bisect.bisect_right(t, t_to)
-    out = []
-    for i in range(i0, min(i1 + 1, len(t))):
-        y0, y1 = y[i - 1] - level, y[i] - level
-        if (y0 < 0 <= y1) or (y0 > 0 >= y1):
-            tc = t[i - 1] + (t[i] - t[i - 1]) * (-y0) / (y1 - y0) if y1 != y0 else t[i]
-            if t_from <= tc <= t_to:
-                out.append(tc)
-    return out
+    copy_spiceinit(rundir)
 
 
 def measure(wave, prefix, seq, vdd, period):
@@ -211,7 +149,7 @@ def measure(wave, prefix, seq, vdd, period):
                 continue
             t_in = []
             for idx, name in enumerate(("a", "b", "ci")):
-                if bits(prev)[idx] != bits(s)[idx]:
+                if state_bits(prev)[idx] != state_bits(s)[idx]:
                     c = crossings(t, sig[name], vdd / 2, t_from, t_to)
                     if not c:
                         missing.append("%s%s edge in state %d" % (prefix, name, k))
@@ -234,19 +172,12 @@ def run_one(job):
     rundir = os.path.join(outdir, "runs", tag_of(p), name)
     os.makedirs(rundir, exist_ok=True)
     write_deck(rundir, p, corner, period, ref, seq, tmax)
-    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    t0 = time.time()
-
-    # run ngspice
-    with open(os.path.join(rundir, "ngspice.log"), "w") as log:
-        rc = subprocess.call(["ngspice", "-b", "bench.sp"], cwd=rundir, env=env,
-                             stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    wall = time.time() - t0
+    datafile = os.path.join(rundir, "wave.dat")
+    if os.path.exists(datafile):
+        os.remove(datafile)
+    wall = run_ngspice(rundir, "bench.sp")
 
     # check the run
-    datafile = os.path.join(rundir, "wave.dat")
-    if rc != 0:
-        raise BenchError("ngspice failed (exit %d) in %s" % (rc, rundir))
     if not os.path.exists(datafile):
         raise BenchError("ngspice wrote no data in %s" % rundir)
     wave = read_wave(datafile)
@@ -274,27 +205,59 @@ def run_one(job):
     return res
 
 
+def run_chain_job(job):
+    p, corner, run, sink, fixed, outdir = job
+    rundir = os.path.join(outdir, "runs", tag_of(p), corner[0], "chain_" + run)
+    rows = run_chain(rundir, corner, cell_text(p), sink, fixed, keep_wave=False)
+    head = {"tag": tag_of(p), "wn": p[0], "wp": p[1], "w5": p[2], "l5": p[3], "w6": p[4], "l6": p[5],
+            "gate_area_um2": round(gate_area(p), 5), "corner": corner[0], "run": run}
+    return [dict(head, failed=chain_failures(row), **row) for row in rows]
+
+
 def within_budget(wn, wp, budget):
     return budget is None or wn + wp <= budget + 1e-9
 
 
-def choose(rows, budget=None):
-    by_point = {}
+def chain_verdict(rows, corners):
+    # A chain run that is missing from the rows counts as failed.
+    failed_corners, failures, delays = [], 0, {}
+    for corner in corners:
+        mine = [r for r in rows if r["corner"] == corner]
+        failures += sum(r["failed"] for r in mine)
+        complete = {(r["run"], r["edge"]) for r in mine} >= {(c[0], e) for c in CHAINS
+                                                               for e in ("A fall", "A rise")}
+        if not complete or any(r["failed"] for r in mine):
+            failed_corners.append(corner)
+        times = [r[k] for r in mine for k in ("s2_delay_ps", "co2_delay_ps") if r[k] != ""]
+        if times:
+            delays[corner] = max(times)
+    return {"chain_pass": not failed_corners, "chain_failures": failures,
+            "chain_failed_corners": failed_corners, "chain_delay_ps": delays}
+
+
+def choose(rows, budget=None, chain_rows=None):
+    by_point, chain_by_point = {}, {}
     for r in rows:
         by_point.setdefault(r["tag"], []).append(r)
+    for r in chain_rows or []:
+        chain_by_point.setdefault(r["tag"], []).append(r)
 
     # summarize each point over its corners
     summary = []
     for tag, rs in sorted(by_point.items()):
         ok = all(r["errors"] == 0 and r["swing_loss_pct"] < MAX_SWING_LOSS_PCT for r in rs)
         d = {r["corner"]: r["delay_ps"] for r in rs}
-        summary.append({"tag": tag, "pass": ok,
-                        "within_row_budget": within_budget(rs[0]["wn"], rs[0]["wp"], budget),
-                        "gate_area_um2": rs[0]["gate_area_um2"],
-                        "sizes": [rs[0][k] for k in ("wn", "wp", "w5", "l5", "w6", "l6")],
-                        "delay_ps": d,
-                        "worst_swing_loss_pct": max(r["swing_loss_pct"] for r in rs),
-                        "errors": sum(r["errors"] for r in rs)})
+        point = {"tag": tag, "pass": ok, "single_pass": ok,
+                 "within_row_budget": within_budget(rs[0]["wn"], rs[0]["wp"], budget),
+                 "gate_area_um2": rs[0]["gate_area_um2"],
+                 "sizes": [rs[0][k] for k in ("wn", "wp", "w5", "l5", "w6", "l6")],
+                 "delay_ps": d,
+                 "worst_swing_loss_pct": max(r["swing_loss_pct"] for r in rs),
+                 "errors": sum(r["errors"] for r in rs)}
+        if chain_rows is not None:
+            point.update(chain_verdict(chain_by_point.get(tag, []), list(d)))
+            point["pass"] = ok and point["chain_pass"]
+        summary.append(point)
 
     # apply the choice rule
     eligible = [s for s in summary
@@ -307,7 +270,7 @@ def choose(rows, budget=None):
     return summary, chosen
 
 
-def read_results(path):
+def read_results(path, need):
     rows = []
     with open(path, newline="") as f:
         for raw in csv.DictReader(f):
@@ -320,12 +283,43 @@ def read_results(path):
                     except (TypeError, ValueError):
                         row[key] = text
             rows.append(row)
-    need = {"tag", "wn", "wp", "w5", "l5", "w6", "l6", "gate_area_um2", "corner",
-            "errors", "swing_loss_pct", "delay_ps"}
     if not rows or need - set(rows[0]):
         raise BenchError("%s has no rows or lacks columns %s"
                          % (path, ", ".join(sorted(need - set(rows[0] if rows else {})))))
     return rows
+
+
+SINGLE_COLUMNS = {"tag", "wn", "wp", "w5", "l5", "w6", "l6", "gate_area_um2", "corner",
+                  "errors", "swing_loss_pct", "delay_ps"}
+CHAIN_COLUMNS = {"tag", "corner", "run", "edge", "failed", "s2_delay_ps", "co2_delay_ps"}
+
+
+def write_rows(path, rows):
+    keys = []
+    for r in rows:
+        keys += [k for k in r if k not in keys]
+    with open(path, "w", newline="") as f:
+        w = csv.DictWriter(f, fieldnames=keys)
+        w.writeheader()
+        w.writerows(rows)
+
+
+def report_single(r):
+    extra = ""
+    if "ref_delay_ps" in r:
+        extra = " ref_delay=%.1fps ratio=%.3f" % (r["ref_delay_ps"], r["delay_ratio"])
+    return ("%s %s errors=%d swing=%.2f%% delay=%.1fps (%s)%s (%.0fs)"
+            % (r["tag"], r["corner"], r["errors"], r["swing_loss_pct"], r["delay_ps"], r["worst"],
+               extra, r["sim_s"]))
+
+
+def report_chain(rows):
+    edges = "  ".join("%s: %s'=%.3fV S' %s CO' %s" % (
+        r["edge"], r["sink"][:-1], r["sink_v"], r["s2_delay_ps"] or "-", r["co2_delay_ps"] or "-")
+        for r in rows)
+    return ("%s %s chain %s %s failed=%d (%.0fs)"
+            % (rows[0]["tag"], rows[0]["corner"], rows[0]["run"], edges,
+               sum(r["failed"] for r in rows), rows[0]["sim_s"]))
 
 
 def simulate(args, points, corners, seq):
@@ -333,17 +327,24 @@ def simulate(args, points, corners, seq):
     for p in points:
         for c in corners:
             period = (args.slow_period if c[0] == SLOW_CORNER else args.period) * 1e-9
-            jobs.append((p, c, period, args.ref, seq, args.out, args.tmax))
+            jobs.append((run_one, (p, c, period, args.ref, seq, args.out, args.tmax)))
+    singles = len(jobs)
+    if args.chain:
+        for p in points:
+            for c in corners:
+                for run, sink, fixed in CHAINS:
+                    jobs.append((run_chain_job, (p, c, run, sink, fixed, args.out)))
     if len(jobs) > args.max_runs:
         raise SystemExit("%d runs exceed --max-runs %d" % (len(jobs), args.max_runs))
     os.makedirs(args.out, exist_ok=True)
-    print("fa14_sweep: %d points x %d corners = %d runs, %d at once, sequence %s"
-          % (len(points), len(corners), len(jobs), args.jobs, "".join(map(str, seq))), flush=True)
+    print("fa14_sweep: %d points x %d corners = %d runs, %d chain runs, %d at once, sequence %s"
+          % (len(points), len(corners), singles, len(jobs) - singles, args.jobs,
+             "".join(map(str, seq))), flush=True)
 
     # run the jobs and report each as it ends
-    rows, failed = [], []
+    rows, chain_rows, failed = [], [], []
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futs = {pool.submit(run_one, j): j for j in jobs}
+        futs = {pool.submit(func, job): job for func, job in jobs}
         for n, fut in enumerate(as_completed(futs), 1):
             p, c = futs[fut][0], futs[fut][1]
             try:
@@ -352,26 +353,23 @@ def simulate(args, points, corners, seq):
                 failed.append(str(e))
                 print("[%d/%d] %s %s FAILED: %s" % (n, len(jobs), tag_of(p), c[0], e), flush=True)
                 continue
-            rows.append(r)
-            extra = ""
-            if "ref_delay_ps" in r:
-                extra = " ref_delay=%.1fps ratio=%.3f" % (r["ref_delay_ps"], r["delay_ratio"])
-            print("[%d/%d] %s %s errors=%d swing=%.2f%% delay=%.1fps (%s)%s (%.0fs)"
-                  % (n, len(jobs), r["tag"], r["corner"], r["errors"], r["swing_loss_pct"],
-                     r["delay_ps"], r["worst"], extra, r["sim_s"]), flush=True)
+            if isinstance(r, list):
+                chain_rows += r
+                print("[%d/%d] %s" % (n, len(jobs), report_chain(r)), flush=True)
+            else:
+                rows.append(r)
+                print("[%d/%d] %s" % (n, len(jobs), report_single(r)), flush=True)
 
-    # write results.csv
+    # write results.csv and chain.csv
     order = {c[0]: i for i, c in enumerate(CORNERS)}
+    chain_order = {c[0]: i for i, c in enumerate(CHAINS)}
     rows.sort(key=lambda r: (r["tag"], order[r["corner"]]))
+    chain_rows.sort(key=lambda r: (r["tag"], order[r["corner"]], chain_order[r["run"]], r["edge"] != "A fall"))
     if rows:
-        keys = list(rows[0].keys())
-        for r in rows:
-            keys += [k for k in r if k not in keys]
-        with open(os.path.join(args.out, "results.csv"), "w", newline="") as f:
-            w = csv.DictWriter(f, fieldnames=keys)
-            w.writeheader()
-            w.writerows(rows)
-    return rows, failed, len(jobs)
+        write_rows(os.path.join(args.out, "results.csv"), rows)
+    if chain_rows:
+        write_rows(os.path.join(args.out, "chain.csv"), chain_rows)
+    return rows, chain_rows if args.chain else None, failed, len(jobs)
 
 
 EPILOG = """\
@@ -386,23 +384,34 @@ Per run it records:
                   input at the cell pin to the last 50 %% crossing of each output
                   that changes
 
-The choice rule keeps the points with zero errors and under 2 %% swing loss at
-every corner and with Wn + Wp within --row-budget. Among them it takes the
-smallest gate area whose ss_1p08V_m40C delay is within 5 %% of the best.
+With --chain every point and corner also runs four two-cell chains from the
+decks of benches/review2, in which S of the first cell drives A' or B' of the
+second while A of the first cell falls and rises again, 20 ns per state at every
+corner. The other pin of the second cell sits at 1 (the S falling edge fights
+MP5') or at 0 (the S rising edge fights MN6'). Each chain run gives one row per
+edge in OUT/chain.csv, and its column failed counts the samples at the end of the
+state with S, CO, S' or CO' wrong or with A', B' or CI' off its rail.
 
-Without --point the script runs the full grid (96 points x 6 corners). Every
-ngspice process runs with one thread and no time limit, and --max-runs bounds
-the number of runs. A sweep writes OUT/results.csv and OUT/summary.json, and
---from-results writes only OUT/summary.json. The script exits non-zero when
-ngspice fails, a run stops short of its end time, a measure is missing, or the
+The choice rule keeps the points with zero errors and under 2 %% swing loss at
+every corner, with no failed chain sample at any corner when --chain is given,
+and with Wn + Wp within --row-budget. Among them it takes the smallest gate
+area whose ss_1p08V_m40C delay is within 5 %% of the best.
+
+Without --point the script runs the full grid (160 points x 6 corners, and
+4 chain runs for each with --chain). Every ngspice process runs with one thread
+and no time limit, and --max-runs bounds the number of runs, chain runs
+included. A sweep writes OUT/results.csv, OUT/chain.csv with --chain, and
+OUT/summary.json. With --from-results only OUT/summary.json is written, and
+--chain then reads the chain rows as well. The script exits non-zero when
+ngspice fails, a run stops short of its end time, a measure is missing, or a
 --from-results file cannot be read.
 
 Examples, from the repository root (PDK_ROOT defaults to /opt/pdk):
-  %(prog)s --out build/sizing/grid
-  %(prog)s --from-results build/sizing/grid/results.csv --row-budget 0.72 \\
+  %(prog)s --out build/sizing/grid --chain --max-runs 4800
+  %(prog)s --from-results build/sizing/grid/results.csv --chain --row-budget 0.72 \\
       --out build/sizing/choice
-  %(prog)s --out build/sizing/chosen --point 0.30,0.40,0.70,0.25,0.30,0.20 \\
-      --period 20 --ref
+  %(prog)s --out build/sizing/chosen --point 0.30,0.40,0.50,0.25,0.30,0.30 \\
+      --period 20 --ref --chain
 """
 
 
@@ -427,6 +436,12 @@ def main():
                     "stay in the results and the summary but are never chosen")
     ap.add_argument("--from-results", metavar="CSV",
                     help="skip simulation and apply the choice rule to an existing results.csv")
+    ap.add_argument("--chain", action="store_true",
+                    help="also run the two-cell chains (OUT/chain.csv) and require them to pass; "
+                    "with --from-results, read the chain rows instead")
+    ap.add_argument("--chain-results", metavar="CSV",
+                    help="chain rows for --from-results --chain (default chain.csv beside the "
+                    "results file)")
     args = ap.parse_args()
 
     # check the options
@@ -434,19 +449,32 @@ def main():
         ap.error("--jobs must be 1..6")
     if args.row_budget is not None and args.row_budget <= 0:
         ap.error("--row-budget must be positive")
-    seq = euler_sequence()
+    if args.chain_results and not (args.chain and args.from_results):
+        ap.error("--chain-results needs --chain and --from-results")
+    seq = euler_states()
 
     # read or simulate the rows
     if args.from_results:
         if not os.path.isfile(args.from_results):
             ap.error("--from-results: no file %s" % args.from_results)
+        chain_path = None
+        if args.chain:
+            chain_path = args.chain_results or os.path.join(os.path.dirname(args.from_results),
+                                                            "chain.csv")
+            if not os.path.isfile(chain_path):
+                ap.error("--chain: no file %s" % chain_path)
         try:
-            rows = read_results(args.from_results)
+            rows = read_results(args.from_results, SINGLE_COLUMNS)
+            chain_rows = read_results(chain_path, CHAIN_COLUMNS) if chain_path else None
         except (BenchError, OSError, csv.Error) as e:
             raise SystemExit("fa14_sweep: %s" % e)
         failed, runs = [], len(rows)
         os.makedirs(args.out, exist_ok=True)
         print("fa14_sweep: read %d runs from %s" % (runs, args.from_results), flush=True)
+        if chain_rows is not None:
+            runs += len(chain_rows) // 2
+            print("fa14_sweep: read %d chain runs from %s" % (len(chain_rows) // 2, chain_path),
+                  flush=True)
     else:
         os.environ.setdefault("PDK_ROOT", "/opt/pdk")
         if shutil.which("ngspice") is None:
@@ -470,22 +498,28 @@ def main():
             corners = [c for c in CORNERS if c[0] in want]
             if len(corners) != len(want):
                 ap.error("unknown corner in %s" % args.corners)
-        rows, failed, runs = simulate(args, points, corners, seq)
+        rows, chain_rows, failed, runs = simulate(args, points, corners, seq)
 
     # choose and write summary.json
-    summary, chosen = choose(rows, args.row_budget)
+    summary, chosen = choose(rows, args.row_budget, chain_rows)
     over = [s["tag"] for s in summary if not s["within_row_budget"]]
     record = {"runs": runs, "failed": failed, "choice_rule": CHOICE_RULE,
+              "chain_rule": CHAIN_RULE if args.chain else None,
               "row_budget_um": args.row_budget, "over_row_budget": over,
               "points": summary, "chosen": chosen, "sequence": seq}
     if args.from_results:
         record["from_results"] = os.path.abspath(args.from_results)
+        if args.chain:
+            record["chain_results"] = os.path.abspath(chain_path)
     with open(os.path.join(args.out, "summary.json"), "w") as f:
         json.dump(record, f, indent=1)
 
     # report the choice
-    npass = sum(s["pass"] for s in summary)
-    print("fa14_sweep: %d of %d points pass every corner run" % (npass, len(summary)))
+    npass = sum(s["single_pass"] for s in summary)
+    print("fa14_sweep: %d of %d points pass every single-cell corner run" % (npass, len(summary)))
+    if args.chain:
+        print("fa14_sweep: %d of %d points pass every chain run as well"
+              % (sum(s["pass"] for s in summary), len(summary)))
     if args.row_budget is not None:
         print("fa14_sweep: %d points exceed the row budget Wn + Wp <= %.3f um and are not chosen"
               % (len(over), args.row_budget))
@@ -493,6 +527,10 @@ def main():
         print("fa14_sweep: chosen %s  Wn,Wp,W5,L5,W6,L6 = %s  gate area %.4f um2  delays(ps) %s"
               % (chosen["tag"], chosen["sizes"], chosen["gate_area_um2"],
                  json.dumps(chosen["delay_ps"])))
+        if args.chain:
+            print("fa14_sweep: chosen point chain delays(ps) %s" % json.dumps(chosen["chain_delay_ps"]))
+    else:
+        print("fa14_sweep: no point meets the choice rule")
     if failed:
         print("fa14_sweep: %d runs failed" % len(failed), file=sys.stderr)
         return 1

@@ -5,7 +5,7 @@ MP1 H A B VDD sg13_lv_pmos m=1 w=400.00n l=130.00n ng=1
 MP2 H B A VDD sg13_lv_pmos m=1 w=400.00n l=130.00n ng=1
 MN3 HN A B VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
 MN4 HN B A VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1
-MP5 HN H VDD VDD sg13_lv_pmos m=1 w=700.00n l=250.00n ng=1
+MP5 HN H VDD VDD sg13_lv_pmos m=1 w=600.00n l=300.00n ng=1
 MN6 H HN VSS VSS sg13_lv_nmos m=1 w=300.00n l=200.00n ng=1
 MP7 S H CI VDD sg13_lv_pmos m=1 w=400.00n l=130.00n ng=1
 MN8 S HN CI VSS sg13_lv_nmos m=1 w=300.00n l=130.00n ng=1

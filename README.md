@@ -50,6 +50,10 @@ bagel-geo places the columns at the least x that the rule table allows (a longes
 
 Every rule value comes from `core/rules/sg13g2.rules`, which a test compares with the kit's own KLayout rule values. The row frame (height, rails, tap strips under both rails, NWell and pSD) comes from `core/template/sg13g2_row.tsv`, which is measured from the kit's cell layouts. Cells tie their wells in every cell, as the kit's cells do, so no tap cell is needed.
 
+## Benches
+
+`benches/chain_fa14_1.sp` chains two bagel_fa14_1 cells with S of the first on A, or on B, of the second, walks the first cell through all eight input states and back, and counts the sampled outputs that differ from the function (`benches/chain_fa14_1.py`). The sign-off runs it on the extracted netlists at both corners, at -40 C and 125 C, as the row fa14_1_chain_into_ab. The case matters because the sum reaches the next cell's feedback pair through two pass stages. `benches/sizing/` holds the schematic sizing sweep and `benches/review2/` the runs behind `doc/review2_cases.md`.
+
 ## Sign-off
 
 `signoff/bagel.toml` names the cells, views, corners and faults, and includes the locked specification `signoff/bagel.limits.toml`. Keep that file equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .` in a working copy. The fault fa14_cut_h (`tests/faults/fa14_cut_h.patch`) cuts node H in the stick file only, and the sign-off must catch it in lvs.
