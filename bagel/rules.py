@@ -75,8 +75,6 @@ def kit_key(name):
     if name == "grid":
         return "grid"
     group, _, item = name.partition(".")
-    if group == "M2":
-        group = "Mn"
     return f"{group}_{item}"
 
 

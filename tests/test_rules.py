@@ -43,7 +43,6 @@ def test_kit_keys():
     assert kit_key("grid") == "grid"
     assert kit_key("Act.a") == "Act_a"
     assert kit_key("M1.c1") == "M1_c1"
-    assert kit_key("M2.d") == "Mn_d"
     assert kit_key("pSD.j") == "pSD_j"
 
 

@@ -51,7 +51,7 @@ struct Extent {
 
 class Compactor {
 public:
-    Compactor(const Stick& stick, const Tech& tech) : stick_(stick), tech_(tech), rules_(tech.rules) {}
+    Compactor(const Stick& stick, const Tech& tech) : stick_(stick), tech_(tech), rules_(tech.rules), grid_(tech.rules.nm("grid")) {}
     CellLayout run();
 
 private:
@@ -67,6 +67,7 @@ private:
     // fixed rows
     Coord height_ = 0, rail_half_ = 0, bottom_track_ = 0, top_track_ = 0, nrow_y0_ = 0, prow_y1_ = 0;
     std::vector<Coord> chain_n0_, chain_p1_;  // row edges next to the rails, per chain
+    Coord grid_ = 0;
     std::vector<Coord> chain_wn_, chain_wp_;
 
     [[noreturn]] void fail(const std::string& message) const { throw Error(stick_.path + ": " + message); }
@@ -183,7 +184,7 @@ void Compactor::setup_rows() {
             Coord size = rules_.nm("Cnt.a"), space = rules_.nm("Cnt.b");
             Coord count = std::max<Coord>(1, (width - 2 * rules_.nm("Cnt.c") + space) / (size + space));
             Coord stack = count * size + (count - 1) * space;
-            Coord below = snap_down((width - stack) / 2, 5);
+            Coord below = snap_down((width - stack) / 2, grid_);
             Coord outer = top ? width - stack - below : below;
             return bottom_track_ + rules_.nm("M1.a") / 2 + rules_.nm("M1.b") + rules_.nm("M1.c1") - outer;
         };
@@ -411,7 +412,7 @@ void Compactor::place_levels(int reach) {
                                 if (lower.metal == upper.metal && lower.net != upper.net)
                                     y = std::max(y, wire_y_[u] + lower.above + (upper.metal ? metal_space : poly_space) + upper.below);
             }
-            return snap_up(y, 5);
+            return snap_up(y, grid_);
         };
         Coord y = height(0);
         if (reach && height(reach) <= room(w)) y = height(reach);
@@ -437,7 +438,7 @@ std::vector<std::pair<Coord, Coord>> Compactor::contact_stack(int index, Side si
     Coord width = side == Side::N ? chain_wn_[column(index).chain] : chain_wp_[column(index).chain];
     Coord count = std::max<Coord>(1, (width - 2 * enclosure + space) / (size + space));
     Coord stack = count * size + (count - 1) * space;
-    Coord first = y0 + snap_down((width - stack) / 2, 5);
+    Coord first = y0 + snap_down((width - stack) / 2, grid_);
     std::vector<std::pair<Coord, Coord>> contacts;
     for (Coord i = 0; i < count; ++i) contacts.push_back({first + i * (size + space), first + i * (size + space) + size});
     return contacts;
@@ -581,10 +582,10 @@ CellLayout Compactor::place() {
     };
     auto margin = [&](const Piece& p) -> Coord {
         switch (p.layer) {
-            case Layer::Activ: return snap_up(rules_.nm("Act.b") / 2 + rules_.nm("Act.b") % 2, 5);
-            case Layer::GatPoly: return snap_up(rules_.nm("Gat.b") / 2, 5);
-            case Layer::Cont: return snap_up(rules_.nm("Cnt.b") / 2, 5);
-            case Layer::Metal1: return snap_up(rules_.nm("M1.b") / 2, 5);
+            case Layer::Activ: return snap_up(rules_.nm("Act.b") / 2 + rules_.nm("Act.b") % 2, grid_);
+            case Layer::GatPoly: return snap_up(rules_.nm("Gat.b") / 2, grid_);
+            case Layer::Cont: return snap_up(rules_.nm("Cnt.b") / 2, grid_);
+            case Layer::Metal1: return snap_up(rules_.nm("M1.b") / 2, grid_);
             default: return 0;
         }
     };
@@ -598,7 +599,7 @@ CellLayout Compactor::place() {
             if (!space) continue;
             Coord gap = std::max(a.y0 - b.y1, b.y0 - a.y1);
             if (gap >= space) continue;
-            Coord dx = gap <= 0 ? space : snap_up(static_cast<Coord>(std::ceil(std::sqrt(double(space * space - gap * gap)))), 5);
+            Coord dx = gap <= 0 ? space : snap_up(static_cast<Coord>(std::ceil(std::sqrt(double(space * space - gap * gap)))), grid_);
             if (a.dx1 + dx - b.dx0 > separation[a.right][b.left]) {
                 separation[a.right][b.left] = a.dx1 + dx - b.dx0;
                 reason[a.right][b.left] = std::string(layer_info(a.layer).name) + " " + a.net + " / " + layer_info(b.layer).name + " " + b.net;
@@ -634,7 +635,7 @@ CellLayout Compactor::place() {
     cell.site = tech_.row.get("site");
     cell.height = height_;
     cell.width = std::max(snap_up(used, cell.site), stick_.sites * cell.site);
-    Coord shift = snap_down((cell.width - used) / 2, 5);
+    Coord shift = snap_down((cell.width - used) / 2, grid_);
 
     for (auto& p : pieces_) {
         Rect rect{x[p.left] + p.dx0 + shift, p.y0, x[p.right] + p.dx1 + shift, p.y1};

@@ -8,23 +8,12 @@ namespace bagel {
 namespace {
 // Names and numbers as in the kit's layer map
 const LayerInfo layer_table[] = {
-    {"Activ", 1, 0},     {"GatPoly", 5, 0},  {"Cont", 6, 0},       {"Metal1", 8, 0},
-    {"Metal1.pin", 8, 2}, {"Metal1.text", 8, 25}, {"Via1", 19, 0}, {"Metal2", 10, 0},
-    {"Metal2.pin", 10, 2}, {"NWell", 31, 0},  {"pSD", 14, 0},       {"prBoundary", 189, 4},
+    {"Activ", 1, 0},      {"GatPoly", 5, 0},     {"Cont", 6, 0}, {"Metal1", 8, 0},        {"Metal1.pin", 8, 2},
+    {"Metal1.text", 8, 25}, {"NWell", 31, 0},    {"pSD", 14, 0}, {"prBoundary", 189, 4},
 };
 }  // namespace
 
 const LayerInfo& layer_info(Layer layer) { return layer_table[static_cast<int>(layer)]; }
-
-bool layer_from_name(const std::string& name, Layer& layer) {
-    for (int i = 0; i < static_cast<int>(sizeof(layer_table) / sizeof(layer_table[0])); ++i) {
-        if (name == layer_table[i].name) {
-            layer = static_cast<Layer>(i);
-            return true;
-        }
-    }
-    return false;
-}
 
 Coord snap_up(Coord value, Coord grid) {
     Coord remainder = ((value % grid) + grid) % grid;

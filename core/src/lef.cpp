@@ -46,13 +46,6 @@ void write_lef(const CellLayout& cell, const std::string& path) {
     out << "  OBS\n    LAYER Metal1 ;\n";
     for (auto& shape : cell.shapes)
         if (shape.layer == Layer::Metal1 && !pin_nets.count(shape.net)) out << rect_line(shape.rect);
-    bool metal2 = false;
-    for (auto& shape : cell.shapes) metal2 = metal2 || shape.layer == Layer::Metal2;
-    if (metal2) {
-        out << "    LAYER Metal2 ;\n";
-        for (auto& shape : cell.shapes)
-            if (shape.layer == Layer::Metal2) out << rect_line(shape.rect);
-    }
     out << "  END\nEND " << cell.name << "\n\nEND LIBRARY\n";
     if (!out) throw Error(path + ": write failed");
 }

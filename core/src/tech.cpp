@@ -50,12 +50,6 @@ Coord RuleTable::nm(const std::string& rule) const {
     return static_cast<Coord>(std::llround(found->second * 1000.0));
 }
 
-double RuleTable::area_um2(const std::string& rule) const {
-    auto found = values_.find(rule);
-    if (found == values_.end()) throw Error(path_ + ": rule " + rule + " is missing");
-    return found->second;
-}
-
 RowTemplate RowTemplate::load(const std::string& path) {
     RowTemplate row;
     row.path_ = path;

@@ -9,7 +9,7 @@ namespace bagel {
 
 using Coord = std::int64_t;  // nanometres
 
-enum class Layer { Activ, GatPoly, Cont, Metal1, Metal1Pin, Metal1Text, Via1, Metal2, Metal2Pin, NWell, pSD, prBoundary };
+enum class Layer { Activ, GatPoly, Cont, Metal1, Metal1Pin, Metal1Text, NWell, pSD, prBoundary };
 
 struct LayerInfo {
     const char* name;
@@ -18,7 +18,6 @@ struct LayerInfo {
 };
 
 const LayerInfo& layer_info(Layer layer);
-bool layer_from_name(const std::string& name, Layer& layer);
 
 struct Rect {
     Coord x0 = 0, y0 = 0, x1 = 0, y1 = 0;

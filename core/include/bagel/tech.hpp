@@ -16,10 +16,7 @@ struct Error : std::runtime_error {
 class RuleTable {
 public:
     static RuleTable load(const std::string& path);
-    Coord nm(const std::string& rule) const;          // lengths, in nm
-    double area_um2(const std::string& rule) const;   // areas
-    bool has(const std::string& rule) const { return values_.count(rule) != 0; }
-    void set(const std::string& rule, double um) { values_[rule] = um; }
+    Coord nm(const std::string& rule) const;  // lengths, in nm
 
 private:
     std::map<std::string, double> values_;
