@@ -22,7 +22,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTH
 | `bagel prim tgate --wn 0.5 --wp 0.8 --out build/tg.gds` | a primitive: tgate, mosstack (`--fingers N`), xpair (the cross-coupled pass pair) or tap (`--sites N`) |
 | `bagel-geo cell STICK --out GDS --lef LEF --shapes TSV` | the geometry core itself |
 | `$PYTHON_EXE scripts/measure_template.py --check` | measures the kit's row again and compares it with `core/template/sg13g2_row.tsv` |
-| `$PYTHON_EXE scripts/pin_access.py --lef LEF --cell CELL` | places the cell at seven consecutive sites in OpenROAD and looks for an access point on every pin |
+| `$PYTHON_EXE scripts/pin_access.py --lef LEF --cell CELL [--on-track] [--orient MY]` | places the cell at seven consecutive sites in OpenROAD and looks for an access point, or one on a Metal2 track, on every pin |
 
 ## Cells
 
@@ -48,7 +48,7 @@ The rows sit between two outer Metal1 tracks, one under each rail, which carry t
 
 bagel-geo places the columns at the least x that the rule table allows (a longest path over every spacing rule between the shapes of two columns), assigns the channel wires to levels with a constrained left-edge algorithm, splits wires into doglegs where the vertical constraints form a cycle, and rounds the width up to whole sites. It fails with the names of the nets that it cannot place. Before it writes anything, it checks its own layout for connectivity (one piece a net, one net a piece) and for the spacing rules that it uses.
 
-Every rule value comes from `core/rules/sg13g2.rules`, which a test compares with the kit's own KLayout rule values. The row frame (height, rails, tap strips under both rails, NWell and pSD) comes from `core/template/sg13g2_row.tsv`, which is measured from the kit's cell layouts. Cells tie their wells in every cell, as the kit's cells do, so no tap cell is needed.
+Every layout rule value comes from `core/rules/sg13g2.rules`, which a test compares with the kit's own KLayout rule values. The row frame (height, rails, tap strips under both rails, NWell and pSD) comes from `core/template/sg13g2_row.tsv`, which is measured from the kit's cell layouts. Cells tie their wells in every cell, as the kit's cells do, so no tap cell is needed.
 
 ## Benches
 
