@@ -44,23 +44,17 @@ def test_clean_run_has_no_errors(tmp_path):
     assert chain.count_errors(rows, VDD) == (0, 0.0)
 
 
-@pytest.mark.parametrize("level, errors", [(0.9 * VDD - 0.001, 1), (0.9 * VDD + 0.001, 0)])
-def test_high_level_just_past_the_threshold(tmp_path, level, errors):
-    def sag(index, levels):
+# S' of state 2 should be high and CO' low; each is set just past and just inside its threshold
+@pytest.mark.parametrize("signal, level, errors", [
+    ("s2", 0.9 * VDD - 0.001, 1), ("s2", 0.9 * VDD + 0.001, 0),
+    ("co2", 0.1 * VDD + 0.001, 1), ("co2", 0.1 * VDD - 0.001, 0),
+])
+def test_level_just_past_the_threshold(tmp_path, signal, level, errors):
+    def move(index, levels):
         if index == 2:
-            levels["s2"] = level
-    assert chain.expected(chain.STATES[2])["s2"] == 1
-    rows = chain.read_columns(write(tmp_path, table(ideal_rows(sag))))
-    assert chain.count_errors(rows, VDD)[0] == errors
-
-
-@pytest.mark.parametrize("level, errors", [(0.1 * VDD + 0.001, 1), (0.1 * VDD - 0.001, 0)])
-def test_low_level_just_past_the_threshold(tmp_path, level, errors):
-    def lift(index, levels):
-        if index == 2:
-            levels["co2"] = level
-    assert chain.expected(chain.STATES[2])["co2"] == 0
-    rows = chain.read_columns(write(tmp_path, table(ideal_rows(lift))))
+            levels[signal] = level
+    assert (chain.expected(chain.STATES[2])["s2"], chain.expected(chain.STATES[2])["co2"]) == (1, 0)
+    rows = chain.read_columns(write(tmp_path, table(ideal_rows(move))))
     assert chain.count_errors(rows, VDD)[0] == errors
 
 
