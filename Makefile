@@ -12,6 +12,21 @@ SIGNOFF_CONFIG = signoff/bagel.toml
 # Cells as bagel_NAME_DRIVE
 CELLS = bagel_fa14_1
 GDS = $(CELLS:%=build/gds/%.gds)
+EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+
+# Liberty corners: CI signs off three, make corners adds the fast one
+SIGNED_CORNERS = typ_1p20V_25C slow_1p08V_125C slow_1p08V_m40C
+ALL_CORNERS = $(SIGNED_CORNERS) fast_1p32V_m40C
+TYPICAL_LIB = build/views/lib/bagel_typ_1p20V_25C.lib
+SIGNED_LIBS = $(SIGNED_CORNERS:%=build/views/lib/bagel_%.lib)
+ALL_LIBS = $(ALL_CORNERS:%=build/views/lib/bagel_%.lib)
+VERILOG = $(CELLS:%=build/views/verilog/%.v)
+CDL = build/views/cdl/bagel.cdl
+CHAR_SOURCES = bagel/char.py bagel/liberty.py bagel/views.py bagel/boolexpr.py bagel/jobserver.py
+
+# Kit cells characterised to test the characteriser against the kit's tables
+KITREF_CELLS = sg13g2_inv_1,sg13g2_xor2_1,sg13g2_mux2_1
+KITREF_LIB = build/kitref/lib/kitref_typ_1p20V_25C.lib
 
 # Split NAME_DRIVE into its parts
 drive_of = $(lastword $(subst _, ,$(1)))
@@ -27,10 +42,13 @@ stage = start=$$EPOCHREALTIME; $(2); status=$$?; \
 	  $$times_file; \
 	rm -f $$times_file; exit $$status
 
-.PHONY: lib venv core cells test signoff ci clean
+.PHONY: lib venv core cells views-typ corners signed kitref views test signoff ci clean
 
 lib: core
 	@$(MAKE) --no-print-directory cells
+	@$(MAKE) --no-print-directory -j$(NPROC) views-typ
+
+views-typ: $(TYPICAL_LIB) $(VERILOG) $(CDL)
 
 venv: $(VENV_STAMP)
 
@@ -57,6 +75,38 @@ build/gds/%.gds: cells/$$*/$$*.stick $(GEO) $(VENV_STAMP)
 cells/%.stick:
 	@echo "stick file $@ is missing" >&2; exit 1
 
+# Extracted netlists, as the sign-off simulates them
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
+	signoff extract $(SIGNOFF_CONFIG) $*
+
+# Liberty, one corner a file; ngspice jobs take slots from make's jobserver
+build/views/lib/bagel_%.lib: $(EXTRACTED) $(CHAR_SOURCES) $(VENV_STAMP)
+	+$(BAGEL) lib --views lib --corner $*
+
+$(VERILOG) &: $(TYPICAL_LIB) bagel/verilog.py bagel/libparse.py
+	$(BAGEL) lib --views v
+
+$(CDL): $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) bagel/views.py $(VENV_STAMP)
+	$(BAGEL) lib --views cdl
+
+corners: $(ALL_LIBS)
+
+signed: $(SIGNED_LIBS)
+
+$(KITREF_LIB): $(CHAR_SOURCES) $(VENV_STAMP)
+	+$(BAGEL) lib --views lib --corner typ --library kitref --cells $(KITREF_CELLS) --out build/kitref \
+	  --build build/kitref/char
+
+kitref: $(KITREF_LIB)
+
+# Copy the built views into views/ for a commit
+views: $(SIGNED_LIBS) $(VERILOG) $(CDL) cells
+	mkdir -p views/lef views/lib views/verilog views/cdl
+	cp $(CELLS:%=build/views/lef/%.lef) views/lef/
+	cp $(SIGNED_LIBS) views/lib/
+	cp $(VERILOG) views/verilog/
+	cp $(CDL) views/cdl/
+
 test: venv core
 	ctest --test-dir build/core --output-on-failure
 	$(VENV)/bin/python -m pytest -q tests
@@ -67,7 +117,10 @@ signoff: lib
 ci:
 	@$(call stage,build,$(MAKE) --no-print-directory lib)
 	@$(call stage,test,$(MAKE) --no-print-directory test)
-	@status=0; ( $(call stage,signoff,signoff run $(SIGNOFF_CONFIG)) ) || status=$$?; \
+	@$(call stage,characterise,$(MAKE) --no-print-directory -j$(NPROC) signed kitref)
+	@status=0; \
+	  ( $(call stage,signoff,signoff run $(SIGNOFF_CONFIG)) ) || status=$$?; \
+	  ( $(call stage,kitref,signoff run signoff/kitref.toml) ) || status=$$?; \
 	  echo "signoff/pending:"; if [ -f signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi; \
 	  exit $$status
 

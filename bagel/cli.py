@@ -63,6 +63,35 @@ def prim(args):
     return run([geo, "prim", args.kind, *args.args, "--root", ROOT])
 
 
+def lib(args):
+    from bagel import views
+    from bagel.char import CharError
+    from bagel.jobserver import JobSlots
+
+    try:
+        cells = views.cells_named(args.cells.split(",") if args.cells else views.LIBRARY_CELLS)
+        wanted = args.views.split(",")
+        unknown = set(wanted) - {"lef", "lib", "v", "cdl"}
+        if unknown:
+            return fail(f"unknown views: {', '.join(sorted(unknown))}")
+        if "lef" in wanted:
+            views.check_lef(cells, args.out)
+        if "cdl" in wanted:
+            print(f"bagel: wrote {views.build_cdl(cells, args.out)}")
+        if "lib" in wanted:
+            slots = JobSlots(args.jobs)
+            print(f"bagel: characterising {len(cells)} cells with {slots.width} ngspice jobs at once", flush=True)
+            for corner in args.corner.split(","):
+                views.build_lib(views.corner_named(corner), cells, args.library, args.out, args.step, slots,
+                                args.build, progress=lambda text: print(text, flush=True))
+        if "v" in wanted:
+            for path in views.build_verilog(cells, args.out):
+                print(f"bagel: wrote {path}")
+    except CharError as error:
+        return fail(str(error))
+    return 0
+
+
 def parse_name(text):
     if not re.fullmatch(r"[a-z0-9]+", text):
         raise argparse.ArgumentTypeError(f"{text!r} is not a cell name (lower-case letters and digits)")
@@ -91,6 +120,17 @@ def main(argv=None):
     prim_parser.add_argument("kind", metavar="KIND")
     prim_parser.add_argument("args", nargs=argparse.REMAINDER)
     prim_parser.set_defaults(handler=prim)
+
+    lib_parser = commands.add_parser("lib", help="library views: LEF check, Liberty, Verilog, CDL")
+    lib_parser.add_argument("--views", default="lef,lib,v,cdl", metavar="LIST")
+    lib_parser.add_argument("--corner", default="typ", metavar="NAMES", help="corners, comma-separated (typ, slow_1p08V_m40C)")
+    lib_parser.add_argument("--cells", metavar="LIST", help="default: every BAGEL cell")
+    lib_parser.add_argument("--library", default="bagel", metavar="NAME")
+    lib_parser.add_argument("--out", type=Path, default=ROOT / "build" / "views", metavar="DIR")
+    lib_parser.add_argument("--build", type=Path, default=ROOT / "build" / "char", metavar="DIR")
+    lib_parser.add_argument("--step", type=float, default=200, metavar="PS", help="largest ngspice time step")
+    lib_parser.add_argument("--jobs", type=int, default=1, metavar="N", help="width without make's jobserver")
+    lib_parser.set_defaults(handler=lib)
 
     args = parser.parse_args(argv)
     return args.handler(args)
