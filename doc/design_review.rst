@@ -29,13 +29,13 @@ Severity is critical where the plan could not work as written, major where a sta
      - major
      - On the arc A0 to X of bagel_mux2pg_1 the load is charged from the A0 source, so subtracting the load's CV\ :sup:`2` in every case makes the internal energy negative.
      - The characteriser integrates the current of every input source as well as the supplies, and subtracts the load's CV\ :sup:`2` only for the share that the supplies delivered.
-     - Not yet covered. The characteriser's energy test will compare one pass arc and one arc of bagel_fa28_1 with a hand calculation and with report.json.
+     - tests/test_char_sim.py: on an RC cell, where the input charges the load, the internal energy is zero to within 1% of the load's CV\ :sup:`2`, and on sg13g2_inv_1 it is positive and within 5% of a second ngspice deck that integrates the supply. The energy items of the arcs check in ``signoff run signoff/bagel.toml`` and ``signoff run signoff/kitref.toml`` pass at every corner (doc/characterisation.md). The arc of bagel_fa28_1 comes with that cell.
    * - 3
      - Input capacitance at max_capacitance defeats chains of pass-gate cells
      - major
      - With A unequal to B, CI is joined to CO, so a CI capacitance taken at the max_capacitance of CO exceeds the max_capacitance of the CO that drives it on every carry net of rca8.
      - Input capacitance is measured at the sign-off's comparison load, the max_capacitance of a pass-gate output counts the pass-through load of the next stage, and the blocks restore carry and sum paths after the number of pass stages that the driver bench allows.
-     - Not yet covered. The chain case of the driver_fa14_1 bench (row fa14_1_chain) and the routed rca8 block will cover it.
+     - Partly covered. Pin capacitance is taken with every output at 1 fF, the load of the sign-off's own capacitance runs, and the capacitance items of the arcs check pass at the three corners. The chain case of the driver_fa14_1 bench (row fa14_1_chain), the measured max_capacitance of the pass outputs and the routed rca8 block are not built yet.
    * - 4
      - Pins sized for a routing grid that the platform does not have
      - major
@@ -47,7 +47,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - critical
      - Characterising every view at every corner in CI needs more parallel work than a 2-core machine can finish within its 60 minutes.
      - CI is held to 10 minutes of serial work and 80 core-minutes of parallel work. It characterises only the corners that it signs off, one ngspice job serves one cell, corner, pin and table point with every side state and both edges, and the time step is the largest that agrees with a 2 ps run.
-     - The per-stage print of wall time and core-minutes in .ci/run
+     - The per-stage print of wall time and core-minutes in ``make ci``. Characterising bagel_fa14_1 at the three signed-off corners took 5.1 core-minutes and the kit cells of signoff/kitref.toml 2.8 (README, Views), with the 200 ps largest step that scripts/step_study.py chose against a 2 ps run (doc/characterisation.md).
    * - 6
      - Planted faults patch files that the sign-off never reads
      - major
@@ -67,6 +67,37 @@ Severity is critical where the plan could not work as written, major where a sta
      - Once the library passes 500 junctions, the user guide states which pairs the normal run leaves out, and a release run, whose limit is 5,000, takes every pair.
      - Not yet covered. A release run will cover it once the ninth cell is added.
 
+   * - 9
+     - A two-sided 5% chain rule admits no length at the slow corners
+     - critical
+     - One stage of bagel_fa14_1 behind sg13g2_inv_1 is 7.0% pessimistic at ss and 125 C and two stages are 9.6% optimistic, so no length lies within plus or minus 5%.
+     - The row fa14_1_chain_timing bounds only the optimistic side, and a pessimistic sum counts as zero.
+     - Not yet covered. The row is in the specification and stands in ``signoff/pending`` until the chain timing decks are built.
+   * - 10
+     - The benches alone spend the CI parallel budget
+     - major
+     - A driver deck of eleven survey runs at six corner and temperature pairs takes 76 core-minutes, so the benches need 86 to 125 of the 80 core-minutes of CI.
+     - Every row runs at the three corners and not at two temperatures on each, power runs at the typical corner only, one davis deck holds every adder, and the driver bench is split. The benches get 40 core-minutes.
+     - Partly covered. The specification states the rows so (signoff/bagel.limits.toml, checked by the lock item of ``signoff run``), and the own row fa14_1_chain_into_ab runs at two corners because it already runs at -40 C and 125 C. Characterisation at the three corners takes 5.1 core-minutes of the budget (README, Views). The bench decks and their measured core-minutes come with the benches.
+   * - 11
+     - Chain timing behind a weak driver into a real wire is 29% short
+     - major
+     - One stage behind sg13g2_nor4_1 into sg13g2_inv_1 and 10 fF is 418.5 ps simulated against 295.6 ps summed at typical.
+     - Chain timing runs behind every listed driver and with end loads up to max_capacitance, which is set from one stage behind the weakest driver.
+     - Not yet covered. The max_capacitance of the pass outputs is the last table load (30 fF) until the chain timing decks measure it (``signoff/pending``).
+   * - 12
+     - The sum output at the cold corner is slower than any kit table
+     - major
+     - At ss, 1.08 V and -40 C the 20-80% slew of S is 4.96 ns behind sg13g2_inv_1, while every kit slew index ends at 2.5074 ns.
+     - The slew index reaches 10 ns at slow_1p08V_m40C, and a sum that reaches a kit pin in a block timed cold is restored first or its violation is listed.
+     - Partly covered. views/lib/bagel_slow_1p08V_m40C.lib has a slew index up to 10 ns, its largest output slew at the fastest input and least load is 5.9 ns (S falling from A), and its tables pass the arcs check in ``signoff run signoff/bagel.toml``. The restoring rule comes with the blocks.
+   * - 13
+     - The driver check rejects the block's own restoring cells
+     - minor
+     - The block restores chains with bagel_fa14_2, but a check that admits only kit cells fails it.
+     - The datasheet lists the restoring BAGEL outputs as drivers, each with the run that admits it.
+     - Not yet covered. scripts/check_drivers.py and the datasheet come with the chain issue.
+
 Second review
 -------------
 
@@ -83,7 +114,7 @@ A second review of the plan gave five cases, found by reading and not by simulat
    * - 1
      - Liberty has no corner at ss, 1.08 V and -40 C, although the adder is far slower there than at the slow corner.
      - Holds. The sizing sweep gives a worst delay of 4994 ps at ss, 1.08 V and -40 C against 1091 ps at ss, 1.08 V and 125 C.
-     - Open, in ``signoff/pending`` as review2/cold_liberty_corner. The characteriser must write a corner at ss, 1.08 V and -40 C for the BAGEL cells, and a block must be timed with it next to the kit's slow corner.
+     - Fixed. The specification gained slow_1p08V_m40C, and views/lib/bagel_slow_1p08V_m40C.lib passes logic, liberty and arcs in ``signoff run signoff/bagel.toml``. Timing a block with it next to the kit's slow corner comes with the blocks.
    * - 2
      - The chain limit is measured from CO into CI only, but S also drives A or B of the next adder.
      - Held for the first sizing (MP5 0.70/0.25). S into A or B stalled at a middle level at ss, ff and fs at -40 C, because MN4, MN10 and MN4' in series could not beat MP5 of the next cell.

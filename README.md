@@ -6,8 +6,8 @@ BAGEL (Bit-Adder Generator for Efficient Layout) is a library of arithmetic stan
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, CMake with gcc, and the sign-off command `signoff` on your PATH. The sign-off is the project's judge of a cell: only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items that stand in `signoff/pending`.
 
-    make        # geometry core, then every cell's GDS and LEF (the main job, typical corner)
-    make ci     # build, unit tests, the whole sign-off, then the open items
+    make        # geometry core, every cell's GDS and LEF, extraction, typical Liberty, Verilog and CDL
+    make ci     # build, unit tests, Liberty at the signed-off corners, both sign-offs, then the open items
 
 `.ci/run` installs what CI uses, makes `build/venv` from `$PYTHON_EXE` and runs `make ci`. It prints the wall time and core-minutes of each stage.
 
@@ -15,9 +15,14 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTH
 
 | command | does |
 |---|---|
-| `make` | builds `build/core/bagel-geo` and each cell's `build/gds/CELL.gds`, `build/views/lef/CELL.lef` and `build/shapes/CELL.tsv` |
+| `make` | builds `build/core/bagel-geo`, each cell's `build/gds/CELL.gds`, `build/views/lef/CELL.lef` and `build/shapes/CELL.tsv`, the extracted netlist `build/extracted/CELL.spice`, the typical Liberty, the Verilog views and the library CDL under `build/views/` |
 | `make test` | the core's ctest tests and the pytest tests |
+| `make -j8 signed` | Liberty at the three corners of the specification |
+| `make -j8 corners` | the same and fast_1p32V_m40C, which is not signed off yet |
+| `make -j8 kitref` | Liberty of three kit cells from the kit's netlist, for `signoff/kitref.toml` |
+| `make views` | copies the built LEF, signed-off Liberty, Verilog and CDL into `views/` for a commit |
 | `make signoff` | `signoff run signoff/bagel.toml` |
+| `bagel lib --views lib --corner typ [--cells LIST]` | one corner's Liberty through ngspice (`--views v,cdl` for the other views) |
 | `bagel cell fa14 --drive 1 --out build/gds/bagel_fa14_1.gds` | one cell's GDS and LEF, through bagel-geo |
 | `bagel prim tgate --wn 0.5 --wp 0.8 --out build/tg.gds` | a primitive: tgate, mosstack (`--fingers N`), xpair (the cross-coupled pass pair) or tap (`--sites N`) |
 | `bagel-geo cell STICK --out GDS --lef LEF --shapes TSV` | the geometry core itself |
@@ -28,9 +33,34 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTH
 
 | cell | function | transistors | width | status |
 |---|---|---|---|---|
-| bagel_fa14_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 14 | 12 sites (5.76 um) | drawn; DRC, LVS, extraction, LEF, abutment and originality pass |
+| bagel_fa14_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 14 | 12 sites (5.76 um) | drawn; DRC, LVS, extraction, LEF, abutment and originality pass; Liberty and Verilog pass logic, liberty and arcs at the three corners |
 
-The width was measured by `signoff run signoff/bagel.toml --only drc,lvs,pex,lef,original,abutment`, whose lef item reads a size of 5.76 by 3.78 um. Note that the sign-off's figure bagel_fa14_1.width_um is taken over the bounding box, which includes the NWell's 0.24 um overhang on each side, so it reads 6.24 um. The transistor sizes and the sweep that chose them are in `doc/fa14_sizing.md`. The kit reference adder (two sg13g2_xor2_1, one sg13g2_a21o_1 and one sg13g2_and2_1) takes 28 sites. Timing views, benches and the other cells of the plan are not built yet. Each one stands in `signoff/pending` with its reason.
+The width was measured by `signoff run signoff/bagel.toml --only drc,lvs,pex,lef,original,abutment`, whose lef item reads a size of 5.76 by 3.78 um. Note that the sign-off's figure bagel_fa14_1.width_um is taken over the bounding box, which includes the NWell's 0.24 um overhang on each side, so it reads 6.24 um. The transistor sizes and the sweep that chose them are in `doc/fa14_sizing.md`. The kit reference adder (two sg13g2_xor2_1, one sg13g2_a21o_1 and one sg13g2_and2_1) takes 28 sites. The proof benches and the other cells of the plan are not built yet. Each one stands in `signoff/pending` with its reason.
+
+## Views
+
+The committed views in `views/` are copies of what `make` and `make signed` build under `build/views/`, and the sign-off's rebuilt check holds them equal. Each file says in its first lines which command made it.
+
+| view | file |
+|---|---|
+| LEF | `views/lef/CELL.lef` |
+| Liberty | `views/lib/bagel_CORNER.lib` for typ_1p20V_25C, slow_1p08V_125C and slow_1p08V_m40C |
+| Verilog | `views/verilog/CELL.v`, a functional model with a specify block from the typical Liberty |
+| CDL | `views/cdl/bagel.cdl`, the hand-written schematics |
+
+The Liberty files are made by the project's own ngspice runs on the extracted netlists. The method, the time step study and the energy definition are in `doc/characterisation.md`. Cells with pass outputs, such as bagel_fa14_1, carry `dont_touch` and `dont_use`, so you must instantiate them by hand.
+
+Characterising bagel_fa14_1 takes 75 ngspice jobs a corner. On an 8-core machine, `bagel lib --views lib --corner CORNER --jobs 8` took the following CPU time (user and system, from `/usr/bin/time`):
+
+| corner | wall time (s) | core-minutes |
+|---|---|---|
+| typ_1p20V_25C | 13.8 | 1.47 |
+| slow_1p08V_125C | 14.1 | 1.51 |
+| slow_1p08V_m40C | 18.0 | 2.14 |
+| fast_1p32V_m40C | 12.1 | 1.48 |
+| three kit cells (kitref) at typ_1p20V_25C | 21.9 | 2.78 |
+
+Note that cold jobs need the longest transients, because the feedback pair of bagel_fa14_1 settles slowly at ss, 1.08 V and -40 C.
 
 ## How a cell is drawn
 
@@ -52,10 +82,12 @@ Every layout rule value comes from `core/rules/sg13g2.rules`, which a test compa
 
 ## Benches
 
-`benches/chain_fa14_1.sp` chains two bagel_fa14_1 cells with S of the first on A, or on B, of the second, walks the first cell through all eight input states and back, and counts the sampled outputs that differ from the function (`benches/chain_fa14_1.py`). The sign-off runs it on the extracted netlists at both corners, at -40 C and 125 C, as the row fa14_1_chain_into_ab. The case matters because the sum reaches the next cell's feedback pair through two pass stages. `benches/sizing/` holds the schematic sizing sweep and `benches/review2/` the runs behind `doc/review2_cases.md`.
+`benches/chain_fa14_1.sp` chains two bagel_fa14_1 cells with S of the first on A, or on B, of the second, walks the first cell through all eight input states and back, and counts the sampled outputs that differ from the function (`benches/chain_fa14_1.py`). The sign-off runs it on the extracted netlists at typ_1p20V_25C and slow_1p08V_125C, each at -40 C and 125 C, as the row fa14_1_chain_into_ab. The cold corner would repeat the slow corner at -40 C, so the row leaves it out. The case matters because the sum reaches the next cell's feedback pair through two pass stages. `benches/sizing/` holds the schematic sizing sweep and `benches/review2/` the runs behind `doc/review2_cases.md`.
 
 ## Sign-off
 
 `signoff/bagel.toml` names the cells, views, corners and faults, and includes the locked specification `signoff/bagel.limits.toml`. Keep that file equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .` in a working copy. The fault fa14_cut_h (`tests/faults/fa14_cut_h.patch`) cuts node H in the stick file only, and the sign-off must catch it in lvs.
+
+A second configuration, `signoff/kitref.toml`, tests the characteriser against something that nobody here wrote: it characterises sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_mux2_1 from the kit's netlist and holds the tables to the kit's own Liberty at the typical corner. `make ci` runs both configurations.
 
 `signoff/pending` lists every item that is not met yet, and every cell, specification row and fault of the plan that is not built yet. No release is made while it holds a row.

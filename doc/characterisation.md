@@ -1,0 +1,65 @@
+# Characterisation
+
+The timing and power views of BAGEL are made by `bagel.char`, which runs ngspice on the netlist that `signoff extract signoff/bagel.toml CELL` writes (`build/extracted/CELL.spice`). The models are the kit's `cornerMOSlv.lib` at the corner's section, and the kit's `.spiceinit` is copied beside every deck. You build the Liberty of one corner with
+
+    make build/views/lib/bagel_typ_1p20V_25C.lib      # or: bagel lib --views lib --corner typ
+
+and every corner of the specification with `make -j signed`. `make corners` also builds fast_1p32V_m40C, which is not signed off yet.
+
+## Jobs and runs
+
+One ngspice job covers one cell, corner, related pin and table point (input slew and output load), so bagel_fa14_1 takes 75 jobs a corner. Each job has its own folder under `build/char/CORNER/CELL/`, runs with one thread, and takes a slot from make's jobserver, so `make -j N` bounds the number of ngspice processes. Without make, `--jobs N` sets the width.
+
+Inside a job, one transient is run for every output, every side state that sensitises that output and both edges of the pin. Between transients the deck alters the sources' PWL values, so each transient starts from the DC state of its inputs, as the sign-off's own runs do. The measured output carries the job's load and every other output the least load of the table (1 fF for bagel_fa14_1). Side states in which no output switches are run at the least load only, and give the passive power of the input pin.
+
+Inputs are straight ramps whose 20-80% time is the index slew, so the whole ramp lasts the slew divided by 0.6. Thresholds are the kit's: 50% for delay and 20% and 80% for slew, taken at the last crossing inside the transient. Every output must start within 5% of its first rail and end within 5% of the other one, or the job stops with its deck's path. A failed, empty or garbled ngspice run also stops it, and no Liberty file is written from a partial set of jobs.
+
+| corner | models | VDD (V) | temperature (°C) | slew index (ns) | transient after the ramp |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | mos_tt | 1.20 | 25 | 0.0186, 0.0966, 0.3294, 1.263, 2.5074 | 3 ns + 80 ns/pF |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 | as typical | 5 ns + 150 ns/pF |
+| slow_1p08V_m40C | mos_ss | 1.08 | -40 | 0.0186, 0.174, 0.6408, 2.5074, 10.0 | 18 ns + 500 ns/pF |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 | as typical | 3 ns + 80 ns/pF |
+
+The cold corner's slew index reaches 10 ns because the sum output of bagel_fa14_1 has a 20-80% slew of 5.9 ns there even at 18.6 ps and 1 fF, so the next pass cell must not be timed by extrapolation. Cold jobs need the longest transients, because the feedback pair settles slowly. The load index of bagel_fa14_1 is 1, 3, 7, 15 and 30 fF. Kit cells take the kit's own 7 by 7 index.
+
+## Time step
+
+The deck uses KLU, Gear integration, abstol 1 nA, reltol 1e-4 and trtol 0.15, and the step is bounded by a largest step. With ngspice's defaults a 2 ps step stopped on a timestep failure at fast edges, and the 50% crossing of CO on A falling with B = 1 and CI = 0, where CO rests near half the supply for some tens of picoseconds, landed 4.5 ps late against a 2 ps run. The largest step is chosen by
+
+    build/venv/bin/python scripts/step_study.py
+
+which runs every pin of bagel_fa14_1 at typ_1p20V_25C at the fastest slew and the two least loads (the cell's fastest points, 144 delays and slews) with a 2 ps step and with each candidate, and reports the worst gap against the 5% or 2 ps of the sign-off's comparison.
+
+| largest step (ps) | worst gap (ps) | allowed (ps) | where | seconds |
+|---|---|---|---|---|
+| 2 | reference | | 144 delays and slews | 43.3 |
+| 10 | 1.81 | 4.28 | slew A to CO (fall, B&!CI, 1 fF): 83.88 against 85.69 ps | 11.1 |
+| 20 | 1.81 | 4.28 | slew A to CO (fall, B&!CI, 1 fF): 83.88 against 85.69 ps | 8.3 |
+| 50 | 17.62 | 23.39 | delay A to S (fall, !B&!CI, 1 fF): 450.14 against 467.76 ps | 5.9 |
+| 100 | 18.96 | 23.47 | delay B to S (fall, !A&!CI, 1 fF): 450.49 against 469.45 ps | 5.7 |
+| 200 | 18.96 | 23.47 | delay B to S (fall, !A&!CI, 1 fF): 450.49 against 469.45 ps | 5.5 |
+
+The table is the output of the command above on this machine. The seconds are the study's own wall time for its 6 jobs a step, one after another.
+
+The characteriser uses the largest step that agrees, 200 ps. Beyond 100 ps the step is set by the truncation error alone. Note that the worst gap at 200 ps is 4% of a slow feedback transition (S falling while A = B = 0), close to the sign-off's own 5%, so a change of the cell or of the options must repeat the study.
+
+## Energy, capacitance and leakage
+
+Each transient integrates the current of the VDD source and of every input source. Internal energy is the supply energy less leakage (the mean of the states before and after the edge, over the transient) and less the load's CV² for the share of the load's charge that the supplies delivered. That share is the slope of the supply charge against the load over the job's load sweep, divided by VDD and kept between 0 and 1, taken for each pin, slew, output, side state and edge. An inverter's share is 1, so its rising output loses the whole CV². The outputs of bagel_fa14_1 are charged from A, B and CI through pass devices, so their share is about 0 and nothing is taken off (finding 2 of the design review). When two outputs switch in one transient, the energy is split equally between them, so that a power analysis which adds the pins counts the event once. Each input source's energy is kept in `build/char/CORNER/CELL/*/result.json`.
+
+Pin capacitance is the charge that the switching pin delivers over its swing, with every output at the least load (1 fF, the load of the sign-off's own capacitance runs in `build/signoff/bagel/models/`) and at the fastest slew. `capacitance` is the mean over side states and both edges, and `rise_capacitance_range` and `fall_capacitance_range` give the spread over side states. The charge of a pass input includes the load that it passes through, so the capacitance of A, B and CI grows with the load on S and CO. The `max_capacitance` of a pass output is the last load of its table for now. A pass output that drives another pass input must count that input's pass-through load against it, and the chain issue sets the limit from simulated chains.
+
+Leakage is the power that every source delivers at the DC state, for each input state.
+
+## Liberty
+
+Units and thresholds are the kit's (ns, pF, pW, 50/20/80%), so BAGEL and kit cells mix in one timing run. Every arc has a conditional timing group with `when` and `sdf_cond` for each side state that sensitises it, and an arc without a condition that takes, point by point, the slowest state's delay together with that state's own slew. Internal power has the same conditional groups, and the group without a condition is their mean. Cells with pass outputs carry `dont_touch` and `dont_use`, so synthesis and repair never pick or resize them. The Verilog views are written from the typical Liberty file, and each specify delay is the `cell_rise` or `cell_fall` entry at the second slew and the second load.
+
+## Check against the kit
+
+`signoff/kitref.toml` characterises sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_mux2_1 from the kit's SPICE netlist at typ_1p20V_25C with the same code (`make kitref`) and holds the tables to the kit's own. The kit has no Liberty at the cold corner, so only the typical corner is compared. That Liberty is no part of the library's views.
+
+## Runs
+
+CHAR_RUNS
