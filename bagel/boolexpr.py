@@ -3,131 +3,132 @@
 import itertools
 import re
 
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+FUNCTION_TOKEN = re.compile(r"\s+|[A-Za-z_][A-Za-z0-9_]*|[0-9]+|[!'&*|+^()]|.")
 
 
 class ExpressionError(ValueError):
     pass
 
 
-def tokens(text):
-    position = 0
-    found = []
-    text = text.strip()
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        name, constant, symbol = match.groups()
-        position = match.end()
-        if name:
-            found.append(("name", name))
-        elif constant:
-            found.append(("const", int(constant)))
-        elif symbol in "!'&*|+^()":
-            found.append(("op", symbol))
-        elif symbol.strip():
-            raise ExpressionError(f"unknown symbol {symbol!r} in {text!r}")
-    return found
-
-
+# Precedence, low to high: or (| +), xor (^), and (& * space), not (! and postfix ')
 class Parser:
-    # Precedence, low to high: or (| +), xor (^), and (& * space), not (! and postfix ')
-    def __init__(self, text):
+    def __init__(self, text, where):
         self.text = text
-        self.items = tokens(text)
+        self.where = where
+        self.tokens = []
+        for match in FUNCTION_TOKEN.finditer(text):
+            token, column = match.group(), match.start() + 1
+            if token.isspace():
+                continue
+            if not (token in "!'&*|+^()" or token[0].isalnum() or token[0] == "_"):
+                self.fail(f"unknown operator {token!r} at column {column}")
+            self.tokens.append((token, column))
         self.position = 0
 
-    def peek(self):
-        return self.items[self.position] if self.position < len(self.items) else (None, None)
+    def fail(self, message):
+        raise ExpressionError(f"{self.where}: cannot translate {self.text!r}: {message}")
 
-    def take(self, symbol=None):
-        item = self.peek()
-        if item[0] is None or (symbol and item != ("op", symbol)):
-            raise ExpressionError(f"expected {symbol or 'more'} in {self.text!r}")
+    def peek(self):
+        return self.tokens[self.position][0] if self.position < len(self.tokens) else None
+
+    def take(self):
+        token = self.tokens[self.position]
         self.position += 1
-        return item
+        return token
 
     def parse(self):
-        tree = self.either()
-        if self.peek()[0] is not None:
-            raise ExpressionError(f"unexpected {self.peek()[1]!r} in {self.text!r}")
-        return tree
+        if not self.tokens:
+            self.fail("the expression is empty")
+        node = self.either()
+        if self.position < len(self.tokens):
+            token, column = self.take()
+            self.fail(f"')' at column {column} has no matching '('")
+        return node
 
     def either(self):
-        tree = self.exclusive()
-        while self.peek() in (("op", "|"), ("op", "+")):
+        node = self.exclusive()
+        while self.peek() in ("|", "+"):
             self.take()
-            tree = ("or", tree, self.exclusive())
-        return tree
+            node = ("or", node, self.exclusive())
+        return node
 
     def exclusive(self):
-        tree = self.both()
-        while self.peek() == ("op", "^"):
+        node = self.both()
+        while self.peek() == "^":
             self.take()
-            tree = ("xor", tree, self.both())
-        return tree
+            node = ("xor", node, self.both())
+        return node
 
     def both(self):
-        tree = self.negated()
+        node = self.negation()
         while True:
-            kind, value = self.peek()
-            if (kind, value) in (("op", "&"), ("op", "*")):
+            token = self.peek()
+            if token in ("&", "*"):
                 self.take()
-            elif not (kind in ("name", "const") or (kind, value) in (("op", "!"), ("op", "("))):
-                return tree
-            tree = ("and", tree, self.negated())
+            elif token is None or not (token in ("!", "(") or token[0].isalnum() or token[0] == "_"):
+                return node
+            # AND juxtaposed operands, as in "A B"
+            node = ("and", node, self.negation())
 
-    def negated(self):
-        if self.peek() == ("op", "!"):
+    def negation(self):
+        if self.peek() == "!":
             self.take()
-            return ("not", self.negated())
-        tree = self.atom()
-        while self.peek() == ("op", "'"):
+            return ("not", self.negation())
+        node = self.operand()
+        while self.peek() == "'":
             self.take()
-            tree = ("not", tree)
-        return tree
+            node = ("not", node)
+        return node
 
-    def atom(self):
-        kind, value = self.take()
-        if kind == "name":
-            return ("name", value)
-        if kind == "const":
-            return ("const", value)
-        if value == "(":
-            tree = self.either()
-            self.take(")")
-            return tree
-        raise ExpressionError(f"unexpected {value!r} in {self.text!r}")
+    def operand(self):
+        if self.position >= len(self.tokens):
+            self.fail("the expression ends where an operand is expected")
+        token, column = self.take()
+        if token == "(":
+            node = self.either()
+            if self.peek() != ")":
+                self.fail(f"missing ')' for the '(' at column {column}")
+            self.take()
+            return node
+        if token in ("0", "1"):
+            return ("const", int(token))
+        if IDENTIFIER.fullmatch(token):
+            return ("pin", token)
+        if token[0].isdigit():
+            self.fail(f"unknown constant {token!r} at column {column}, only 0 and 1 are allowed")
+        self.fail(f"operator {token!r} at column {column} has no left operand")
 
 
-def parse(text):
-    return Parser(text).parse()
+def parse(text, where="function"):
+    return Parser(text, where).parse()
 
 
-def names(tree):
-    if tree[0] == "name":
-        return {tree[1]}
-    if tree[0] == "const":
+def pins_of(node):
+    if node[0] == "pin":
+        return {node[1]}
+    if node[0] == "const":
         return set()
-    return set().union(*(names(branch) for branch in tree[1:]))
+    return set().union(*(pins_of(child) for child in node[1:]))
 
 
-def evaluate(tree, values):
-    kind = tree[0]
-    if kind == "name":
-        if tree[1] not in values:
-            raise ExpressionError(f"no value for {tree[1]}")
-        return int(bool(values[tree[1]]))
+def evaluate(node, values):
+    kind = node[0]
+    if kind == "pin":
+        if node[1] not in values:
+            raise ExpressionError(f"no value for {node[1]}")
+        return int(bool(values[node[1]]))
     if kind == "const":
-        return tree[1]
+        return node[1]
     if kind == "not":
-        return 1 - evaluate(tree[1], values)
-    left, right = evaluate(tree[1], values), evaluate(tree[2], values)
-    return {"and": left & right, "or": left | right, "xor": left ^ right}[kind]
+        return 1 - evaluate(node[1], values)
+    left, right = evaluate(node[1], values), evaluate(node[2], values)
+    return {"and": left & right, "xor": left ^ right, "or": left | right}[kind]
 
 
 def truth_table(text, inputs):
     tree = parse(text)
-    unknown = names(tree) - set(inputs)
+    unknown = pins_of(tree) - set(inputs)
     if unknown:
         raise ExpressionError(f"{text!r} uses {', '.join(sorted(unknown))}, which are not inputs")
     return {bits: evaluate(tree, dict(zip(inputs, bits)))

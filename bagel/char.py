@@ -5,14 +5,12 @@ import math
 import os
 import shutil
 import subprocess
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from bagel import boolexpr
-from bagel.jobserver import JobSlots
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = "ihp-sg13g2"
@@ -47,16 +45,16 @@ class Corner:
         return EDGE_START_NS + ramp + self.settle_ns + self.settle_ns_per_pf * load_pf
 
 
-KIT_SLEWS_NS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
+# Five of the kit's seven slew index values
+LIBRARY_SLEWS_NS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
 
 # The sum output of bagel_fa14_1 has a slew of about 5 ns at the cold corner, so its index reaches 10 ns
 CORNERS = {
-    "typ_1p20V_25C": Corner("typ_1p20V_25C", "tt", 1.2, 25, KIT_SLEWS_NS, 3.0, 80),
-    "slow_1p08V_125C": Corner("slow_1p08V_125C", "ss", 1.08, 125, KIT_SLEWS_NS, 5.0, 150),
+    "typ_1p20V_25C": Corner("typ_1p20V_25C", "tt", 1.2, 25, LIBRARY_SLEWS_NS, 3.0, 80),
+    "slow_1p08V_125C": Corner("slow_1p08V_125C", "ss", 1.08, 125, LIBRARY_SLEWS_NS, 5.0, 150),
     "slow_1p08V_m40C": Corner("slow_1p08V_m40C", "ss", 1.08, -40, (0.0186, 0.1740, 0.6408, 2.5074, 10.0), 18.0, 500),
-    "fast_1p32V_m40C": Corner("fast_1p32V_m40C", "ff", 1.32, -40, KIT_SLEWS_NS, 3.0, 80),
+    "fast_1p32V_m40C": Corner("fast_1p32V_m40C", "ff", 1.32, -40, LIBRARY_SLEWS_NS, 3.0, 80),
 }
-SIGNED_CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "slow_1p08V_m40C")
 
 
 @dataclass(frozen=True)
@@ -68,7 +66,6 @@ class Cell:
     netlist: str
     lef: str
     loads_pf: tuple
-    kit: bool = False
     pass_outputs: tuple = ()
     slews_ns: tuple = None
 
@@ -100,13 +97,13 @@ CELLS = {
         pass_outputs=("S", "CO")),
     "sg13g2_inv_1": Cell(
         "sg13g2_inv_1", ("Y", "A", "VDD", "VSS"), ("A",), {"Y": "!A"},
-        "kit:spice", "kit:lef", KIT_LOADS_PF, kit=True, slews_ns=KIT_INDEX_SLEWS_NS),
+        "kit:spice", "kit:lef", KIT_LOADS_PF, slews_ns=KIT_INDEX_SLEWS_NS),
     "sg13g2_xor2_1": Cell(
         "sg13g2_xor2_1", ("X", "A", "B", "VDD", "VSS"), ("A", "B"), {"X": "(A^B)"},
-        "kit:spice", "kit:lef", KIT_LOADS_PF, kit=True, slews_ns=KIT_INDEX_SLEWS_NS),
+        "kit:spice", "kit:lef", KIT_LOADS_PF, slews_ns=KIT_INDEX_SLEWS_NS),
     "sg13g2_mux2_1": Cell(
         "sg13g2_mux2_1", ("X", "A0", "A1", "S", "VDD", "VSS"), ("A0", "A1", "S"), {"X": "(!S&A0)|(S&A1)"},
-        "kit:spice", "kit:lef", KIT_LOADS_PF, kit=True, slews_ns=KIT_INDEX_SLEWS_NS),
+        "kit:spice", "kit:lef", KIT_LOADS_PF, slews_ns=KIT_INDEX_SLEWS_NS),
 }
 
 
@@ -166,7 +163,6 @@ class Job:
     load_index: int
     step_ps: float
     folder: Path = None
-    windows: list = field(default_factory=list)
 
     @property
     def slew_ns(self):
@@ -299,11 +295,17 @@ def run_deck(folder, text):
     deck = folder / "job.sp"
     deck.write_text(text)
     (folder / "job.out").unlink(missing_ok=True)
-    shutil.copy(spiceinit(), folder / ".spiceinit")
+    try:
+        shutil.copy(spiceinit(), folder / ".spiceinit")
+    except OSError as error:
+        raise CharError(f"{deck}: cannot copy the kit's .spiceinit ({error})") from None
     environment = {**os.environ, "PDK": KIT, "OMP_NUM_THREADS": "1"}
-    with open(folder / "job.out", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "job.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment)
+    try:
+        with open(folder / "job.out", "w") as log:
+            result = subprocess.run(["ngspice", "-b", "job.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, env=environment)
+    except OSError as error:
+        raise CharError(f"{deck}: cannot run ngspice ({error})") from None
     output = (folder / "job.out").read_text(errors="replace")
     if result.returncode != 0:
         raise CharError(f"{deck}: ngspice exited {result.returncode}")
@@ -330,6 +332,8 @@ def read_wrdata(path, deck):
             values = [float(text) for text in fields]
         except ValueError:
             raise CharError(f"{deck}: {path.name} line {number} is not numeric") from None
+        if not all(math.isfinite(value) for value in values):
+            raise CharError(f"{deck}: {path.name} line {number} holds a value that is not finite")
         for name, value in zip(header, values):
             columns[name].append(value)
     return columns
@@ -345,11 +349,14 @@ def parse_leakage(output, cell, corner, deck):
             states[current] = {}
         elif current is not None and len(words) == 3 and words[1] == "=" and words[0].startswith("i("):
             try:
-                states[current][words[0]] = float(words[2])
+                value = float(words[2])
             except ValueError:
                 raise CharError(f"{deck}: garbled current line {line.strip()!r}") from None
-    expected = 1 + len(cell.inputs)
-    if sorted(states) != list(range(2 ** len(cell.inputs))) or any(len(v) != expected for v in states.values()):
+            if not math.isfinite(value):
+                raise CharError(f"{deck}: current that is not finite in {line.strip()!r}")
+            states[current][words[0]] = value
+    expected = {"i(vdd)"} | {f"i(v{name.lower()})" for name in cell.inputs}
+    if sorted(states) != list(range(2 ** len(cell.inputs))) or any(set(v) != expected for v in states.values()):
         raise CharError(f"{deck}: leakage output lacks states or currents")
     power = {}
     for number, currents in states.items():
@@ -388,14 +395,6 @@ def integral(times, values, start, end):
         value_right = values[k - 1] + (values[k] - values[k - 1]) * (right - times[k - 1]) / span
         total += (value_left + value_right) / 2 * (right - left)
     return total
-
-
-def value_at(times, values, moment):
-    for k in range(1, len(times)):
-        if times[k] >= moment:
-            span = times[k] - times[k - 1]
-            return values[k - 1] + (values[k] - values[k - 1]) * (moment - times[k - 1]) / span if span else values[k]
-    return values[-1]
 
 
 def measure_output(times, wave, run, vdd, rising, deck, label):
@@ -604,13 +603,6 @@ def assemble(cell, corner, raw, capacitance_load_pf):
         capacitance[pin] = {edge: list(values.values()) for edge, values in edges.items()}
     return {"arcs": arcs, "energies": energies, "passive": passive, "capacitance": capacitance,
             "leakage": {str(number): value for number, value in leakage.items()}}
-
-
-def load_results(cell, corner, build):
-    path = Path(build) / corner.name / cell.name / "results.json"
-    if not path.is_file():
-        raise CharError(f"no results at {path}")
-    return json.loads(path.read_text())
 
 
 def save_results(cell, corner, raw, build):

@@ -81,9 +81,12 @@ def lib(args):
         if "lib" in wanted:
             slots = JobSlots(args.jobs)
             print(f"bagel: characterising {len(cells)} cells with {slots.width} ngspice jobs at once", flush=True)
-            for corner in args.corner.split(","):
-                views.build_lib(views.corner_named(corner), cells, args.library, args.out, args.step, slots,
-                                args.build, progress=lambda text: print(text, flush=True))
+            try:
+                for corner in args.corner.split(","):
+                    views.build_lib(views.corner_named(corner), cells, args.library, args.out, args.step, slots,
+                                    args.build, progress=lambda text: print(text, flush=True))
+            finally:
+                slots.close()
         if "v" in wanted:
             for path in views.build_verilog(cells, args.out):
                 print(f"bagel: wrote {path}")

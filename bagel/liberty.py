@@ -3,7 +3,6 @@
 import re
 from pathlib import Path
 
-from bagel import boolexpr
 from bagel.char import CharError, arcs_of, when_of
 
 

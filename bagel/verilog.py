@@ -6,6 +6,7 @@ import re
 import sys
 from pathlib import Path
 
+from bagel import boolexpr
 from bagel.libparse import LibertyError, read_liberty, read_table
 
 COMMAND = "python -m bagel.verilog"
@@ -14,7 +15,6 @@ LOAD_POSITION = 1
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 SEQUENTIAL_GROUPS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
-FUNCTION_TOKEN = re.compile(r"\s+|[A-Za-z_][A-Za-z0-9_]*|[0-9]+|[!'&*|+^()]|.")
 BINARY_OPERATORS = {"and": "&", "xor": "^", "or": "|"}
 
 
@@ -22,117 +22,15 @@ class VerilogError(Exception):
     pass
 
 
-class _FunctionParser:
-    def __init__(self, text, where):
-        self.text = text
-        self.where = where
-        self.tokens = []
-        for match in FUNCTION_TOKEN.finditer(text):
-            token, column = match.group(), match.start() + 1
-            if token.isspace():
-                continue
-            if not (token in "!'&*|+^()" or token[0].isalnum() or token[0] == "_"):
-                self.fail(f"unknown operator {token!r} at column {column}")
-            self.tokens.append((token, column))
-        self.position = 0
-
-    def fail(self, message):
-        raise VerilogError(f"{self.where}: cannot translate {self.text!r}: {message}")
-
-    def peek(self):
-        return self.tokens[self.position][0] if self.position < len(self.tokens) else None
-
-    def take(self):
-        token = self.tokens[self.position]
-        self.position += 1
-        return token
-
-    def parse(self):
-        if not self.tokens:
-            self.fail("the expression is empty")
-        node = self.either()
-        if self.position < len(self.tokens):
-            token, column = self.take()
-            self.fail(f"')' at column {column} has no matching '('")
-        return node
-
-    def either(self):
-        node = self.exclusive()
-        while self.peek() in ("|", "+"):
-            self.take()
-            node = ("or", node, self.exclusive())
-        return node
-
-    def exclusive(self):
-        node = self.both()
-        while self.peek() == "^":
-            self.take()
-            node = ("xor", node, self.both())
-        return node
-
-    def both(self):
-        node = self.negation()
-        while True:
-            token = self.peek()
-            if token in ("&", "*"):
-                self.take()
-            elif token is None or not (token in ("!", "(") or token[0].isalnum() or token[0] == "_"):
-                return node
-            # AND juxtaposed operands, as in "A B"
-            node = ("and", node, self.negation())
-
-    def negation(self):
-        if self.peek() == "!":
-            self.take()
-            return ("not", self.negation())
-        node = self.operand()
-        while self.peek() == "'":
-            self.take()
-            node = ("not", node)
-        return node
-
-    def operand(self):
-        if self.position >= len(self.tokens):
-            self.fail("the expression ends where an operand is expected")
-        token, column = self.take()
-        if token == "(":
-            node = self.either()
-            if self.peek() != ")":
-                self.fail(f"missing ')' for the '(' at column {column}")
-            self.take()
-            return node
-        if token in ("0", "1"):
-            return ("const", int(token))
-        if IDENTIFIER.fullmatch(token):
-            return ("pin", token)
-        if token[0].isdigit():
-            self.fail(f"unknown constant {token!r} at column {column}, only 0 and 1 are allowed")
-        self.fail(f"operator {token!r} at column {column} has no left operand")
-
-
 def parse_function(text, where="function"):
-    """Parse a Liberty function or when string into a nested tuple."""
-    return _FunctionParser(text, where).parse()
+    try:
+        return boolexpr.parse(text, where)
+    except boolexpr.ExpressionError as error:
+        raise VerilogError(str(error)) from None
 
 
-def pins_of(node):
-    if node[0] == "pin":
-        return {node[1]}
-    if node[0] == "const":
-        return set()
-    return set().union(*(pins_of(child) for child in node[1:]))
-
-
-def evaluate(node, values):
-    kind = node[0]
-    if kind == "pin":
-        return values[node[1]]
-    if kind == "const":
-        return node[1]
-    if kind == "not":
-        return 1 - evaluate(node[1], values)
-    left, right = evaluate(node[1], values), evaluate(node[2], values)
-    return {"and": left & right, "xor": left ^ right, "or": left | right}[kind]
+pins_of = boolexpr.pins_of
+evaluate = boolexpr.evaluate
 
 
 def to_verilog(node):

@@ -60,16 +60,16 @@ def test_precedence(text, expected):
 @pytest.mark.parametrize("text", ["!A ^ B", "A' ^ B"])
 def test_not_binds_tighter_than_xor(text):
     # Check the tree, because !A ^ B and !(A ^ B) have the same truth table
-    assert parse(text) == ("xor", ("not", ("name", "A")), ("name", "B"))
+    assert parse(text) == ("xor", ("not", ("pin", "A")), ("pin", "B"))
 
 
 # Malformed functions
 
 @pytest.mark.parametrize("text, message", [
-    ("A $ B", "unknown symbol '$'"),
-    ("(A & B", "expected )"),
-    ("A & B)", "unexpected ')'"),
-    ("A &", "expected more"),
+    ("A $ B", "unknown operator '$' at column 3"),
+    ("(A & B", "missing ')' for the '(' at column 1"),
+    ("A & B)", "')' at column 6 has no matching '('"),
+    ("A &", "the expression ends where an operand is expected"),
 ])
 def test_malformed_function(text, message):
     with pytest.raises(ExpressionError, match=re.escape(message)):

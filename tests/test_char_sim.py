@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from bagel import char, libparse, liberty
+from bagel import char, libparse
 from bagel.jobserver import JobSlots
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -213,3 +213,15 @@ def test_pin_capacitance_is_taken_at_the_least_load_of_every_cell():
     from bagel import views
     for name in views.LIBRARY_CELLS:
         assert char.CELLS[name].loads_pf[0] == views.CAPACITANCE_LOAD_PF
+
+
+# Corners against the specification
+
+def test_corners_match_the_specification():
+    import tomllib
+    limits = tomllib.loads((ROOT / "signoff/bagel.limits.toml").read_text())
+    for corner in limits["corner"]:
+        ours = char.CORNERS[corner["name"]]
+        print(f"{corner['name']}: {ours.process}, {ours.vdd} V, {ours.temp} C")
+        assert (ours.process, ours.vdd, ours.temp) == (corner["process"], corner["vdd"], corner["temp"])
+    assert char.CORNERS["slow_1p08V_m40C"].slews_ns[-1] == 10.0

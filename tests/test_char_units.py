@@ -207,7 +207,6 @@ def test_bad_wrdata(tmp_path, text, fragment):
         char.read_wrdata(path, "deck.sp")
 
 
-@pytest.mark.xfail(strict=True, reason="read_wrdata accepts nan as a number")
 def test_wrdata_with_nan(tmp_path):
     path = tmp_path / "run0.dat"
     path.write_text("time v(a) v(y)\n0 0 1.2\n1e-10 nan 1.1\n")
@@ -246,13 +245,11 @@ def test_bad_leakage(output, fragment):
         char.parse_leakage(output, INVERTER, TYP, "deck.sp")
 
 
-@pytest.mark.xfail(strict=True, reason="parse_leakage raises KeyError, not CharError, for a current of the wrong source")
 def test_leakage_of_wrong_source():
     with pytest.raises(CharError, match="deck.sp"):
         char.parse_leakage(LEAKAGE_OUTPUT.replace("i(va)", "i(vb)"), INVERTER, TYP, "deck.sp")
 
 
-@pytest.mark.xfail(strict=True, reason="parse_leakage accepts nan as a current")
 def test_leakage_with_nan():
     with pytest.raises(CharError, match="deck.sp"):
         char.parse_leakage(LEAKAGE_OUTPUT.replace("-5.000000e-11", "nan"), INVERTER, TYP, "deck.sp")
@@ -300,6 +297,23 @@ def test_run_deck_failures(tmp_path, fake_ngspice, body, fragment):
     folder = tmp_path / "job"
 
     with pytest.raises(CharError, match=message(f"{folder / 'job.sp'}: {fragment}")):
+        char.run_deck(folder, "case deck\n.end\n")
+
+
+def test_run_deck_without_ngspice(tmp_path, fake_ngspice, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    folder = tmp_path / "job"
+
+    with pytest.raises(CharError, match=message(f"{folder / 'job.sp'}: cannot run ngspice")):
+        char.run_deck(folder, "case deck\n.end\n")
+
+
+def test_run_deck_without_spiceinit(tmp_path, fake_ngspice, monkeypatch):
+    fake_ngspice('echo "ran $2"\n')
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    folder = tmp_path / "job"
+
+    with pytest.raises(CharError, match=message(f"{folder / 'job.sp'}: cannot copy the kit's .spiceinit")):
         char.run_deck(folder, "case deck\n.end\n")
 
 

@@ -42,8 +42,7 @@ def drain(keeper):
 
 
 def close_slots(slots):
-    for descriptor in (slots.reader, slots.writer):
-        os.close(descriptor)
+    slots.close()
 
 
 # Without a jobserver
@@ -111,8 +110,6 @@ def test_fifo_tokens(tmp_path):
         os.close(keeper)
 
 
-@pytest.mark.xfail(strict=True, reason="a holder waiting for a make token keeps waiting after the own slot is freed, "
-                                        "so two processes under make -j2 can wait on each other forever")
 def test_freed_own_slot_serves_waiting_holder(tmp_path):
     path, keeper = jobserver_fifo(tmp_path, b"")
     slots = JobSlots(1, makeflags=f"-j2 --jobserver-auth=fifo:{path}")
