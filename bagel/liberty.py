@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from bagel.char import CharError, arcs_of, when_of
+from bagel.char import CharError, arcs_of, state_key, when_of
 
 
 def number(value):
@@ -143,7 +143,7 @@ def cell_group(cell, corner, data, area, templates_for):
                 continue
             conditional = []
             for state, sense in found:
-                key = tuple(sorted(state.items()))
+                key = state_key(state)
                 rise, fall = arcs.get((output, pin, key, "rise")), arcs.get((output, pin, key, "fall"))
                 if rise is None or fall is None:
                     raise CharError(f"{cell.name}: no measurement of {pin} to {output} when {when_of(state)}")
