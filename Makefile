@@ -112,6 +112,7 @@ test: venv core
 	$(VENV)/bin/python -m pytest -q tests
 
 signoff: lib
+	@$(MAKE) --no-print-directory -j$(NPROC) signed
 	signoff run $(SIGNOFF_CONFIG)
 
 ci:

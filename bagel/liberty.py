@@ -219,7 +219,7 @@ def cell_group(cell, corner, data, area, templates_for):
     return lines
 
 
-def write_library(path, library_name, corner, cells_data, areas):
+def write_library(path, library_name, corner, cells_data, areas, comment=()):
     templates = {}
     names = {}
     cell_lines = []
@@ -239,6 +239,8 @@ def write_library(path, library_name, corner, cells_data, areas):
                   template("passive_energy", slews, None))
         cell_lines += cell_group(cell, corner, data, areas[cell.name], chosen)
     lines = header(library_name, corner, templates) + cell_lines + ["}"]
+    if comment:
+        lines = ["/* " + "\n   ".join(comment) + " */"] + lines
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
     return path

@@ -21,7 +21,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTH
 | `make -j8 corners` | the same and fast_1p32V_m40C, which is not signed off yet |
 | `make -j8 kitref` | Liberty of three kit cells from the kit's netlist, for `signoff/kitref.toml` |
 | `make views` | copies the built LEF, signed-off Liberty, Verilog and CDL into `views/` for a commit |
-| `make signoff` | `signoff run signoff/bagel.toml` |
+| `make signoff` | the signed-off corners, then `signoff run signoff/bagel.toml` |
 | `bagel lib --views lib --corner typ [--cells LIST]` | one corner's Liberty through ngspice (`--views v,cdl` for the other views) |
 | `bagel cell fa14 --drive 1 --out build/gds/bagel_fa14_1.gds` | one cell's GDS and LEF, through bagel-geo |
 | `bagel prim tgate --wn 0.5 --wp 0.8 --out build/tg.gds` | a primitive: tgate, mosstack (`--fingers N`), xpair (the cross-coupled pass pair) or tap (`--sites N`) |
