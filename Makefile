@@ -42,7 +42,7 @@ stage = start=$$EPOCHREALTIME; $(2); status=$$?; \
 	  $$times_file; \
 	rm -f $$times_file; exit $$status
 
-.PHONY: lib venv core cells views-typ corners signed kitref views test signoff ci clean
+.PHONY: lib venv core cells views-typ corners signed kitref views benches datasheets test signoff ci clean
 
 lib: core
 	@$(MAKE) --no-print-directory cells
@@ -106,6 +106,19 @@ views: $(SIGNED_LIBS) $(VERILOG) $(CDL) cells
 	cp $(SIGNED_LIBS) views/lib/
 	cp $(VERILOG) views/verilog/
 	cp $(CDL) views/cdl/
+
+# Regenerate the committed bench decks
+benches: $(VENV_STAMP)
+	$(VENV)/bin/python benches/adders.py davis bagel_fa14_1
+	$(VENV)/bin/python benches/adders.py power bagel_fa14_1
+
+# Datasheets from the views and the last signoff run; the layout picture is built, never committed
+datasheets: cells $(VENV_STAMP)
+	@test -d build/signoff/bagel/spec || { echo "run make signoff first" >&2; exit 1; }
+	mkdir -p build/datasheets doc/datasheets
+	$(foreach cell,$(CELLS),klayout -zz -r scripts/layout_picture.py -rd gds=build/gds/$(cell).gds \
+	  -rd png=build/datasheets/$(cell).png && \
+	  $(VENV)/bin/python -m bagel.datasheet --cell $(cell) --out doc/datasheets/$(cell).md &&) true
 
 test: venv core
 	ctest --test-dir build/core --output-on-failure

@@ -35,7 +35,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - major
      - With A unequal to B, CI is joined to CO, so a CI capacitance taken at the max_capacitance of CO exceeds the max_capacitance of the CO that drives it on every carry net of rca8.
      - Input capacitance is measured at the sign-off's comparison load, the max_capacitance of a pass-gate output counts the pass-through load of the next stage, and the blocks restore carry and sum paths after the number of pass stages that the driver bench allows.
-     - Partly covered. Pin capacitance is taken with every output at 1 fF, the load of the sign-off's own capacitance runs, and the capacitance items of the arcs check pass at the three corners. The chain case of the driver_fa14_1 bench (row fa14_1_chain), the measured max_capacitance of the pass outputs and the routed rca8 block are not built yet.
+     - Partly covered. Pin capacitance is taken with every output at 1 fF, the load of the sign-off's own capacitance runs, and the capacitance items of the arcs check pass at the three corners. The datasheet doc/datasheets/bagel_fa14_1.md states how each input's capacitance grows with the load that it passes through. The chain case of the driver_fa14_1 bench (row fa14_1_chain) passes chains of three cells, CO into CI, at the three corners in ``signoff run signoff/bagel.toml`` (doc/benches.md). The measured max_capacitance of the pass outputs and the routed rca8 block are not built yet.
    * - 4
      - Pins sized for a routing grid that the platform does not have
      - major
@@ -53,13 +53,13 @@ Severity is critical where the plan could not work as written, major where a sta
      - major
      - The sign-off builds nothing, so a patch to the stick file alone leaves the old GDS in place and lvs passes, while a build of the whole library stops on the fault, which is a crash and not a catch.
      - Each fault's build remakes only the patched cell's GDS and LEF, and the fault names the item that must fail.
-     - The fault fa14_cut_h in signoff/bagel.toml, whose build runs bagel-geo on the patched stick file alone. The faults check of ``signoff run signoff/bagel.toml`` catches it in lvs.
+     - The faults fa14_cut_h and fa14_no_feedback in signoff/bagel.toml, whose builds run bagel-geo on the patched stick file alone. The faults check of ``signoff run signoff/bagel.toml`` catches the first in lvs and the second in the row fa14_1_swing (doc/benches.md).
    * - 7
      - Feedback pair slow at the slow process when cold
      - major
      - When A = B = 0 follows A unequal to B, MP5 pulls HN up with a gate drive of VDD less \|Vtp\|, which is close to zero at ss, 1.08 V and -40 C, and no corner of the plan was cold.
      - The davis, swing and driver rows run at -40 C and 125 C at every corner, MP5 and MN6 are sized at ss and -40 C, and the datasheet states the cold delay.
-     - Partly covered. MP5 and MN6 were sized by the schematic sweep of doc/fa14_sizing.md at ss, 1.08 V and -40 C, with the contention checked at ff, sf and fs at -40 C. The davis_fa14_1 bench on the extracted cell (rows fa14_1_errors and fa14_1_swing at -40 C) is not built yet.
+     - MP5 and MN6 were sized by the schematic sweep of doc/fa14_sizing.md at ss, 1.08 V and -40 C, with the contention checked at ff, sf and fs at -40 C. On the extracted cell the davis_fa14_1 bench (rows fa14_1_errors and fa14_1_swing) passes at slow_1p08V_m40C in ``signoff run signoff/bagel.toml``, and the datasheet states the cold worst delay, 6527 ps against 553 ps for the kit reference (doc/benches.md).
    * - 8
      - Abutment junction limit passed by the full library
      - minor
@@ -78,7 +78,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - major
      - A driver deck of eleven survey runs at six corner and temperature pairs takes 76 core-minutes, so the benches need 86 to 125 of the 80 core-minutes of CI.
      - Every row runs at the three corners and not at two temperatures on each, power runs at the typical corner only, one davis deck holds every adder, and the driver bench is split. The benches get 40 core-minutes.
-     - Partly covered. The specification states the rows so (signoff/bagel.limits.toml, checked by the lock item of ``signoff run``), and the own row fa14_1_chain_into_ab runs at two corners because it already runs at -40 C and 125 C. Characterisation at the three corners takes 5.1 core-minutes of the budget (README, Views). The bench decks and their measured core-minutes come with the benches.
+     - The specification states the rows so (signoff/bagel.limits.toml, checked by the lock item of ``signoff run``), and the own row fa14_1_chain_into_ab runs at two corners because it already runs at -40 C and 125 C. In ``signoff run signoff/bagel.toml`` the davis, power and driver benches took 12.4 core-minutes at the three corners and characterisation 5.1 (doc/benches.md, README).
    * - 11
      - Chain timing behind a weak driver into a real wire is 29% short
      - major
@@ -96,7 +96,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - minor
      - The block restores chains with bagel_fa14_2, but a check that admits only kit cells fails it.
      - The datasheet lists the restoring BAGEL outputs as drivers, each with the run that admits it.
-     - Not yet covered. scripts/check_drivers.py and the datasheet come with the chain issue.
+     - Not yet covered. The datasheet lists sg13g2_inv_1, sg13g2_nor4_1 and sg13g2_nand4_1 as drivers with the run that admits them. scripts/check_drivers.py and the restoring BAGEL outputs come with the chain issue and bagel_fa14_2.
 
 Second review
 -------------
@@ -130,4 +130,4 @@ A second review of the plan gave five cases, found by reading and not by simulat
    * - 5
      - The required driver is found with inverters only, while weaker drive-1 gates such as sg13g2_nor4_1 may drive the inputs.
      - Does not hold for bagel_fa14_1 as sized. Behind sg13g2_nor4_1 and sg13g2_nand4_1 on A, the pin reaches its rail and S and CO are right at all eight corners of the runs.
-     - The driver_fa14_1 bench must keep the case as a row, with the weakest drive-1 kit gates as drivers (review2/weak_gate_drivers in ``signoff/pending``).
+     - Kept as a row. The driver_fa14_1 bench drives every input of one cell with sg13g2_nor4_1 and of another with sg13g2_nand4_1, and the row fa14_1_weak_drivers finds no error at the three corners in ``signoff run signoff/bagel.toml`` (doc/benches.md).

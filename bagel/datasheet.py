@@ -1,0 +1,582 @@
+# Cell datasheet
+
+import argparse
+import json
+import math
+import os
+import re
+import shlex
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from bagel import char
+from bagel.libparse import LibertyError, read_liberty, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "slow_1p08V_m40C")
+TYPICAL = "typ_1p20V_25C"
+COLD = "slow_1p08V_m40C"
+
+SITE_UM = 0.48
+ROW_UM = 3.78
+SIGNOFF_RUN = "signoff run signoff/bagel.toml"
+LOG_NAMES = ("post.log", "command.log")
+
+# Cells that synthesis maps a full adder to in the kit
+REFERENCE_ADDER = ("sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_a21o_1", "sg13g2_and2_1")
+
+# Take the excerpt at 18.6 ps, because the cold corner's slew index has no 96.6 ps point
+DEFAULT_SLEW_PS = 18.6
+DEFAULT_LOAD_FF = 7.0
+
+OUTPUTS = ("S", "CO")
+INPUTS = ("A", "B", "CI")
+INPUT_ROLES = {"A": "addend", "B": "addend", "CI": "carry in"}
+OUTPUT_ROLES = {"S": "sum", "CO": "carry out"}
+
+DAVIS_FIGURES = ("errors", "swing_loss_pct", "delay_max_ps", "reference_delay_max_ps", "delay_ratio")
+POWER_FIGURES = ("power_uw", "buffer_power_uw", "input_power_uw", "reference_power_uw", "power_ratio")
+DRIVER_FIGURES = ("required_drive", "chain_stages", "weak_gate_errors")
+WHOLE_FIGURES = {"errors", "required_drive", "chain_stages", "weak_gate_errors"}
+
+# The driver bench prints this when no inverter up to sg13g2_inv_8 holds the outputs
+NO_DRIVER = 99
+
+DESCRIPTIONS = {
+    "bagel_fa14_1": (
+        "bagel_fa14_1 is a 14-transistor full adder with S = A ^ B ^ CI and CO = maj(A, B, CI). "
+        "Four pass transistors form the inner node H = A ^ B and its inverse HN from A and B, and S and CO "
+        "are driven from H, HN, CI and A through pass devices, so neither output is restored inside the cell. "
+        "The feedback pair MP5 and MN6 pulls HN and H back to full rail levels."
+    ),
+}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+@dataclass
+class Figure:
+    value: float
+    where: str
+
+
+# Number formats
+
+def ps(value):
+    return f"{value:.1f}"
+
+
+def femtofarads(value):
+    return f"{value:.2f}"
+
+
+def significant(value, digits=3):
+    if value == 0:
+        return "0"
+    places = digits - 1 - math.floor(math.log10(abs(value)))
+    rounded = round(value, places)
+    places = digits - 1 - math.floor(math.log10(abs(rounded)))
+    return f"{rounded:.{max(places, 0)}f}"
+
+
+def ratio(value):
+    return f"{value:.2f}"
+
+
+def whole(value):
+    return str(int(value))
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+# Liberty
+
+def liberty_cell(path, cell):
+    try:
+        library = read_liberty(path)
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from None
+    if library.get("time_unit") != "1ns":
+        raise DatasheetError(f"{path}: time_unit is {library.get('time_unit')!r}, expected 1ns")
+    unit = library.get("capacitive_load_unit")
+    if unit != ["1", "pf"]:
+        raise DatasheetError(f"{path}: capacitive_load_unit is {unit!r}, expected (1, pf)")
+    group = library.subgroup("cell", cell)
+    if group is None:
+        raise DatasheetError(f"{path}: no cell {cell}")
+    return group
+
+
+def number_of(group, name):
+    text = group.get(name)
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{group.where}: {group.type} {group.name} has no number for {name}") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{group.where}: {name} of {group.type} {group.name} is {text}")
+    return value
+
+
+def point_index(index, value, name, where):
+    for position, entry in enumerate(index):
+        if abs(entry - value) <= 1e-9 + 1e-6 * abs(value):
+            return position
+    points = ", ".join(f"{entry:g}" for entry in index)
+    raise DatasheetError(f"{where}: {name} {value:g} is not a table point ({points})")
+
+
+def unconditional_delays(cell_group, slew_ns, load_pf):
+    # cell_rise and cell_fall of every arc without a when condition, in ps
+    delays = {}
+    for output in OUTPUTS:
+        pin = cell_group.subgroup("pin", output)
+        if pin is None:
+            raise DatasheetError(f"{cell_group.where}: no pin {output}")
+        for related in INPUTS:
+            arcs = [timing for timing in pin.subgroups("timing")
+                    if timing.get("related_pin") == related and timing.get("when") is None]
+            if len(arcs) != 1:
+                raise DatasheetError(f"{pin.where}: {len(arcs)} unconditional arcs from {related} to {output}")
+            for kind in ("cell_rise", "cell_fall"):
+                group = arcs[0].subgroup(kind)
+                if group is None:
+                    raise DatasheetError(f"{arcs[0].where}: arc from {related} to {output} has no {kind}")
+                try:
+                    table = read_table(group)
+                except LibertyError as error:
+                    raise DatasheetError(str(error)) from None
+                row = point_index(table.index_1, slew_ns, "input slew (ns)", table.where)
+                column = point_index(table.index_2, load_pf, "load (pF)", table.where)
+                delays[(output, related, kind)] = table.values[row][column] * 1000
+    return delays
+
+
+def read_corner(path, cell, slew_ns, load_pf):
+    group = liberty_cell(path, cell)
+    flags = {name: group.get(name) for name in ("dont_touch", "dont_use")}
+    if any(value != "true" for value in flags.values()):
+        raise DatasheetError(f"{group.where}: {cell} must carry dont_touch and dont_use, found {flags}")
+    pins = {}
+    for pin in group.subgroups("pin"):
+        direction = pin.get("direction")
+        entry = {"direction": direction}
+        if direction == "input":
+            entry["capacitance_ff"] = number_of(pin, "capacitance") * 1000
+        elif direction == "output":
+            entry["function"] = pin.get("function")
+            entry["max_load_ff"] = number_of(pin, "max_capacitance") * 1000
+        pins[pin.name] = entry
+    if set(pins) != set(INPUTS + OUTPUTS):
+        raise DatasheetError(f"{group.where}: pins {', '.join(sorted(pins))}, expected {', '.join(INPUTS + OUTPUTS)}")
+    return {"pins": pins, "delays": unconditional_delays(group, slew_ns, load_pf)}
+
+
+# LEF
+
+def read_macro(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such LEF file")
+    text = path.read_text(errors="replace")
+    block = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text, re.M | re.S)
+    if not block:
+        raise DatasheetError(f"{path}: no MACRO {cell}")
+    body = block.group(1)
+    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body, re.M)
+    if not size:
+        raise DatasheetError(f"{path}: MACRO {cell} has no SIZE")
+    try:
+        width, height = float(size.group(1)), float(size.group(2))
+    except ValueError:
+        raise DatasheetError(f"{path}: SIZE of {cell} is garbled: {size.group(0).strip()}") from None
+    pins = {}
+    for pin in re.finditer(r"^\s*PIN\s+(\S+)\s*$(.*?)^\s*END\s+\1\s*$", body, re.M | re.S):
+        direction = re.search(r"DIRECTION\s+(\w+)", pin.group(2))
+        use = re.search(r"USE\s+(\w+)", pin.group(2))
+        pins[pin.group(1)] = {"direction": direction.group(1).lower() if direction else None,
+                              "use": use.group(1).lower() if use else "signal"}
+    return {"width_um": width, "height_um": height, "pins": pins}
+
+
+def sites_of(width_um, where):
+    sites = width_um / SITE_UM
+    if abs(sites - round(sites)) > 1e-6:
+        raise DatasheetError(f"{where}: width {width_um} um is not a whole number of {SITE_UM} um sites")
+    return round(sites)
+
+
+def kit_lef_path():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DatasheetError("PDK_ROOT is not set, so the kit's LEF can't be found (or pass --kit-lef)")
+    return Path(root, KIT, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
+
+
+def reference_sites(kit_lef):
+    return sum(sites_of(read_macro(kit_lef, name)["width_um"], f"{kit_lef}: {name}") for name in REFERENCE_ADDER)
+
+
+# Characterisation results
+
+def capacitance_growth(results, vdd, slew_index=0):
+    """Return {(input, output): {load_pf: capacitance_ff}} from the runs in which that output carries the load."""
+    charges = {}
+    jobs = results.get("jobs") if isinstance(results, dict) else None
+    if not isinstance(jobs, list) or not jobs:
+        raise DatasheetError("results have no jobs")
+    for job in jobs:
+        try:
+            if job["slew_index"] != slew_index:
+                continue
+            pin, load = job["pin"], float(job["load_pf"])
+            records = job["records"]
+        except (KeyError, TypeError, ValueError):
+            raise DatasheetError(f"garbled job in results: {str(job)[:120]}") from None
+        for record in records:
+            try:
+                output, edge, charge = record["output"], record["edge"], float(record["pin_charge_pc"])
+            except (KeyError, TypeError, ValueError):
+                raise DatasheetError(f"garbled record of job {pin} at {load} pF: {str(record)[:120]}") from None
+            if output is None:
+                continue
+            if edge not in ("rise", "fall") or not math.isfinite(charge):
+                raise DatasheetError(f"garbled record of job {pin} at {load} pF: edge {edge!r}, charge {charge}")
+            charges.setdefault((pin, output), {}).setdefault(load, {"rise": [], "fall": []})[edge].append(charge)
+    if not charges:
+        raise DatasheetError(f"results have no output runs at slew index {slew_index}")
+
+    # Average the rise and fall capacitance, as Liberty's capacitance is taken
+    growth = {}
+    for key, by_load in charges.items():
+        growth[key] = {}
+        for load, edges in sorted(by_load.items()):
+            if not edges["rise"] or not edges["fall"]:
+                raise DatasheetError(f"results lack a {'rise' if not edges['rise'] else 'fall'} run of {key[0]} "
+                                     f"with {key[1]} at {load} pF")
+            rise = sum(abs(charge) for charge in edges["rise"]) / len(edges["rise"]) / vdd
+            fall = sum(abs(charge) for charge in edges["fall"]) / len(edges["fall"]) / vdd
+            growth[key][load] = (rise + fall) / 2 * 1000
+    loads = {tuple(by_load) for by_load in growth.values()}
+    if len(loads) != 1:
+        raise DatasheetError("results do not hold the same loads for every input and output")
+    return growth
+
+
+def read_results(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no characterisation results (run bagel lib --views lib --corner {TYPICAL})")
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"{path}: unreadable results: {error}") from None
+
+
+# Bench figures
+
+def read_figures(folder, names):
+    """Return {name: Figure} for each of names, from the post.log or command.log of one run folder."""
+    folder = Path(folder)
+    logs = [folder / name for name in LOG_NAMES if (folder / name).is_file()]
+    if not logs:
+        raise DatasheetError(f"{folder}: no {' or '.join(LOG_NAMES)} (run {SIGNOFF_RUN})")
+    figures = {}
+    for log in logs:
+        for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+            word = re.match(r"\s*(\w+)", line)
+            if not word or word.group(1) not in names:
+                continue
+            name, where = word.group(1), f"{log}:{number}"
+            match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+            try:
+                value = float(match.group(2)) if match else math.nan
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value) or (name in WHOLE_FIGURES and value != int(value)):
+                raise DatasheetError(f"{where}: garbled figure line: {line.strip()!r}")
+            if name in figures and figures[name].value != value:
+                earlier = figures[name]
+                raise DatasheetError(f"{where}: {name} = {value:g}, but {earlier.where} gave {earlier.value:g}")
+            figures[name] = Figure(value, where)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"{folder}: no figure {', '.join(missing)} in {', '.join(log.name for log in logs)}")
+    return figures
+
+
+def bench_figures(spec, bench, corners, names):
+    """Return {corner: {name: Figure}} of one bench, from its run folders spec/BENCH/CORNER."""
+    figures = {}
+    for corner in corners:
+        folder = Path(spec) / bench / corner
+        if not folder.is_dir():
+            raise DatasheetError(f"bench {bench} has no run at {corner}: {folder} is missing (run {SIGNOFF_RUN})")
+        figures[corner] = read_figures(folder, names)
+    return figures
+
+
+# Page
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return lines
+
+
+def pin_section(data):
+    typical = data["liberty"][TYPICAL]["pins"]
+    lib = data["lib_paths"][TYPICAL]
+    rows = []
+    for name in INPUTS:
+        rows.append([name, "input", INPUT_ROLES[name], femtofarads(typical[name]["capacitance_ff"])])
+    for name in OUTPUTS:
+        # Escape the pipes of the function, which would split the table cell
+        function = typical[name]["function"].replace("|", "\\|")
+        rows.append([name, "output", f"{OUTPUT_ROLES[name]}, `{function}`", ""])
+    for name, pin in data["lef"]["pins"].items():
+        if pin["use"] in ("power", "ground"):
+            rows.append([name, pin["direction"], pin["use"], ""])
+    max_load = min(typical[name]["max_load_ff"] for name in OUTPUTS)
+
+    growth = data["growth"]
+    loads = sorted(next(iter(growth.values())))
+    growth_rows = [[pin, output] + [femtofarads(growth[(pin, output)][load]) for load in loads]
+                   for pin in INPUTS for output in OUTPUTS if (pin, output) in growth]
+    lines = ["## Pins", "",
+             f"Pin capacitance at {TYPICAL} (bagel lib --views lib --corner {TYPICAL}, Liberty {shown(lib)}):", ""]
+    lines += table(["pin", "direction", "function", "capacitance (fF)"], rows)
+    lines += ["",
+              f"The outputs are characterised up to {max_load:g} fF. The Liberty capacitance of an input "
+              "is taken with both outputs at 1 fF. Because A, B and CI pass current on to S and CO, the charge "
+              "that an input takes grows with the load of the output that it passes through, so you should "
+              "budget the capacitance at your own load from the table below. Each entry is the mean of the rise "
+              "and fall capacitance over the runs in which that output carries the load and the other output "
+              "carries 1 fF.", "",
+              f"Input capacitance (fF) at {TYPICAL} and {ps(data['fastest_slew_ps'])} ps input slew against the "
+              f"output load (bagel lib --views lib --corner {TYPICAL}, results {shown(data['results_path'])}):", ""]
+    lines += table(["input", "output"] + [f"{load * 1000:g} fF" for load in loads], growth_rows)
+    return lines
+
+
+def size_section(data):
+    lef = data["lef"]
+    sites = sites_of(lef["width_um"], data["lef_path"])
+    reference = data["reference_sites"]
+    rows = [[data["cell"], str(sites), femtofarads(lef["width_um"]), f"LEF {shown(data['lef_path'])}, SIZE"],
+            ["kit reference adder", str(reference), femtofarads(reference * SITE_UM), "kit LEF sg13g2_stdcell, SIZE"]]
+    lines = ["## Size", "",
+             f"The cell is placed on CoreSite rows of {ROW_UM} um. The kit reference adder is "
+             f"{', '.join(REFERENCE_ADDER[:-1])} and {REFERENCE_ADDER[-1]}, the cells that synthesis maps a full "
+             "adder to.", ""]
+    return lines + table(["cell", "sites", "width (um)", "source"], rows)
+
+
+def timing_section(data):
+    header = ["output", "related pin"]
+    for corner in CORNERS:
+        header += [f"{corner} rise", f"{corner} fall"]
+    rows = []
+    for output in OUTPUTS:
+        for related in INPUTS:
+            row = [output, related]
+            for corner in CORNERS:
+                delays = data["liberty"][corner]["delays"]
+                row += [ps(delays[(output, related, "cell_rise")]), ps(delays[(output, related, "cell_fall")])]
+            rows.append(row)
+    lines = ["## Timing", "",
+             "The Liberty views hold an arc for each sensitising state and an unconditional arc that covers all "
+             "of them. Use the Liberty tables for timing. The excerpt gives cell_rise and cell_fall of the "
+             f"unconditional arcs in ps at {ps(data['slew_ps'])} ps input slew and "
+             f"{data['load_ff']:g} fF load (bagel lib --views lib --corner CORNER, Liberty "
+             f"{shown(data['lib_paths'][TYPICAL].parent)}/bagel_CORNER.lib):", ""]
+    return lines + table(header, rows)
+
+
+def power_section(data):
+    figures = data["power"][TYPICAL]
+    rows = [["bagel_fa14_1 cell", significant(figures["power_uw"].value)],
+            ["its sg13g2_inv_1 input drivers", significant(figures["input_power_uw"].value)],
+            ["its sg13g2_inv_1 output loads", significant(figures["buffer_power_uw"].value)],
+            ["kit reference adder with its input drivers", significant(figures["reference_power_uw"].value)]]
+    lines = ["## Power", "",
+             "The power bench drives the cell and the kit reference adder through 1000 random input states, "
+             "each input from an sg13g2_inv_1 and each output into an sg13g2_inv_1 with 20 fF, with a supply "
+             "of its own for the cell, the input drivers and the output loads. Because the inputs pass current "
+             "to the outputs, part of the cell's power is drawn through its input drivers, so the ratio compares "
+             f"the cell and its input drivers together with the reference adder and its drivers. Average power "
+             f"at {TYPICAL} ({SIGNOFF_RUN}, bench {data['benches']['power']}):", ""]
+    lines += table(["supply", "power (uW)"], rows)
+    lines += ["", f"The power ratio is {ratio(figures['power_ratio'].value)}."]
+    return lines
+
+
+def driver_label(drive):
+    if drive == NO_DRIVER:
+        return "none up to sg13g2_inv_8"
+    return f"sg13g2_inv_{whole(drive)}"
+
+
+def driver_section(data):
+    figures = data["driver"]
+    rows = [[corner, driver_label(figures[corner]["required_drive"].value),
+             whole(figures[corner]["weak_gate_errors"].value), whole(figures[corner]["chain_stages"].value)]
+            for corner in CORNERS]
+    stages = min(int(figures[corner]["chain_stages"].value) for corner in CORNERS)
+    if stages:
+        rule = (f"At most {stages} bagel_fa14_1 may follow one another CO into CI before a restoring cell. "
+                "This rule holds at all three corners. It is the functional limit of the chain. The timing limit, "
+                "at which a chain's delay stays within 5% of the sum of its Liberty arcs, is not measured yet "
+                "and stands in signoff/pending (row fa14_1_chain_timing).")
+    else:
+        rule = "Even a single bagel_fa14_1 behind sg13g2_inv_1 fails at some corner, so no chain is allowed."
+    lines = ["## Driving and chaining", "",
+             "The inputs of bagel_fa14_1 carry current to its outputs, so each input must be driven by a cell "
+             "that can hold its level. The required driver is the smallest sg13g2_inv that drives every input "
+             "with no wrong output and the levels within 2% of the rails, with sg13g2_inv_1 and 20 fF on each "
+             "output. The weak-gate errors count the wrong outputs over the survey sequence when every input is "
+             "driven by sg13g2_nor4_1 or sg13g2_nand4_1 instead. The chain stages are the longest chain of "
+             f"cells, CO into CI, that passes ({SIGNOFF_RUN}, bench {data['benches']['driver']}):", ""]
+    lines += table(["corner", "required driver", "weak-gate errors", "chain stages"], rows)
+    return lines + ["", rule]
+
+
+def survey_section(data):
+    figures = data["davis"]
+    rows = [[corner, whole(figures[corner]["errors"].value), significant(figures[corner]["swing_loss_pct"].value),
+             ps(figures[corner]["delay_max_ps"].value), ps(figures[corner]["reference_delay_max_ps"].value),
+             ratio(figures[corner]["delay_ratio"].value)] for corner in CORNERS]
+    cold = figures[COLD]
+    slowest = max(CORNERS, key=lambda corner: figures[corner]["delay_max_ps"].value)
+    note = (f"Note the slow and cold corner, {COLD}, where the feedback pair settles slowly. There the worst "
+            f"delay of bagel_fa14_1 is {ps(cold['delay_max_ps'].value)} ps against "
+            f"{ps(cold['reference_delay_max_ps'].value)} ps for the kit reference adder")
+    note += ", the longest of the three corners." if slowest == COLD else "."
+    lines = ["## Survey sequence", "",
+             "The survey bench steps the cell and the kit reference adder through every transition between the "
+             "eight input states, with sg13g2_inv_1 drivers and sg13g2_inv_1 with 20 fF on each output. The "
+             "swing loss is the settled level short of either rail as a share of the supply, and the worst "
+             "delay is taken over the whole sequence "
+             f"({SIGNOFF_RUN}, bench {data['benches']['davis']}):", ""]
+    lines += table(["corner", "errors", "swing loss (%)", "worst delay (ps)", "kit reference (ps)", "ratio"], rows)
+    return lines + ["", note]
+
+
+def layout_section(data):
+    link = os.path.relpath(data["picture"], data["out"].resolve().parent)
+    command = (f"klayout -zz -r scripts/layout_picture.py -rd gds=build/gds/{data['cell']}.gds "
+               f"-rd png={shown(data['picture'])}")
+    return ["## Layout", "",
+            f"![{data['cell']} layout]({link})", "",
+            f"The picture is built by `{command}` with the kit's layer colours, and it is not committed."]
+
+
+def render(data):
+    lines = [f"<!-- Generated by '{data['command']}'; do not edit. -->", "",
+             f"# {data['cell']}", "",
+             DESCRIPTIONS[data["cell"]] + " The Liberty views mark the cell dont_touch and dont_use, so synthesis "
+             "never picks it and you must instantiate it by hand.", ""]
+    for section in (pin_section, size_section, timing_section, power_section, driver_section, survey_section,
+                    layout_section):
+        lines += section(data) + [""]
+    return "\n".join(lines)
+
+
+# Inputs of the page
+
+def collect(cell, out, lib_dir, lef_dir, char_dir, spec_dir, kit_lef, picture, slew_ps=DEFAULT_SLEW_PS,
+            load_ff=DEFAULT_LOAD_FF, command=None, progress=print):
+    """Read every source of the page and return what render needs."""
+    if cell not in DESCRIPTIONS:
+        raise DatasheetError(f"no datasheet text for cell {cell} (known: {', '.join(DESCRIPTIONS)})")
+    short = cell.removeprefix("bagel_")
+    benches = {"davis": f"davis_{short}", "power": f"power_{short}", "driver": f"driver_{short}"}
+    data = {"cell": cell, "out": Path(out), "picture": Path(picture).resolve(), "benches": benches,
+            "slew_ps": slew_ps, "load_ff": load_ff,
+            "command": command or f"python -m bagel.datasheet --cell {cell} --out {out}"}
+
+    # Read Liberty at every corner
+    data["lib_paths"] = {corner: Path(lib_dir) / f"bagel_{corner}.lib" for corner in CORNERS}
+    data["liberty"] = {corner: read_corner(path, cell, slew_ps / 1000, load_ff / 1000)
+                       for corner, path in data["lib_paths"].items()}
+    progress(f"datasheet: read Liberty at {', '.join(CORNERS)}")
+
+    # Read the LEF of the cell and of the kit reference
+    data["lef_path"] = Path(lef_dir) / f"{cell}.lef"
+    data["lef"] = lef = read_macro(data["lef_path"], cell)
+    if abs(lef["height_um"] - ROW_UM) > 1e-6:
+        raise DatasheetError(f"{data['lef_path']}: height {lef['height_um']} um is not one row of {ROW_UM} um")
+    signal_pins = {name for name, pin in lef["pins"].items() if pin["use"] == "signal"}
+    if signal_pins != set(INPUTS + OUTPUTS):
+        raise DatasheetError(f"{data['lef_path']}: signal pins {', '.join(sorted(signal_pins))} differ from Liberty")
+    data["reference_sites"] = reference_sites(Path(kit_lef) if kit_lef else kit_lef_path())
+    progress(f"datasheet: read LEF of {cell} and the kit reference adder")
+
+    # Take the capacitance growth at the fastest slew
+    data["results_path"] = Path(char_dir) / TYPICAL / cell / "results.json"
+    data["growth"] = capacitance_growth(read_results(data["results_path"]), char.CORNERS[TYPICAL].vdd)
+    expected = {(pin, output) for pin in INPUTS for output in OUTPUTS}
+    if set(data["growth"]) != expected:
+        raise DatasheetError(f"{data['results_path']}: runs cover the input and output pairs "
+                             f"{sorted(data['growth'])}, expected {sorted(expected)}")
+    data["fastest_slew_ps"] = char.CORNERS[TYPICAL].slews_ns[0] * 1000
+    progress(f"datasheet: read characterisation results at {TYPICAL}")
+
+    # Read the bench figures
+    data["davis"] = bench_figures(spec_dir, benches["davis"], CORNERS, DAVIS_FIGURES)
+    data["power"] = bench_figures(spec_dir, benches["power"], (TYPICAL,), POWER_FIGURES)
+    data["driver"] = bench_figures(spec_dir, benches["driver"], CORNERS, DRIVER_FIGURES)
+    progress(f"datasheet: read figures of {', '.join(benches.values())}")
+    return data
+
+
+def write_datasheet(out, text):
+    # Write beside the page and rename, so that a failed run leaves no partial page
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    scratch = out.with_name(out.name + ".part")
+    scratch.write_text(text)
+    os.replace(scratch, out)
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write a cell's Markdown datasheet from its views and runs.")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--out", type=Path, help="page to write (default doc/datasheets/CELL.md)")
+    parser.add_argument("--lib-dir", type=Path, default=ROOT / "views" / "lib", help="Liberty files bagel_CORNER.lib")
+    parser.add_argument("--lef-dir", type=Path, default=ROOT / "views" / "lef", help="LEF files CELL.lef")
+    parser.add_argument("--char-dir", type=Path, default=ROOT / "build" / "char",
+                        help="characterisation results CORNER/CELL/results.json")
+    parser.add_argument("--spec-dir", type=Path, default=ROOT / "build" / "signoff" / "bagel" / "spec",
+                        help="sign-off run folders BENCH/CORNER")
+    parser.add_argument("--kit-lef", type=Path, help="kit standard cell LEF (default from PDK_ROOT)")
+    parser.add_argument("--picture", type=Path, help="layout picture to link (default build/datasheets/CELL.png)")
+    parser.add_argument("--slew-ps", type=float, default=DEFAULT_SLEW_PS, help="input slew of the delay excerpt")
+    parser.add_argument("--load-ff", type=float, default=DEFAULT_LOAD_FF, help="load of the delay excerpt")
+    args = parser.parse_args(argv)
+
+    out = args.out or ROOT / "doc" / "datasheets" / f"{args.cell}.md"
+    picture = args.picture or ROOT / "build" / "datasheets" / f"{args.cell}.png"
+    command = shlex.join(["python", "-m", "bagel.datasheet"] + (sys.argv[1:] if argv is None else list(argv)))
+    try:
+        data = collect(args.cell, out, args.lib_dir, args.lef_dir, args.char_dir, args.spec_dir, args.kit_lef,
+                       picture, args.slew_ps, args.load_ff, command)
+        path = write_datasheet(out, render(data))
+    except (OSError, DatasheetError) as error:
+        print(f"datasheet: error: {error}", file=sys.stderr)
+        return 1
+    print(f"datasheet: wrote {path}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+# bagel_fa14_1 behind weak drivers and in carry chains
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import adders  # noqa: E402
+
+CELL = "bagel_fa14_1"
+LONGEST_CHAIN = 3
+STRONGER_INVERTERS = (2, 4, 8)
+
+# Swing limit of the specification's swing rows, for a pass
+SWING_LIMIT_PCT = 2
+
+
+def driver_lines(tag, pin, source, kind, supply="vdd"):
+    # A weak gate is an inverter with its other inputs at their non-controlling level
+    if kind == "nor4":
+        return [f"XD{tag}{pin} {tag}_{pin} {source} 0 0 0 {supply} 0 sg13g2_nor4_1"]
+    if kind == "nand4":
+        return [f"XD{tag}{pin} {tag}_{pin} {source} {supply} {supply} {supply} {supply} 0 sg13g2_nand4_1"]
+    return [f"XD{tag}{pin} {tag}_{pin} {source} {supply} 0 sg13g2_{kind}"]
+
+
+def load_lines(tag, node):
+    return [f"XL{tag}{node} {tag}_{node}b {tag}_{node} vdd 0 sg13g2_inv_1", f"CL{tag}{node} {tag}_{node}b 0 20f"]
+
+
+def single(tag, kind):
+    lines = [f"* {CELL} behind {kind} drivers"]
+    for pin, source in (("a", "src_a"), ("b", "src_b"), ("ci", "src_ci")):
+        lines += driver_lines(tag, pin, source, kind)
+    lines.append(f"X{tag} {tag}_a {tag}_b {tag}_ci {tag}_co {tag}_s vdd 0 {CELL}")
+    return lines + load_lines(tag, "s") + load_lines(tag, "co")
+
+
+def chain(length):
+    # Every stage takes A and B from the sequence, and its CI from the CO before it
+    lines = [f"* chain of {length}, CO into CI"]
+    for stage in range(1, length + 1):
+        tag = f"c{length}x{stage}"
+        lines += driver_lines(tag, "a", "src_a", "inv_1") + driver_lines(tag, "b", "src_b", "inv_1")
+        carry_in = f"{tag}_ci" if stage == 1 else f"c{length}x{stage - 1}_co"
+        if stage == 1:
+            lines += driver_lines(tag, "ci", "src_ci", "inv_1")
+        lines.append(f"X{tag} {tag}_a {tag}_b {carry_in} {tag}_co {tag}_s vdd 0 {CELL}")
+        lines += load_lines(tag, "s")
+    return lines + load_lines(f"c{length}x{length}", "co")
+
+
+def deck(header, netlist, body, nodes, data):
+    sequence = adders.survey_sequence()
+    stop = len(sequence) * adders.STATE_NS
+    vectors = [f"v({node})" for node in nodes]
+
+    # The sign-off's netlist holds the BAGEL cell alone, so the kit's cells come from the kit
+    kit = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    if not kit.is_file():
+        raise adders.BenchError(f"no kit cell netlist at {kit}")
+    lines = [f"{CELL} driver bench", f".include {header}", f".include {netlist}", f".include {kit}",
+             *adders.DECK_OPTIONS,
+             "VDD vdd 0 {vdd}", *adders.source_lines(sequence), *body,
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors),
+             f"tran 200p {stop:g}n 0 200p", f"wrdata {data} " + " ".join(vectors), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(name, body, nodes):
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise adders.BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck(header, netlist, body, nodes, f"{name}.dat"))
+    print(f"driver: running {deck_path.name}", flush=True)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    adders.check_log((folder / f"{name}.log").read_text(errors="replace"), result.returncode, deck_path)
+    return adders.read_columns(folder / f"{name}.dat")
+
+
+def outputs_judged(columns, stages, sequence, vdd):
+    # Errors and worst level of every S and CO of one chain or single cell, against the equations
+    times = columns["time"]
+    errors, swing = 0, 0.0
+    for step, state in enumerate(sequence):
+        a, b, carry = (state >> 2) & 1, (state >> 1) & 1, state & 1
+        sample = ((step + 1) * adders.STATE_NS - adders.SAMPLE_BEFORE_END_NS) * 1e-9
+        for tag in stages:
+            expected = adders.adder(4 * a + 2 * b + carry)
+            for output, node in (("S", "s"), ("CO", "co")):
+                level = adders.value_at(times, columns[f"v({tag}_{node})"], sample)
+                if (level > vdd / 2) != bool(expected[output]):
+                    errors += 1
+                swing = max(swing, 100 * (vdd - level if expected[output] else level) / vdd)
+            carry = expected["CO"]
+    return errors, swing
+
+
+def main():
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    sequence = adders.survey_sequence()
+
+    # Weak gates, inverter drivers and chains in one run
+    chains = {length: [f"c{length}x{stage}" for stage in range(1, length + 1)] for length in range(1, LONGEST_CHAIN + 1)}
+    body = single("wn", "nor4") + single("wd", "nand4")
+    for length in chains:
+        body += chain(length)
+    nodes = [f"{tag}_{node}" for tag in ["wn", "wd"] + sum(chains.values(), []) for node in ("s", "co")]
+    columns = simulate("driver", body, nodes)
+
+    weak = sum(outputs_judged(columns, [tag], sequence, vdd)[0] for tag in ("wn", "wd"))
+    passing = {}
+    for length, stages in chains.items():
+        errors, swing = outputs_judged(columns, stages, sequence, vdd)
+        passing[length] = errors == 0 and swing <= SWING_LIMIT_PCT
+        print(f"driver: chain of {length}: {errors} errors, worst level {swing:.3g}% short of its rail", flush=True)
+    stages = 0
+    while stages < LONGEST_CHAIN and passing[stages + 1]:
+        stages += 1
+
+    # The chain of one is the cell behind sg13g2_inv_1; stronger inverters run only where it fails
+    required = 1 if passing[1] else None
+    for drive in STRONGER_INVERTERS if required is None else ():
+        tag = f"i{drive}"
+        columns = simulate(f"inv_{drive}", single(tag, f"inv_{drive}"), [f"{tag}_s", f"{tag}_co"])
+        errors, swing = outputs_judged(columns, [tag], sequence, vdd)
+        if errors == 0 and swing <= SWING_LIMIT_PCT:
+            required = drive
+            break
+    if stages == LONGEST_CHAIN:
+        print(f"driver: the longest chain in the deck, {LONGEST_CHAIN} stages, passes", flush=True)
+    print(f"weak_gate_errors = {weak}")
+    print(f"chain_stages = {stages}")
+    print(f"required_drive = {required if required is not None else 99}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except adders.BenchError as error:
+        print(f"driver: error: {error}", file=sys.stderr)
+        sys.exit(1)

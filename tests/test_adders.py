@@ -1,0 +1,121 @@
+# Adder benches against a hand calculation and a second measurement
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from bagel import char
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import adders  # noqa: E402
+
+TYPICAL = char.CORNERS["typ_1p20V_25C"]
+VDD = TYPICAL.vdd
+FA14 = char.CELLS["bagel_fa14_1"]
+
+
+def run_ngspice(folder, body, cells=True):
+    # Models, the extracted cell and the kit's cells, as the sign-off gives them to a deck
+    lines = [body.splitlines()[0], *char.model_lines(TYPICAL), f".param vdd={VDD}", f".temp {TYPICAL.temp}"]
+    if cells:
+        lines += [f".include {char.netlist_path(FA14)}",
+                  f".include {char.kit_path('libs.ref', 'sg13g2_stdcell', 'spice', 'sg13g2_stdcell.spice')}"]
+    (folder / "run.sp").write_text("\n".join(lines + body.splitlines()[1:]) + "\n")
+    (folder / ".spiceinit").write_text(char.spiceinit().read_text())
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "PDK": "ihp-sg13g2"})
+    adders.check_log(result.stdout, result.returncode, folder / "run.sp")
+    return result.stdout
+
+
+# Delay measured a second way
+
+def test_survey_delay_matches_ngspice_measure(tmp_path):
+    if not char.netlist_path(FA14).is_file():
+        raise AssertionError(f"no extracted netlist {char.netlist_path(FA14)} (run make)")
+    sequence = [0, 7, 1]
+    stop = len(sequence) * adders.STATE_NS
+    body = "\n".join([
+        "Two edges of bagel_fa14_1 behind the bench's drivers and loads", *adders.DECK_OPTIONS,
+        "VDD vdd 0 {vdd}", *adders.source_lines(sequence),
+        *adders.bagel_adder("fa141", "bagel_fa14_1", "vdd", "vdd", "vdd"),
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        f"tran 200p {stop:g}n 0 200p",
+        "wrdata davis.dat v(fa141_s) v(fa141_co) v(fa141_sb) v(fa141_cob)",
+        "meas tran sum_delay trig v(src_a) val=0.6 fall=1 targ v(fa141_sb) val=0.6 fall=1",
+        "meas tran carry_up_delay trig v(src_a) val=0.6 fall=1 targ v(fa141_cob) val=0.6 fall=1",
+        "meas tran carry_down_delay trig v(src_a) val=0.6 rise=1 td=30n targ v(fa141_cob) val=0.6 rise=1 td=30n",
+        ".endc", ".end"])
+    output = run_ngspice(tmp_path, body)
+    measured = {name: float(value) * 1e12 for name, value in
+                re.findall(r"^(sum_delay|carry_up_delay|carry_down_delay)\s*=\s*(\S+)", output, re.M)}
+    assert set(measured) == {"sum_delay", "carry_up_delay", "carry_down_delay"}, output[-2000:]
+
+    # Step 1 (0 to 7): S and CO rise, so their buffers fall; step 2 (7 to 1): CO falls, so its buffer rises
+    columns = adders.read_columns(tmp_path / "davis.dat")
+    figures = adders.judge(columns, "fa141", sequence, VDD)
+    print(f"worst delay {figures['delay_max_ps']:.2f} ps, ngspice measures {measured}")
+    assert figures["errors"] == 0
+    assert figures["delay_max_ps"] == pytest.approx(max(measured.values()), abs=1.0)
+
+
+# Average power against toggles times C V^2
+
+def test_average_power_is_toggles_times_cv2(tmp_path):
+    load_pf, toggles, period_ns = 0.2, 10, 20.0
+    stop = toggles * period_ns
+    body = "\n".join([
+        "Inverter charging 200 fF, for the power figure", ".option klu method=gear abstol=1e-9",
+        "VSUP sup 0 {vdd}",
+        f"VIN in 0 pulse(0 {{vdd}} 1n 50p 50p {period_ns / 2 - 0.05:g}n {period_ns:g}n)",
+        "XI out in sup 0 sg13g2_inv_1", f"CL out 0 {load_pf}p",
+        ".control", "set num_threads=1", f"tran 200p {stop:g}n 0 200p",
+        f"meas tran q_inv_cell integ i(vsup) from=0 to={stop:g}n",
+        f'echo "window_ns = {stop:g}"', ".endc", ".end"])
+    output = run_ngspice(tmp_path, body)
+
+    # Each rising output draws C V^2 from the supply; the inverter's own share is a few percent
+    charge = float(re.search(r"^q_inv_cell\s*=\s*(\S+)", output, re.M).group(1))
+    window = float(re.search(r"^window_ns\s*=\s*(\S+)", output, re.M).group(1)) * 1e-9
+    measured = adders.power_uw(charge, VDD, window)
+    expected = toggles * load_pf * 1e-12 * VDD ** 2 / window * 1e6
+    print(f"average power {measured:.3f} uW against {expected:.3f} uW by hand")
+    assert measured == pytest.approx(expected, rel=0.05)
+    assert measured > expected
+
+
+# Figures from a garbled or short run
+
+def test_power_figures_fail_on_a_missing_measure():
+    text = "q_fa141_cell = -1e-12\nq_fa141_in = -1e-12\nwindow_ns = 100\n"
+    with pytest.raises(adders.BenchError, match="q_fa141_out"):
+        adders.power_figures(text, "bagel_fa14_1")
+
+
+def test_power_figures_fail_on_a_garbled_measure():
+    text = "q_fa141_cell = nonsense\n"
+    with pytest.raises(adders.BenchError, match="garbled"):
+        adders.power_figures(text, "bagel_fa14_1")
+
+
+def test_waveform_that_ends_early_fails(tmp_path):
+    (tmp_path / "davis.dat").write_text("time v(x)\n0 0\n1e-9 1\n")
+    columns = adders.read_columns(tmp_path / "davis.dat")
+    with pytest.raises(adders.BenchError, match="ends at"):
+        adders.value_at(columns["time"], columns["v(x)"], 2e-9)
+
+
+def test_empty_waveform_fails(tmp_path):
+    (tmp_path / "davis.dat").write_text("")
+    with pytest.raises(adders.BenchError, match="empty"):
+        adders.read_columns(tmp_path / "davis.dat")
+
+
+def test_committed_decks_are_what_the_generator_writes():
+    assert (adders.HERE / "davis_fa14_1.sp").read_text() == adders.davis_deck(["bagel_fa14_1"], 200)
+    assert (adders.HERE / "power_fa14_1.sp").read_text() == adders.power_deck("bagel_fa14_1", adders.POWER_STEP_PS)

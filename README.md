@@ -21,6 +21,8 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTH
 | `make -j8 corners` | the same and fast_1p32V_m40C, which is not signed off yet |
 | `make -j8 kitref` | Liberty of three kit cells from the kit's netlist, for `signoff/kitref.toml` |
 | `make views` | copies the built LEF, signed-off Liberty, Verilog and CDL into `views/` for a commit |
+| `make benches` | writes the bench decks `benches/davis_fa14_1.sp` and `benches/power_fa14_1.sp` |
+| `make datasheets` | after `make signoff`, the layout picture under `build/datasheets/` and `doc/datasheets/CELL.md` |
 | `make signoff` | the signed-off corners, then `signoff run signoff/bagel.toml` |
 | `bagel lib --views lib --corner typ [--cells LIST]` | one corner's Liberty through ngspice (`--views v,cdl` for the other views) |
 | `bagel cell fa14 --drive 1 --out build/gds/bagel_fa14_1.gds` | one cell's GDS and LEF, through bagel-geo |
@@ -33,9 +35,9 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTH
 
 | cell | function | transistors | width | status |
 |---|---|---|---|---|
-| bagel_fa14_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 14 | 12 sites (5.76 um) | drawn; DRC, LVS, extraction, LEF, abutment and originality pass; Liberty and Verilog pass logic, liberty and arcs at the three corners |
+| bagel_fa14_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 14 | 12 sites (5.76 um) | drawn; DRC, LVS, extraction, LEF, abutment and originality pass; Liberty and Verilog pass logic, liberty and arcs at the three corners; the davis, power and driver rows are met; datasheet `doc/datasheets/bagel_fa14_1.md` |
 
-The width was measured by `signoff run signoff/bagel.toml --only drc,lvs,pex,lef,original,abutment`, whose lef item reads a size of 5.76 by 3.78 um. Note that the sign-off's figure bagel_fa14_1.width_um is taken over the bounding box, which includes the NWell's 0.24 um overhang on each side, so it reads 6.24 um. The transistor sizes and the sweep that chose them are in `doc/fa14_sizing.md`. The kit reference adder (two sg13g2_xor2_1, one sg13g2_a21o_1 and one sg13g2_and2_1) takes 28 sites. The proof benches and the other cells of the plan are not built yet. Each one stands in `signoff/pending` with its reason.
+The width was measured by `signoff run signoff/bagel.toml --only drc,lvs,pex,lef,original,abutment`, whose lef item reads a size of 5.76 by 3.78 um. Note that the sign-off's figure bagel_fa14_1.width_um is taken over the bounding box, which includes the NWell's 0.24 um overhang on each side, so it reads 6.24 um. The transistor sizes and the sweep that chose them are in `doc/fa14_sizing.md`. The kit reference adder (two sg13g2_xor2_1, one sg13g2_a21o_1 and one sg13g2_and2_1) takes 28 sites. The chain timing against Liberty, the blocks and the other cells of the plan are not built yet. Each one stands in `signoff/pending` with its reason.
 
 ## Views
 
@@ -82,11 +84,24 @@ Every layout rule value comes from `core/rules/sg13g2.rules`, which a test compa
 
 ## Benches
 
-`benches/chain_fa14_1.sp` chains two bagel_fa14_1 cells with S of the first on A, or on B, of the second, walks the first cell through all eight input states and back, and counts the sampled outputs that differ from the function (`benches/chain_fa14_1.py`). The sign-off runs it on the extracted netlists at typ_1p20V_25C and slow_1p08V_125C, each at -40 C and 125 C, as the row fa14_1_chain_into_ab. The cold corner would repeat the slow corner at -40 C, so the row leaves it out. The case matters because the sum reaches the next cell's feedback pair through two pass stages. `benches/sizing/` holds the schematic sizing sweep and `benches/review2/` the runs behind `doc/review2_cases.md`.
+The proof benches of bagel_fa14_1 run inside the sign-off on the extracted netlists, with every input driven through a sg13g2_inv_1 and every output loading a sg13g2_inv_1 with 20 fF, as in the paper's bench. Their design, the power step study and the figures are in `doc/benches.md`, and the datasheet `doc/datasheets/bagel_fa14_1.md` collects them.
+
+| bench | what it runs | rows |
+|---|---|---|
+| davis_fa14_1 | the survey's 57 input states, with the kit reference adder in the same deck | fa14_1_errors, fa14_1_swing, fa14_1_delay_ratio |
+| power_fa14_1 | 1000 random states at the typical corner | fa14_1_power_ratio, fa14_1_power_ratio_goal |
+| driver_fa14_1 | weak gates on every input, and chains of one to three cells with CO into CI | fa14_1_required_drive, fa14_1_weak_drivers, fa14_1_chain |
+| chain_fa14_1 | two cells with S into A, or into B, of the next cell | fa14_1_chain_into_ab |
+
+The decks `benches/davis_fa14_1.sp` and `benches/power_fa14_1.sp` are written by `make benches` (`benches/adders.py`), and a test holds them equal to what the generator writes. The driver bench is a script that the sign-off runs once a corner. In the run of `signoff run signoff/bagel.toml` given in `doc/benches.md`, the davis, power and driver benches took 2.7, 3.3 and 6.4 core-minutes, 12.4 in all, and the chain bench took 3.8. Every binding row is met. The delay ratio, a stretch row, is 2.79 at typ_1p20V_25C, 3.14 at slow_1p08V_125C and 11.80 at slow_1p08V_m40C against a goal of 2.
+
+The survey's input sequence and its printed Sum and cout lists are copied from "Survey and Evaluation of Low-Power Full-Adder Cells", Section 3, by `scripts/survey_lists.py` into `tests/fixtures/survey_lists.json`. The benches check the outputs against the Boolean equations (`bagel/survey.py`, written out in `tests/cases/davis_expected.tsv`), and `doc/survey_lists.md` lists where the printed lists differ from them.
+
+The chain bench matters because the sum reaches the next cell's feedback pair through two pass stages. The sign-off runs it at typ_1p20V_25C and slow_1p08V_125C, each at -40 C and 125 C, as the row fa14_1_chain_into_ab. The cold corner would repeat the slow corner at -40 C, so the row leaves it out. `benches/sizing/` holds the schematic sizing sweep and `benches/review2/` the runs behind `doc/review2_cases.md`.
 
 ## Sign-off
 
-`signoff/bagel.toml` names the cells, views, corners and faults, and includes the locked specification `signoff/bagel.limits.toml`. Keep that file equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .` in a working copy. The fault fa14_cut_h (`tests/faults/fa14_cut_h.patch`) cuts node H in the stick file only, and the sign-off must catch it in lvs.
+`signoff/bagel.toml` names the cells, views, corners and faults, and includes the locked specification `signoff/bagel.limits.toml`. Keep that file equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .` in a working copy. The fault fa14_cut_h (`tests/faults/fa14_cut_h.patch`) cuts node H in the stick file only, and the sign-off must catch it in lvs. The fault fa14_no_feedback (`tests/faults/fa14_no_feedback.patch`) removes MP5 and MN6 from the stick file and the schematic alike, so LVS still matches and the row fa14_1_swing must catch it.
 
 A second configuration, `signoff/kitref.toml`, tests the characteriser against something that nobody here wrote: it characterises sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_mux2_1 from the kit's netlist and holds the tables to the kit's own Liberty at the typical corner. `make ci` runs both configurations.
 

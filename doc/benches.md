@@ -1,0 +1,53 @@
+# Proof benches of bagel_fa14_1
+
+The benches run bagel_fa14_1 the way the paper and the survey ran their adders: every input is a ramp through a sg13g2_inv_1, and every output loads a sg13g2_inv_1 that drives 20 fF. They are plain ngspice decks (or, for the driver bench, a script that writes its decks) registered as [[bench]] entries in `signoff/bagel.toml`, so `signoff run` simulates them on the extracted netlists at every corner that a row of the specification names. Sources change 0.1 ns into each state with 50 ps edges, states last 20 ns, and each output is sampled 0.5 ns before its state ends.
+
+| bench | written by | stimulus | figures |
+|---|---|---|---|
+| davis_fa14_1 | `python benches/adders.py davis bagel_fa14_1` | the survey's 57 input states, with the kit reference adder in the same run | errors, swing_loss_pct, delay_max_ps, reference_delay_max_ps, delay_ratio |
+| power_fa14_1 | `python benches/adders.py power bagel_fa14_1` | 1000 random states from `random.Random(1)`, typical corner only | power_uw, input_power_uw, buffer_power_uw, reference_power_uw, power_ratio |
+| driver_fa14_1 | `benches/driver_fa14_1.py`, run by the sign-off | the survey's states behind weak gates and through carry chains | weak_gate_errors, chain_stages, required_drive |
+
+The kit reference adder is what synthesis maps a full adder to: H = A ^ B and S = H ^ CI in two sg13g2_xor2_1, A & B in a sg13g2_and2_1, and CO = H & CI | A & B in a sg13g2_a21o_1. It has drivers and loads of its own, so its figures come from the same run as the cell's.
+
+## Figures
+
+An error is a sampled S or CO on the wrong side of half the supply. swing_loss_pct is the largest settled distance of a sampled output from its rail, as a share of the supply. delay_max_ps is the longest time over the sequence from the 50% point of a source edge to the 50% crossing of the buffered output that it switches, so the driving inverter and the load inverter are included, as in the survey's set-up. delay_ratio divides it by the kit reference's figure from the same run.
+
+The power bench feeds the cell, its three input inverters and its two output inverters from separate supplies, and the reference alike. power_uw is the cell's own average power, input_power_uw that of its input inverters, and buffer_power_uw that of its output inverters. power_ratio divides the cell's power plus its input inverters' power by the same sum for the reference, because a pass-gate cell charges its loads from its inputs.
+
+The driver bench runs one transient with the survey sequence. One copy of the cell has sg13g2_nor4_1 drivers on all three inputs and another sg13g2_nand4_1 drivers, each gate with its other inputs at their non-controlling level, and weak_gate_errors counts their errors. Chains of one, two and three cells take A and B from the sequence and pass CO into the next CI, with every S and the last CO loaded as above. A chain passes with no error and a swing loss within the 2% of the swing rows, and chain_stages is the longest chain whose shorter chains pass as well. The chain of one is the cell behind sg13g2_inv_1, so required_drive is 1 when it passes. Only if it fails does the bench run the survey again behind sg13g2_inv_2, sg13g2_inv_4 and sg13g2_inv_8, and it reports the weakest that passes (99 when none does). Note that three stages is the longest chain in the deck, so a chain_stages of 3 means at least 3.
+
+## Time steps
+
+The davis and driver decks use the options of the characteriser (KLU, Gear, reltol 1e-4, trtol 0.15) with a largest step of 200 ps, because their delays are compared at the same accuracy as the Liberty tables. The power bench is a 20 us transient, which takes about 11 minutes with those options, so it uses reltol 3e-4 and trtol 1. Its largest step is chosen by
+
+    build/venv/bin/python benches/adders.py power-study bagel_fa14_1
+
+which runs the first 100 states of the pattern with the delay options at a 20 ps step and with the power options at each candidate step, at the typical corner.
+
+| largest step (ps) | worst supply gap (%) | power_ratio | gap (%) |
+|---|---|---|---|
+| 20, delay options | reference | 0.4207 | |
+| 200 | 1.23 | 0.4177 | 0.71 |
+| 500 | 1.13 | 0.4182 | 0.60 |
+| 1000 | 1.08 | 0.4185 | 0.53 |
+| 2000 | 1.06 | 0.4187 | 0.48 |
+
+A step agrees when every supply's average power and power_ratio lie within 2% of the finer run. The bench uses the largest, 2000 ps.
+
+## Results
+
+The figures below come from `signoff run signoff/bagel.toml` on the committed views and extracted netlists. The run times are each run's wall time in the sign-off's run folders, one ngspice process a run, so they are close to its core time.
+
+| bench | corner | figures | run time (s) |
+|---|---|---|---|
+| davis_fa14_1 | typ_1p20V_25C | 0 errors, swing loss 0.00008%, worst delay 962.8 ps against 345.1 ps for the reference, ratio 2.79 | 49 |
+| davis_fa14_1 | slow_1p08V_125C | 0 errors, swing loss 0.0006%, worst delay 1713.4 ps against 546.2 ps, ratio 3.14 | 48 |
+| davis_fa14_1 | slow_1p08V_m40C | 0 errors, swing loss 0.000004%, worst delay 6527.2 ps against 553.3 ps, ratio 11.80 | 62 |
+| power_fa14_1 | typ_1p20V_25C | cell 0.116 uW, input inverters 0.667 uW, output inverters 1.02 uW, reference with its inverters 1.65 uW, power_ratio 0.476 | 198 |
+| driver_fa14_1 | typ_1p20V_25C | weak_gate_errors 0, chain_stages 3, required_drive 1 | 126 |
+| driver_fa14_1 | slow_1p08V_125C | weak_gate_errors 0, chain_stages 3, required_drive 1 | 120 |
+| driver_fa14_1 | slow_1p08V_m40C | weak_gate_errors 0, chain_stages 3, required_drive 1 | 140 |
+
+The three benches took 12.4 core-minutes in all, within the 15 of their budget. Every binding row of bagel_fa14_1 that they feed is met. The stretch row fa14_1_delay_ratio is missed at every corner, most of all when cold, where the feedback pair pulls H and HN to their rails slowly. The fault fa14_no_feedback, which removes MP5 and MN6 from the stick file and the schematic, was caught by the row fa14_1_swing with a swing loss of 35% to 65% over the three corners.
