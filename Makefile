@@ -1,7 +1,6 @@
 # BAGEL build
 
 SHELL := /bin/bash
-PYTHON_EXE ?= /opt/eda/bin/python3
 VENV = build/venv
 VENV_STAMP = $(VENV)/.installed
 BAGEL = $(VENV)/bin/bagel
@@ -53,6 +52,7 @@ views-typ: $(TYPICAL_LIB) $(VERILOG) $(CDL)
 venv: $(VENV_STAMP)
 
 $(VENV_STAMP): pyproject.toml
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name the Python that has the klayout module" >&2; exit 1; }
 	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/python -m pip install -e '.[test]'
 	$(VENV)/bin/python -c 'import klayout.db'

@@ -3,7 +3,9 @@
 
 import argparse
 import math
+import os
 import random
+import subprocess
 import sys
 from pathlib import Path
 
@@ -21,7 +23,6 @@ SAMPLE_BEFORE_END_NS = 0.5
 
 POWER_STATES = 1000
 POWER_SEED = 1
-POWER_LOAD_FF = 20
 
 
 class BenchError(Exception):
@@ -227,9 +228,9 @@ def judge(columns, tag, sequence, vdd):
             # The load inverter turns the output over, so its output rises where the cell's falls
             crossing = char.crossing(times, columns[f"v({tag}_{node})"], vdd / 2, edge, sample * 1e-9,
                                      rising=not expected[output])
+            # A switch that does not finish within its state counts as the whole state
             if crossing is None:
-                delay = math.inf
-                continue
+                crossing = sample * 1e-9
             delay = max(delay, (crossing - edge) * 1e12)
     return {"errors": errors, "swing_loss_pct": swing, "delay_max_ps": delay}
 
@@ -257,7 +258,10 @@ def power_figures(text, cell):
             except ValueError:
                 raise BenchError(f"garbled measure {line.strip()!r}") from None
         if len(words) >= 3 and words[0] == "window_ns":
-            window = float(words[2]) * 1e-9
+            try:
+                window = float(words[2]) * 1e-9
+            except ValueError:
+                raise BenchError(f"garbled window {line.strip()!r}") from None
     tag = tag_of(cell)
     wanted = [f"q_{name}_{part}" for name in (tag, "ref") for part in ("cell", "in", "out")]
     missing = [name for name in wanted if name not in charges]
@@ -275,7 +279,6 @@ def power_uw(charge, vdd, window):
 
 def standalone(deck, corner_name="typ_1p20V_25C"):
     # Models, the extracted cell and the kit's cells, as the sign-off gives them to a deck
-    from bagel import char
     corner = char.CORNERS[corner_name]
     lines = deck.splitlines()
     header = [lines[0], *char.model_lines(corner), f".param vdd={corner.vdd}", f".temp {corner.temp}",
@@ -285,9 +288,6 @@ def standalone(deck, corner_name="typ_1p20V_25C"):
 
 
 def power_run(folder, deck):
-    import os
-    import subprocess
-    from bagel import char
     text, vdd = standalone(deck)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
@@ -361,7 +361,6 @@ def main(argv=None):
             path.write_text(power_deck(args.cell, args.step))
             print(f"adders: wrote {path}")
         else:
-            import os
             folder = Path(os.environ.get("SIGNOFF_DIR", "."))
             vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
             if not math.isfinite(vdd):

@@ -19,13 +19,9 @@ VDD = TYPICAL.vdd
 FA14 = char.CELLS["bagel_fa14_1"]
 
 
-def run_ngspice(folder, body, cells=True):
-    # Models, the extracted cell and the kit's cells, as the sign-off gives them to a deck
-    lines = [body.splitlines()[0], *char.model_lines(TYPICAL), f".param vdd={VDD}", f".temp {TYPICAL.temp}"]
-    if cells:
-        lines += [f".include {char.netlist_path(FA14)}",
-                  f".include {char.kit_path('libs.ref', 'sg13g2_stdcell', 'spice', 'sg13g2_stdcell.spice')}"]
-    (folder / "run.sp").write_text("\n".join(lines + body.splitlines()[1:]) + "\n")
+def run_ngspice(folder, body):
+    text, _ = adders.standalone(body)
+    (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text(char.spiceinit().read_text())
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             env={**os.environ, "PDK": "ihp-sg13g2"})

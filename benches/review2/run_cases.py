@@ -245,7 +245,8 @@ def main():
     args = parser.parse_args()
     if not 1 <= args.jobs <= 6:
         parser.error("--jobs must be 1 to 6")
-    os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("PDK_ROOT is not set")
     if shutil.which("ngspice") is None:
         raise SystemExit("ngspice not on PATH")
 

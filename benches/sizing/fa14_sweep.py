@@ -406,7 +406,7 @@ OUT/summary.json. With --from-results only OUT/summary.json is written, and
 ngspice fails, a run stops short of its end time, a measure is missing, or a
 --from-results file cannot be read.
 
-Examples, from the repository root (PDK_ROOT defaults to /opt/pdk):
+Examples, from the repository root, with PDK_ROOT set:
   %(prog)s --out build/sizing/grid --chain --max-runs 4800
   %(prog)s --from-results build/sizing/grid/results.csv --chain --row-budget 0.72 \\
       --out build/sizing/choice
@@ -476,7 +476,8 @@ def main():
             print("fa14_sweep: read %d chain runs from %s" % (len(chain_rows) // 2, chain_path),
                   flush=True)
     else:
-        os.environ.setdefault("PDK_ROOT", "/opt/pdk")
+        if not os.environ.get("PDK_ROOT"):
+            raise SystemExit("PDK_ROOT is not set")
         if shutil.which("ngspice") is None:
             raise SystemExit("ngspice not on PATH")
         # build the points and corners

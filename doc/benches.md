@@ -12,7 +12,7 @@ The kit reference adder is what synthesis maps a full adder to: H = A ^ B and S 
 
 ## Figures
 
-An error is a sampled S or CO on the wrong side of half the supply. swing_loss_pct is the largest settled distance of a sampled output from its rail, as a share of the supply. delay_max_ps is the longest time over the sequence from the 50% point of a source edge to the 50% crossing of the buffered output that it switches, so the driving inverter and the load inverter are included, as in the survey's set-up. delay_ratio divides it by the kit reference's figure from the same run.
+An error is a sampled S or CO on the wrong side of half the supply. swing_loss_pct is the largest settled distance of a sampled output from its rail, as a share of the supply. delay_max_ps is the longest time over the sequence from the 50% point of a source edge to the 50% crossing of the buffered output that it switches, so the driving inverter and the load inverter are included, as in the survey's set-up. A switch that has not crossed by the sample counts as the whole state. delay_ratio divides the worst delay by the kit reference's figure from the same run.
 
 The power bench feeds the cell, its three input inverters and its two output inverters from separate supplies, and the reference alike. power_uw is the cell's own average power, input_power_uw that of its input inverters, and buffer_power_uw that of its output inverters. power_ratio divides the cell's power plus its input inverters' power by the same sum for the reference, because a pass-gate cell charges its loads from its inputs.
 

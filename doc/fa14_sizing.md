@@ -218,7 +218,7 @@ once on 8 cores.
 
 ```
 # grid run (4800 runs, 2225 s)
-PDK_ROOT=/opt/pdk $PYTHON_EXE benches/sizing/fa14_sweep.py --out build/sizing/grid \
+$PYTHON_EXE benches/sizing/fa14_sweep.py --out build/sizing/grid \
     --chain --max-runs 4800
 
 # choice run (under 1 s)
@@ -226,11 +226,11 @@ $PYTHON_EXE benches/sizing/fa14_sweep.py --from-results build/sizing/grid/result
     --chain --row-budget 0.72 --out build/sizing/choice
 
 # chosen-point run (30 runs, 49 s)
-PDK_ROOT=/opt/pdk $PYTHON_EXE benches/sizing/fa14_sweep.py --out build/sizing/chosen \
+$PYTHON_EXE benches/sizing/fa14_sweep.py --out build/sizing/chosen \
     --point 0.30,0.40,0.60,0.30,0.30,0.20 --period 20 --ref --chain
 
 # time-step run (6 runs, 60 s)
-PDK_ROOT=/opt/pdk $PYTHON_EXE benches/sizing/fa14_sweep.py --out build/sizing/tmax5 \
+$PYTHON_EXE benches/sizing/fa14_sweep.py --out build/sizing/tmax5 \
     --point 0.30,0.40,0.60,0.30,0.30,0.20 --period 20 --tmax 5
 
 # layout check

@@ -6,7 +6,7 @@ bagel_fa14_1 forms H = A^B and HN = !(A^B) with a pass pair and holds them with 
 
 The decks are in `benches/review2/`. The runner copies each deck into its own run folder with three includes (corner, cell and sources), runs ngspice on it with one thread, and prints one line per run. The chain code in `benches/review2/fa14_sim.py` is shared with the sizing sweep (`doc/fa14_sizing.md`).
 
-    PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 /opt/eda/bin/python3 benches/review2/run_cases.py --out build/review2/final
+    PDK=ihp-sg13g2 $PYTHON_EXE benches/review2/run_cases.py --out build/review2/final
 
 Every figure on this page comes from that command, which made 552 runs in 304 s of wall time with 6 ngspice processes. Without `--out` the results go to `build/review2`, and `--case 2` or `--case 5` runs one case only. The tables are written to `summary.md` in the output folder, and every measure is in `chain.csv` and `driver.csv`. The runner exits non-zero when ngspice fails, a run stops short of its end or a measure is missing.
 
