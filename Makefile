@@ -80,7 +80,7 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl
 	signoff extract $(SIGNOFF_CONFIG) $*
 
 # Liberty, one corner a file; ngspice jobs take slots from make's jobserver
-build/views/lib/bagel_%.lib: $(EXTRACTED) $(CHAR_SOURCES) $(VENV_STAMP)
+build/views/lib/bagel_%.lib: $(EXTRACTED) $(CHAR_SOURCES) $(VENV_STAMP) cells/bagel_fa14_1/chain_limits.tsv
 	+$(BAGEL) lib --views lib --corner $*
 
 $(VERILOG) &: $(TYPICAL_LIB) bagel/verilog.py bagel/libparse.py

@@ -68,6 +68,7 @@ class Cell:
     loads_pf: tuple
     pass_outputs: tuple = ()
     slews_ns: tuple = None
+    limits: str = None
 
     def slews_at(self, corner):
         return self.slews_ns or corner.slews_ns
@@ -94,7 +95,7 @@ CELLS = {
         "bagel_fa14_1", ("A", "B", "CI", "CO", "S", "VDD", "VSS"), ("A", "B", "CI"),
         {"S": "(A^B^CI)", "CO": "((A&B)|(A&CI)|(B&CI))"},
         "build/extracted/bagel_fa14_1.spice", "build/views/lef/bagel_fa14_1.lef", FA14_LOADS_PF,
-        pass_outputs=("S", "CO")),
+        pass_outputs=("S", "CO"), limits="cells/bagel_fa14_1/chain_limits.tsv"),
     "sg13g2_inv_1": Cell(
         "sg13g2_inv_1", ("Y", "A", "VDD", "VSS"), ("A",), {"Y": "!A"},
         "kit:spice", "kit:lef", KIT_LOADS_PF, slews_ns=KIT_INDEX_SLEWS_NS),
@@ -111,6 +112,32 @@ def netlist_path(cell):
     if cell.netlist == "kit:spice":
         return kit_path("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
     return ROOT / cell.netlist
+
+
+def max_capacitance(cell, corner):
+    # Pass outputs take the limit that the chain search measured; a corner that it did not run takes the least
+    if not cell.limits:
+        return {output: cell.loads_pf[-1] for output in cell.outputs}
+    path = ROOT / cell.limits
+    if not path.is_file():
+        raise CharError(f"{cell.name}: no chain limits at {path} (run scripts/chain_search.py)")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#") or line.startswith("corner\t"):
+            continue
+        fields = line.split("\t")
+        try:
+            found.setdefault(fields[0], {})[fields[1]] = float(fields[2])
+        except (IndexError, ValueError):
+            raise CharError(f"{path}:{number}: garbled line {line!r}") from None
+    if not found:
+        raise CharError(f"{path}: no limits")
+    chosen = found.get(corner.name) or {output: min(limits[output] for limits in found.values() if output in limits)
+                                        for output in cell.outputs}
+    missing = [output for output in cell.outputs if output not in chosen]
+    if missing:
+        raise CharError(f"{path}: no limit for {', '.join(missing)} at {corner.name}")
+    return chosen
 
 
 def lef_path(cell):
@@ -220,6 +247,14 @@ def source_points(run, name, pin, vdd):
 def model_lines(corner):
     library = kit_path("libs.tech", "ngspice", "models", "cornerMOSlv.lib")
     return [f".lib {library} mos_{corner.process}"]
+
+
+def standalone_header(corner, cells):
+    # Models, the cells' netlists and the kit's cells, as the sign-off gives them to a bench
+    lines = model_lines(corner) + [f".param vdd={corner.vdd}", f".temp {corner.temp}"]
+    lines += [f".include {netlist_path(cell)}" for cell in cells]
+    lines.append(f".include {kit_path('libs.ref', 'sg13g2_stdcell', 'spice', 'sg13g2_stdcell.spice')}")
+    return lines
 
 
 def cell_line(cell, nodes):

@@ -39,7 +39,7 @@ OUTPUT_ROLES = {"S": "sum", "CO": "carry out"}
 
 DAVIS_FIGURES = ("errors", "swing_loss_pct", "delay_max_ps", "reference_delay_max_ps", "delay_ratio")
 POWER_FIGURES = ("power_uw", "buffer_power_uw", "input_power_uw", "reference_power_uw", "power_ratio")
-DRIVER_FIGURES = ("required_drive", "chain_stages", "weak_gate_errors")
+DRIVER_FIGURES = ("required_drive", "chain_stages", "weak_gate_errors", "chain_liberty_optimism_pct")
 WHOLE_FIGURES = {"errors", "required_drive", "chain_stages", "weak_gate_errors"}
 
 # The driver bench prints this when no inverter up to sg13g2_inv_8 holds the outputs
@@ -425,28 +425,72 @@ def driver_label(drive):
     return f"sg13g2_inv_{whole(drive)}"
 
 
+def read_allowed(path):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no allowed driver list (run scripts/chain_search.py)")
+    allowed = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#") or line.startswith("cell\t"):
+            continue
+        fields = line.split("\t")
+        if len(fields) != 3:
+            raise DatasheetError(f"{path}:{number}: garbled line {line!r}")
+        allowed.append(tuple(fields))
+    if not allowed:
+        raise DatasheetError(f"{path}: lists no driver")
+    return allowed
+
+
 def driver_section(data):
     figures = data["driver"]
+    liberty = data["liberty"]
     rows = [[corner, driver_label(figures[corner]["required_drive"].value),
-             whole(figures[corner]["weak_gate_errors"].value), whole(figures[corner]["chain_stages"].value)]
+             whole(figures[corner]["weak_gate_errors"].value), whole(figures[corner]["chain_stages"].value),
+             f"{figures[corner]['chain_liberty_optimism_pct'].value:.2f}",
+             femtofarads(liberty[corner]["pins"]["S"]["max_load_ff"]),
+             femtofarads(liberty[corner]["pins"]["CO"]["max_load_ff"])]
             for corner in CORNERS]
     stages = min(int(figures[corner]["chain_stages"].value) for corner in CORNERS)
-    if stages:
-        rule = (f"At most {stages} bagel_fa14_1 may follow one another CO into CI before a restoring cell. "
-                "This rule holds at all three corners. It is the functional limit of the chain. The timing limit, "
-                "at which a chain's delay stays within 5% of the sum of its Liberty arcs, is not measured yet "
-                "and stands in signoff/pending (row fa14_1_chain_timing).")
-    else:
-        rule = "Even a single bagel_fa14_1 behind sg13g2_inv_1 fails at some corner, so no chain is allowed."
+
+    # A pass output may feed another pass input only where that input fits under its max_capacitance
+    least_input = min(pin["capacitance_ff"] for corner in CORNERS for name, pin in liberty[corner]["pins"].items()
+                      if pin["direction"] == "input")
+    largest_load = max(pin["max_load_ff"] for corner in CORNERS for pin in liberty[corner]["pins"].values()
+                       if pin["direction"] == "output")
+    allowed = data["allowed_drivers"]
+    names = ", ".join(cell for cell, _, _ in allowed)
+    admitted = "; ".join(sorted({run for _, _, run in allowed}))
+    refused = [cell for cell in ("sg13g2_nand4_1", "sg13g2_nor4_1") if cell not in names]
     lines = ["## Driving and chaining", "",
              "The inputs of bagel_fa14_1 carry current to its outputs, so each input must be driven by a cell "
-             "that can hold its level. The required driver is the smallest sg13g2_inv that drives every input "
-             "with no wrong output and the levels within 2% of the rails, with sg13g2_inv_1 and 20 fF on each "
-             "output. The weak-gate errors count the wrong outputs over the survey sequence when every input is "
-             "driven by sg13g2_nor4_1 or sg13g2_nand4_1 instead. The chain stages are the longest chain of "
-             f"cells, CO into CI, that passes ({SIGNOFF_RUN}, bench {data['benches']['driver']}):", ""]
-    lines += table(["corner", "required driver", "weak-gate errors", "chain stages"], rows)
-    return lines + ["", rule]
+             "that can hold its level and whose Liberty arc stays true into the input's load. The required driver "
+             "is the smallest sg13g2_inv that drives every input with no wrong output and the levels within 2% of "
+             "the rails, with sg13g2_inv_1 and 20 fF on each output. The weak-gate errors count the wrong outputs "
+             "over the survey sequence when every input is driven by sg13g2_nor4_1 or sg13g2_nand4_1 instead. "
+             "The chain stages are the longest chain of cells, CO into CI, that works. The optimism is how far "
+             "the sum of the Liberty arcs, driver included, lies below the simulated delay of one stage behind "
+             "each allowed driver, worst over S and CO from every input and side state, at the least load and at "
+             f"max_capacitance (0 where the sum is not below). The limit is 5% ({SIGNOFF_RUN}, bench "
+             f"{data['benches']['driver']}, and the Liberty views for max_capacitance):", ""]
+    lines += table(["corner", "required driver", "weak-gate errors", "chain stages", "optimism (%)",
+                    "max_capacitance S (fF)", "max_capacitance CO (fF)"], rows)
+    lines += ["", f"The allowed drivers are {names}, admitted by `{admitted}`, which simulates one stage behind "
+              "each candidate into loads from 1 fF up and keeps the drivers whose sums stay within 5% at the least "
+              "load. It sets max_capacitance at each corner to the largest load that stays within 5% behind every "
+              "allowed driver, and `scripts/check_drivers.py` holds a netlist to the list."]
+    if refused:
+        lines.append(f"{' and '.join(refused)} drive the cell without errors but their sums are more than 5% "
+                     "optimistic even at 1 fF, so they are not allowed.")
+    if least_input > largest_load:
+        lines += ["", f"Every input of bagel_fa14_1 ({least_input:.2f} fF or more) exceeds the max_capacitance of "
+                  f"S and CO ({largest_load:.2f} fF or less), so no pass output may drive another pass input. "
+                  "The allowed chain length is one: restore every S and CO with an allowed driver placed next to "
+                  f"it, before any wire. The function alone would allow {stages} cells CO into CI."]
+    else:
+        lines += ["", f"The function allows {stages} cells CO into CI, and max_capacitance decides how many "
+                  "the timing allows."]
+    return lines
 
 
 def survey_section(data):
@@ -493,7 +537,7 @@ def render(data):
 # Inputs of the page
 
 def collect(cell, out, lib_dir, lef_dir, char_dir, spec_dir, kit_lef, picture, slew_ps=DEFAULT_SLEW_PS,
-            load_ff=DEFAULT_LOAD_FF, command=None, progress=print):
+            load_ff=DEFAULT_LOAD_FF, command=None, progress=print, allowed=None):
     """Read every source of the page and return what render needs."""
     if cell not in DESCRIPTIONS:
         raise DatasheetError(f"no datasheet text for cell {cell} (known: {', '.join(DESCRIPTIONS)})")
@@ -534,7 +578,8 @@ def collect(cell, out, lib_dir, lef_dir, char_dir, spec_dir, kit_lef, picture, s
     data["davis"] = bench_figures(spec_dir, benches["davis"], CORNERS, DAVIS_FIGURES)
     data["power"] = bench_figures(spec_dir, benches["power"], (TYPICAL,), POWER_FIGURES)
     data["driver"] = bench_figures(spec_dir, benches["driver"], CORNERS, DRIVER_FIGURES)
-    progress(f"datasheet: read figures of {', '.join(benches.values())}")
+    data["allowed_drivers"] = read_allowed(Path(allowed or ROOT / "cells" / cell / "allowed_drivers.tsv"))
+    progress(f"datasheet: read figures of {', '.join(benches.values())} and the allowed drivers")
     return data
 
 
@@ -562,6 +607,7 @@ def main(argv=None):
     parser.add_argument("--picture", type=Path, help="layout picture to link (default build/datasheets/CELL.png)")
     parser.add_argument("--slew-ps", type=float, default=DEFAULT_SLEW_PS, help="input slew of the delay excerpt")
     parser.add_argument("--load-ff", type=float, default=DEFAULT_LOAD_FF, help="load of the delay excerpt")
+    parser.add_argument("--allowed", type=Path, help="allowed driver list (default cells/CELL/allowed_drivers.tsv)")
     args = parser.parse_args(argv)
 
     out = args.out or ROOT / "doc" / "datasheets" / f"{args.cell}.md"
@@ -569,7 +615,7 @@ def main(argv=None):
     command = shlex.join(["python", "-m", "bagel.datasheet"] + (sys.argv[1:] if argv is None else list(argv)))
     try:
         data = collect(args.cell, out, args.lib_dir, args.lef_dir, args.char_dir, args.spec_dir, args.kit_lef,
-                       picture, args.slew_ps, args.load_ff, command)
+                       picture, args.slew_ps, args.load_ff, command, allowed=args.allowed)
         path = write_datasheet(out, render(data))
     except (OSError, DatasheetError) as error:
         print(f"datasheet: error: {error}", file=sys.stderr)

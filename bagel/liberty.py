@@ -3,7 +3,7 @@
 import re
 from pathlib import Path
 
-from bagel.char import CharError, arcs_of, state_key, when_of
+from bagel.char import CharError, arcs_of, max_capacitance, state_key, when_of
 
 
 def number(value):
@@ -133,9 +133,10 @@ def cell_group(cell, corner, data, area, templates_for):
                   f'      when : "{when_of(bits)}";', "    }"]
 
     # Output pins
+    limits = max_capacitance(cell, corner)
     for output, function in cell.outputs.items():
         lines += [f"    pin ({output}) {{", '      direction : "output";', f'      function : "{function}";',
-                  f"      min_capacitance : {number(loads[0])};", f"      max_capacitance : {number(loads[-1])};"]
+                  f"      min_capacitance : {number(loads[0])};", f"      max_capacitance : {number(limits[output])};"]
         power_lines = []
         for pin in cell.inputs:
             found = [(state, sense) for state, out, sense in arcs_of(cell, pin) if out == output]
@@ -187,11 +188,12 @@ def cell_group(cell, corner, data, area, templates_for):
 
     # Input pins
     for pin in cell.inputs:
+        # Take the side state that draws the most charge, because a driver timed with less is optimistic
         rises, falls = data["capacitance"][pin]["rise"], data["capacitance"][pin]["fall"]
-        rise, fall = sum(rises) / len(rises), sum(falls) / len(falls)
+        rise, fall = max(rises), max(falls)
         lines += [f"    pin ({pin}) {{", '      direction : "input";',
                   f"      max_transition : {number(slews[-1])};",
-                  f"      capacitance : {number((rise + fall) / 2)};",
+                  f"      capacitance : {number(max(rise, fall))};",
                   f"      rise_capacitance : {number(rise)};",
                   f"      rise_capacitance_range ({number(min(rises))}, {number(max(rises))});",
                   f"      fall_capacitance : {number(fall)};",

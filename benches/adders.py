@@ -278,13 +278,10 @@ def power_uw(charge, vdd, window):
 # Power study
 
 def standalone(deck, corner_name="typ_1p20V_25C"):
-    # Models, the extracted cell and the kit's cells, as the sign-off gives them to a deck
     corner = char.CORNERS[corner_name]
     lines = deck.splitlines()
-    header = [lines[0], *char.model_lines(corner), f".param vdd={corner.vdd}", f".temp {corner.temp}",
-              f".include {char.netlist_path(char.CELLS['bagel_fa14_1'])}",
-              f".include {char.kit_path('libs.ref', 'sg13g2_stdcell', 'spice', 'sg13g2_stdcell.spice')}"]
-    return "\n".join(header + lines[1:]) + "\n", corner.vdd
+    header = char.standalone_header(corner, [char.CELLS["bagel_fa14_1"]])
+    return "\n".join([lines[0], *header, *lines[1:]]) + "\n", corner.vdd
 
 
 def power_run(folder, deck):

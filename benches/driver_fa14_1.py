@@ -9,6 +9,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import adders  # noqa: E402
+from bagel import chains, libparse  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+ALLOWED = ROOT / "cells" / "bagel_fa14_1" / "allowed_drivers.tsv"
 
 CELL = "bagel_fa14_1"
 LONGEST_CHAIN = 3
@@ -102,6 +106,63 @@ def outputs_judged(columns, stages, sequence, vdd):
     return errors, swing
 
 
+def allowed_drivers():
+    if not ALLOWED.is_file():
+        raise adders.BenchError(f"no allowed driver list at {ALLOWED}")
+    drivers = []
+    for number, line in enumerate(ALLOWED.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#") or line.startswith("cell\t"):
+            continue
+        fields = line.split("\t")
+        if len(fields) != 3 or fields[0] not in chains.DRIVERS:
+            raise adders.BenchError(f"{ALLOWED}:{number}: garbled line {line!r}")
+        drivers.append(fields[0])
+    if not drivers:
+        raise adders.BenchError(f"{ALLOWED} lists no driver")
+    return drivers
+
+
+def chain_timing(corner):
+    # One stage of every kind behind every allowed driver, into the least load and into max_capacitance
+    ours = libparse.read_liberty(ROOT / "views" / "lib" / f"bagel_{corner}.lib")
+    kit_name = "slow_1p08V_125C" if corner == "slow_1p08V_m40C" else corner
+    kit = libparse.read_liberty(Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
+                                     "lib", f"sg13g2_stdcell_{kit_name}.lib"))
+    cell = chains.cell_group(ours, CELL)
+    limits = {output: float(cell.subgroup("pin", output).get("max_capacitance")) for output in ("S", "CO")}
+    least = float(cell.subgroup("pin", "S").get("min_capacitance"))
+
+    # A longer chain loads a pass output with the next pin, so it is allowed only where that pin fits
+    lengths = {}
+    for kind, (pin, output) in chains.KINDS.items():
+        fits = all(chains.pin_capacitance(ours, CELL, pin, edge) <= limits[output] for edge in ("rise", "fall"))
+        lengths[kind] = 2 if fits else 1
+    cases = [chains.Case(driver, kind, side, length, load)
+             for driver in allowed_drivers() for kind in chains.KINDS for side in chains.side_states(kind)
+             for length in range(1, lengths[kind] + 1)
+             for load in sorted({least, limits[chains.KINDS[kind][1]]})]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    kit_cells = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
+                     "sg13g2_stdcell.spice")
+    deck_path = folder / "chain_timing.sp"
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    deck_path.write_text(chains.deck(cases, [f".include {header}", f".include {netlist}", f".include {kit_cells}"], vdd))
+    print(f"driver: running {deck_path.name}, {len(cases)} cases", flush=True)
+    with open(folder / "chain_timing.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "chain_timing.log").read_text(errors="replace")
+    adders.check_log(text, result.returncode, deck_path)
+    rows = chains.judge(cases, chains.read_measures(text, cases), kit, ours)
+    with open(folder / "chain_gaps.tsv", "w") as table:
+        table.write("case\tedge\tsimulated_ps\tsummed_ps\tgap_pct\n")
+        for case, edge, simulated, total, gap in rows:
+            table.write(f"{case.name}\t{edge}\t{simulated * 1000:.2f}\t{total * 1000:.2f}\t{gap:.2f}\n")
+            print(f"driver: {case.name} {edge}: {simulated * 1000:.1f} ps simulated, {total * 1000:.1f} ps summed, "
+                  f"gap {gap:+.2f}%", flush=True)
+    return chains.optimism_pct([row[4] for row in rows]), max(lengths.values())
+
+
 def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     sequence = adders.survey_sequence()
@@ -135,9 +196,17 @@ def main():
             break
     if stages == LONGEST_CHAIN:
         print(f"driver: the longest chain in the deck, {LONGEST_CHAIN} stages, passes", flush=True)
+    # Chain timing against the Liberty sums
+    try:
+        optimism, allowed_length = chain_timing(os.environ.get("SIGNOFF_CORNER", ""))
+    except chains.ChainError as error:
+        raise adders.BenchError(str(error)) from None
+    print(f"driver: max_capacitance allows chains of {allowed_length}", flush=True)
+
     print(f"weak_gate_errors = {weak}")
     print(f"chain_stages = {stages}")
     print(f"required_drive = {required if required is not None else 99}")
+    print(f"chain_liberty_optimism_pct = {optimism:.4g}")
     return 0
 
 

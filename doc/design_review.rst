@@ -35,7 +35,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - major
      - With A unequal to B, CI is joined to CO, so a CI capacitance taken at the max_capacitance of CO exceeds the max_capacitance of the CO that drives it on every carry net of rca8.
      - Input capacitance is measured at the sign-off's comparison load, the max_capacitance of a pass-gate output counts the pass-through load of the next stage, and the blocks restore carry and sum paths after the number of pass stages that the driver bench allows.
-     - Partly covered. Pin capacitance is taken with every output at 1 fF, the load of the sign-off's own capacitance runs, and the capacitance items of the arcs check pass at the three corners. The datasheet doc/datasheets/bagel_fa14_1.md states how each input's capacitance grows with the load that it passes through. The chain case of the driver_fa14_1 bench (row fa14_1_chain) passes chains of three cells, CO into CI, at the three corners in ``signoff run signoff/bagel.toml`` (doc/benches.md). The measured max_capacitance of the pass outputs and the routed rca8 block are not built yet.
+     - Partly covered. Pin capacitance is taken with every output at 1 fF, the load of the sign-off's own capacitance runs, as the largest charge over the side states, and the capacitance items of the arcs check pass at the three corners. The max_capacitance of S and CO (2 to 5 fF, scripts/chain_search.py) lies below every input's capacitance (5.8 fF or more), so the datasheet allows no pass output on a pass input, and scripts/check_drivers.py (tests/test_check_drivers.py) refuses one in a netlist. The chain case of the driver_fa14_1 bench (row fa14_1_chain) passes chains of three cells, CO into CI, functionally at the three corners (doc/benches.md). The routed rca8 block is not built yet.
    * - 4
      - Pins sized for a routing grid that the platform does not have
      - major
@@ -72,7 +72,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - critical
      - One stage of bagel_fa14_1 behind sg13g2_inv_1 is 7.0% pessimistic at ss and 125 C and two stages are 9.6% optimistic, so no length lies within plus or minus 5%.
      - The row fa14_1_chain_timing bounds only the optimistic side, and a pessimistic sum counts as zero.
-     - Not yet covered. The row is in the specification and stands in ``signoff/pending`` until the chain timing decks are built.
+     - The driver_fa14_1 bench prints chain_liberty_optimism_pct, in which a pessimistic sum counts as zero (bagel/chains.py, tests/test_chains.py). In ``signoff sim signoff/bagel.toml driver_fa14_1`` the row fa14_1_chain_timing was met at 4.34%, 4.51% and 4.33% at the three corners (doc/benches.md, Chain timing).
    * - 10
      - The benches alone spend the CI parallel budget
      - major
@@ -84,7 +84,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - major
      - One stage behind sg13g2_nor4_1 into sg13g2_inv_1 and 10 fF is 418.5 ps simulated against 295.6 ps summed at typical.
      - Chain timing runs behind every listed driver and with end loads up to max_capacitance, which is set from one stage behind the weakest driver.
-     - Not yet covered. The max_capacitance of the pass outputs is the last table load (30 fF) until the chain timing decks measure it (``signoff/pending``).
+     - scripts/chain_search.py simulates one stage behind sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1 into 1 to 10 fF. Only sg13g2_inv_1 stays within 5% at the least load, and max_capacitance is 2 to 5 fF in the Liberty views of the three corners. The chain timing of the driver_fa14_1 bench checks one stage behind every allowed driver into the least load and into max_capacitance (doc/benches.md, Chain timing).
    * - 12
      - The sum output at the cold corner is slower than any kit table
      - major
@@ -96,7 +96,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - minor
      - The block restores chains with bagel_fa14_2, but a check that admits only kit cells fails it.
      - The datasheet lists the restoring BAGEL outputs as drivers, each with the run that admits it.
-     - Not yet covered. The datasheet lists sg13g2_inv_1, sg13g2_nor4_1 and sg13g2_nand4_1 as drivers with the run that admits them. scripts/check_drivers.py and the restoring BAGEL outputs come with the chain issue and bagel_fa14_2.
+     - Partly covered. The allowed drivers are a list (cells/bagel_fa14_1/allowed_drivers.tsv) with the run that admits each, which the datasheet states and scripts/check_drivers.py reads, so a restoring BAGEL output joins it as a line with its own run. bagel_fa14_2 does not exist yet.
 
 Second review
 -------------
@@ -121,8 +121,8 @@ A second review of the plan gave five cases, found by reading and not by simulat
      - Fixed. MP5 is now 0.60/0.30, chosen by the sizing sweep with the two-cell chain as a pass condition. The row fa14_1_chain_into_ab of signoff/bagel.toml runs the chain bench benches/chain_fa14_1.sp on the extracted netlists at both corners, at -40 C and 125 C.
    * - 3
      - Liberty times legal chains of pass stages optimistically, and the driver bench ignores delay.
-     - Not simulated. No Liberty exists yet.
-     - Not built yet, in ``signoff/pending`` as review2/pass_chain_timing. The driver bench must compare each allowed chain's simulated delay, driver included, with the sum of its Liberty arcs, and the limit is shortened until they agree within the arcs tolerance.
+     - Holds. In scripts/chain_search.py one stage into S behind sg13g2_nand4_1 or sg13g2_nor4_1 is more than 5% optimistic even at 1 fF, and one stage behind sg13g2_inv_1 is past 5% above 2 to 5 fF, depending on the output and corner, because the driver charges the load through the pass devices.
+     - Fixed. Pin capacitance takes the worst side state, only sg13g2_inv_1 may drive an input, max_capacitance keeps every pass output off another pass input, and the row fa14_1_chain_timing holds one stage within 5% at the three corners (doc/benches.md, Chain timing).
    * - 4
      - max_capacitance cannot limit the number of pass stages.
      - Holds for the plan as written, because one pin capacitance is the same on every carry net of a chain.

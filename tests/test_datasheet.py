@@ -28,9 +28,12 @@ DAVIS = {
 POWER = {"power_uw": "3.21", "buffer_power_uw": "14.7", "input_power_uw": "5.68",
          "reference_power_uw": "11.9", "power_ratio": "0.75"}
 DRIVER = {
-    "typ_1p20V_25C": {"required_drive": "1", "chain_stages": "3", "weak_gate_errors": "0"},
-    "slow_1p08V_125C": {"required_drive": "2", "chain_stages": "2", "weak_gate_errors": "4"},
-    "slow_1p08V_m40C": {"required_drive": "4", "chain_stages": "1", "weak_gate_errors": "17"},
+    "typ_1p20V_25C": {"required_drive": "1", "chain_stages": "3", "weak_gate_errors": "0",
+                      "chain_liberty_optimism_pct": "1.25"},
+    "slow_1p08V_125C": {"required_drive": "2", "chain_stages": "2", "weak_gate_errors": "4",
+                        "chain_liberty_optimism_pct": "3.40"},
+    "slow_1p08V_m40C": {"required_drive": "4", "chain_stages": "1", "weak_gate_errors": "17",
+                        "chain_liberty_optimism_pct": "0.00"},
 }
 
 KIT_LEF = """VERSION 5.8 ;
@@ -101,7 +104,10 @@ def sources(tmp_path):
 
     kit_lef = tmp_path / "kit.lef"
     kit_lef.write_text(KIT_LEF)
+    allowed = tmp_path / "allowed_drivers.tsv"
+    allowed.write_text("# made up for the datasheet tests\ncell\tpin\tadmitted by\nsg13g2_inv_1\tY\tcase run\n")
     return {"spec": spec, "char": tmp_path / "char", "kit_lef": kit_lef, "lib": ROOT / "views" / "lib",
+            "allowed": allowed,
             "out": tmp_path / "doc" / "datasheets" / f"{CELL}.md",
             "picture": tmp_path / "build" / "datasheets" / f"{CELL}.png"}
 
@@ -109,7 +115,8 @@ def sources(tmp_path):
 def arguments(sources):
     return ["--cell", CELL, "--out", str(sources["out"]), "--lib-dir", str(sources["lib"]),
             "--char-dir", str(sources["char"]), "--spec-dir", str(sources["spec"]),
-            "--kit-lef", str(sources["kit_lef"]), "--picture", str(sources["picture"])]
+            "--kit-lef", str(sources["kit_lef"]), "--picture", str(sources["picture"]),
+            "--allowed", str(sources["allowed"])]
 
 
 def failure(sources, capsys):
@@ -149,14 +156,18 @@ def test_page_holds_every_figure(sources):
         assert row(corner, figures["errors"], figures["swing_loss_pct"], figures["delay_max_ps"],
                    figures["reference_delay_max_ps"], figures["delay_ratio"]) in lines
         figures = DRIVER[corner]
+        limits = [datasheet.femtofarads(float(read_liberty(ROOT / "views" / "lib" / f"bagel_{corner}.lib")
+                                              .subgroup("cell", CELL).subgroup("pin", pin).get("max_capacitance"))
+                                        * 1000) for pin in ("S", "CO")]
         assert row(corner, f"sg13g2_inv_{figures['required_drive']}", figures["weak_gate_errors"],
-                   figures["chain_stages"]) in lines
+                   figures["chain_stages"], figures["chain_liberty_optimism_pct"], *limits) in lines
     assert row("bagel_fa14_1 cell", POWER["power_uw"]) in lines
     assert row("its sg13g2_inv_1 input drivers", POWER["input_power_uw"]) in lines
     assert row("its sg13g2_inv_1 output loads", POWER["buffer_power_uw"]) in lines
     assert row("kit reference adder with its input drivers", POWER["reference_power_uw"]) in lines
     assert f"The power ratio is {POWER['power_ratio']}." in page
-    assert "At most 1 bagel_fa14_1 may follow one another CO into CI before a restoring cell." in page
+    assert "The allowed drivers are sg13g2_inv_1, admitted by `case run`" in page
+    assert "The allowed chain length is one" in page
     assert "7420.6 ps against 701.9 ps" in page
 
     # Every figure names its run

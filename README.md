@@ -23,6 +23,8 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTH
 | `make views` | copies the built LEF, signed-off Liberty, Verilog and CDL into `views/` for a commit |
 | `make benches` | writes the bench decks `benches/davis_fa14_1.sp` and `benches/power_fa14_1.sp` |
 | `make datasheets` | after `make signoff`, the layout picture under `build/datasheets/` and `doc/datasheets/CELL.md` |
+| `build/venv/bin/python scripts/chain_search.py` | finds the allowed drivers and the max_capacitance of bagel_fa14_1 and writes them under `cells/bagel_fa14_1/` |
+| `build/venv/bin/python scripts/check_drivers.py NETLIST --drivers LIST --liberty LIB... [--spice SPICE...]` | names every BAGEL input in a Verilog or SPICE netlist whose driver is not on the allowed list |
 | `make signoff` | the signed-off corners, then `signoff run signoff/bagel.toml` |
 | `bagel lib --views lib --corner typ [--cells LIST]` | one corner's Liberty through ngspice (`--views v,cdl` for the other views) |
 | `bagel cell fa14 --drive 1 --out build/gds/bagel_fa14_1.gds` | one cell's GDS and LEF, through bagel-geo |
@@ -35,9 +37,9 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTH
 
 | cell | function | transistors | width | status |
 |---|---|---|---|---|
-| bagel_fa14_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 14 | 12 sites (5.76 um) | drawn; DRC, LVS, extraction, LEF, abutment and originality pass; Liberty and Verilog pass logic, liberty and arcs at the three corners; the davis, power and driver rows are met; datasheet `doc/datasheets/bagel_fa14_1.md` |
+| bagel_fa14_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 14 | 12 sites (5.76 um) | drawn; DRC, LVS, extraction, LEF, abutment and originality pass; Liberty and Verilog pass logic, liberty and arcs at the three corners; the davis, power, driver and chain timing rows are met; datasheet `doc/datasheets/bagel_fa14_1.md` |
 
-The width was measured by `signoff run signoff/bagel.toml --only drc,lvs,pex,lef,original,abutment`, whose lef item reads a size of 5.76 by 3.78 um. Note that the sign-off's figure bagel_fa14_1.width_um is taken over the bounding box, which includes the NWell's 0.24 um overhang on each side, so it reads 6.24 um. The transistor sizes and the sweep that chose them are in `doc/fa14_sizing.md`. The kit reference adder (two sg13g2_xor2_1, one sg13g2_a21o_1 and one sg13g2_and2_1) takes 28 sites. The chain timing against Liberty, the blocks and the other cells of the plan are not built yet. Each one stands in `signoff/pending` with its reason.
+The width was measured by `signoff run signoff/bagel.toml --only drc,lvs,pex,lef,original,abutment`, whose lef item reads a size of 5.76 by 3.78 um. Note that the sign-off's figure bagel_fa14_1.width_um is taken over the bounding box, which includes the NWell's 0.24 um overhang on each side, so it reads 6.24 um. The transistor sizes and the sweep that chose them are in `doc/fa14_sizing.md`. The kit reference adder (two sg13g2_xor2_1, one sg13g2_a21o_1 and one sg13g2_and2_1) takes 28 sites. The blocks and the other cells of the plan are not built yet. Each one stands in `signoff/pending` with its reason.
 
 ## Views
 
@@ -50,7 +52,7 @@ The committed views in `views/` are copies of what `make` and `make signed` buil
 | Verilog | `views/verilog/CELL.v`, a functional model with a specify block from the typical Liberty |
 | CDL | `views/cdl/bagel.cdl`, the hand-written schematics |
 
-The Liberty files are made by the project's own ngspice runs on the extracted netlists. The method, the time step study and the energy definition are in `doc/characterisation.md`. Cells with pass outputs, such as bagel_fa14_1, carry `dont_touch` and `dont_use`, so you must instantiate them by hand.
+The Liberty files are made by the project's own ngspice runs on the extracted netlists. The method, the time step study and the energy definition are in `doc/characterisation.md`. Cells with pass outputs, such as bagel_fa14_1, carry `dont_touch` and `dont_use`, so you must instantiate them by hand. Drive every input of bagel_fa14_1 with a cell of `cells/bagel_fa14_1/allowed_drivers.tsv` (sg13g2_inv_1 for now) and restore every S and CO next to the cell. Their max_capacitance (2 to 5 fF) is below the capacitance of any BAGEL input, so a pass output never drives another pass input. `doc/benches.md` gives the chain timing that sets these limits.
 
 Characterising bagel_fa14_1 takes 75 ngspice jobs a corner. On an 8-core machine, `bagel lib --views lib --corner CORNER --jobs 8` took the following CPU time (user and system, from `/usr/bin/time`):
 
@@ -90,7 +92,7 @@ The proof benches of bagel_fa14_1 run inside the sign-off on the extracted netli
 |---|---|---|
 | davis_fa14_1 | the survey's 57 input states, with the kit reference adder in the same deck | fa14_1_errors, fa14_1_swing, fa14_1_delay_ratio |
 | power_fa14_1 | 1000 random states at the typical corner | fa14_1_power_ratio, fa14_1_power_ratio_goal |
-| driver_fa14_1 | weak gates on every input, and chains of one to three cells with CO into CI | fa14_1_required_drive, fa14_1_weak_drivers, fa14_1_chain |
+| driver_fa14_1 | weak gates on every input, chains of one to three cells with CO into CI, and one stage behind each allowed driver against its Liberty sum | fa14_1_required_drive, fa14_1_weak_drivers, fa14_1_chain, fa14_1_chain_timing |
 | chain_fa14_1 | two cells with S into A, or into B, of the next cell | fa14_1_chain_into_ab |
 
 The decks `benches/davis_fa14_1.sp` and `benches/power_fa14_1.sp` are written by `make benches` (`benches/adders.py`), and a test holds them equal to what the generator writes. The driver bench is a script that the sign-off runs once a corner. In the run of `signoff run signoff/bagel.toml` given in `doc/benches.md`, the davis, power and driver benches took 2.7, 3.3 and 6.4 core-minutes, 12.4 in all, and the chain bench took 3.8. Every binding row is met. The delay ratio, a stretch row, is 2.79 at typ_1p20V_25C, 3.14 at slow_1p08V_125C and 11.80 at slow_1p08V_m40C against a goal of 2.

@@ -51,3 +51,23 @@ The figures below come from `signoff run signoff/bagel.toml` on the committed vi
 | driver_fa14_1 | slow_1p08V_m40C | weak_gate_errors 0, chain_stages 3, required_drive 1 | 140 |
 
 The three benches took 12.4 core-minutes in all, within the 15 of their budget. Every binding row of bagel_fa14_1 that they feed is met. The stretch row fa14_1_delay_ratio is missed at every corner, most of all when cold, where the feedback pair pulls H and HN to their rails slowly. The fault fa14_no_feedback, which removes MP5 and MN6 from the stick file and the schematic, was caught by the row fa14_1_swing with a swing loss of 35% to 65% over the three corners.
+
+## Chain timing
+
+A Liberty arc is measured into a capacitor, so the sum of arcs along a path cannot see the load that a driver charges through a pass stage. The driver bench therefore simulates one stage of bagel_fa14_1 behind each allowed driver, for every chain kind (CI into CO, A into S, B into S) and every side state that sensitises it, into the least load (1 fF) and into max_capacitance, and compares each delay from the source to the stage output with the sum of the driver's arc and the stage's conditional arc from the Liberty tables. Each arc is looked up at the slew that the arc before it gives and at the load that it sees (the next pin's capacitance, or the end load), by bilinear interpolation as OpenSTA does, and `tests/test_chains.py` holds the lookup to OpenSTA's own delay calculation at one point. chain_liberty_optimism_pct is the worst amount by which a sum lies below its simulation, and a sum that is not below counts as zero. Every case's signed gap is written to `chain_gaps.tsv` and printed in the bench's log.
+
+The allowed drivers and max_capacitance come from
+
+    build/venv/bin/python scripts/chain_search.py
+
+which runs the same single stages behind sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1 into 1, 2, 3, 4, 5, 7 and 10 fF at the three corners. It admits a driver whose sums stay within 5% at 1 fF for S and CO at every corner, and sets max_capacitance of each output at each corner to the largest load up to which every case behind every allowed driver stays within 5%. It writes `cells/bagel_fa14_1/allowed_drivers.tsv` and `cells/bagel_fa14_1/chain_limits.tsv`.
+
+| corner | largest load within 5% (fF): sg13g2_inv_1 into S, CO | sg13g2_nand4_1 into S, CO | sg13g2_nor4_1 into S, CO |
+|---|---|---|---|
+| typ_1p20V_25C | 4, 4 | none, 3 | none, 3 |
+| slow_1p08V_125C | 3, 4 | none, 3 | none, 2 |
+| slow_1p08V_m40C | 2, 5 | none, 4 | none, 3 |
+
+Only sg13g2_inv_1 is admitted. Behind sg13g2_nand4_1 and sg13g2_nor4_1 the sum into S is more than 5% optimistic even at 1 fF (A falling with B = CI = 0 is the worst case), although both gates drive the cell without an error. The max_capacitance of S is therefore 4, 3 and 2 fF and that of CO 4, 4 and 5 fF at typ_1p20V_25C, slow_1p08V_125C and slow_1p08V_m40C. Every input of the cell draws 5.8 fF or more, so no pass output may drive another pass input, and the allowed chain length is one. Note that at slow_1p08V_m40C even one sg13g2_inv_1 (2.9 fF) on S is past max_capacitance, so the sign-off timing of a block at that corner reports S until a restoring cell with a smaller input exists.
+
+With these limits the driver bench gave chain_liberty_optimism_pct of 4.34% at typ_1p20V_25C, 4.51% at slow_1p08V_125C and 4.33% at slow_1p08V_m40C (`signoff sim signoff/bagel.toml driver_fa14_1`), within the specification's 5%. The worst cases are A into S with B = CI = 0 into max_capacitance.

@@ -48,7 +48,9 @@ The characteriser uses the largest step that agrees, 200 ps. Beyond 100 ps the s
 
 Each transient integrates the current of the VDD source and of every input source. Internal energy is the supply energy less leakage (the mean of the states before and after the edge, over the transient) and less the load's CV² for the share of the load's charge that the supplies delivered. That share is the slope of the supply charge against the load over the job's load sweep, divided by VDD and kept between 0 and 1, taken for each pin, slew, output, side state and edge. An inverter's share is 1, so its rising output loses the whole CV². The outputs of bagel_fa14_1 are charged from A, B and CI through pass devices, so their share is about 0 and nothing is taken off (finding 2 of the design review). When two outputs switch in one transient, the energy is split equally between them, so that a power analysis which adds the pins counts the event once. Each input source's energy is kept in `build/char/CORNER/CELL/*/result.json`.
 
-Pin capacitance is the charge that the switching pin delivers over its swing, with every output at the least load (1 fF, the load of the sign-off's own capacitance runs in `build/signoff/bagel/models/`) and at the fastest slew. `capacitance` is the mean over side states and both edges, and `rise_capacitance_range` and `fall_capacitance_range` give the spread over side states. The charge of a pass input includes the load that it passes through, so the capacitance of A, B and CI grows with the load on S and CO. The `max_capacitance` of a pass output is the last load of its table for now. A pass output that drives another pass input must count that input's pass-through load against it, and the chain issue sets the limit from simulated chains.
+Pin capacitance is the charge that the switching pin delivers over its swing, with every output at the least load (1 fF, the load of the sign-off's own capacitance runs in `build/signoff/bagel/models/`) and at the fastest slew. `rise_capacitance` and `fall_capacitance` are the largest charge over the side states, and `capacitance` the larger of the two, because a driver timed with less charge than the side state really draws is optimistic, and the chain timing bounds only that side. `rise_capacitance_range` and `fall_capacitance_range` give the spread over side states. The charge of a pass input includes the load that it passes through, so the capacitance of A, B and CI grows with the load on S and CO.
+
+The `max_capacitance` of a pass output is the largest load at which one stage behind every allowed driver stays within 5% of its Liberty sum. `scripts/chain_search.py` finds it and the allowed drivers and writes `cells/bagel_fa14_1/chain_limits.tsv` and `allowed_drivers.tsv`, which the Liberty writer reads (`doc/benches.md`, Chain timing). A corner that the search did not run, such as fast_1p32V_m40C, takes the least limit of the others. Kit cells keep the last load of their table.
 
 Leakage is the power that every source delivers at the DC state, for each input state.
 
