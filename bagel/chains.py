@@ -3,7 +3,7 @@
 import re
 from dataclasses import dataclass, field
 
-from bagel import libparse
+from bagel import char, libparse
 
 # A sum may lie at most this far below the simulated delay
 OPTIMISM_LIMIT_PCT = 5
@@ -136,6 +136,14 @@ def largest_passing_load(results, limit=OPTIMISM_LIMIT_PCT):
             break
         largest = load
     return largest
+
+
+# Kit timing views
+
+def kit_liberty(corner):
+    # The kit has no cold Liberty, so its slow corner at 125 C stands in, as the block timing does
+    name = "slow_1p08V_125C" if corner == "slow_1p08V_m40C" else corner
+    return char.kit_path("libs.ref", "sg13g2_stdcell", "lib", f"sg13g2_stdcell_{name}.lib")
 
 
 # Chain cases

@@ -125,9 +125,7 @@ def allowed_drivers():
 def chain_timing(corner):
     # One stage of every kind behind every allowed driver, into the least load and into max_capacitance
     ours = libparse.read_liberty(ROOT / "views" / "lib" / f"bagel_{corner}.lib")
-    kit_name = "slow_1p08V_125C" if corner == "slow_1p08V_m40C" else corner
-    kit = libparse.read_liberty(Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell",
-                                     "lib", f"sg13g2_stdcell_{kit_name}.lib"))
+    kit = libparse.read_liberty(chains.kit_liberty(corner))
     cell = chains.cell_group(ours, CELL)
     limits = {output: float(cell.subgroup("pin", output).get("max_capacitance")) for output in ("S", "CO")}
     least = float(cell.subgroup("pin", "S").get("min_capacitance"))

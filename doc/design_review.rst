@@ -78,7 +78,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - major
      - A driver deck of eleven survey runs at six corner and temperature pairs takes 76 core-minutes, so the benches need 86 to 125 of the 80 core-minutes of CI.
      - Every row runs at the three corners and not at two temperatures on each, power runs at the typical corner only, one davis deck holds every adder, and the driver bench is split. The benches get 40 core-minutes.
-     - The specification states the rows so (signoff/bagel.limits.toml, checked by the lock item of ``signoff run``), and the own row fa14_1_chain_into_ab runs at two corners because it already runs at -40 C and 125 C. In ``signoff run signoff/bagel.toml`` the davis, power and driver benches took 12.4 core-minutes at the three corners and characterisation 5.1 (doc/benches.md, README).
+     - The specification states the rows so (signoff/bagel.limits.toml, checked by the lock item of ``signoff run``), and the own row fa14_1_chain_into_ab runs at two corners because it already runs at -40 C and 125 C. The davis, power and driver benches took 11.1 core-minutes at their corners, timed with ``/usr/bin/time signoff sim``, and characterisation 5.1 (doc/benches.md, README).
    * - 11
      - Chain timing behind a weak driver into a real wire is 29% short
      - major

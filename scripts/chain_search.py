@@ -20,12 +20,6 @@ DRIVERS = ROOT / "cells" / "bagel_fa14_1" / "allowed_drivers.tsv"
 COMMAND = "python scripts/chain_search.py"
 
 
-def kit_liberty(corner):
-    # The kit has no cold Liberty, so its slow corner at 125 C stands in, as the block timing does
-    name = "slow_1p08V_125C" if corner == "slow_1p08V_m40C" else corner
-    return char.kit_path("libs.ref", "sg13g2_stdcell", "lib", f"sg13g2_stdcell_{name}.lib")
-
-
 def simulate(folder, corner, cases):
     folder.mkdir(parents=True, exist_ok=True)
     header = char.standalone_header(corner, [char.CELLS[chains.CELL]])
@@ -41,7 +35,7 @@ def simulate(folder, corner, cases):
 
 def search(corner_name, build, jobs):
     corner = char.CORNERS[corner_name]
-    kit = libparse.read_liberty(kit_liberty(corner_name))
+    kit = libparse.read_liberty(chains.kit_liberty(corner_name))
     ours = libparse.read_liberty(ROOT / "views" / "lib" / f"bagel_{corner_name}.lib")
     groups = {}
     for driver in chains.DRIVERS:

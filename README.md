@@ -95,7 +95,7 @@ The proof benches of bagel_fa14_1 run inside the sign-off on the extracted netli
 | driver_fa14_1 | weak gates on every input, chains of one to three cells with CO into CI, and one stage behind each allowed driver against its Liberty sum | fa14_1_required_drive, fa14_1_weak_drivers, fa14_1_chain, fa14_1_chain_timing |
 | chain_fa14_1 | two cells with S into A, or into B, of the next cell | fa14_1_chain_into_ab |
 
-The decks `benches/davis_fa14_1.sp` and `benches/power_fa14_1.sp` are written by `make benches` (`benches/adders.py`), and a test holds them equal to what the generator writes. The driver bench is a script that the sign-off runs once a corner. In the run of `signoff run signoff/bagel.toml` given in `doc/benches.md`, the davis, power and driver benches took 2.7, 3.3 and 6.4 core-minutes, 12.4 in all, and the chain bench took 3.8. Every binding row is met. The delay ratio, a stretch row, is 2.79 at typ_1p20V_25C, 3.14 at slow_1p08V_125C and 11.80 at slow_1p08V_m40C against a goal of 2.
+The decks `benches/davis_fa14_1.sp` and `benches/power_fa14_1.sp` are written by `make benches` (`benches/adders.py`), and a test holds them equal to what the generator writes. The driver bench is a script that the sign-off runs once a corner. Timed one at a time with `/usr/bin/time signoff sim signoff/bagel.toml BENCH` on an 8-core machine, the davis, power and driver benches took 1.69, 3.25 and 6.14 core-minutes over their corners, 11.1 in all, and the chain bench took 2.87. Every binding row is met. The delay ratio, a stretch row, is 2.79 at typ_1p20V_25C, 3.14 at slow_1p08V_125C and 11.80 at slow_1p08V_m40C against a goal of 2.
 
 The survey's input sequence and its printed Sum and cout lists are copied from "Survey and Evaluation of Low-Power Full-Adder Cells", Section 3, by `scripts/survey_lists.py` into `tests/fixtures/survey_lists.json`. The benches check the outputs against the Boolean equations (`bagel/survey.py`, written out in `tests/cases/davis_expected.tsv`), and `doc/survey_lists.md` lists where the printed lists differ from them.
 

@@ -38,19 +38,29 @@ A step agrees when every supply's average power and power_ratio lie within 2% of
 
 ## Results
 
-The figures below come from `signoff run signoff/bagel.toml` on the committed views and extracted netlists. The run times are each run's wall time in the sign-off's run folders, one ngspice process a run, so they are close to its core time.
+The figures below come from `signoff run signoff/bagel.toml` on the committed views and extracted netlists.
 
-| bench | corner | figures | run time (s) |
-|---|---|---|---|
-| davis_fa14_1 | typ_1p20V_25C | 0 errors, swing loss 0.00008%, worst delay 962.8 ps against 345.1 ps for the reference, ratio 2.79 | 49 |
-| davis_fa14_1 | slow_1p08V_125C | 0 errors, swing loss 0.0006%, worst delay 1713.4 ps against 546.2 ps, ratio 3.14 | 48 |
-| davis_fa14_1 | slow_1p08V_m40C | 0 errors, swing loss 0.000004%, worst delay 6527.2 ps against 553.3 ps, ratio 11.80 | 62 |
-| power_fa14_1 | typ_1p20V_25C | cell 0.116 uW, input inverters 0.667 uW, output inverters 1.02 uW, reference with its inverters 1.65 uW, power_ratio 0.476 | 198 |
-| driver_fa14_1 | typ_1p20V_25C | weak_gate_errors 0, chain_stages 3, required_drive 1 | 126 |
-| driver_fa14_1 | slow_1p08V_125C | weak_gate_errors 0, chain_stages 3, required_drive 1 | 120 |
-| driver_fa14_1 | slow_1p08V_m40C | weak_gate_errors 0, chain_stages 3, required_drive 1 | 140 |
+| bench | corner | figures |
+|---|---|---|
+| davis_fa14_1 | typ_1p20V_25C | 0 errors, swing loss 0.00008%, worst delay 962.8 ps against 345.1 ps for the reference, ratio 2.79 |
+| davis_fa14_1 | slow_1p08V_125C | 0 errors, swing loss 0.0006%, worst delay 1713.4 ps against 546.2 ps, ratio 3.14 |
+| davis_fa14_1 | slow_1p08V_m40C | 0 errors, swing loss 0.000004%, worst delay 6527.2 ps against 553.3 ps, ratio 11.80 |
+| power_fa14_1 | typ_1p20V_25C | cell 0.116 uW, input inverters 0.667 uW, output inverters 1.02 uW, reference with its inverters 1.65 uW, power_ratio 0.476 |
+| driver_fa14_1 | typ_1p20V_25C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 4.34 |
+| driver_fa14_1 | slow_1p08V_125C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 4.51 |
+| driver_fa14_1 | slow_1p08V_m40C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 4.33 |
 
-The three benches took 12.4 core-minutes in all, within the 15 of their budget. Every binding row of bagel_fa14_1 that they feed is met. The stretch row fa14_1_delay_ratio is missed at every corner, most of all when cold, where the feedback pair pulls H and HN to their rails slowly. The fault fa14_no_feedback, which removes MP5 and MN6 from the stick file and the schematic, was caught by the row fa14_1_swing with a swing loss of 35% to 65% over the three corners.
+Every binding row of bagel_fa14_1 that these benches feed is met. The stretch row fa14_1_delay_ratio is missed at every corner, most of all when cold, where the feedback pair pulls H and HN to their rails slowly. The fault fa14_no_feedback, which removes MP5 and MN6 from the stick file and the schematic, was caught by the row fa14_1_swing with a swing loss of 35% to 65% over the three corners.
+
+The core time of each bench over its corners was taken with `/usr/bin/time signoff sim signoff/bagel.toml BENCH` on an 8-core machine, one bench at a time (user plus system time):
+
+| bench | corners | core-minutes |
+|---|---|---|
+| davis_fa14_1 | 3 | 1.69 |
+| power_fa14_1 | 1 | 3.25 |
+| driver_fa14_1 | 3 | 6.14 |
+| all three | | 11.1, within their 15 |
+| chain_fa14_1 (own row) | 2, each at -40 C and 125 C | 2.87 |
 
 ## Chain timing
 

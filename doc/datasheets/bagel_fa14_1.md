@@ -10,15 +10,15 @@ Pin capacitance at typ_1p20V_25C (bagel lib --views lib --corner typ_1p20V_25C, 
 
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
-| A | input | addend | 9.72 |
-| B | input | addend | 7.24 |
-| CI | input | carry in | 4.97 |
+| A | input | addend | 14.52 |
+| B | input | addend | 11.52 |
+| CI | input | carry in | 5.80 |
 | S | output | sum, `(A^B^CI)` |  |
 | CO | output | carry out, `((A&B)\|(A&CI)\|(B&CI))` |  |
 | VDD | inout | power |  |
 | VSS | inout | ground |  |
 
-The outputs are characterised up to 30 fF. The Liberty capacitance of an input is taken with both outputs at 1 fF. Because A, B and CI pass current on to S and CO, the charge that an input takes grows with the load of the output that it passes through, so you should budget the capacitance at your own load from the table below. Each entry is the mean of the rise and fall capacitance over the runs in which that output carries the load and the other output carries 1 fF.
+The outputs are characterised up to 4 fF. The Liberty capacitance of an input is taken with both outputs at 1 fF. Because A, B and CI pass current on to S and CO, the charge that an input takes grows with the load of the output that it passes through, so you should budget the capacitance at your own load from the table below. Each entry is the mean of the rise and fall capacitance over the runs in which that output carries the load and the other output carries 1 fF.
 
 Input capacitance (fF) at typ_1p20V_25C and 18.6 ps input slew against the output load (bagel lib --views lib --corner typ_1p20V_25C, results build/char/typ_1p20V_25C/bagel_fa14_1/results.json):
 
@@ -68,15 +68,18 @@ The power ratio is 0.48.
 
 ## Driving and chaining
 
-The inputs of bagel_fa14_1 carry current to its outputs, so each input must be driven by a cell that can hold its level. The required driver is the smallest sg13g2_inv that drives every input with no wrong output and the levels within 2% of the rails, with sg13g2_inv_1 and 20 fF on each output. The weak-gate errors count the wrong outputs over the survey sequence when every input is driven by sg13g2_nor4_1 or sg13g2_nand4_1 instead. The chain stages are the longest chain of cells, CO into CI, that passes (signoff run signoff/bagel.toml, bench driver_fa14_1):
+The inputs of bagel_fa14_1 carry current to its outputs, so each input must be driven by a cell that can hold its level and whose Liberty arc stays true into the input's load. The required driver is the smallest sg13g2_inv that drives every input with no wrong output and the levels within 2% of the rails, with sg13g2_inv_1 and 20 fF on each output. The weak-gate errors count the wrong outputs over the survey sequence when every input is driven by sg13g2_nor4_1 or sg13g2_nand4_1 instead. The chain stages are the longest chain of cells, CO into CI, that works. The optimism is how far the sum of the Liberty arcs, driver included, lies below the simulated delay of one stage behind each allowed driver, worst over S and CO from every input and side state, at the least load and at max_capacitance (0 where the sum is not below). The limit is 5% (signoff run signoff/bagel.toml, bench driver_fa14_1, and the Liberty views for max_capacitance):
 
-| corner | required driver | weak-gate errors | chain stages |
-|---|---|---|---|
-| typ_1p20V_25C | sg13g2_inv_1 | 0 | 3 |
-| slow_1p08V_125C | sg13g2_inv_1 | 0 | 3 |
-| slow_1p08V_m40C | sg13g2_inv_1 | 0 | 3 |
+| corner | required driver | weak-gate errors | chain stages | optimism (%) | max_capacitance S (fF) | max_capacitance CO (fF) |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | sg13g2_inv_1 | 0 | 3 | 4.34 | 4.00 | 4.00 |
+| slow_1p08V_125C | sg13g2_inv_1 | 0 | 3 | 4.51 | 3.00 | 4.00 |
+| slow_1p08V_m40C | sg13g2_inv_1 | 0 | 3 | 4.33 | 2.00 | 5.00 |
 
-At most 3 bagel_fa14_1 may follow one another CO into CI before a restoring cell. This rule holds at all three corners. It is the functional limit of the chain. The timing limit, at which a chain's delay stays within 5% of the sum of its Liberty arcs, is not measured yet and stands in signoff/pending (row fa14_1_chain_timing).
+The allowed drivers are sg13g2_inv_1, admitted by `python scripts/chain_search.py --corners typ_1p20V_25C,slow_1p08V_125C,slow_1p08V_m40C`, which simulates one stage behind each candidate into loads from 1 fF up and keeps the drivers whose sums stay within 5% at the least load. It sets max_capacitance at each corner to the largest load that stays within 5% behind every allowed driver, and `scripts/check_drivers.py` holds a netlist to the list.
+sg13g2_nand4_1 and sg13g2_nor4_1 drive the cell without errors but their sums are more than 5% optimistic even at 1 fF, so they are not allowed.
+
+Every input of bagel_fa14_1 (5.76 fF or more) exceeds the max_capacitance of S and CO (5.00 fF or less), so no pass output may drive another pass input. The allowed chain length is one: restore every S and CO with an allowed driver placed next to it, before any wire. The function alone would allow 3 cells CO into CI.
 
 ## Survey sequence
 
