@@ -20,38 +20,82 @@ CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "slow_1p08V_m40C")
 TYPICAL = "typ_1p20V_25C"
 COLD = "slow_1p08V_m40C"
 
+DEFAULT_LEF_DIRS = (ROOT / "views" / "lef", ROOT / "build" / "views" / "lef")
+
 SITE_UM = 0.48
 ROW_UM = 3.78
 SIGNOFF_RUN = "signoff run signoff/bagel.toml"
 LOG_NAMES = ("post.log", "command.log")
 
-# Cells that synthesis maps a full adder to in the kit
-REFERENCE_ADDER = ("sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_a21o_1", "sg13g2_and2_1")
-
 # Take the excerpt at 18.6 ps, because the cold corner's slew index has no 96.6 ps point
 DEFAULT_SLEW_PS = 18.6
 DEFAULT_LOAD_FF = 7.0
 
-OUTPUTS = ("S", "CO")
-INPUTS = ("A", "B", "CI")
-INPUT_ROLES = {"A": "addend", "B": "addend", "CI": "carry in"}
-OUTPUT_ROLES = {"S": "sum", "CO": "carry out"}
-
 DAVIS_FIGURES = ("errors", "swing_loss_pct", "delay_max_ps", "reference_delay_max_ps", "delay_ratio")
+SWING_FIGURES = ("errors", "swing_loss_pct", "delay_max_ps")
 POWER_FIGURES = ("power_uw", "buffer_power_uw", "input_power_uw", "reference_power_uw", "power_ratio")
 DRIVER_FIGURES = ("required_drive", "chain_stages", "weak_gate_errors", "chain_liberty_optimism_pct")
+BENCH_RUNS = {"davis": (CORNERS, DAVIS_FIGURES), "power": ((TYPICAL,), POWER_FIGURES),
+              "driver": (CORNERS, DRIVER_FIGURES), "swing": (CORNERS, SWING_FIGURES)}
 WHOLE_FIGURES = {"errors", "required_drive", "chain_stages", "weak_gate_errors"}
 
 # The driver bench prints this when no inverter up to sg13g2_inv_8 holds the outputs
 NO_DRIVER = 99
 
-DESCRIPTIONS = {
-    "bagel_fa14_1": (
-        "bagel_fa14_1 is a 14-transistor full adder with S = A ^ B ^ CI and CO = maj(A, B, CI). "
-        "Four pass transistors form the inner node H = A ^ B and its inverse HN from A and B, and S and CO "
-        "are driven from H, HN, CI and A through pass devices, so neither output is restored inside the cell. "
-        "The feedback pair MP5 and MN6 pulls HN and H back to full rail levels."
-    ),
+
+# Datasheet facts by cell
+@dataclass(frozen=True)
+class Sheet:
+    description: str
+    inputs: dict
+    outputs: dict
+    pass_inputs: tuple
+    reference: tuple
+    reference_name: str
+    reference_note: str
+    benches: tuple
+
+
+CELLS = {
+    "bagel_fa14_1": Sheet(
+        description=(
+            "bagel_fa14_1 is a 14-transistor full adder with S = A ^ B ^ CI and CO = maj(A, B, CI). "
+            "Four pass transistors form the inner node H = A ^ B and its inverse HN from A and B, and S and CO "
+            "are driven from H, HN, CI and A through pass devices, so neither output is restored inside the cell. "
+            "The feedback pair MP5 and MN6 pulls HN and H back to full rail levels."),
+        inputs={"A": "addend", "B": "addend", "CI": "carry in"},
+        outputs={"S": "sum", "CO": "carry out"},
+        pass_inputs=("A", "B", "CI"),
+        reference=("sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_a21o_1", "sg13g2_and2_1"),
+        reference_name="kit reference adder",
+        reference_note=("The kit reference adder is sg13g2_xor2_1, sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_and2_1, "
+                        "the cells that synthesis maps a full adder to."),
+        benches=("davis", "power", "driver")),
+    "bagel_xor2tf_1": Sheet(
+        description=(
+            "bagel_xor2tf_1 is a 6-transistor XOR gate with X = A ^ B. An inverter makes AN from A, and X is "
+            "formed by a transmission-function XOR, the structure that forms S in bagel_fa14_1. A transmission "
+            "gate passes B to X while A = 0, and B switches A (while B = 0) or AN (while B = 1) onto X, so X is "
+            "driven through pass devices only and is not restored inside the cell."),
+        inputs={"A": "operand", "B": "operand"},
+        outputs={"X": "exclusive or"},
+        pass_inputs=("A", "B"),
+        reference=("sg13g2_xor2_1",),
+        reference_name="sg13g2_xor2_1",
+        reference_note="The nearest kit cell is sg13g2_xor2_1.",
+        benches=("swing",)),
+    "bagel_mux2pg_1": Sheet(
+        description=(
+            "bagel_mux2pg_1 is a 6-transistor 2:1 multiplexer with X = S ? A1 : A0. An inverter makes SN from S, "
+            "and two transmission gates pass A0 to X while S = 0 and A1 while S = 1, so X is driven through "
+            "pass devices only and is not restored inside the cell."),
+        inputs={"A0": "data, selected by S = 0", "A1": "data, selected by S = 1", "S": "select"},
+        outputs={"X": "selected data"},
+        pass_inputs=("A0", "A1"),
+        reference=("sg13g2_mux2_1",),
+        reference_name="sg13g2_mux2_1",
+        reference_note="The nearest kit cell is sg13g2_mux2_1.",
+        benches=("swing",)),
 }
 
 
@@ -134,14 +178,14 @@ def point_index(index, value, name, where):
     raise DatasheetError(f"{where}: {name} {value:g} is not a table point ({points})")
 
 
-def unconditional_delays(cell_group, slew_ns, load_pf):
-    # cell_rise and cell_fall of every arc without a when condition, in ps
-    delays = {}
-    for output in OUTPUTS:
+def unconditional_delays(cell_group, sheet, slew_ns, load_pf):
+    """Return cell_rise and cell_fall in ps of every arc without a when condition, and each output's last table load."""
+    delays, last_loads = {}, {}
+    for output in sheet.outputs:
         pin = cell_group.subgroup("pin", output)
         if pin is None:
             raise DatasheetError(f"{cell_group.where}: no pin {output}")
-        for related in INPUTS:
+        for related in sheet.inputs:
             arcs = [timing for timing in pin.subgroups("timing")
                     if timing.get("related_pin") == related and timing.get("when") is None]
             if len(arcs) != 1:
@@ -157,10 +201,11 @@ def unconditional_delays(cell_group, slew_ns, load_pf):
                 row = point_index(table.index_1, slew_ns, "input slew (ns)", table.where)
                 column = point_index(table.index_2, load_pf, "load (pF)", table.where)
                 delays[(output, related, kind)] = table.values[row][column] * 1000
-    return delays
+                last_loads.setdefault(output, set()).add(table.index_2[-1] * 1000)
+    return delays, last_loads
 
 
-def read_corner(path, cell, slew_ns, load_pf):
+def read_corner(path, cell, sheet, slew_ns, load_pf):
     group = liberty_cell(path, cell)
     flags = {name: group.get(name) for name in ("dont_touch", "dont_use")}
     if any(value != "true" for value in flags.values()):
@@ -175,9 +220,11 @@ def read_corner(path, cell, slew_ns, load_pf):
             entry["function"] = pin.get("function")
             entry["max_load_ff"] = number_of(pin, "max_capacitance") * 1000
         pins[pin.name] = entry
-    if set(pins) != set(INPUTS + OUTPUTS):
-        raise DatasheetError(f"{group.where}: pins {', '.join(sorted(pins))}, expected {', '.join(INPUTS + OUTPUTS)}")
-    return {"pins": pins, "delays": unconditional_delays(group, slew_ns, load_pf)}
+    expected = list(sheet.inputs) + list(sheet.outputs)
+    if set(pins) != set(expected):
+        raise DatasheetError(f"{group.where}: pins {', '.join(sorted(pins))}, expected {', '.join(expected)}")
+    delays, last_loads = unconditional_delays(group, sheet, slew_ns, load_pf)
+    return {"pins": pins, "delays": delays, "last_loads_ff": last_loads, "where": group.where}
 
 
 # LEF
@@ -221,8 +268,16 @@ def kit_lef_path():
     return Path(root, KIT, "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
 
 
-def reference_sites(kit_lef):
-    return sum(sites_of(read_macro(kit_lef, name)["width_um"], f"{kit_lef}: {name}") for name in REFERENCE_ADDER)
+def reference_sites(kit_lef, names):
+    return sum(sites_of(read_macro(kit_lef, name)["width_um"], f"{kit_lef}: {name}") for name in names)
+
+
+def cell_lef_path(cell, lef_dir):
+    # Take the build's LEF while views/lef lacks the cell, because make writes the same file to both
+    if lef_dir is not None:
+        return Path(lef_dir) / f"{cell}.lef"
+    found = [Path(folder) / f"{cell}.lef" for folder in DEFAULT_LEF_DIRS if (Path(folder) / f"{cell}.lef").is_file()]
+    return found[0] if found else Path(DEFAULT_LEF_DIRS[0]) / f"{cell}.lef"
 
 
 # Characterisation results
@@ -332,35 +387,50 @@ def table(header, rows):
     return lines
 
 
+def listing(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
 def pin_section(data):
+    sheet = data["sheet"]
     typical = data["liberty"][TYPICAL]["pins"]
     lib = data["lib_paths"][TYPICAL]
     rows = []
-    for name in INPUTS:
-        rows.append([name, "input", INPUT_ROLES[name], femtofarads(typical[name]["capacitance_ff"])])
-    for name in OUTPUTS:
+    for name, role in sheet.inputs.items():
+        rows.append([name, "input", role, femtofarads(typical[name]["capacitance_ff"])])
+    for name, role in sheet.outputs.items():
         # Escape the pipes of the function, which would split the table cell
         function = typical[name]["function"].replace("|", "\\|")
-        rows.append([name, "output", f"{OUTPUT_ROLES[name]}, `{function}`", ""])
+        rows.append([name, "output", f"{role}, `{function}`", ""])
     for name, pin in data["lef"]["pins"].items():
         if pin["use"] in ("power", "ground"):
             rows.append([name, pin["direction"], pin["use"], ""])
-    max_load = min(typical[name]["max_load_ff"] for name in OUTPUTS)
+    max_load = min(typical[name]["max_load_ff"] for name in sheet.outputs)
 
     growth = data["growth"]
     loads = sorted(next(iter(growth.values())))
     growth_rows = [[pin, output] + [femtofarads(growth[(pin, output)][load]) for load in loads]
-                   for pin in INPUTS for output in OUTPUTS if (pin, output) in growth]
+                   for pin in sheet.inputs for output in sheet.outputs if (pin, output) in growth]
     lines = ["## Pins", "",
              f"Pin capacitance at {TYPICAL} (bagel lib --views lib --corner {TYPICAL}, Liberty {shown(lib)}):", ""]
     lines += table(["pin", "direction", "function", "capacitance (fF)"], rows)
+    if len(sheet.outputs) > 1:
+        lines += ["",
+                  f"The outputs are characterised up to {max_load:g} fF. The Liberty capacitance of an input "
+                  f"is taken with both outputs at 1 fF. Because {listing(sheet.pass_inputs)} pass current on to "
+                  f"{listing(sheet.outputs)}, the charge that an input takes grows with the load of the output that "
+                  "it passes through, so you should budget the capacitance at your own load from the table below. "
+                  "Each entry is the mean of the rise and fall capacitance over the runs in which that output "
+                  "carries the load and the other output carries 1 fF."]
+    else:
+        output = listing(sheet.outputs)
+        lines += ["",
+                  f"{output} is characterised up to {max_load:g} fF. The Liberty capacitance of an input is taken "
+                  f"with {output} at 1 fF. The table below gives the capacitance of each input at every table load "
+                  f"on {output}, and each entry is the mean of the rise and fall capacitance over the runs in which "
+                  f"{output} carries that load."]
     lines += ["",
-              f"The outputs are characterised up to {max_load:g} fF. The Liberty capacitance of an input "
-              "is taken with both outputs at 1 fF. Because A, B and CI pass current on to S and CO, the charge "
-              "that an input takes grows with the load of the output that it passes through, so you should "
-              "budget the capacitance at your own load from the table below. Each entry is the mean of the rise "
-              "and fall capacitance over the runs in which that output carries the load and the other output "
-              "carries 1 fF.", "",
               f"Input capacitance (fF) at {TYPICAL} and {ps(data['fastest_slew_ps'])} ps input slew against the "
               f"output load (bagel lib --views lib --corner {TYPICAL}, results {shown(data['results_path'])}):", ""]
     lines += table(["input", "output"] + [f"{load * 1000:g} fF" for load in loads], growth_rows)
@@ -368,25 +438,25 @@ def pin_section(data):
 
 
 def size_section(data):
+    sheet = data["sheet"]
     lef = data["lef"]
     sites = sites_of(lef["width_um"], data["lef_path"])
     reference = data["reference_sites"]
     rows = [[data["cell"], str(sites), femtofarads(lef["width_um"]), f"LEF {shown(data['lef_path'])}, SIZE"],
-            ["kit reference adder", str(reference), femtofarads(reference * SITE_UM), "kit LEF sg13g2_stdcell, SIZE"]]
+            [sheet.reference_name, str(reference), femtofarads(reference * SITE_UM), "kit LEF sg13g2_stdcell, SIZE"]]
     lines = ["## Size", "",
-             f"The cell is placed on CoreSite rows of {ROW_UM} um. The kit reference adder is "
-             f"{', '.join(REFERENCE_ADDER[:-1])} and {REFERENCE_ADDER[-1]}, the cells that synthesis maps a full "
-             "adder to.", ""]
+             f"The cell is placed on CoreSite rows of {ROW_UM} um. {sheet.reference_note}", ""]
     return lines + table(["cell", "sites", "width (um)", "source"], rows)
 
 
 def timing_section(data):
+    sheet = data["sheet"]
     header = ["output", "related pin"]
     for corner in CORNERS:
         header += [f"{corner} rise", f"{corner} fall"]
     rows = []
-    for output in OUTPUTS:
-        for related in INPUTS:
+    for output in sheet.outputs:
+        for related in sheet.inputs:
             row = [output, related]
             for corner in CORNERS:
                 delays = data["liberty"][corner]["delays"]
@@ -403,7 +473,7 @@ def timing_section(data):
 
 def power_section(data):
     figures = data["power"][TYPICAL]
-    rows = [["bagel_fa14_1 cell", significant(figures["power_uw"].value)],
+    rows = [[f"{data['cell']} cell", significant(figures["power_uw"].value)],
             ["its sg13g2_inv_1 input drivers", significant(figures["input_power_uw"].value)],
             ["its sg13g2_inv_1 output loads", significant(figures["buffer_power_uw"].value)],
             ["kit reference adder with its input drivers", significant(figures["reference_power_uw"].value)]]
@@ -463,7 +533,7 @@ def driver_section(data):
     admitted = "; ".join(sorted({run for _, _, run in allowed}))
     refused = [cell for cell in ("sg13g2_nand4_1", "sg13g2_nor4_1") if cell not in names]
     lines = ["## Driving and chaining", "",
-             "The inputs of bagel_fa14_1 carry current to its outputs, so each input must be driven by a cell "
+             f"The inputs of {data['cell']} carry current to its outputs, so each input must be driven by a cell "
              "that can hold its level and whose Liberty arc stays true into the input's load. The required driver "
              "is the smallest sg13g2_inv that drives every input with no wrong output and the levels within 2% of "
              "the rails, with sg13g2_inv_1 and 20 fF on each output. The weak-gate errors count the wrong outputs "
@@ -483,7 +553,7 @@ def driver_section(data):
         lines.append(f"{' and '.join(refused)} drive the cell without errors but their sums are more than 5% "
                      "optimistic even at 1 fF, so they are not allowed.")
     if least_input > largest_load:
-        lines += ["", f"Every input of bagel_fa14_1 ({least_input:.2f} fF or more) exceeds the max_capacitance of "
+        lines += ["", f"Every input of {data['cell']} ({least_input:.2f} fF or more) exceeds the max_capacitance of "
                   f"S and CO ({largest_load:.2f} fF or less), so no pass output may drive another pass input. "
                   "The allowed chain length is one: restore every S and CO with an allowed driver placed next to "
                   f"it, before any wire. The function alone would allow {stages} cells CO into CI."]
@@ -501,7 +571,7 @@ def survey_section(data):
     cold = figures[COLD]
     slowest = max(CORNERS, key=lambda corner: figures[corner]["delay_max_ps"].value)
     note = (f"Note the slow and cold corner, {COLD}, where the feedback pair settles slowly. There the worst "
-            f"delay of bagel_fa14_1 is {ps(cold['delay_max_ps'].value)} ps against "
+            f"delay of {data['cell']} is {ps(cold['delay_max_ps'].value)} ps against "
             f"{ps(cold['reference_delay_max_ps'].value)} ps for the kit reference adder")
     note += ", the longest of the three corners." if slowest == COLD else "."
     lines = ["## Survey sequence", "",
@@ -514,6 +584,47 @@ def survey_section(data):
     return lines + ["", note]
 
 
+def swing_section(data):
+    figures = data["swing"]
+    rows = [[corner, whole(figures[corner]["errors"].value), significant(figures[corner]["swing_loss_pct"].value),
+             ps(figures[corner]["delay_max_ps"].value)] for corner in CORNERS]
+    inputs = listing(data["sheet"].inputs)
+    output = listing(data["sheet"].outputs)
+    lines = ["## Swing bench", "",
+             "The swing bench steps the cell through every input state and every transition between them, with "
+             f"{inputs} each driven by an sg13g2_inv_1 and {output} loading an sg13g2_inv_1 with 20 fF. The errors "
+             "count the sampled outputs that differ from the function, and the swing loss is the settled level "
+             "short of either rail as a share of the supply. The worst delay is taken from the source edge to the "
+             "buffered output over the whole sequence and is given for information only "
+             f"({SIGNOFF_RUN}, bench {data['benches']['swing']}):", ""]
+    return lines + table(["corner", "errors", "swing loss (%)", "worst delay (ps)"], rows)
+
+
+def limit_section(data):
+    sheet = data["sheet"]
+    limits = {(output, corner): data["liberty"][corner]["pins"][output]["max_load_ff"]
+              for output in sheet.outputs for corner in CORNERS}
+    if len(set(limits.values())) == 1:
+        limit = f"{next(iter(limits.values())):g} fF at every corner"
+    else:
+        limit = listing(f"{value:g} fF at {corner}" + (f" on {output}" if len(sheet.outputs) > 1 else "")
+                        for (output, corner), value in limits.items())
+    passing = sheet.pass_inputs
+    gates = [name for name in sheet.inputs if name not in passing]
+    lines = ["## Load limit and driving", "",
+             f"The max_capacitance of {listing(sheet.outputs)} is {limit}. That is the last load of the Liberty "
+             "tables and not a measured limit, because the chain search (scripts/chain_search.py) that sets "
+             f"max_capacitance for bagel_fa14_1 has not been run for {data['cell']}. No simulated stage behind a "
+             "driver has checked the Liberty arcs of the cell, and it has no allowed driver list and no power, "
+             "driver or survey bench.", "",
+             f"Like the inputs of bagel_fa14_1, {listing(passing)} pass current on to {listing(sheet.outputs)}, "
+             "so the charge that each takes grows with the output load. You should budget the input capacitance "
+             "at your own load from the table under Pins."]
+    if gates:
+        lines[-1] += f" {listing(gates)} {'drives' if len(gates) == 1 else 'drive'} only transistor gates."
+    return lines
+
+
 def layout_section(data):
     link = os.path.relpath(data["picture"], data["out"].resolve().parent)
     command = (f"klayout -zz -r scripts/layout_picture.py -rd gds=build/gds/{data['cell']}.gds "
@@ -523,13 +634,21 @@ def layout_section(data):
             f"The picture is built by `{command}` with the kit's layer colours, and it is not committed."]
 
 
+BENCH_SECTIONS = (("power", power_section), ("driver", driver_section), ("davis", survey_section),
+                  ("swing", swing_section))
+
+
 def render(data):
     lines = [f"<!-- Generated by '{data['command']}'; do not edit. -->", "",
              f"# {data['cell']}", "",
-             DESCRIPTIONS[data["cell"]] + " The Liberty views mark the cell dont_touch and dont_use, so synthesis "
+             data["sheet"].description + " The Liberty views mark the cell dont_touch and dont_use, so synthesis "
              "never picks it and you must instantiate it by hand.", ""]
-    for section in (pin_section, size_section, timing_section, power_section, driver_section, survey_section,
-                    layout_section):
+    benches = data["benches"]
+    sections = [pin_section, size_section, timing_section]
+    sections += [section for kind, section in BENCH_SECTIONS if kind in benches]
+    if "driver" not in benches:
+        sections.append(limit_section)
+    for section in sections + [layout_section]:
         lines += section(data) + [""]
     return "\n".join(lines)
 
@@ -539,35 +658,50 @@ def render(data):
 def collect(cell, out, lib_dir, lef_dir, char_dir, spec_dir, kit_lef, picture, slew_ps=DEFAULT_SLEW_PS,
             load_ff=DEFAULT_LOAD_FF, command=None, progress=print, allowed=None):
     """Read every source of the page and return what render needs."""
-    if cell not in DESCRIPTIONS:
-        raise DatasheetError(f"no datasheet text for cell {cell} (known: {', '.join(DESCRIPTIONS)})")
+    if cell not in CELLS:
+        raise DatasheetError(f"no datasheet text for cell {cell} (known: {', '.join(CELLS)})")
+    sheet = CELLS[cell]
+    if allowed and "driver" not in sheet.benches:
+        raise DatasheetError(f"{cell} has no driver bench, so an allowed driver list does not apply")
     short = cell.removeprefix("bagel_")
-    benches = {"davis": f"davis_{short}", "power": f"power_{short}", "driver": f"driver_{short}"}
-    data = {"cell": cell, "out": Path(out), "picture": Path(picture).resolve(), "benches": benches,
+    benches = {kind: f"{kind}_{short}" for kind in sheet.benches}
+    data = {"cell": cell, "sheet": sheet, "out": Path(out), "picture": Path(picture).resolve(), "benches": benches,
             "slew_ps": slew_ps, "load_ff": load_ff,
             "command": command or f"python -m bagel.datasheet --cell {cell} --out {out}"}
 
     # Read Liberty at every corner
     data["lib_paths"] = {corner: Path(lib_dir) / f"bagel_{corner}.lib" for corner in CORNERS}
-    data["liberty"] = {corner: read_corner(path, cell, slew_ps / 1000, load_ff / 1000)
+    data["liberty"] = {corner: read_corner(path, cell, sheet, slew_ps / 1000, load_ff / 1000)
                        for corner, path in data["lib_paths"].items()}
     progress(f"datasheet: read Liberty at {', '.join(CORNERS)}")
 
+    # Check that max_capacitance is the last table load where no chain search set it
+    if "driver" not in sheet.benches:
+        for corner, liberty in data["liberty"].items():
+            for output in sheet.outputs:
+                limit, last = liberty["pins"][output]["max_load_ff"], liberty["last_loads_ff"][output]
+                if len(last) != 1 or abs(limit - max(last)) > 1e-6:
+                    loads = ", ".join(f"{load:g}" for load in sorted(last))
+                    raise DatasheetError(f"{liberty['where']}: max_capacitance of {output} at {corner} is {limit:g} "
+                                         f"fF, but the last table load is {loads} fF, and the page says that no "
+                                         "chain search has set it")
+
     # Read the LEF of the cell and of the kit reference
-    data["lef_path"] = Path(lef_dir) / f"{cell}.lef"
+    data["lef_path"] = cell_lef_path(cell, lef_dir)
     data["lef"] = lef = read_macro(data["lef_path"], cell)
     if abs(lef["height_um"] - ROW_UM) > 1e-6:
         raise DatasheetError(f"{data['lef_path']}: height {lef['height_um']} um is not one row of {ROW_UM} um")
     signal_pins = {name for name, pin in lef["pins"].items() if pin["use"] == "signal"}
-    if signal_pins != set(INPUTS + OUTPUTS):
+    if signal_pins != set(sheet.inputs) | set(sheet.outputs):
         raise DatasheetError(f"{data['lef_path']}: signal pins {', '.join(sorted(signal_pins))} differ from Liberty")
-    data["reference_sites"] = reference_sites(Path(kit_lef) if kit_lef else kit_lef_path())
-    progress(f"datasheet: read LEF of {cell} and the kit reference adder")
+    data["reference_sites"] = reference_sites(Path(kit_lef) if kit_lef else kit_lef_path(), sheet.reference)
+    progress(f"datasheet: read LEF of {cell} ({shown(data['lef_path'])}) and of "
+             f"{', '.join(sorted(set(sheet.reference)))} in the kit")
 
     # Take the capacitance growth at the fastest slew
     data["results_path"] = Path(char_dir) / TYPICAL / cell / "results.json"
     data["growth"] = capacitance_growth(read_results(data["results_path"]), char.CORNERS[TYPICAL].vdd)
-    expected = {(pin, output) for pin in INPUTS for output in OUTPUTS}
+    expected = {(pin, output) for pin in sheet.inputs for output in sheet.outputs}
     if set(data["growth"]) != expected:
         raise DatasheetError(f"{data['results_path']}: runs cover the input and output pairs "
                              f"{sorted(data['growth'])}, expected {sorted(expected)}")
@@ -575,11 +709,14 @@ def collect(cell, out, lib_dir, lef_dir, char_dir, spec_dir, kit_lef, picture, s
     progress(f"datasheet: read characterisation results at {TYPICAL}")
 
     # Read the bench figures
-    data["davis"] = bench_figures(spec_dir, benches["davis"], CORNERS, DAVIS_FIGURES)
-    data["power"] = bench_figures(spec_dir, benches["power"], (TYPICAL,), POWER_FIGURES)
-    data["driver"] = bench_figures(spec_dir, benches["driver"], CORNERS, DRIVER_FIGURES)
-    data["allowed_drivers"] = read_allowed(Path(allowed or ROOT / "cells" / cell / "allowed_drivers.tsv"))
-    progress(f"datasheet: read figures of {', '.join(benches.values())} and the allowed drivers")
+    for kind, bench in benches.items():
+        corners, names = BENCH_RUNS[kind]
+        data[kind] = bench_figures(spec_dir, bench, corners, names)
+    read = ", ".join(benches.values())
+    if "driver" in sheet.benches:
+        data["allowed_drivers"] = read_allowed(Path(allowed or ROOT / "cells" / cell / "allowed_drivers.tsv"))
+        read += " and the allowed drivers"
+    progress(f"datasheet: read figures of {read}")
     return data
 
 
@@ -598,7 +735,7 @@ def main(argv=None):
     parser.add_argument("--cell", required=True)
     parser.add_argument("--out", type=Path, help="page to write (default doc/datasheets/CELL.md)")
     parser.add_argument("--lib-dir", type=Path, default=ROOT / "views" / "lib", help="Liberty files bagel_CORNER.lib")
-    parser.add_argument("--lef-dir", type=Path, default=ROOT / "views" / "lef", help="LEF files CELL.lef")
+    parser.add_argument("--lef-dir", type=Path, help="LEF files CELL.lef (default views/lef, then build/views/lef)")
     parser.add_argument("--char-dir", type=Path, default=ROOT / "build" / "char",
                         help="characterisation results CORNER/CELL/results.json")
     parser.add_argument("--spec-dir", type=Path, default=ROOT / "build" / "signoff" / "bagel" / "spec",

@@ -23,7 +23,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - critical
      - In bagel_mux2pg_1 the select nets S and SN must cross the Metal1 strap of output X, so a compactor with only horizontal channel tracks shorts one of them to X.
      - The compactor gains poly jumpers under Metal1 straps, Metal1 tracks outside the device rows and doglegs. It names every net that it cannot place and checks its own layout before writing it.
-     - core/tests/test_compactor.cpp (ctest): a transmission-gate pair whose strap is crossed in poly passes, the same pair crossed in Metal1 fails with both nets named, and a crossed pair fails as a constraint cycle. Doglegs have no case that they resolve yet, and Metal1 over the rows and Metal2 straps are not built (both in ``signoff/pending``).
+     - core/tests/test_compactor.cpp (ctest): a transmission-gate pair whose strap is crossed in poly passes, the same pair crossed in Metal1 fails with both nets named, and a crossed pair fails as a constraint cycle. Doglegs have no case that they resolve yet, and Metal1 over the rows and Metal2 straps are not built (both in ``signoff/pending``). bagel_mux2pg_1, the failing case, is drawn with S reaching both transmission gates on the outer tracks and SN passing under the X strap in poly, and it passes drc and lvs in ``signoff run signoff/bagel.toml``, as does bagel_xor2tf_1.
    * - 2
      - Negative internal energy on pass-gate arcs
      - major
@@ -53,7 +53,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - major
      - The sign-off builds nothing, so a patch to the stick file alone leaves the old GDS in place and lvs passes, while a build of the whole library stops on the fault, which is a crash and not a catch.
      - Each fault's build remakes only the patched cell's GDS and LEF, and the fault names the item that must fail.
-     - The faults fa14_cut_h and fa14_no_feedback in signoff/bagel.toml, whose builds run bagel-geo on the patched stick file alone. The faults check of ``signoff run signoff/bagel.toml`` catches the first in lvs and the second in the row fa14_1_swing (doc/benches.md).
+     - The faults fa14_cut_h, fa14_no_feedback and mux2pg_swapped_pins in signoff/bagel.toml, whose builds run bagel-geo on the patched stick file alone. The faults check of ``signoff run signoff/bagel.toml`` catches the first in lvs, the second in the row fa14_1_swing and the third in logic (doc/benches.md).
    * - 7
      - Feedback pair slow at the slow process when cold
      - major

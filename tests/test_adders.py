@@ -115,3 +115,15 @@ def test_empty_waveform_fails(tmp_path):
 def test_committed_decks_are_what_the_generator_writes():
     assert (adders.HERE / "davis_fa14_1.sp").read_text() == adders.davis_deck(["bagel_fa14_1"], 200)
     assert (adders.HERE / "power_fa14_1.sp").read_text() == adders.power_deck("bagel_fa14_1", adders.POWER_STEP_PS)
+    for cell in ("bagel_xor2tf_1", "bagel_mux2pg_1"):
+        assert (adders.HERE / f"swing_{cell.removeprefix('bagel_')}.sp").read_text() == adders.swing_deck(cell)
+
+
+def test_transition_walk_covers_every_ordered_pair_once():
+    for inputs in (1, 2, 3):
+        walk = adders.transition_walk(inputs)
+        pairs = list(zip(walk, walk[1:]))
+        count = 2 ** inputs
+        print(f"{inputs} inputs: {len(walk)} states")
+        assert walk[0] == walk[-1] == 0
+        assert sorted(pairs) == sorted((a, b) for a in range(count) for b in range(count) if a != b)

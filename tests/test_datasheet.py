@@ -46,6 +46,9 @@ END sg13g2_a21o_1
 MACRO sg13g2_xor2_1
   SIZE 3.84 BY 3.78 ;
 END sg13g2_xor2_1
+MACRO sg13g2_mux2_1
+  SIZE 4.8 BY 3.78 ;
+END sg13g2_mux2_1
 END LIBRARY
 """
 
@@ -119,8 +122,8 @@ def arguments(sources):
             "--allowed", str(sources["allowed"])]
 
 
-def failure(sources, capsys):
-    code = datasheet.main(arguments(sources))
+def failure(sources, capsys, given=None):
+    code = datasheet.main(given or arguments(sources))
     message = capsys.readouterr().err
     print(f"generator: exit {code}, {message.strip()}")
     assert code != 0
@@ -316,3 +319,241 @@ def test_capacitance_growth_rejects_garbled_records():
 def test_significant_figures():
     assert [datasheet.significant(value) for value in (1234.5, 12.345, 0.012345, 9.996, 0)] == \
         ["1230", "12.3", "0.0123", "10.0", "0"]
+
+
+# Pass-gate cells with a swing bench
+
+# Made-up facts of each new cell: pin capacitance in fF, cell and kit widths in um, swing figures by corner
+NEW_CELLS = {
+    "bagel_xor2tf_1": {
+        "inputs": {"A": 3.12, "B": 4.56}, "function": "(A^B)", "width": 3.84, "kit": ("sg13g2_xor2_1", 3.84),
+        "roles": {"A": "operand", "B": "operand"}, "scale": {"A": 1.0, "B": 2.0},
+        "swing": {
+            "typ_1p20V_25C": {"errors": "0", "swing_loss_pct": "0.0234", "delay_max_ps": "118.4"},
+            "slow_1p08V_125C": {"errors": "0", "swing_loss_pct": "0.0512", "delay_max_ps": "201.7"},
+            "slow_1p08V_m40C": {"errors": "3", "swing_loss_pct": "1.27", "delay_max_ps": "346.2"},
+        },
+    },
+    "bagel_mux2pg_1": {
+        "inputs": {"A0": 2.21, "A1": 2.34, "S": 1.87}, "function": "((!S&A0)|(S&A1))", "width": 3.84,
+        "kit": ("sg13g2_mux2_1", 4.8),
+        "roles": {"A0": "data, selected by S = 0", "A1": "data, selected by S = 1", "S": "select"},
+        "scale": {"A0": 1.0, "A1": 2.0, "S": 0.5},
+        "swing": {
+            "typ_1p20V_25C": {"errors": "0", "swing_loss_pct": "0.0345", "delay_max_ps": "97.3"},
+            "slow_1p08V_125C": {"errors": "1", "swing_loss_pct": "0.0678", "delay_max_ps": "165.9"},
+            "slow_1p08V_m40C": {"errors": "0", "swing_loss_pct": "0.00912", "delay_max_ps": "288.0"},
+        },
+    },
+}
+TABLE_LOADS_PF = (0.001, 0.007, 0.03)
+
+
+def arc_delay_ps(corner, position, kind):
+    # A distinct delay for every corner, input and edge, printed exactly as the page prints it
+    return 100 * (CORNERS.index(corner) + 1) + 10 * position + (1 if kind == "cell_fall" else 0) + 0.5
+
+
+def delay_table(kind, value_ns):
+    index_2 = ", ".join(f"{load:g}" for load in TABLE_LOADS_PF)
+    return [f"        {kind} (delay_2x3) {{", '          index_1 ("0.0186, 0.0966");',
+            f'          index_2 ("{index_2}");',
+            f'          values ("0.5, {value_ns:g}, 0.9", "0.8, 0.8, 0.8");', "        }"]
+
+
+def made_up_library(corner, cells, max_loads=None):
+    """Return Liberty text of the new cells at one corner, with one conditional and one unconditional arc each."""
+    lines = ["/* Written by hand for tests/test_datasheet.py, every figure is made up. */",
+             f"library (bagel_{corner}) {{", '  time_unit : "1ns";', "  capacitive_load_unit (1,pf);"]
+    for cell in cells:
+        facts = NEW_CELLS[cell]
+        lines += [f"  cell ({cell}) {{", "    dont_touch : true;", "    dont_use : true;", "    pin (X) {",
+                  '      direction : "output";', f'      function : "{facts["function"]}";',
+                  f"      max_capacitance : {(max_loads or {}).get(corner, TABLE_LOADS_PF[-1]):g};"]
+        for position, pin in enumerate(facts["inputs"]):
+            others = [name for name in facts["inputs"] if name != pin]
+            lines += ["      timing () {", f'        related_pin : "{pin}";', f'        when : "!{others[0]}";']
+            lines += delay_table("cell_rise", 9.999) + delay_table("cell_fall", 9.999) + ["      }"]
+            lines += ["      timing () {", f'        related_pin : "{pin}";']
+            for kind in ("cell_rise", "cell_fall"):
+                lines += delay_table(kind, arc_delay_ps(corner, position, kind) / 1000)
+            lines.append("      }")
+        lines.append("    }")
+        for pin, capacitance in facts["inputs"].items():
+            lines += [f"    pin ({pin}) {{", '      direction : "input";',
+                      f"      capacitance : {capacitance / 1000 + CORNERS.index(corner) * 1e-5:g};", "    }"]
+        lines.append("  }")
+    return "\n".join(lines + ["}"]) + "\n"
+
+
+def made_up_lef(cell):
+    facts = NEW_CELLS[cell]
+    lines = ["VERSION 5.8 ;", f"MACRO {cell}", f"  SIZE {facts['width']} BY 3.78 ;"]
+    pins = [(pin, "INPUT", "SIGNAL") for pin in facts["inputs"]]
+    pins += [("X", "OUTPUT", "SIGNAL"), ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")]
+    for pin, direction, use in pins:
+        lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;", f"  END {pin}"]
+    return "\n".join(lines + [f"END {cell}", "END LIBRARY"]) + "\n"
+
+
+@pytest.fixture(params=list(NEW_CELLS))
+def new_sources(request, tmp_path):
+    cell = request.param
+    facts = NEW_CELLS[cell]
+    short = cell.removeprefix("bagel_")
+    print(f"made-up run of {cell} in {tmp_path}")
+
+    spec = tmp_path / "signoff" / "spec"
+    lib = tmp_path / "lib"
+    lib.mkdir()
+    for corner in CORNERS:
+        write_log(spec / f"swing_{short}" / corner, "post.log", facts["swing"][corner])
+        (lib / f"bagel_{corner}.lib").write_text(made_up_library(corner, NEW_CELLS))
+
+    results = tmp_path / "char" / "typ_1p20V_25C" / cell / "results.json"
+    results.parent.mkdir(parents=True)
+    charges = {"X": CHARGES["S"]}
+    results.write_text(json.dumps(made_up_results(charges, ("X",), pins=tuple(facts["inputs"]),
+                                                  scale=facts["scale"])))
+
+    lef = tmp_path / "lef"
+    lef.mkdir()
+    (lef / f"{cell}.lef").write_text(made_up_lef(cell))
+    kit_lef = tmp_path / "kit.lef"
+    kit_lef.write_text(KIT_LEF)
+    return {"cell": cell, "short": short, "spec": spec, "char": tmp_path / "char", "kit_lef": kit_lef,
+            "lib": lib, "lef": lef, "out": tmp_path / "doc" / "datasheets" / f"{cell}.md",
+            "picture": tmp_path / "build" / "datasheets" / f"{cell}.png"}
+
+
+def new_arguments(sources):
+    return ["--cell", sources["cell"], "--out", str(sources["out"]), "--lib-dir", str(sources["lib"]),
+            "--lef-dir", str(sources["lef"]), "--char-dir", str(sources["char"]),
+            "--spec-dir", str(sources["spec"]), "--kit-lef", str(sources["kit_lef"]),
+            "--picture", str(sources["picture"])]
+
+
+def test_new_cell_page_holds_every_figure(new_sources):
+    cell, short = new_sources["cell"], new_sources["short"]
+    facts = NEW_CELLS[cell]
+    result = subprocess.run([sys.executable, "-m", "bagel.datasheet", *new_arguments(new_sources)], cwd=ROOT,
+                            capture_output=True, text=True)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+    page = new_sources["out"].read_text()
+    lines = page.splitlines()
+
+    # Header, description and layout link
+    assert lines[0].startswith(f"<!-- Generated by 'python -m bagel.datasheet --cell {cell}")
+    assert f"# {cell}" in lines
+    assert "is not restored inside the cell" in page and "dont_touch and dont_use" in page
+    assert f"(../../build/datasheets/{cell}.png)" in page
+
+    # Pins, with the Liberty capacitance at the typical corner
+    for pin, capacitance in facts["inputs"].items():
+        assert row(pin, "input", facts["roles"][pin], f"{capacitance:.2f}") in lines
+    function = facts["function"].replace("|", "\\|")
+    assert [line for line in lines if line.startswith("| X | output |")][0].endswith(f"`{function}` |  |")
+    assert row("VDD", "inout", "power", "") in lines and row("VSS", "inout", "ground", "") in lines
+
+    # Capacitance growth against X
+    for pin, factor in facts["scale"].items():
+        values = [f"{BY_HAND['S'][load] * factor:.2f}" for load in (0.001, 0.010)]
+        assert row(pin, "X", *values) in lines
+
+    # Size against the nearest kit cell
+    kit_cell, kit_width = facts["kit"]
+    assert row(cell, str(round(facts["width"] / 0.48)), f"{facts['width']:.2f}",
+               f"LEF {new_sources['lef'] / (cell + '.lef')}, SIZE") in lines
+    assert row(kit_cell, str(round(kit_width / 0.48)), f"{kit_width:.2f}", "kit LEF sg13g2_stdcell, SIZE") in lines
+    assert f"The nearest kit cell is {kit_cell}." in page
+
+    # Unconditional delays at every corner
+    for position, pin in enumerate(facts["inputs"]):
+        delays = [f"{arc_delay_ps(corner, position, kind):.1f}" for corner in CORNERS
+                  for kind in ("cell_rise", "cell_fall")]
+        assert row("X", pin, *delays) in lines
+
+    # Swing bench, named, and the note on max_capacitance
+    for corner in CORNERS:
+        figures = facts["swing"][corner]
+        assert row(corner, figures["errors"], figures["swing_loss_pct"], figures["delay_max_ps"]) in lines
+    assert f"signoff run signoff/bagel.toml, bench swing_{short}" in page
+    assert "The max_capacitance of X is 30 fF at every corner. That is the last load of the Liberty tables" in page
+    assert f"has not been run for {cell}" in page
+    assert "Like the inputs of bagel_fa14_1" in page
+    for absent in ("## Power", "## Driving and chaining", "## Survey sequence", "kit reference adder"):
+        assert absent not in page
+
+
+def test_new_cell_missing_swing_log_fails(new_sources, capsys):
+    bench = f"swing_{new_sources['short']}"
+    (new_sources["spec"] / bench / "slow_1p08V_125C" / "post.log").unlink()
+    message = failure(new_sources, capsys, new_arguments(new_sources))
+    assert bench in message and "slow_1p08V_125C" in message and "no post.log or command.log" in message
+
+
+def test_new_cell_missing_swing_run_fails(new_sources, capsys):
+    shutil.rmtree(new_sources["spec"] / f"swing_{new_sources['short']}" / "typ_1p20V_25C")
+    message = failure(new_sources, capsys, new_arguments(new_sources))
+    assert f"bench swing_{new_sources['short']} has no run at typ_1p20V_25C" in message
+
+
+def test_new_cell_garbled_swing_figure_fails(new_sources, capsys):
+    cell = new_sources["cell"]
+    write_log(new_sources["spec"] / f"swing_{new_sources['short']}" / "slow_1p08V_m40C", "post.log",
+              {**NEW_CELLS[cell]["swing"]["slow_1p08V_m40C"], "swing_loss_pct": "1.2.7"})
+    message = failure(new_sources, capsys, new_arguments(new_sources))
+    assert "garbled figure line" in message and "1.2.7" in message
+
+
+def test_new_cell_measured_max_capacitance_fails(new_sources, capsys):
+    # A limit below the last table load would make the page's note on max_capacitance wrong
+    library = made_up_library("slow_1p08V_125C", NEW_CELLS, max_loads={"slow_1p08V_125C": 0.004})
+    (new_sources["lib"] / "bagel_slow_1p08V_125C.lib").write_text(library)
+    message = failure(new_sources, capsys, new_arguments(new_sources))
+    assert "max_capacitance of X at slow_1p08V_125C is 4 fF, but the last table load is 30 fF" in message
+
+
+def test_new_cell_missing_from_liberty_fails(new_sources, capsys):
+    others = [cell for cell in NEW_CELLS if cell != new_sources["cell"]]
+    (new_sources["lib"] / "bagel_typ_1p20V_25C.lib").write_text(made_up_library("typ_1p20V_25C", others))
+    message = failure(new_sources, capsys, new_arguments(new_sources))
+    assert f"no cell {new_sources['cell']}" in message
+
+
+def test_new_cell_results_without_an_input_fail(new_sources, capsys):
+    cell = new_sources["cell"]
+    pins = tuple(NEW_CELLS[cell]["inputs"])[:-1]
+    results = new_sources["char"] / "typ_1p20V_25C" / cell / "results.json"
+    results.write_text(json.dumps(made_up_results({"X": CHARGES["S"]}, ("X",), pins=pins)))
+    message = failure(new_sources, capsys, new_arguments(new_sources))
+    assert "runs cover the input and output pairs" in message
+
+
+def test_new_cell_takes_no_allowed_list(new_sources, capsys, tmp_path):
+    listed = tmp_path / "allowed_drivers.tsv"
+    listed.write_text("sg13g2_inv_1\tY\tcase run\n")
+    message = failure(new_sources, capsys, new_arguments(new_sources) + ["--allowed", str(listed)])
+    assert "has no driver bench" in message
+
+
+def test_lef_falls_back_to_the_build(new_sources, capsys, monkeypatch, tmp_path):
+    cell = new_sources["cell"]
+    views, build = tmp_path / "views" / "lef", tmp_path / "build" / "views" / "lef"
+    views.mkdir(parents=True)
+    build.mkdir(parents=True)
+    monkeypatch.setattr(datasheet, "DEFAULT_LEF_DIRS", (views, build))
+    given = new_arguments(new_sources)
+    position = given.index("--lef-dir")
+    del given[position:position + 2]
+
+    # Neither folder holds the LEF
+    message = failure(new_sources, capsys, given)
+    assert f"{views / cell}.lef: no such LEF file" in message
+
+    # Only the build holds it
+    shutil.copy(new_sources["lef"] / f"{cell}.lef", build)
+    assert datasheet.main(given) == 0
+    print(capsys.readouterr().out)
+    assert f"LEF {build / cell}.lef, SIZE" in new_sources["out"].read_text()

@@ -174,15 +174,12 @@ def test_bagel_fa14_1():
 
 
 
-def test_bagel_fa14_1_on_track():
-    assert BAGEL_LEF.is_file(), f"{BAGEL_LEF.relative_to(ROOT)} is missing"
-    result, rows = run(BAGEL_LEF, "bagel_fa14_1", "--on-track")
-    assert result.returncode == 0, result.stdout + result.stderr
-
-
-def test_bagel_fa14_1_mirrored_on_track():
-    assert BAGEL_LEF.is_file(), f"{BAGEL_LEF.relative_to(ROOT)} is missing"
-    result, rows = run(BAGEL_LEF, "bagel_fa14_1", "--on-track", "--orient", "MY")
+@pytest.mark.parametrize("cell", ["bagel_fa14_1", "bagel_xor2tf_1", "bagel_mux2pg_1"])
+@pytest.mark.parametrize("orient", ["R0", "MY"])
+def test_bagel_cells_on_track(cell, orient):
+    lef = BAGEL_LEF.with_name(f"{cell}.lef")
+    assert lef.is_file(), f"{lef.relative_to(ROOT)} is missing"
+    result, rows = run(lef, cell, "--on-track", "--orient", orient)
     assert result.returncode == 0, result.stdout + result.stderr
 
 

@@ -21,7 +21,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTH
 | `make -j8 corners` | the same and fast_1p32V_m40C, which is not signed off yet |
 | `make -j8 kitref` | Liberty of three kit cells from the kit's netlist, for `signoff/kitref.toml` |
 | `make views` | copies the built LEF, signed-off Liberty, Verilog and CDL into `views/` for a commit |
-| `make benches` | writes the bench decks `benches/davis_fa14_1.sp` and `benches/power_fa14_1.sp` |
+| `make benches` | writes the bench decks `benches/davis_fa14_1.sp`, `benches/power_fa14_1.sp` and `benches/swing_CELL.sp` |
 | `make datasheets` | after `make signoff`, the layout picture under `build/datasheets/` and `doc/datasheets/CELL.md` |
 | `build/venv/bin/python scripts/chain_search.py` | finds the allowed drivers and the max_capacitance of bagel_fa14_1 and writes them under `cells/bagel_fa14_1/` |
 | `build/venv/bin/python scripts/check_drivers.py NETLIST --drivers LIST --liberty LIB... [--spice SPICE...]` | names every BAGEL input in a Verilog or SPICE netlist whose driver is not on the allowed list |
@@ -38,8 +38,18 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTH
 | cell | function | transistors | width | status |
 |---|---|---|---|---|
 | bagel_fa14_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 14 | 12 sites (5.76 um) | drawn; DRC, LVS, extraction, LEF, abutment and originality pass; Liberty and Verilog pass logic, liberty and arcs at the three corners; the davis, power, driver and chain timing rows are met; datasheet `doc/datasheets/bagel_fa14_1.md` |
+| bagel_xor2tf_1 | X = A ^ B | 6 | 8 sites (3.84 um) | drawn; every layout check, logic, liberty and arcs pass at the three corners; the swing rows are met; datasheet `doc/datasheets/bagel_xor2tf_1.md` |
+| bagel_mux2pg_1 | X = S ? A1 : A0 | 6 | 8 sites (3.84 um) | the same; datasheet `doc/datasheets/bagel_mux2pg_1.md` |
 
-The width was measured by `signoff run signoff/bagel.toml --only drc,lvs,pex,lef,original,abutment`, whose lef item reads a size of 5.76 by 3.78 um. Note that the sign-off's figure bagel_fa14_1.width_um is taken over the bounding box, which includes the NWell's 0.24 um overhang on each side, so it reads 6.24 um. The transistor sizes and the sweep that chose them are in `doc/fa14_sizing.md`. The kit reference adder (two sg13g2_xor2_1, one sg13g2_a21o_1 and one sg13g2_and2_1) takes 28 sites. The blocks and the other cells of the plan are not built yet. Each one stands in `signoff/pending` with its reason.
+The width was measured by `signoff run signoff/bagel.toml --only drc,lvs,pex,lef,original,abutment`, whose lef item reads a size of 5.76 by 3.78 um. Note that the sign-off's figure bagel_fa14_1.width_um is taken over the bounding box, which includes the NWell's 0.24 um overhang on each side, so it reads 6.24 um. The transistor sizes and the sweep that chose them are in `doc/fa14_sizing.md`. The kit reference adder (two sg13g2_xor2_1, one sg13g2_a21o_1 and one sg13g2_and2_1) takes 28 sites. The two-input cells compare with the nearest kit cells as follows (LEF sizes):
+
+| cell | sites | nearest kit cell | its sites |
+|---|---|---|---|
+| bagel_fa14_1 | 12 | kit reference adder | 28 |
+| bagel_xor2tf_1 | 8 | sg13g2_xor2_1 | 8 |
+| bagel_mux2pg_1 | 8 | sg13g2_mux2_1 | 10 |
+
+bagel_xor2tf_1 and bagel_mux2pg_1 drive X through pass devices, as bagel_fa14_1 drives S and CO, and carry `dont_touch` and `dont_use`. Their max_capacitance is still the last load of their tables, because the chain search has not been run for them (`signoff/pending`). The blocks and the other cells of the plan are not built yet. Each one stands in `signoff/pending` with its reason.
 
 ## Views
 
@@ -86,7 +96,7 @@ Every layout rule value comes from `core/rules/sg13g2.rules`, which a test compa
 
 ## Benches
 
-The proof benches of bagel_fa14_1 run inside the sign-off on the extracted netlists, with every input driven through a sg13g2_inv_1 and every output loading a sg13g2_inv_1 with 20 fF, as in the paper's bench. Their design, the power step study and the figures are in `doc/benches.md`, and the datasheet `doc/datasheets/bagel_fa14_1.md` collects them.
+The proof benches run inside the sign-off on the extracted netlists, with every input driven through a sg13g2_inv_1 and every output loading a sg13g2_inv_1 with 20 fF, as in the paper's bench. Their design, the power step study and the figures are in `doc/benches.md`, and the datasheet `doc/datasheets/bagel_fa14_1.md` collects them.
 
 | bench | what it runs | rows |
 |---|---|---|
@@ -94,8 +104,9 @@ The proof benches of bagel_fa14_1 run inside the sign-off on the extracted netli
 | power_fa14_1 | 1000 random states at the typical corner | fa14_1_power_ratio, fa14_1_power_ratio_goal |
 | driver_fa14_1 | weak gates on every input, chains of one to three cells with CO into CI, and one stage behind each allowed driver against its Liberty sum | fa14_1_required_drive, fa14_1_weak_drivers, fa14_1_chain, fa14_1_chain_timing |
 | chain_fa14_1 | two cells with S into A, or into B, of the next cell | fa14_1_chain_into_ab |
+| swing_xor2tf_1, swing_mux2pg_1 | every input state and transition of bagel_xor2tf_1 and bagel_mux2pg_1 | xor2tf_1_errors, xor2tf_1_swing, mux2pg_1_errors, mux2pg_1_swing |
 
-The decks `benches/davis_fa14_1.sp` and `benches/power_fa14_1.sp` are written by `make benches` (`benches/adders.py`), and a test holds them equal to what the generator writes. The driver bench is a script that the sign-off runs once a corner. Timed one at a time with `/usr/bin/time signoff sim signoff/bagel.toml BENCH` on an 8-core machine, the davis, power and driver benches took 1.69, 3.25 and 6.14 core-minutes over their corners, 11.1 in all, and the chain bench took 2.87. Every binding row is met. The delay ratio, a stretch row, is 2.79 at typ_1p20V_25C, 3.14 at slow_1p08V_125C and 11.80 at slow_1p08V_m40C against a goal of 2.
+The decks `benches/davis_fa14_1.sp`, `benches/power_fa14_1.sp` and `benches/swing_CELL.sp` are written by `make benches` (`benches/adders.py`), and a test holds them equal to what the generator writes. The driver bench is a script that the sign-off runs once a corner. Timed one at a time with `/usr/bin/time signoff sim signoff/bagel.toml BENCH` on an 8-core machine, the davis, power and driver benches took 1.69, 3.25 and 6.14 core-minutes over their corners, 11.1 in all, and the chain bench took 2.87. Every binding row is met. The delay ratio, a stretch row, is 2.79 at typ_1p20V_25C, 3.14 at slow_1p08V_125C and 11.80 at slow_1p08V_m40C against a goal of 2.
 
 The survey's input sequence and its printed Sum and cout lists are copied from "Survey and Evaluation of Low-Power Full-Adder Cells", Section 3, by `scripts/survey_lists.py` into `tests/fixtures/survey_lists.json`. The benches check the outputs against the Boolean equations (`bagel/survey.py`, written out in `tests/cases/davis_expected.tsv`), and `doc/survey_lists.md` lists where the printed lists differ from them.
 
@@ -103,7 +114,7 @@ The chain bench matters because the sum reaches the next cell's feedback pair th
 
 ## Sign-off
 
-`signoff/bagel.toml` names the cells, views, corners and faults, and includes the locked specification `signoff/bagel.limits.toml`. Keep that file equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .` in a working copy. The fault fa14_cut_h (`tests/faults/fa14_cut_h.patch`) cuts node H in the stick file only, and the sign-off must catch it in lvs. The fault fa14_no_feedback (`tests/faults/fa14_no_feedback.patch`) removes MP5 and MN6 from the stick file and the schematic alike, so LVS still matches and the row fa14_1_swing must catch it.
+`signoff/bagel.toml` names the cells, views, corners and faults, and includes the locked specification `signoff/bagel.limits.toml`. Keep that file equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .` in a working copy. The fault fa14_cut_h (`tests/faults/fa14_cut_h.patch`) cuts node H in the stick file only, and the sign-off must catch it in lvs. The fault fa14_no_feedback (`tests/faults/fa14_no_feedback.patch`) removes MP5 and MN6 from the stick file and the schematic alike, so LVS still matches and the row fa14_1_swing must catch it. The fault mux2pg_swapped_pins (`tests/faults/mux2pg_swapped_pins.patch`) swaps A0 and S of bagel_mux2pg_1 in both files, so logic must catch it.
 
 A second configuration, `signoff/kitref.toml`, tests the characteriser against something that nobody here wrote: it characterises sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_mux2_1 from the kit's netlist and holds the tables to the kit's own Liberty at the typical corner. `make ci` runs both configurations.
 

@@ -52,6 +52,10 @@ The figures below come from `signoff run signoff/bagel.toml` on the committed vi
 
 Every binding row of bagel_fa14_1 that these benches feed is met. The stretch row fa14_1_delay_ratio is missed at every corner, most of all when cold, where the feedback pair pulls H and HN to their rails slowly. The fault fa14_no_feedback, which removes MP5 and MN6 from the stick file and the schematic, was caught by the row fa14_1_swing with a swing loss of 35% to 65% over the three corners.
 
+## Swing benches of the other cells
+
+bagel_xor2tf_1 and bagel_mux2pg_1 are run through every input state and every ordered transition between states (13 and 57 states, written by `python benches/adders.py swing CELL`), with the same drivers and loads. The figures are errors, swing_loss_pct and, for information, delay_max_ps. In `signoff run signoff/bagel.toml` both cells made no error at the three corners, with a swing loss below 0.0003%, and a worst delay of 208, 336 and 333 ps (bagel_xor2tf_1) and 186, 298 and 304 ps (bagel_mux2pg_1) at typ_1p20V_25C, slow_1p08V_125C and slow_1p08V_m40C. The fault mux2pg_swapped_pins, which swaps A0 and S in the stick file and the schematic alike, was caught by logic.
+
 The core time of each bench over its corners was taken with `/usr/bin/time signoff sim signoff/bagel.toml BENCH` on an 8-core machine, one bench at a time (user plus system time):
 
 | bench | corners | core-minutes |
