@@ -41,7 +41,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTH
 | bagel_xor2tf_1 | X = A ^ B | 6 | 8 sites (3.84 um) | drawn; every layout check, logic, liberty and arcs pass at the three corners; the swing rows are met; datasheet `doc/datasheets/bagel_xor2tf_1.md` |
 | bagel_mux2pg_1 | X = S ? A1 : A0 | 6 | 8 sites (3.84 um) | the same; datasheet `doc/datasheets/bagel_mux2pg_1.md` |
 
-The width was measured by `signoff run signoff/bagel.toml --only drc,lvs,pex,lef,original,abutment`, whose lef item reads a size of 5.76 by 3.78 um. Note that the sign-off's figure bagel_fa14_1.width_um is taken over the bounding box, which includes the NWell's 0.24 um overhang on each side, so it reads 6.24 um. The transistor sizes and the sweep that chose them are in `doc/fa14_sizing.md`. The kit reference adder (two sg13g2_xor2_1, one sg13g2_a21o_1 and one sg13g2_and2_1) takes 28 sites. The two-input cells compare with the nearest kit cells as follows (LEF sizes):
+The width was measured by `signoff run signoff/bagel.toml --only drc,lvs,pex,lef,original,abutment`, whose lef item reads a size of 5.76 by 3.78 um. Note that the sign-off's figure bagel_fa14_1.width_um is taken over the bounding box, which includes the NWell's 0.24 um overhang on each side, so it reads 6.24 um. The transistor sizes and the sweep that chose them are in `doc/fa14_sizing.md`. The kit reference adder (two sg13g2_xor2_1, one sg13g2_a21o_1 and one sg13g2_and2_1) takes 28 sites. Each cell compares with the nearest kit cell as follows (LEF sizes):
 
 | cell | sites | nearest kit cell | its sites |
 |---|---|---|---|
