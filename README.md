@@ -106,7 +106,7 @@ The proof benches run inside the sign-off on the extracted netlists, with every 
 | chain_fa14_1 | two cells with S into A, or into B, of the next cell | fa14_1_chain_into_ab |
 | swing_xor2tf_1, swing_mux2pg_1 | every input state and transition of bagel_xor2tf_1 and bagel_mux2pg_1 | xor2tf_1_errors, xor2tf_1_swing, mux2pg_1_errors, mux2pg_1_swing |
 
-The decks `benches/davis_fa14_1.sp`, `benches/power_fa14_1.sp` and `benches/swing_CELL.sp` are written by `make benches` (`benches/adders.py`), and a test holds them equal to what the generator writes. The driver bench is a script that the sign-off runs once a corner. Timed one at a time with `/usr/bin/time signoff sim signoff/bagel.toml BENCH` on an 8-core machine, the davis, power and driver benches took 1.69, 3.25 and 6.14 core-minutes over their corners, 11.1 in all, and the chain bench took 2.87. Every binding row is met. The delay ratio, a stretch row, is 2.79 at typ_1p20V_25C, 3.14 at slow_1p08V_125C and 11.80 at slow_1p08V_m40C against a goal of 2.
+The decks `benches/davis_fa14_1.sp`, `benches/power_fa14_1.sp` and `benches/swing_CELL.sp` are written by `make benches` (`benches/adders.py`), and a test holds them equal to what the generator writes. The driver bench is a script that the sign-off runs once a corner. Timed one at a time with `/usr/bin/time signoff sim signoff/bagel.toml BENCH` on an 8-core machine, the davis, power and driver benches took 1.69, 3.25 and 6.14 core-minutes over their corners, 11.1 in all, and the chain bench took 2.87. Inside the driver bench, the chain timing deck took 7 to 9 s a corner in a full `signoff run signoff/bagel.toml` (the times of its files in the run folders), about 0.4 core-minutes at the three corners against the 10 that it may take. Every binding row is met. The delay ratio, a stretch row, is 2.79 at typ_1p20V_25C, 3.14 at slow_1p08V_125C and 11.80 at slow_1p08V_m40C against a goal of 2.
 
 The survey's input sequence and its printed Sum and cout lists are copied from "Survey and Evaluation of Low-Power Full-Adder Cells", Section 3, by `scripts/survey_lists.py` into `tests/fixtures/survey_lists.json`. The benches check the outputs against the Boolean equations (`bagel/survey.py`, written out in `tests/cases/davis_expected.tsv`), and `doc/survey_lists.md` lists where the printed lists differ from them.
 

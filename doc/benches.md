@@ -84,4 +84,4 @@ which runs the same single stages behind sg13g2_inv_1, sg13g2_nand4_1 and sg13g2
 
 Only sg13g2_inv_1 is admitted. Behind sg13g2_nand4_1 and sg13g2_nor4_1 the sum into S is more than 5% optimistic even at 1 fF (A falling with B = CI = 0 is the worst case), although both gates drive the cell without an error. The max_capacitance of S is therefore 4, 3 and 2 fF and that of CO 4, 4 and 5 fF at typ_1p20V_25C, slow_1p08V_125C and slow_1p08V_m40C. Every input of the cell draws 5.8 fF or more, so no pass output may drive another pass input, and the allowed chain length is one. Note that at slow_1p08V_m40C even one sg13g2_inv_1 (2.9 fF) on S is past max_capacitance, so the sign-off timing of a block at that corner reports S until a restoring cell with a smaller input exists.
 
-With these limits the driver bench gave chain_liberty_optimism_pct of 4.34% at typ_1p20V_25C, 4.51% at slow_1p08V_125C and 4.33% at slow_1p08V_m40C (`signoff sim signoff/bagel.toml driver_fa14_1`), within the specification's 5%. The worst cases are A into S with B = CI = 0 into max_capacitance.
+With these limits the driver bench gave chain_liberty_optimism_pct of 4.34% at typ_1p20V_25C, 4.51% at slow_1p08V_125C and 4.33% at slow_1p08V_m40C (`signoff sim signoff/bagel.toml driver_fa14_1`), within the specification's 5%. The worst cases are A into S with B = CI = 0 into max_capacitance. The chain timing deck took 7 to 9 s a corner in a full `signoff run signoff/bagel.toml`, from the times of its files in the run folders.
