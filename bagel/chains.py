@@ -1,7 +1,7 @@
 # Pass chains against their Liberty sums
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from bagel import char, libparse
 
@@ -46,11 +46,14 @@ class Arc:
     sense: str
     tables: dict
 
-    def step(self, edge, slew, load):
-        # Delay and output slew for an input edge, and the output's edge
+    def out_edge(self, edge):
         if self.sense == "non_unate":
             raise ChainError(f"{self.cell} {self.related} to {self.output} is non-unate: give the side state")
-        out_edge = edge if self.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
+        return edge if self.sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
+
+    def step(self, edge, slew, load):
+        # Delay and output slew for an input edge, and the output's edge
+        out_edge = self.out_edge(edge)
         delay = lookup(self.tables[f"cell_{out_edge}"], slew, load)
         transition = lookup(self.tables[f"{out_edge}_transition"], slew, load)
         return delay, transition, out_edge
@@ -271,7 +274,7 @@ def summed(case, edge, kit, ours):
     for number in range(case.length):
         loads.append(pin_capacitance(ours, CELL, pin, pin_edge))
         arcs.append(stage)
-        pin_edge = stage.step(pin_edge, SOURCE_SLEW_NS, 0.001)[2]
+        pin_edge = stage.out_edge(pin_edge)
     loads.append(case.load_pf)
     return path_sum(arcs, loads, edge, SOURCE_SLEW_NS)[0]
 

@@ -57,35 +57,44 @@ def chain(length):
     return lines + load_lines(f"c{length}x{length}", "co")
 
 
-def deck(header, netlist, body, nodes, data):
-    sequence = adders.survey_sequence()
-    stop = len(sequence) * adders.STATE_NS
-    vectors = [f"v({node})" for node in nodes]
-
+def signoff_includes():
     # The sign-off's netlist holds the BAGEL cell alone, so the kit's cells come from the kit
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise adders.BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     kit = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
     if not kit.is_file():
         raise adders.BenchError(f"no kit cell netlist at {kit}")
-    lines = [f"{CELL} driver bench", f".include {header}", f".include {netlist}", f".include {kit}",
-             *adders.DECK_OPTIONS,
+    return [f".include {header}", f".include {netlist}", f".include {kit}"]
+
+
+def deck(body, nodes, data):
+    sequence = adders.survey_sequence()
+    stop = len(sequence) * adders.STATE_NS
+    vectors = [f"v({node})" for node in nodes]
+    lines = [f"{CELL} driver bench", *signoff_includes(), *adders.DECK_OPTIONS,
              "VDD vdd 0 {vdd}", *adders.source_lines(sequence), *body,
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(vectors),
              f"tran 200p {stop:g}n 0 200p", f"wrdata {data} " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(name, body, nodes):
+def run(name, text):
+    # Run one deck in the sign-off's run folder and return its log
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise adders.BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     deck_path = folder / f"{name}.sp"
-    deck_path.write_text(deck(header, netlist, body, nodes, f"{name}.dat"))
+    deck_path.write_text(text)
     print(f"driver: running {deck_path.name}", flush=True)
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    adders.check_log((folder / f"{name}.log").read_text(errors="replace"), result.returncode, deck_path)
-    return adders.read_columns(folder / f"{name}.dat")
+    output = (folder / f"{name}.log").read_text(errors="replace")
+    adders.check_log(output, result.returncode, deck_path)
+    return output
+
+
+def simulate(name, body, nodes):
+    run(name, deck(body, nodes, f"{name}.dat"))
+    return adders.read_columns(Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{name}.dat")
 
 
 def outputs_judged(columns, stages, sequence, vdd):
@@ -140,17 +149,9 @@ def chain_timing(corner):
              for length in range(1, lengths[kind] + 1)
              for load in sorted({least, limits[chains.KINDS[kind][1]]})]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    kit_cells = Path(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "spice",
-                     "sg13g2_stdcell.spice")
-    deck_path = folder / "chain_timing.sp"
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    deck_path.write_text(chains.deck(cases, [f".include {header}", f".include {netlist}", f".include {kit_cells}"], vdd))
-    print(f"driver: running {deck_path.name}, {len(cases)} cases", flush=True)
-    with open(folder / "chain_timing.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "chain_timing.log").read_text(errors="replace")
-    adders.check_log(text, result.returncode, deck_path)
+    print(f"driver: {len(cases)} chain timing cases", flush=True)
+    text = run("chain_timing", chains.deck(cases, signoff_includes(), vdd))
     rows = chains.judge(cases, chains.read_measures(text, cases), kit, ours)
     with open(folder / "chain_gaps.tsv", "w") as table:
         table.write("case\tedge\tsimulated_ps\tsummed_ps\tgap_pct\n")

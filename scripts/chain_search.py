@@ -2,8 +2,6 @@
 # Allowed drivers and max_capacitance of bagel_fa14_1
 
 import argparse
-import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -21,16 +19,12 @@ COMMAND = "python scripts/chain_search.py"
 
 
 def simulate(folder, corner, cases):
-    folder.mkdir(parents=True, exist_ok=True)
     header = char.standalone_header(corner, [char.CELLS[chains.CELL]])
-    (folder / "run.sp").write_text(chains.deck(cases, header, corner.vdd))
-    (folder / ".spiceinit").write_text(char.spiceinit().read_text())
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "PDK": char.KIT})
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise chains.ChainError(f"{folder / 'run.sp'}: ngspice exited {result.returncode}")
-    return chains.read_measures(result.stdout, cases)
+    try:
+        output = char.run_deck(folder, chains.deck(cases, header, corner.vdd))
+    except char.CharError as error:
+        raise chains.ChainError(str(error)) from None
+    return chains.read_measures(output, cases)
 
 
 def search(corner_name, build, jobs):

@@ -1,8 +1,6 @@
 # Adder benches against a hand calculation and a second measurement
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,12 +19,7 @@ FA14 = char.CELLS["bagel_fa14_1"]
 
 def run_ngspice(folder, body):
     text, _ = adders.standalone(body)
-    (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text(char.spiceinit().read_text())
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2"})
-    adders.check_log(result.stdout, result.returncode, folder / "run.sp")
-    return result.stdout
+    return char.run_deck(folder, text)
 
 
 # Delay measured a second way
