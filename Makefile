@@ -41,7 +41,7 @@ stage = start=$$EPOCHREALTIME; $(2); status=$$?; \
 	  $$times_file; \
 	rm -f $$times_file; exit $$status
 
-.PHONY: lib venv core cells views-typ corners signed kitref views benches datasheets test signoff ci clean
+.PHONY: lib venv core cells views-typ corners signed kitref views benches datasheets block test signoff ci clean
 
 lib: core
 	@$(MAKE) --no-print-directory cells
@@ -99,6 +99,33 @@ $(KITREF_LIB): $(CHAR_SOURCES) $(VENV_STAMP)
 
 kitref: $(KITREF_LIB)
 
+# Library block through OpenROAD-flow-scripts, with its work folder under build/block
+BLOCK = bagel_block
+BLOCK_WORK = build/block
+BLOCK_RESULTS = $(BLOCK_WORK)/results/ihp-sg13g2/$(BLOCK)/base
+BLOCK_SOURCES = blocks/rca8/rca8.v blocks/mul4x4/mul4x4.v $(wildcard blocks/$(BLOCK)/*)
+FAST_LIB = build/views/lib/bagel_fast_1p32V_m40C.lib
+KIT_TYP_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+BLOCK_LIBERTY = views/lib/bagel_typ_1p20V_25C.lib $(KIT_TYP_LIB)
+
+block: $(BLOCK_WORK)/6_final.odb
+
+# The flow's make runs on its own, so it gets no jobserver or flags from this one
+$(BLOCK_WORK)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(FAST_LIB) $(wildcard views/lef/*.lef views/lib/*.lib) $(VENV_STAMP)
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME must name the OpenROAD-flow-scripts flow folder" >&2; exit 1; }
+	rm -rf $(BLOCK_WORK)
+	mkdir -p $(BLOCK_WORK)
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath blocks/$(BLOCK)/config.mk) \
+	  WORK_HOME=$(abspath $(BLOCK_WORK)) NUM_CORES=$(NPROC) > $(BLOCK_WORK)/flow.log 2>&1 || \
+	  { tail -40 $(BLOCK_WORK)/flow.log; echo "the flow failed, see $(BLOCK_WORK)/flow.log" >&2; exit 1; }
+	$(VENV)/bin/python scripts/count_pass_stages.py $(BLOCK_RESULTS)/6_final.v --liberty $(BLOCK_LIBERTY)
+	$(VENV)/bin/python scripts/check_drivers.py $(BLOCK_RESULTS)/6_final.v --drivers cells/bagel_fa14_1/allowed_drivers.tsv \
+	  --liberty $(BLOCK_LIBERTY)
+	grep -A2 "report_worst_slack" $(BLOCK_WORK)/reports/ihp-sg13g2/$(BLOCK)/base/6_finish.rpt
+	klayout -zz -r scripts/layout_picture.py -rd gds=$(BLOCK_RESULTS)/6_final.gds -rd png=$(BLOCK_WORK)/$(BLOCK).png
+	cp $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.v $(BLOCK_WORK)/
+	cp $(BLOCK_RESULTS)/6_final.odb $@
+
 # Copy the built views into views/ for a commit
 views: $(SIGNED_LIBS) $(VERILOG) $(CDL) cells
 	mkdir -p views/lef views/lib views/verilog views/cdl
@@ -127,13 +154,15 @@ test: venv core
 	$(VENV)/bin/python -m pytest -q tests
 
 signoff: lib
-	@$(MAKE) --no-print-directory -j$(NPROC) signed
+	@$(MAKE) --no-print-directory -j$(NPROC) signed $(FAST_LIB)
+	@$(MAKE) --no-print-directory block
 	signoff run $(SIGNOFF_CONFIG)
 
 ci:
 	@$(call stage,build,$(MAKE) --no-print-directory lib)
 	@$(call stage,test,$(MAKE) --no-print-directory test)
-	@$(call stage,characterise,$(MAKE) --no-print-directory -j$(NPROC) signed kitref)
+	@$(call stage,characterise,$(MAKE) --no-print-directory -j$(NPROC) signed kitref $(FAST_LIB))
+	@$(call stage,block,$(MAKE) --no-print-directory block)
 	@status=0; \
 	  ( $(call stage,signoff,signoff run $(SIGNOFF_CONFIG)) ) || status=$$?; \
 	  ( $(call stage,kitref,signoff run signoff/kitref.toml) ) || status=$$?; \

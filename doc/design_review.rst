@@ -35,7 +35,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - major
      - With A unequal to B, CI is joined to CO, so a CI capacitance taken at the max_capacitance of CO exceeds the max_capacitance of the CO that drives it on every carry net of rca8.
      - Input capacitance is measured at the sign-off's comparison load, the max_capacitance of a pass-gate output counts the pass-through load of the next stage, and the blocks restore carry and sum paths after the number of pass stages that the driver bench allows.
-     - Partly covered. Pin capacitance is taken with every output at 1 fF, the load of the sign-off's own capacitance runs, as the largest charge over the side states, and the capacitance items of the arcs check pass at the three corners. The max_capacitance of S and CO (2 to 5 fF, scripts/chain_search.py) lies below every input's capacitance (5.8 fF or more), so the datasheet allows no pass output on a pass input, and scripts/check_drivers.py (tests/test_check_drivers.py) refuses one in a netlist. The chain case of the driver_fa14_1 bench (row fa14_1_chain) passes chains of three cells, CO into CI, functionally at the three corners (doc/benches.md). The routed rca8 block is not built yet.
+     - Partly covered. Pin capacitance is taken with every output at 1 fF, the load of the sign-off's own capacitance runs, as the largest charge over the side states, and the capacitance items of the arcs check pass at the three corners. The max_capacitance of S and CO (2 to 5 fF, scripts/chain_search.py) lies below every input's capacitance (5.8 fF or more), so the datasheet allows no pass output on a pass input, and scripts/check_drivers.py (tests/test_check_drivers.py) refuses one in a netlist. The chain case of the driver_fa14_1 bench (row fa14_1_chain) passes chains of three cells, CO into CI, functionally at the three corners (doc/benches.md). The blocks rca8 and mul4x4 restore every S and CO with one sg13g2_inv_1 and drive every input through one of its own (tests/test_blocks.py), and ``make block`` runs scripts/count_pass_stages.py and scripts/check_drivers.py on the routed netlist of bagel_block, which passes the routed item of ``signoff run signoff/bagel.toml``.
    * - 4
      - Pins sized for a routing grid that the platform does not have
      - major
@@ -90,7 +90,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - major
      - At ss, 1.08 V and -40 C the 20-80% slew of S is 4.96 ns behind sg13g2_inv_1, while every kit slew index ends at 2.5074 ns.
      - The slew index reaches 10 ns at slow_1p08V_m40C, and a sum that reaches a kit pin in a block timed cold is restored first or its violation is listed.
-     - Partly covered. views/lib/bagel_slow_1p08V_m40C.lib has a slew index up to 10 ns, its largest output slew at the fastest input and least load is 5.9 ns (S falling from A), and its tables pass the arcs check in ``signoff run signoff/bagel.toml``. The restoring rule comes with the blocks.
+     - Partly covered. views/lib/bagel_slow_1p08V_m40C.lib has a slew index up to 10 ns, its largest output slew at the fastest input and least load is 5.9 ns (S falling from A), and its tables pass the arcs check in ``signoff run signoff/bagel.toml``. In the blocks every S drives one sg13g2_inv_1 and nothing else (tests/test_blocks.py). The flow times the block at the typical corner only, and at slow_1p08V_m40C the max_capacitance of S (2 fF) lies below the input of that inverter, which ``signoff/pending`` lists as views/cold_sum_load.
    * - 13
      - The driver check rejects the block's own restoring cells
      - minor
@@ -114,7 +114,7 @@ A second review of the plan gave five cases, found by reading and not by simulat
    * - 1
      - Liberty has no corner at ss, 1.08 V and -40 C, although the adder is far slower there than at the slow corner.
      - Holds. The sizing sweep gives a worst delay of 4994 ps at ss, 1.08 V and -40 C against 1091 ps at ss, 1.08 V and 125 C.
-     - Fixed. The specification gained slow_1p08V_m40C, and views/lib/bagel_slow_1p08V_m40C.lib passes logic, liberty and arcs in ``signoff run signoff/bagel.toml``. Timing a block with it next to the kit's slow corner comes with the blocks.
+     - Fixed. The specification gained slow_1p08V_m40C, and views/lib/bagel_slow_1p08V_m40C.lib passes logic, liberty and arcs in ``signoff run signoff/bagel.toml``. The block's flow times it at the typical corner only, so timing a block with it next to the kit's slow corner is not done yet.
    * - 2
      - The chain limit is measured from CO into CI only, but S also drives A or B of the next adder.
      - Held for the first sizing (MP5 0.70/0.25). S into A or B stalled at a middle level at ss, ff and fs at -40 C, because MN4, MN10 and MN4' in series could not beat MP5 of the next cell.
@@ -126,7 +126,7 @@ A second review of the plan gave five cases, found by reading and not by simulat
    * - 4
      - max_capacitance cannot limit the number of pass stages.
      - Holds for the plan as written, because one pin capacitance is the same on every carry net of a chain.
-     - Not built yet, in ``signoff/pending`` as review2/max_capacitance_stages. The project makes no such claim. A netlist check that counts successive pass stages must come with the blocks, and pass-output cells are marked dont_use for synthesis.
+     - Fixed. scripts/count_pass_stages.py follows every path through pass outputs in a netlist and fails where successive pass stages exceed the datasheet's limit of one (tests/test_count_pass_stages.py). ``make block`` runs it on the final netlist of bagel_block, and the pass-output cells are marked dont_use for synthesis and named in the flow's DONT_USE_CELLS.
    * - 5
      - The required driver is found with inverters only, while weaker drive-1 gates such as sg13g2_nor4_1 may drive the inputs.
      - Does not hold for bagel_fa14_1 as sized. Behind sg13g2_nor4_1 and sg13g2_nand4_1 on A, the pin reaches its rail and S and CO are right at all eight corners of the runs.

@@ -4,10 +4,10 @@ BAGEL (Bit-Adder Generator for Efficient Layout) is a library of arithmetic stan
 
 ## Setting up
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, CMake with gcc, and the sign-off command `signoff` on your PATH. The sign-off is the project's judge of a cell: only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items that stand in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, CMake with gcc, OpenROAD-flow-scripts in `$FLOW_HOME`, Icarus Verilog, and the sign-off command `signoff` on your PATH. The sign-off is the project's judge of a cell: only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items that stand in `signoff/pending`.
 
     make        # geometry core, every cell's GDS and LEF, extraction, typical Liberty, Verilog and CDL
-    make ci     # build, unit tests, Liberty at the signed-off corners, both sign-offs, then the open items
+    make ci     # build, unit tests, Liberty at the signed-off corners, the block, both sign-offs, then the open items
 
 `.ci/run` installs what CI uses, makes `build/venv` from `$PYTHON_EXE` and runs `make ci`. It prints the wall time and core-minutes of each stage.
 
@@ -25,7 +25,9 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTH
 | `make datasheets` | after `make signoff`, the layout picture under `build/datasheets/` and `doc/datasheets/CELL.md` |
 | `build/venv/bin/python scripts/chain_search.py` | finds the allowed drivers and the max_capacitance of bagel_fa14_1 and writes them under `cells/bagel_fa14_1/` |
 | `build/venv/bin/python scripts/check_drivers.py NETLIST --drivers LIST --liberty LIB... [--spice SPICE...]` | names every BAGEL input in a Verilog or SPICE netlist whose driver is not on the allowed list |
-| `make signoff` | the signed-off corners, then `signoff run signoff/bagel.toml` |
+| `build/venv/bin/python scripts/count_pass_stages.py NETLIST --liberty LIB... [--max-stages N]` | counts the pass cells in a row on every path of a Verilog netlist and names each path longer than N (default 1) and each cycle |
+| `make block` | the library block through OpenROAD-flow-scripts into `build/block/`, then the pass-stage and driver checks on its final netlist |
+| `make signoff` | the signed-off corners and the block, then `signoff run signoff/bagel.toml` |
 | `bagel lib --views lib --corner typ [--cells LIST]` | one corner's Liberty through ngspice (`--views v,cdl` for the other views) |
 | `bagel cell fa14 --drive 1 --out build/gds/bagel_fa14_1.gds` | one cell's GDS and LEF, through bagel-geo |
 | `bagel prim tgate --wn 0.5 --wp 0.8 --out build/tg.gds` | a primitive: tgate, mosstack (`--fingers N`), xpair (the cross-coupled pass pair) or tap (`--sites N`) |
@@ -49,7 +51,7 @@ The width was measured by `signoff run signoff/bagel.toml --only drc,lvs,pex,lef
 | bagel_xor2tf_1 | 8 | sg13g2_xor2_1 | 8 |
 | bagel_mux2pg_1 | 8 | sg13g2_mux2_1 | 10 |
 
-bagel_xor2tf_1 and bagel_mux2pg_1 drive X through pass devices, as bagel_fa14_1 drives S and CO, and carry `dont_touch` and `dont_use`. Their max_capacitance is still the last load of their tables, because the chain search has not been run for them (`signoff/pending`). The blocks and the other cells of the plan are not built yet. Each one stands in `signoff/pending` with its reason.
+bagel_xor2tf_1 and bagel_mux2pg_1 drive X through pass devices, as bagel_fa14_1 drives S and CO, and carry `dont_touch` and `dont_use`. Their max_capacitance is still the last load of their tables, because the chain search has not been run for them (`signoff/pending`). The other cells of the plan are not built yet. Each one stands in `signoff/pending` with its reason.
 
 ## Views
 
@@ -111,6 +113,36 @@ The decks `benches/davis_fa14_1.sp`, `benches/power_fa14_1.sp` and `benches/swin
 The survey's input sequence and its printed Sum and cout lists are copied from "Survey and Evaluation of Low-Power Full-Adder Cells", Section 3, by `scripts/survey_lists.py` into `tests/fixtures/survey_lists.json`. The benches check the outputs against the Boolean equations (`bagel/survey.py`, written out in `tests/cases/davis_expected.tsv`), and `doc/survey_lists.md` lists where the printed lists differ from them.
 
 The chain bench matters because the sum reaches the next cell's feedback pair through two pass stages. The sign-off runs it at typ_1p20V_25C and slow_1p08V_125C, each at -40 C and 125 C, as the row fa14_1_chain_into_ab. The cold corner would repeat the slow corner at -40 C, so the row leaves it out. `benches/sizing/` holds the schematic sizing sweep and `benches/review2/` the runs behind `doc/review2_cases.md`.
+
+## Blocks
+
+The library block `blocks/bagel_block/bagel_block.v` places the cells in a routed design. It holds an 8-bit ripple-carry adder (`blocks/rca8/rca8.v`), a 4x4 array multiplier (`blocks/mul4x4/mul4x4.v`) and one bagel_xor2tf_1 and one bagel_mux2pg_1, all written by hand as structural Verilog. Every input and output of the block is registered in sg13g2_dfrbpq_1, so the block has register-to-register paths, and every result appears two clock cycles after its operands.
+
+| block | BAGEL cells | sg13g2_inv_1 | sg13g2_dfrbpq_1 | other kit cells |
+|---|---|---|---|---|
+| rca8 | 8 bagel_fa14_1 | 46 | 26 | none |
+| mul4x4 | 8 bagel_fa14_1 | 37 | 16 | 19 sg13g2_and2_1, 4 sg13g2_xor2_1 and 1 sg13g2_nor2_1 |
+| bagel_block | the 16 above, 1 bagel_xor2tf_1 and 1 bagel_mux2pg_1 | 91 | 49 | 24 |
+
+Every BAGEL input is driven by an sg13g2_inv_1 of its own, and every S, CO and X drives exactly one sg13g2_inv_1, which is the limit of one pass stage from the datasheet of bagel_fa14_1. A full adder is self-dual, so the carry passes a single inverter from bit to bit and its polarity alternates. The operands of each bit take one or two inverters to match, and the comment at the top of each module gives the polarity. `tests/test_blocks.py` simulates the three netlists in Icarus Verilog with the cells' Verilog views and the kit's models, mul4x4 over all 256 operand pairs and rca8 over 2000 operand sets of a fixed seed plus the corner cases.
+
+`make block` runs OpenROAD-flow-scripts from `$FLOW_HOME` on the platform ihp-sg13g2, with its work folder in `build/block/`. It then runs `scripts/count_pass_stages.py` and `scripts/check_drivers.py` on the final netlist and leaves `build/block/6_final.odb` and `6_final.gds`, which the sign-off's routed check reads, and a picture of the layout in `build/block/bagel_block.png`. The flow's own LVS target is not used, because the routed check runs the kit's DRC and LVS on the block.
+
+To use the cells in your own ORFS design, copy these settings from `blocks/bagel_block/config.mk`:
+
+| variable | value |
+|---|---|
+| `ADDITIONAL_LEFS` | `views/lef/CELL.lef` for each cell |
+| `ADDITIONAL_GDS` | `build/gds/CELL.gds`, made by `make` |
+| `ADDITIONAL_TYP_LIBS` and `ADDITIONAL_LIBS` | `views/lib/bagel_typ_1p20V_25C.lib` |
+| `ADDITIONAL_SLOW_LIBS` | `views/lib/bagel_slow_1p08V_125C.lib` |
+| `ADDITIONAL_FAST_LIBS` | `build/views/lib/bagel_fast_1p32V_m40C.lib`, made by `make corners` and not signed off |
+| `DONT_USE_CELLS` | every BAGEL cell with a pass output, so that synthesis never maps logic onto it |
+| `PRE_FLOORPLAN_TCL` | `blocks/bagel_block/dont_touch.tcl` |
+
+Synthesis keeps the hand-placed instances, but the resizer would buffer a pass output or resize the inverters around a pass cell. `dont_touch.tcl` marks every BAGEL instance, its signal nets and the cells on those nets dont_touch. Note that `global_connect` skips dont_touch instances, so the script connects VDD and VSS before it marks them, and it stops the flow if a marked cell is left without a supply.
+
+With a 5.0 ns clock the flow's final report (`build/block/reports/ihp-sg13g2/bagel_block/base/6_finish.rpt`) gives a worst setup slack of 2.08 ns and a least period of 2.92 ns at the typical corner, for 4035 um^2 of cells at 48% utilization. `/usr/bin/time make block` took 138 s of wall time and 6.04 core-minutes on an 8-core machine, with the cells and the fast Liberty already built. Note that the platform times the block at the typical corner only. At slow_1p08V_m40C the max_capacitance of S (2 fF) lies below the input of sg13g2_inv_1, which `signoff/pending` lists as views/cold_sum_load.
 
 ## Sign-off
 
