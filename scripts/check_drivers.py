@@ -71,6 +71,7 @@ class Cell:
     supplies: set
     buses: list
     source: str
+    flags: frozenset = frozenset()
 
     def signal_pins(self):
         return [pin for pin, direction in self.directions.items()
@@ -83,7 +84,12 @@ class Cell:
         return [pin for pin in self.directions if self.drives(pin)]
 
 
-def read_cells(paths):
+def is_true(group, name):
+    value = group.get(name)
+    return isinstance(value, str) and value.lower() == "true"
+
+
+def read_cells(paths, report=say):
     cells = {}
     for path in paths:
         try:
@@ -102,14 +108,15 @@ def read_cells(paths):
                     directions[name] = direction if isinstance(direction, str) else None
             supplies = {name for pg_pin in group.subgroups("pg_pin") for name in pg_pin.args}
             buses = [bus.name for bus in group.groups if bus.type in ("bus", "bundle")]
-            cell = Cell(group.name, directions, supplies, buses, group.where)
+            flags = frozenset(name for name in ("dont_use", "dont_touch") if is_true(group, name))
+            cell = Cell(group.name, directions, supplies, buses, group.where, flags)
 
             # Accept a cell twice only when both files agree on its pins
             known = cells.get(cell.name)
             if known and (known.directions != cell.directions or known.buses != cell.buses):
                 raise CheckError(f"Liberty {cell.source}: pins of {cell.name} differ from {known.source}")
             cells.setdefault(cell.name, cell)
-        say(f"read Liberty {path}, {counted(len(groups), 'cell')}")
+        report(f"read Liberty {path}, {counted(len(groups), 'cell')}")
     return cells
 
 

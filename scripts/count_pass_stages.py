@@ -5,9 +5,10 @@ import argparse
 import sys
 from pathlib import Path
 
+import check_drivers
 from check_drivers import (
-    BAGEL_PREFIX, SUPPLY_PINS, Cell, CheckError, LibertyError, Nets, VerilogParser, counted, flatten_module,
-    only_root, read_liberty, read_text, shown, tokenize_verilog, verilog_key,
+    BAGEL_PREFIX, SUPPLY_PINS, CheckError, Nets, VerilogParser, counted, flatten_module, only_root, read_text,
+    shown, tokenize_verilog, verilog_key,
 )
 
 VERILOG_SUFFIXES = {".v", ".vg"}
@@ -20,45 +21,16 @@ def say(text):
 
 # Liberty cells
 
-def is_true(group, name):
-    value = group.get(name)
-    return isinstance(value, str) and value.lower() == "true"
-
-
 def read_cells(paths):
-    cells, passing = {}, set()
-    for path in paths:
-        try:
-            library = read_liberty(path)
-        except LibertyError as error:
-            raise CheckError(f"Liberty {error}")
-        groups = library.subgroups("cell")
-        if not groups:
-            raise CheckError(f"Liberty {path}: no cell groups")
+    cells = check_drivers.read_cells(paths, say)
 
-        for group in groups:
-            directions = {}
-            for pin in group.subgroups("pin"):
-                direction = pin.get("direction")
-                for name in pin.args:
-                    directions[name] = direction if isinstance(direction, str) else None
-            supplies = {name for pg_pin in group.subgroups("pg_pin") for name in pg_pin.args}
-            buses = [bus.name for bus in group.groups if bus.type in ("bus", "bundle")]
-            cell = Cell(group.name, directions, supplies, buses, group.where)
-
-            # Accept a cell twice only when both files agree on its pins
-            known = cells.get(cell.name)
-            if known and (known.directions != cell.directions or known.buses != cell.buses):
-                raise CheckError(f"Liberty {cell.source}: pins of {cell.name} differ from {known.source}")
-            cells.setdefault(cell.name, cell)
-
-            # Take a BAGEL cell marked dont_use and dont_touch as a pass cell.
-            # Kit cells carry the same flags for other reasons (fill, decap, antenna, sg13g2_sdfbbp_1).
-            kinds = {directions[pin] for pin in cell.signal_pins()}
-            flagged = is_true(group, "dont_use") and is_true(group, "dont_touch")
-            if cell.name.startswith(BAGEL_PREFIX) and flagged and {"input", "output"} <= kinds:
-                passing.add(cell.name)
-        say(f"read Liberty {path}, {counted(len(groups), 'cell')}")
+    # Take a BAGEL cell marked dont_use and dont_touch as a pass cell.
+    # Kit cells carry the same flags for other reasons (fill, decap, antenna, sg13g2_sdfbbp_1).
+    passing = set()
+    for cell in cells.values():
+        kinds = {cell.directions[pin] for pin in cell.signal_pins()}
+        if cell.name.startswith(BAGEL_PREFIX) and {"dont_use", "dont_touch"} <= cell.flags and {"input", "output"} <= kinds:
+            passing.add(cell.name)
     return cells, passing
 
 

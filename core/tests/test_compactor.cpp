@@ -73,6 +73,20 @@ std::string pair_with(const std::string& layer) {
     return text;
 }
 
+// Gates in a row, each with a Metal1 wire from its own gate to the last one, so every wire needs its own level
+std::string stacked_levels(int count, const std::string& widths) {
+    std::string text = "cell levels\n";
+    for (int i = 0; i < count; ++i) {
+        text += "diff d" + std::to_string(i) + " p=P" + std::to_string(i) + " n=N" + std::to_string(i) + "\n";
+        text += "gate g" + std::to_string(i) + " net=G" + std::to_string(i) + " " + widths + " l=0.13\n";
+    }
+    text += "diff d" + std::to_string(count) + " p=P" + std::to_string(count) + " n=N" + std::to_string(count) + "\n";
+    for (int i = 0; i < count; ++i)
+        text += "wire channel G" + std::to_string(i) + " m1 g" + std::to_string(i) + " span=g" + std::to_string(i) + "..g" +
+                std::to_string(count - 1) + "\n";
+    return text;
+}
+
 }  // namespace
 
 int main() {
@@ -149,6 +163,14 @@ int main() {
         tall.replace(at, 15, "wp=0.45 wn=0.30");
     EXPECT(widened == 6, "six gates of bagel_fa14_1 widened");
     EXPECT_ERROR(compact(parse_stick_text(tall, "tall.stick"), tech), "nm too short at column g6 for net CI");
+
+    std::cout << "channel levels: four fit between 0.40/0.30 rows, three between 0.60/0.40\n";
+    CellLayout four = compact(parse_stick_text(stacked_levels(4, "wp=0.40 wn=0.30"), "levels.stick"), tech);
+    EXPECT(check_layout(four, tech).empty(), "four levels pass their own check");
+    EXPECT_ERROR(compact(parse_stick_text(stacked_levels(5, "wp=0.40 wn=0.30"), "levels.stick"), tech), "on level 4");
+    CellLayout three = compact(parse_stick_text(stacked_levels(3, "wp=0.60 wn=0.40"), "levels.stick"), tech);
+    EXPECT(check_layout(three, tech).empty(), "three levels pass their own check");
+    EXPECT_ERROR(compact(parse_stick_text(stacked_levels(4, "wp=0.60 wn=0.40"), "levels.stick"), tech), "on level 3");
 
     std::cout << "a width that crosses the NWell edge\n";
     std::string wide = pair_with("poly");
