@@ -9,7 +9,7 @@ NPROC := $(shell nproc)
 SIGNOFF_CONFIG = signoff/bagel.toml
 
 # Cells as bagel_NAME_DRIVE
-CELLS = bagel_fa14_1 bagel_xor2tf_1 bagel_mux2pg_1
+CELLS = bagel_fa14_1 bagel_fa28_1 bagel_xor2tf_1 bagel_mux2pg_1
 GDS = $(CELLS:%=build/gds/%.gds)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 
@@ -138,6 +138,8 @@ views: $(SIGNED_LIBS) $(VERILOG) $(CDL) cells
 benches: $(VENV_STAMP)
 	$(VENV)/bin/python benches/adders.py davis bagel_fa14_1
 	$(VENV)/bin/python benches/adders.py power bagel_fa14_1
+	$(VENV)/bin/python benches/adders.py davis bagel_fa28_1
+	$(VENV)/bin/python benches/adders.py power bagel_fa28_1
 	$(VENV)/bin/python benches/adders.py swing bagel_xor2tf_1
 	$(VENV)/bin/python benches/adders.py swing bagel_mux2pg_1
 

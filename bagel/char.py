@@ -97,6 +97,10 @@ CELLS = {
         {"S": "(A^B^CI)", "CO": "((A&B)|(A&CI)|(B&CI))"},
         "build/extracted/bagel_fa14_1.spice", "build/views/lef/bagel_fa14_1.lef", FA14_LOADS_PF,
         pass_outputs=("S", "CO"), limits="cells/bagel_fa14_1/chain_limits.tsv"),
+    "bagel_fa28_1": Cell(
+        "bagel_fa28_1", ("A", "B", "CI", "CO", "S", "VDD", "VSS"), ("A", "B", "CI"),
+        {"S": "(A^B^CI)", "CO": "((A&B)|(A&CI)|(B&CI))"},
+        "build/extracted/bagel_fa28_1.spice", "build/views/lef/bagel_fa28_1.lef", FA14_LOADS_PF),
     "bagel_xor2tf_1": Cell(
         "bagel_xor2tf_1", ("A", "B", "X", "VDD", "VSS"), ("A", "B"), {"X": "(A^B)"},
         "build/extracted/bagel_xor2tf_1.spice", "build/views/lef/bagel_xor2tf_1.lef", FA14_LOADS_PF,
@@ -646,7 +650,7 @@ def assemble(cell, corner, raw, capacitance_load_pf):
             raise CharError(f"{cell.name}: no run at {least} pF for the capacitance of {pin}")
         capacitance[pin] = {edge: list(values.values()) for edge, values in edges.items()}
     return {"arcs": arcs, "energies": energies, "passive": passive, "capacitance": capacitance,
-            "leakage": {str(number): value for number, value in leakage.items()}}
+            "leakage": {str(number): value for number, value in leakage.items()}, "shares": shares}
 
 
 def save_results(cell, corner, raw, build):

@@ -43,6 +43,15 @@ WHOLE_FIGURES = {"errors", "required_drive", "chain_stages", "weak_gate_errors"}
 NO_DRIVER = 99
 
 
+# The cells that synthesis maps a full adder to
+REFERENCE_ADDER = {
+    "reference": ("sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_a21o_1", "sg13g2_and2_1"),
+    "reference_name": "kit reference adder",
+    "reference_note": ("The kit reference adder is sg13g2_xor2_1, sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_and2_1, "
+                       "the cells that synthesis maps a full adder to."),
+}
+
+
 # Datasheet facts by cell
 @dataclass(frozen=True)
 class Sheet:
@@ -54,6 +63,7 @@ class Sheet:
     reference_name: str
     reference_note: str
     benches: tuple
+    restoring: bool = False
 
 
 CELLS = {
@@ -66,11 +76,21 @@ CELLS = {
         inputs={"A": "addend", "B": "addend", "CI": "carry in"},
         outputs={"S": "sum", "CO": "carry out"},
         pass_inputs=("A", "B", "CI"),
-        reference=("sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_a21o_1", "sg13g2_and2_1"),
-        reference_name="kit reference adder",
-        reference_note=("The kit reference adder is sg13g2_xor2_1, sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_and2_1, "
-                        "the cells that synthesis maps a full adder to."),
+        **REFERENCE_ADDER,
         benches=("davis", "power", "driver")),
+    "bagel_fa28_1": Sheet(
+        description=(
+            "bagel_fa28_1 is the 28-transistor mirror adder, the in-house reference for bagel_fa14_1, with "
+            "S = A ^ B ^ CI and CO = maj(A, B, CI). A static carry network forms CON = !CO from A, B and CI, a "
+            "static sum network forms SN = !S from A, B, CI and CON, and two inverters drive S and CO, so both "
+            "outputs are restored inside the cell. The inner nodes of both networks and the two sides of CON "
+            "and SN are joined in Metal2 over the rows."),
+        inputs={"A": "addend", "B": "addend", "CI": "carry in"},
+        outputs={"S": "sum", "CO": "carry out"},
+        pass_inputs=(),
+        **REFERENCE_ADDER,
+        benches=("davis", "power"),
+        restoring=True),
     "bagel_xor2tf_1": Sheet(
         description=(
             "bagel_xor2tf_1 is a 6-transistor XOR gate with X = A ^ B. An inverter makes AN from A, and X is "
@@ -208,7 +228,10 @@ def unconditional_delays(cell_group, sheet, slew_ns, load_pf):
 def read_corner(path, cell, sheet, slew_ns, load_pf):
     group = liberty_cell(path, cell)
     flags = {name: group.get(name) for name in ("dont_touch", "dont_use")}
-    if any(value != "true" for value in flags.values()):
+    if sheet.restoring and any(value is not None for value in flags.values()):
+        raise DatasheetError(f"{group.where}: {cell} restores its outputs, so it must not carry dont_touch or "
+                             f"dont_use, found {flags}")
+    if not sheet.restoring and any(value != "true" for value in flags.values()):
         raise DatasheetError(f"{group.where}: {cell} must carry dont_touch and dont_use, found {flags}")
     pins = {}
     for pin in group.subgroups("pin"):
@@ -259,6 +282,15 @@ def sites_of(width_um, where):
     if abs(sites - round(sites)) > 1e-6:
         raise DatasheetError(f"{where}: width {width_um} um is not a whole number of {SITE_UM} um sites")
     return round(sites)
+
+
+def sites_narrower(narrow, wide, lef_dir):
+    # Sites by which one cell is narrower than another, from their LEF sizes
+    sizes = {}
+    for cell in (narrow, wide):
+        path = Path(lef_dir) / f"{cell}.lef"
+        sizes[cell] = sites_of(read_macro(path, cell)["width_um"], path)
+    return sizes[wide] - sizes[narrow]
 
 
 def kit_lef_path():
@@ -415,7 +447,12 @@ def pin_section(data):
     lines = ["## Pins", "",
              f"Pin capacitance at {TYPICAL} (bagel lib --views lib --corner {TYPICAL}, Liberty {shown(lib)}):", ""]
     lines += table(["pin", "direction", "function", "capacitance (fF)"], rows)
-    if len(sheet.outputs) > 1:
+    if sheet.restoring:
+        lines += ["",
+                  f"The outputs are characterised up to {max_load:g} fF. The Liberty capacitance of an input is taken "
+                  "with both outputs at 1 fF. The inputs drive only transistor gates, so the table below, which "
+                  "gives each input's capacitance at every table load on each output, changes little with the load."]
+    elif len(sheet.outputs) > 1:
         lines += ["",
                   f"The outputs are characterised up to {max_load:g} fF. The Liberty capacitance of an input "
                   f"is taken with both outputs at 1 fF. Because {listing(sheet.pass_inputs)} pass current on to "
@@ -480,10 +517,14 @@ def power_section(data):
     lines = ["## Power", "",
              "The power bench drives the cell and the kit reference adder through 1000 random input states, "
              "each input from an sg13g2_inv_1 and each output into an sg13g2_inv_1 with 20 fF, with a supply "
-             "of its own for the cell, the input drivers and the output loads. Because the inputs pass current "
-             "to the outputs, part of the cell's power is drawn through its input drivers, so the ratio compares "
-             f"the cell and its input drivers together with the reference adder and its drivers. Average power "
-             f"at {TYPICAL} ({SIGNOFF_RUN}, bench {data['benches']['power']}):", ""]
+             "of its own for the cell, the input drivers and the output loads. "
+             + ("The ratio compares the cell and its input drivers together with the reference adder and its "
+                "drivers, as for bagel_fa14_1, whose inputs pass current to its outputs. "
+                if data["sheet"].restoring else
+                "Because the inputs pass current to the outputs, part of the cell's power is drawn through its "
+                "input drivers, so the ratio compares the cell and its input drivers together with the reference "
+                "adder and its drivers. ")
+             + f"Average power at {TYPICAL} ({SIGNOFF_RUN}, bench {data['benches']['power']}):", ""]
     lines += table(["supply", "power (uW)"], rows)
     lines += ["", f"The power ratio is {ratio(figures['power_ratio'].value)}."]
     return lines
@@ -570,10 +611,15 @@ def survey_section(data):
              ratio(figures[corner]["delay_ratio"].value)] for corner in CORNERS]
     cold = figures[COLD]
     slowest = max(CORNERS, key=lambda corner: figures[corner]["delay_max_ps"].value)
-    note = (f"Note the slow and cold corner, {COLD}, where the feedback pair settles slowly. There the worst "
-            f"delay of {data['cell']} is {ps(cold['delay_max_ps'].value)} ps against "
-            f"{ps(cold['reference_delay_max_ps'].value)} ps for the kit reference adder")
-    note += ", the longest of the three corners." if slowest == COLD else "."
+    if data["sheet"].restoring:
+        note = (f"At the slow and cold corner, {COLD}, the worst delay of {data['cell']} is "
+                f"{ps(cold['delay_max_ps'].value)} ps against {ps(cold['reference_delay_max_ps'].value)} ps for "
+                f"the kit reference adder, and the slowest corner for the cell is {slowest}.")
+    else:
+        note = (f"Note the slow and cold corner, {COLD}, where the feedback pair settles slowly. There the worst "
+                f"delay of {data['cell']} is {ps(cold['delay_max_ps'].value)} ps against "
+                f"{ps(cold['reference_delay_max_ps'].value)} ps for the kit reference adder")
+        note += ", the longest of the three corners." if slowest == COLD else "."
     lines = ["## Survey sequence", "",
              "The survey bench steps the cell and the kit reference adder through every transition between the "
              "eight input states, with sg13g2_inv_1 drivers and sg13g2_inv_1 with 20 fF on each output. The "
@@ -611,6 +657,11 @@ def limit_section(data):
                         for (output, corner), value in limits.items())
     passing = sheet.pass_inputs
     gates = [name for name in sheet.inputs if name not in passing]
+    if sheet.restoring:
+        return ["## Load limit and driving", "",
+                f"The max_capacitance of {listing(sheet.outputs)} is {limit}, the last load of the Liberty tables. "
+                "The outputs are driven by inverters inside the cell, so the tables hold up to that load, and "
+                "any cell may drive the inputs, which drive only transistor gates."]
     lines = ["## Load limit and driving", "",
              f"The max_capacitance of {listing(sheet.outputs)} is {limit}. That is the last load of the Liberty "
              "tables and not a measured limit, because the chain search (scripts/chain_search.py) that sets "
@@ -641,8 +692,11 @@ BENCH_SECTIONS = (("power", power_section), ("driver", driver_section), ("davis"
 def render(data):
     lines = [f"<!-- Generated by '{data['command']}'; do not edit. -->", "",
              f"# {data['cell']}", "",
-             data["sheet"].description + " The Liberty views mark the cell dont_touch and dont_use, so synthesis "
-             "never picks it and you must instantiate it by hand.", ""]
+             data["sheet"].description + (
+                 " Its inputs drive only transistor gates, so the Liberty views leave it free for synthesis and "
+                 "any kit cell may drive it." if data["sheet"].restoring else
+                 " The Liberty views mark the cell dont_touch and dont_use, so synthesis never picks it and you "
+                 "must instantiate it by hand."), ""]
     benches = data["benches"]
     sections = [pin_section, size_section, timing_section]
     sections += [section for kind, section in BENCH_SECTIONS if kind in benches]

@@ -23,13 +23,13 @@ Severity is critical where the plan could not work as written, major where a sta
      - critical
      - In bagel_mux2pg_1 the select nets S and SN must cross the Metal1 strap of output X, so a compactor with only horizontal channel tracks shorts one of them to X.
      - The compactor gains poly jumpers under Metal1 straps, Metal1 tracks outside the device rows and doglegs. It names every net that it cannot place and checks its own layout before writing it.
-     - core/tests/test_compactor.cpp (ctest): a transmission-gate pair whose strap is crossed in poly passes, the same pair crossed in Metal1 fails with both nets named, and a crossed pair fails as a constraint cycle. Doglegs have no case that they resolve yet, and Metal1 over the rows and Metal2 straps are not built (both in ``signoff/pending``). bagel_mux2pg_1, the failing case, is drawn with S reaching both transmission gates on the outer tracks and SN passing under the X strap in poly, and it passes drc and lvs in ``signoff run signoff/bagel.toml``, as does bagel_xor2tf_1.
+     - core/tests/test_compactor.cpp (ctest): a transmission-gate pair whose strap is crossed in poly passes, the same pair crossed in Metal1 fails with both nets named, and a crossed pair fails as a constraint cycle. A dogleg at a wire's middle terminal resolves a constraint cycle in the same test. Metal2 over the rows, landing on diffusion contacts, joins the inner nodes and the two sides of CON and SN in bagel_fa28_1 (core/tests/test_compactor.cpp, and the cell's drc and lvs), while Metal1 over the rows and a Metal2 strap onto a gate are not built (both in ``signoff/pending``). bagel_mux2pg_1, the failing case, is drawn with S reaching both transmission gates on the outer tracks and SN passing under the X strap in poly, and it passes drc and lvs in ``signoff run signoff/bagel.toml``, as does bagel_xor2tf_1.
    * - 2
      - Negative internal energy on pass-gate arcs
      - major
      - On the arc A0 to X of bagel_mux2pg_1 the load is charged from the A0 source, so subtracting the load's CV\ :sup:`2` in every case makes the internal energy negative.
      - The characteriser integrates the current of every input source as well as the supplies, and subtracts the load's CV\ :sup:`2` only for the share that the supplies delivered.
-     - tests/test_char_sim.py: on an RC cell, where the input charges the load, the internal energy is zero to within 1% of the load's CV\ :sup:`2`, and on sg13g2_inv_1 it is positive and within 5% of a second ngspice deck that integrates the supply. The energy items of the arcs check in ``signoff run signoff/bagel.toml`` and ``signoff run signoff/kitref.toml`` pass at every corner (doc/characterisation.md). The arc of bagel_fa28_1 comes with that cell.
+     - tests/test_char_sim.py: on an RC cell, where the input charges the load, the internal energy is zero to within 1% of the load's CV\ :sup:`2`, and on sg13g2_inv_1 it is positive and within 5% of a second ngspice deck that integrates the supply. The energy items of the arcs check in ``signoff run signoff/bagel.toml`` and ``signoff run signoff/kitref.toml`` pass at every corner (doc/characterisation.md). On the restoring arc A to CO of bagel_fa28_1 at 30 fF the supplies deliver the whole load charge (share 1.000) and the internal energy is 3.10 fJ, positive and well under the load's C V\ :sup:`2` of 43.2 fJ (tests/test_char_sim.py).
    * - 3
      - Input capacitance at max_capacitance defeats chains of pass-gate cells
      - major

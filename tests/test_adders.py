@@ -106,8 +106,10 @@ def test_empty_waveform_fails(tmp_path):
 
 
 def test_committed_decks_are_what_the_generator_writes():
-    assert (adders.HERE / "davis_fa14_1.sp").read_text() == adders.davis_deck(["bagel_fa14_1"], 200)
-    assert (adders.HERE / "power_fa14_1.sp").read_text() == adders.power_deck("bagel_fa14_1", adders.POWER_STEP_PS)
+    for cell in ("bagel_fa14_1", "bagel_fa28_1"):
+        name = cell.removeprefix("bagel_")
+        assert (adders.HERE / f"davis_{name}.sp").read_text() == adders.davis_deck([cell], 200)
+        assert (adders.HERE / f"power_{name}.sp").read_text() == adders.power_deck(cell, adders.POWER_STEP_PS)
     for cell in ("bagel_xor2tf_1", "bagel_mux2pg_1"):
         assert (adders.HERE / f"swing_{cell.removeprefix('bagel_')}.sp").read_text() == adders.swing_deck(cell)
 

@@ -27,8 +27,8 @@ NETLISTS = {"rca8": [RCA8], "mul4x4": [MUL4X4], "bagel_block": [RCA8, MUL4X4, BA
 
 # Vectors each bench checks, BAGEL cells and their inputs in each block
 VECTORS = {"rca8": 2003, "mul4x4": 256, "bagel_block": 16}
-BAGEL_CELLS = {"rca8": 8, "mul4x4": 8, "bagel_block": 18}
-BAGEL_INPUTS = {"rca8": 24, "mul4x4": 24, "bagel_block": 53}
+BAGEL_CELLS = {"rca8": 8, "mul4x4": 8, "bagel_block": 19}
+BAGEL_INPUTS = {"rca8": 24, "mul4x4": 24, "bagel_block": 56}
 
 SPEC = importlib.util.spec_from_file_location("check_drivers", SCRIPT)
 check_drivers = importlib.util.module_from_spec(SPEC)

@@ -183,6 +183,27 @@ def test_inverter_energy_matches_a_second_simulation(inverter_data, tmp_path):
     assert ours == pytest.approx(second, rel=0.05)
 
 
+# Mirror adder energy against the load's C V^2
+
+# One slew and the least and largest table loads, so that the supply share of the load has two points
+MIRROR = replace(char.CELLS["bagel_fa28_1"], slews_ns=(0.0186,), loads_pf=(0.001, 0.03))
+
+
+def test_restoring_arc_energy_is_positive_and_takes_the_whole_load_from_the_supplies(tmp_path):
+    # With B = 1 and CI = 0, CO follows A through the carry network and its inverter, so the supplies
+    # deliver the whole charge of the load (share 1), and what is left after C V^2 is the cell's own energy
+    data = characterised(MIRROR, tmp_path)
+    state = char.state_key({"B": 1, "CI": 0})
+    load = MIRROR.loads_pf[1]
+    share = data["shares"][("A", 0, "CO", state, "rise")]
+    internal = data["energies"][("CO", "A", state, "rise")][(0, 1)]
+    load_energy = load * VDD ** 2
+    print(f"bagel_fa28_1 A to CO rising at {load * 1e3:g} fF: supply share {share:.3f}, "
+          f"internal energy {internal * 1e3:.2f} fJ against C V^2 of {load_energy * 1e3:.2f} fJ")
+    assert share == pytest.approx(1.0, abs=0.05)
+    assert 0 < internal < 0.5 * load_energy
+
+
 # Committed views
 
 def test_each_committed_verilog_delay_is_its_table_entry():

@@ -557,3 +557,42 @@ def test_lef_falls_back_to_the_build(new_sources, capsys, monkeypatch, tmp_path)
     assert datasheet.main(given) == 0
     print(capsys.readouterr().out)
     assert f"LEF {build / cell}.lef, SIZE" in new_sources["out"].read_text()
+
+
+# Stand-in for the goal fa14_1_narrower_sites, whose width figures the sign-off does not record
+
+NARROWER_MIN_SITES = 1
+
+
+def macro_lef(folder, cell, sites):
+    path = folder / f"{cell}.lef"
+    path.write_text(f"MACRO {cell}\n  SIZE {sites * 0.48:.2f} BY 3.78 ;\nEND {cell}\n")
+    return path
+
+
+def test_fa14_is_narrower_than_fa28_by_the_goal():
+    sites = datasheet.sites_narrower("bagel_fa14_1", "bagel_fa28_1", ROOT / "views" / "lef")
+    print(f"bagel_fa14_1 is {sites} sites narrower than bagel_fa28_1 (goal: at least {NARROWER_MIN_SITES})")
+    assert sites >= NARROWER_MIN_SITES
+
+
+@pytest.mark.parametrize("narrow_sites, wide_sites, met", [(12, 13, True), (12, 12, False), (13, 12, False)])
+def test_narrower_sites_at_the_limit(tmp_path, narrow_sites, wide_sites, met):
+    macro_lef(tmp_path, "cell_a", narrow_sites)
+    macro_lef(tmp_path, "cell_b", wide_sites)
+    sites = datasheet.sites_narrower("cell_a", "cell_b", tmp_path)
+    assert sites == wide_sites - narrow_sites
+    assert (sites >= NARROWER_MIN_SITES) == met
+
+
+def test_narrower_sites_fail_without_a_lef(tmp_path):
+    macro_lef(tmp_path, "cell_a", 12)
+    with pytest.raises(datasheet.DatasheetError, match="no such LEF file"):
+        datasheet.sites_narrower("cell_a", "cell_b", tmp_path)
+
+
+def test_narrower_sites_fail_on_a_garbled_size(tmp_path):
+    macro_lef(tmp_path, "cell_a", 12)
+    (tmp_path / "cell_b.lef").write_text("MACRO cell_b\n  SIZE wide BY 3.78 ;\nEND cell_b\n")
+    with pytest.raises(datasheet.DatasheetError, match="garbled"):
+        datasheet.sites_narrower("cell_a", "cell_b", tmp_path)

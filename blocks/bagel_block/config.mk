@@ -10,7 +10,8 @@ export VERILOG_FILES = $(BAGEL_ROOT)/blocks/rca8/rca8.v \
 export SDC_FILE = $(BAGEL_ROOT)/blocks/bagel_block/constraint.sdc
 
 # BAGEL cells: committed LEF and Liberty, GDS from bagel-geo
-BAGEL_CELLS = bagel_fa14_1 bagel_xor2tf_1 bagel_mux2pg_1
+BAGEL_CELLS = bagel_fa14_1 bagel_fa28_1 bagel_xor2tf_1 bagel_mux2pg_1
+PASS_CELLS = bagel_fa14_1 bagel_xor2tf_1 bagel_mux2pg_1
 export ADDITIONAL_LEFS += $(BAGEL_CELLS:%=$(BAGEL_ROOT)/views/lef/%.lef)
 export ADDITIONAL_GDS += $(BAGEL_CELLS:%=$(BAGEL_ROOT)/build/gds/%.gds)
 export ADDITIONAL_TYP_LIBS += $(BAGEL_ROOT)/views/lib/bagel_typ_1p20V_25C.lib
@@ -19,7 +20,7 @@ export ADDITIONAL_FAST_LIBS += $(BAGEL_ROOT)/build/views/lib/bagel_fast_1p32V_m4
 export ADDITIONAL_LIBS += $(BAGEL_ROOT)/views/lib/bagel_typ_1p20V_25C.lib
 
 # Keep the pass cells out of automatic mapping; the netlist places them by hand
-export DONT_USE_CELLS += $(BAGEL_CELLS)
+export DONT_USE_CELLS += $(PASS_CELLS)
 
 # Freeze the pass cells, their input drivers and their restoring inverters
 export PRE_FLOORPLAN_TCL = $(BAGEL_ROOT)/blocks/bagel_block/dont_touch.tcl

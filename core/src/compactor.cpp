@@ -6,9 +6,11 @@
 #include <cstdlib>
 #include <cmath>
 #include <functional>
+#include <limits>
 #include <map>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 namespace bagel {
 
@@ -89,6 +91,9 @@ private:
     void place_levels(int reach);
     std::vector<std::vector<LevelShape>> wire_shapes(int wire) const;
     std::vector<std::pair<Coord, Coord>> contact_stack(int index, Side side) const;
+    Coord via_y(int index, Side side) const;
+    bool contacted(int index, Side side) const;
+    std::pair<Coord, Coord> strip(int index, Side side) const;
     void build_pieces();
     CellLayout place();
     int span_lo(const Wire& wire) const;
@@ -357,7 +362,6 @@ void Compactor::place_levels(int reach) {
     Coord metal_space = rules_.nm("M1.b"), poly_space = rules_.nm("Gat.b");
     Coord endcap = rules_.nm("Gat.c"), poly_activ = rules_.nm("Gat.d");
     Coord contact_half = rules_.nm("Cnt.a") / 2, contact_activ = rules_.nm("Cnt.e");
-    Coord metal_end = rules_.nm("M1.c1");
     std::vector<std::vector<std::vector<LevelShape>>> shapes(count);
     for (int w = 0; w < count; ++w)
         if (wires_[w].region == Region::Channel) shapes[w] = wire_shapes(w);
@@ -377,9 +381,9 @@ void Compactor::place_levels(int reach) {
             else need = std::max(half + poly_activ, endcap - (bottom ? shape.above : shape.below));
         } else if (!shape.metal) {
             need = shape.contact ? std::max(half + poly_activ, contact_half + contact_activ) : half + poly_activ;
-        } else if (shape.net != row_net) {
-            auto stack = contact_stack(c, bottom ? Side::N : Side::P);
-            Coord strip_edge = bottom ? stack.back().second + metal_end : stack.front().first - metal_end;
+        } else if (shape.net != row_net && contacted(c, bottom ? Side::N : Side::P)) {
+            auto [strip_low, strip_high] = strip(c, bottom ? Side::N : Side::P);
+            Coord strip_edge = bottom ? strip_high : strip_low;
             Coord gap = bottom ? strip_edge - row_edge : row_edge - strip_edge;
             need = gap + metal_space + half;
         }
@@ -444,6 +448,42 @@ std::vector<std::pair<Coord, Coord>> Compactor::contact_stack(int index, Side si
     return contacts;
 }
 
+// A diffusion side needs contacts unless its net is found nowhere else, as between two series gates
+bool Compactor::contacted(int index, Side side) const {
+    const Column& col = column(index);
+    const std::string& net = side == Side::P ? col.net_p : col.net_n;
+    if (net == "VDD" || net == "VSS" || strapped(index)) return true;
+    for (auto& wire : stick_.wires)
+        if (attaches(wire, index, side)) return true;
+    for (auto& rail : stick_.rails)
+        if (rail.terminal.column == index) return true;
+    int found = 0;
+    for (auto& other : stick_.columns) found += (other.net_p == net) + (other.net_n == net);
+    return found > 1;
+}
+
+// Via1 on the middle of a column's contact stack
+Coord Compactor::via_y(int index, Side side) const {
+    auto stack = contact_stack(index, side);
+    return snap_down((stack.front().first + stack.back().second) / 2, grid_);
+}
+
+// Metal1 over a column's contacts, grown to the pad of any Metal2 landing
+// The pad takes its V1.c1 end caps sideways, so it fits the strip of a single contact.
+std::pair<Coord, Coord> Compactor::strip(int index, Side side) const {
+    auto stack = contact_stack(index, side);
+    Coord metal_end = rules_.nm("M1.c1");
+    Coord low = stack.front().first - metal_end, high = stack.back().second + metal_end;
+    Coord pad_half = rules_.nm("V1.a") / 2 + rules_.nm("V1.c");
+    for (auto& wire : wires_)
+        if (wire.region == Region::Over && attaches(wire, index, side)) {
+            Coord y = via_y(index, side);
+            low = std::min(low, y - pad_half);
+            high = std::max(high, y + pad_half);
+        }
+    return {low, high};
+}
+
 void Compactor::build_pieces() {
     Coord contact_half = rules_.nm("Cnt.a") / 2;
     Coord pad_half = contact_half + rules_.nm("Cnt.d");
@@ -465,8 +505,9 @@ void Compactor::build_pieces() {
         first = last + 1;
     }
 
-    auto pad = [&](int c, Coord y, const std::string& net) {
+    auto pad = [&](int c, Coord y, const std::string& net, bool with_contact = true) {
         pieces_.push_back({Layer::GatPoly, net, c, c, -pad_half, pad_half, y - pad_half, y + pad_half});
+        if (!with_contact) return;
         Piece contact{Layer::Cont, net, c, c, -contact_half, contact_half, y - contact_half, y + contact_half};
         contact.poly_contact = true;
         pieces_.push_back(contact);
@@ -476,20 +517,21 @@ void Compactor::build_pieces() {
         const Column& col = column(c);
         if (col.kind == ColumnKind::Diff) {
             Coord reach_low[2], reach_high[2];
+            bool drawn[2] = {contacted(c, Side::N), contacted(c, Side::P)};
             for (int s = 0; s < 2; ++s) {
                 Side side = s ? Side::P : Side::N;
                 const std::string& net = s ? col.net_p : col.net_n;
+                if (!drawn[s]) continue;
                 auto stack = contact_stack(c, side);
                 for (auto [y0, y1] : stack) pieces_.push_back({Layer::Cont, net, c, c, -contact_half, contact_half, y0, y1});
-                reach_low[s] = stack.front().first - metal_end;
-                reach_high[s] = stack.back().second + metal_end;
+                std::tie(reach_low[s], reach_high[s]) = strip(c, side);
                 for (auto& rail : stick_.rails)
                     if (rail.terminal.column == c && rail.terminal.side == side) {
                         if (s) reach_high[s] = height_;
                         else reach_low[s] = 0;
                     }
                 for (size_t w = 0; w < wires_.size(); ++w) {
-                    if (!attaches(wires_[w], c, side)) continue;
+                    if (!attaches(wires_[w], c, side) || wires_[w].region == Region::Over) continue;
                     Coord y = wire_y(static_cast<int>(w));
                     reach_low[s] = std::min(reach_low[s], y - metal_half);
                     reach_high[s] = std::max(reach_high[s], y + metal_half);
@@ -506,7 +548,8 @@ void Compactor::build_pieces() {
                                    std::max(reach_high[0], reach_high[1])});
             } else {
                 for (int s = 0; s < 2; ++s)
-                    pieces_.push_back({Layer::Metal1, s ? col.net_p : col.net_n, c, c, -metal_half, metal_half, reach_low[s], reach_high[s]});
+                    if (drawn[s])
+                        pieces_.push_back({Layer::Metal1, s ? col.net_p : col.net_n, c, c, -metal_half, metal_half, reach_low[s], reach_high[s]});
             }
             continue;
         }
@@ -514,6 +557,7 @@ void Compactor::build_pieces() {
         // gate poly and its contacts
         Coord low = nrow_y0(c) - endcap, high = prow_y1(c) + endcap;
         Coord cut_high = nrow_y1(c) + endcap, cut_low = prow_y0(c) - endcap;
+        std::map<std::string, std::vector<Coord>> landings;
         for (size_t w = 0; w < wires_.size(); ++w) {
             const Wire& wire = wires_[w];
             bool on_p = attaches(wire, c, Side::P), on_n = attaches(wire, c, Side::N);
@@ -521,12 +565,34 @@ void Compactor::build_pieces() {
             Coord y = wire_y(static_cast<int>(w));
             bool metal = wire.layer == WireLayer::Metal1;
             Extent extent = metal ? Extent{pad_half, pad_half} : wire_extent(wire);
-            if (metal) pad(c, y, wire.net);
+            if (metal && wire.region == Region::Channel && !is_cut(c)) landings[wire.net].push_back(y);
+            else if (metal) pad(c, y, wire.net);
             if (wire.region == Region::Top) high = y + extent.above;
             else if (wire.region == Region::Bottom) low = y - extent.below;
             else if (on_p && is_cut(c)) cut_low = std::min(cut_low, y - extent.below);
             else if (on_n && is_cut(c)) cut_high = std::max(cut_high, y + extent.above);
         }
+        // Two landings of one net close together: fill the poly notch between their pads, and where a
+        // second contact would stand closer than Cnt.b, join the wires in Metal1 on the first contact.
+        // No other net fits between such landings, so the fills short nothing.
+        for (auto& [net, heights] : landings) {
+            std::sort(heights.begin(), heights.end());
+            Coord last = std::numeric_limits<Coord>::min() / 2;
+            for (size_t i = 0; i < heights.size(); ++i) {
+                Coord y = heights[i];
+                bool with_contact = y - last >= rules_.nm("Cnt.a") + rules_.nm("Cnt.b");
+                pad(c, y, net, with_contact);
+                if (!with_contact) {
+                    Coord side = contact_half + metal_end;
+                    pieces_.push_back({Layer::Metal1, net, c, c, -side, side, last - metal_half, y + metal_half});
+                } else {
+                    last = y;
+                }
+                if (i && y - heights[i - 1] < 2 * pad_half + rules_.nm("Gat.b"))
+                    pieces_.push_back({Layer::GatPoly, net, c, c, -pad_half, pad_half, heights[i - 1] - pad_half, y + pad_half});
+            }
+        }
+
         Coord lp = col.lp / 2, ln = col.ln / 2;
         if (is_cut(c)) {
             pieces_.push_back({Layer::GatPoly, col.net_p, c, c, -lp, lp, cut_low, high});
@@ -538,9 +604,35 @@ void Compactor::build_pieces() {
         }
     }
 
+    // Metal2 over the rows: a pad, a via and the bar
+    Coord via_half = rules_.nm("V1.a") / 2;
+    Coord landing_side = via_half + rules_.nm("V1.c1"), landing_end = via_half + rules_.nm("V1.c");
+    Coord bar_half = via_half + std::max(rules_.nm("Mn.c"), rules_.nm("V1.c1"));
+    for (auto& wire : wires_) {
+        if (wire.region != Region::Over) continue;
+        Coord low = std::numeric_limits<Coord>::max(), high = std::numeric_limits<Coord>::min();
+        for (auto& terminal : wire.terminals) {
+            Coord y = via_y(terminal.column, terminal.side);
+            int c = terminal.column;
+
+            // widen the pad until it and the contact strip reach the least Metal1 area
+            auto [strip_low, strip_high] = strip(c, terminal.side);
+            double strip_area = double(2 * metal_half) * double(strip_high - strip_low);
+            double missing = double(rules_.nm("M1.d")) * 1000.0 - strip_area;
+            Coord side = landing_side;
+            if (missing > 0) side = std::max(side, snap_up(metal_half + static_cast<Coord>(std::ceil(missing / (4.0 * landing_end))), grid_));
+            pieces_.push_back({Layer::Metal1, wire.net, c, c, -side, side, y - landing_end, y + landing_end});
+            pieces_.push_back({Layer::Via1, wire.net, c, c, -via_half, via_half, y - via_half, y + via_half});
+            low = std::min(low, y);
+            high = std::max(high, y);
+        }
+        pieces_.push_back({Layer::Metal2, wire.net, span_lo(wire), span_hi(wire), -bar_half, bar_half, low - bar_half, high + bar_half});
+    }
+
     // wires
     for (size_t w = 0; w < wires_.size(); ++w) {
         const Wire& wire = wires_[w];
+        if (wire.region == Region::Over) continue;
         Coord y = wire_y(static_cast<int>(w));
         int lo = span_lo(wire), hi = span_hi(wire);
         bool metal = wire.layer == WireLayer::Metal1;
@@ -573,6 +665,8 @@ CellLayout Compactor::place() {
         if (is(a, Layer::GatPoly) && is(b, Layer::GatPoly)) return different ? rules_.nm("Gat.b") : 0;
         if (is(a, Layer::Cont) && is(b, Layer::Cont)) return rules_.nm("Cnt.b");
         if (is(a, Layer::Metal1) && is(b, Layer::Metal1)) return different ? rules_.nm("M1.b") : 0;
+        if (is(a, Layer::Metal2) && is(b, Layer::Metal2)) return different ? rules_.nm("Mn.b") : 0;
+        if (is(a, Layer::Via1) && is(b, Layer::Via1)) return rules_.nm("V1.b");
         for (auto [p, q] : {std::pair{&a, &b}, std::pair{&b, &a}}) {
             if (is(*p, Layer::Cont) && !p->poly_contact && is(*q, Layer::GatPoly)) return rules_.nm("Cnt.f");
             if (is(*p, Layer::Cont) && p->poly_contact && is(*q, Layer::Activ)) return rules_.nm("Cnt.e");
@@ -586,6 +680,8 @@ CellLayout Compactor::place() {
             case Layer::GatPoly: return snap_up(rules_.nm("Gat.b") / 2, grid_);
             case Layer::Cont: return snap_up(rules_.nm("Cnt.b") / 2, grid_);
             case Layer::Metal1: return snap_up(rules_.nm("M1.b") / 2, grid_);
+            case Layer::Metal2: return snap_up(rules_.nm("Mn.b") / 2, grid_);
+            case Layer::Via1: return snap_up(rules_.nm("V1.b") / 2, grid_);
             default: return 0;
         }
     };
@@ -733,7 +829,15 @@ std::vector<std::string> check_layout(const CellLayout& cell, const Tech& tech) 
     std::vector<int> parent(count);
     for (int i = 0; i < count; ++i) parent[i] = i;
     std::function<int(int)> root = [&](int i) { return parent[i] == i ? i : parent[i] = root(parent[i]); };
-    auto conductor = [](Layer layer) { return layer == Layer::Metal1 || layer == Layer::GatPoly || layer == Layer::Cont; };
+    auto conductor = [](Layer layer) {
+        return layer == Layer::Metal1 || layer == Layer::GatPoly || layer == Layer::Cont || layer == Layer::Via1 || layer == Layer::Metal2;
+    };
+    // a cut joins the two layers it lies between
+    auto joins = [](Layer cut, Layer other) {
+        if (cut == Layer::Cont) return other == Layer::Metal1 || other == Layer::GatPoly;
+        if (cut == Layer::Via1) return other == Layer::Metal1 || other == Layer::Metal2;
+        return false;
+    };
     auto where = [](const Rect& r) {
         std::ostringstream text;
         text << "(" << r.x0 / 1000.0 << ", " << r.y0 / 1000.0 << ")";
@@ -745,8 +849,8 @@ std::vector<std::string> check_layout(const CellLayout& cell, const Tech& tech) 
         for (int j = i + 1; j < count; ++j) {
             if (!conductor(shapes[j].layer)) continue;
             bool same = shapes[i].layer == shapes[j].layer;
-            bool through_contact = (shapes[i].layer == Layer::Cont) != (shapes[j].layer == Layer::Cont);
-            if ((same && shapes[i].rect.touches(shapes[j].rect)) || (through_contact && shapes[i].rect.overlaps(shapes[j].rect)))
+            bool through_cut = joins(shapes[i].layer, shapes[j].layer) || joins(shapes[j].layer, shapes[i].layer);
+            if ((same && shapes[i].rect.touches(shapes[j].rect)) || (through_cut && shapes[i].rect.overlaps(shapes[j].rect)))
                 parent[root(i)] = root(j);
         }
     }
@@ -774,9 +878,10 @@ std::vector<std::string> check_layout(const CellLayout& cell, const Tech& tech) 
     // spacing regardless of net
     const auto& rules = tech.rules;
     std::map<Layer, Coord> space = {{Layer::Metal1, rules.nm("M1.b")}, {Layer::GatPoly, rules.nm("Gat.b")},
-                                    {Layer::Cont, rules.nm("Cnt.b")}, {Layer::Activ, rules.nm("Act.b")}};
+                                    {Layer::Cont, rules.nm("Cnt.b")}, {Layer::Activ, rules.nm("Act.b")},
+                                    {Layer::Via1, rules.nm("V1.b")},  {Layer::Metal2, rules.nm("Mn.b")}};
     std::map<Layer, Coord> width = {{Layer::Metal1, rules.nm("M1.a")}, {Layer::GatPoly, rules.nm("Gat.a")},
-                                    {Layer::Activ, rules.nm("Act.a")}};
+                                    {Layer::Activ, rules.nm("Act.a")}, {Layer::Metal2, rules.nm("Mn.a")}};
     for (int i = 0; i < count; ++i) {
         auto found = width.find(shapes[i].layer);
         if (found != width.end() && std::min(shapes[i].rect.width(), shapes[i].rect.height()) < found->second)

@@ -10,6 +10,7 @@ namespace {
 const LayerInfo layer_table[] = {
     {"Activ", 1, 0},      {"GatPoly", 5, 0},     {"Cont", 6, 0}, {"Metal1", 8, 0},        {"Metal1.pin", 8, 2},
     {"Metal1.text", 8, 25}, {"NWell", 31, 0},    {"pSD", 14, 0}, {"prBoundary", 189, 4},
+    {"Via1", 19, 0},        {"Metal2", 10, 0},
 };
 }  // namespace
 

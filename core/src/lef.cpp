@@ -46,6 +46,14 @@ void write_lef(const CellLayout& cell, const std::string& path) {
     out << "  OBS\n    LAYER Metal1 ;\n";
     for (auto& shape : cell.shapes)
         if (shape.layer == Layer::Metal1 && !pin_nets.count(shape.net)) out << rect_line(shape.rect);
+
+    // Metal2 and its vias, whatever their net
+    for (auto [layer, name] : {std::pair{Layer::Via1, "Via1"}, std::pair{Layer::Metal2, "Metal2"}}) {
+        std::string lines;
+        for (auto& shape : cell.shapes)
+            if (shape.layer == layer) lines += rect_line(shape.rect);
+        if (!lines.empty()) out << "    LAYER " << name << " ;\n" << lines;
+    }
     out << "  END\nEND " << cell.name << "\n\nEND LIBRARY\n";
     if (!out) throw Error(path + ": write failed");
 }

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <fstream>
 #include <map>
+#include <set>
 #include <sstream>
 
 #include "bagel/tech.hpp"
@@ -152,17 +153,21 @@ Stick parse_stick_text(const std::string& text, const std::string& path) {
                 reader.fail("a strap joins a diff column whose two sides share a net");
             stick.straps.push_back(column);
         } else if (keyword == "wire") {
-            if (words.size() < 5) reader.fail("expected 'wire top|bottom|channel NET m1|poly TERMINAL...'");
+            if (words.size() < 5) reader.fail("expected 'wire top|bottom|channel|over NET m1|poly|m2 TERMINAL...'");
             Wire wire;
             wire.line = reader.line;
             if (words[1] == "top") wire.region = Region::Top;
             else if (words[1] == "bottom") wire.region = Region::Bottom;
             else if (words[1] == "channel") wire.region = Region::Channel;
-            else reader.fail("region must be top, bottom or channel: '" + words[1] + "'");
+            else if (words[1] == "over") wire.region = Region::Over;
+            else reader.fail("region must be top, bottom, channel or over: '" + words[1] + "'");
             wire.net = words[2];
             if (words[3] == "m1") wire.layer = WireLayer::Metal1;
             else if (words[3] == "poly") wire.layer = WireLayer::Poly;
-            else reader.fail("wire layer must be m1 or poly: '" + words[3] + "'");
+            else if (words[3] == "m2") wire.layer = WireLayer::Metal2;
+            else reader.fail("wire layer must be m1, poly or m2: '" + words[3] + "'");
+            if ((wire.region == Region::Over) != (wire.layer == WireLayer::Metal2))
+                reader.fail("Metal2 runs over the rows, and only Metal2 does");
             std::vector<std::string> rest;
             auto options = split_options(words, 4, reader, &rest);
             for (auto& word : rest) {
@@ -183,6 +188,23 @@ Stick parse_stick_text(const std::string& text, const std::string& path) {
             if (wire.terminals.empty()) reader.fail("a wire needs a terminal");
             if (wire.terminals.size() < 2 && wire.span_lo < 0) reader.fail("a wire with one terminal needs span=");
             if (wire.pin && wire.layer != WireLayer::Metal1) reader.fail("a pin must be Metal1");
+
+            // Metal2 lands on diffusion contacts: one row's side of several columns, or both sides of one column
+            if (wire.region == Region::Over) {
+                if (wire.span_lo >= 0) reader.fail("a Metal2 wire takes no span");
+                std::set<int> columns;
+                std::set<Side> sides;
+                for (auto& terminal : wire.terminals) {
+                    if (stick.columns[terminal.column].kind != ColumnKind::Diff || terminal.side == Side::Both)
+                        reader.fail("a Metal2 wire lands on one side of a diff column (COLUMN.p or COLUMN.n)");
+                    columns.insert(terminal.column);
+                    sides.insert(terminal.side);
+                }
+                bool along = sides.size() == 1 && columns.size() == wire.terminals.size() && columns.size() > 1;
+                bool across = sides.size() == 2 && columns.size() == 1 && wire.terminals.size() == 2;
+                if (!along && !across)
+                    reader.fail("a Metal2 wire joins one side of two or more columns, or the two sides of one column");
+            }
             stick.wires.push_back(wire);
         } else if (keyword == "sites") {
             if (words.size() != 2 || words[1].find_first_not_of("0123456789") != std::string::npos || words[1].size() > 3)

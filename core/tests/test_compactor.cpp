@@ -172,6 +172,58 @@ int main() {
     EXPECT(check_layout(three, tech).empty(), "three levels pass their own check");
     EXPECT_ERROR(compact(parse_stick_text(stacked_levels(4, "wp=0.60 wn=0.40"), "levels.stick"), tech), "on level 3");
 
+    std::cout << "Metal2 over the rows: a bar along the PMOS row and a join across one column\n";
+    const std::string joined =
+        "cell joined\n"
+        "diff a p=X n=VSS\ngate g net=G wp=0.40 wn=0.30 l=0.13\ndiff b p=VDD n=VSS\n"
+        "gate h net=H wp=0.40 wn=0.30 l=0.13\ndiff c p=X n=Y\ngate k net=K wp=0.40 wn=0.30 l=0.13\ndiff d net=Z\n"
+        "gate m net=M wp=0.40 wn=0.30 l=0.13\ndiff e p=P n=Q\ngate n net=N wp=0.40 wn=0.30 l=0.13\ndiff f p=R n=VSS\n"
+        "gate o net=O wp=0.40 wn=0.30 l=0.13\ndiff s p=SP n=SN\ngate q net=O2 wp=0.40 wn=0.30 l=0.13\ndiff t p=VDD n=VSS\n"
+        "rail a.n\nrail b.p\nrail b.n\nrail f.n\nrail t.p\nrail t.n\n"
+        "wire over X m2 a.p c.p\nwire over Z m2 d.p d.n\n"
+        "wire channel G m1 g span=a..g\nwire channel H m1 h span=h..c\nwire channel Y m1 c.n span=c..k\n"
+        "wire channel K m1 k span=k..d\nwire channel M m1 m span=m..e\nwire channel Z m1 d.p span=d..m\n"
+        "wire channel N m1 n span=n..f\nwire channel P m1 e.p span=e..n\nwire channel Q m1 e.n span=e..n\n"
+        "wire channel R m1 f.p span=n..f\n";
+    CellLayout over = compact(parse_stick_text(joined, "joined.stick"), tech);
+    EXPECT(check_layout(over, tech).empty(), "the Metal2 cell passes its own check");
+    int vias = 0, bars = 0;
+    for (auto& shape : over.shapes) {
+        vias += shape.layer == Layer::Via1;
+        bars += shape.layer == Layer::Metal2;
+    }
+    EXPECT(vias == 4 && bars == 2, "two vias for each Metal2 wire and one bar each");
+    Coord metal_area = 0;
+    for (auto& shape : over.shapes)
+        if (shape.layer == Layer::Metal1 && shape.net == "X" && shape.rect.x0 < over.width / 4) metal_area += shape.rect.width() * shape.rect.height();
+    EXPECT(metal_area >= tech.rules.nm("M1.d") * 1000, "the Metal1 under a landing reaches M1.d");
+
+    std::cout << "Metal2 of two nets 5 nm under Mn.b is caught\n";
+    CellLayout close = over;
+    Rect* first = nullptr;
+    Rect* second = nullptr;
+    for (auto& shape : close.shapes)
+        if (shape.layer == Layer::Metal2) (first ? second : first) = &shape.rect;
+    Coord gap = std::max(second->x0 - first->x1, first->x0 - second->x1);
+    Coord shift = gap - tech.rules.nm("Mn.b") + 5;
+    if (second->x0 > first->x1) {
+        second->x0 -= shift;
+        second->x1 -= shift;
+    } else {
+        second->x0 += shift;
+        second->x1 += shift;
+    }
+    EXPECT(mentions(check_layout(close, tech), "Metal2 space under"), "Metal2 5 nm short is caught");
+
+    std::cout << "a diffusion between two series gates, used nowhere else, gets no contact\n";
+    int used = 0, series = 0;
+    for (auto& shape : over.shapes) {
+        used += shape.layer == Layer::Cont && shape.net == "P";
+        series += (shape.layer == Layer::Cont || shape.layer == Layer::Metal1) && (shape.net == "SP" || shape.net == "SN");
+    }
+    EXPECT(used == 1, "the wired PMOS side of e keeps its contact");
+    EXPECT(series == 0, "the series node s has no contact and no Metal1");
+
     std::cout << "a width that crosses the NWell edge\n";
     std::string wide = pair_with("poly");
     for (auto at = wide.find("wn=0.4"); at != std::string::npos; at = wide.find("wn=0.4")) wide.replace(at, 6, "wn=0.75");

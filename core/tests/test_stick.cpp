@@ -38,6 +38,19 @@ int main() {
     EXPECT_ERROR(parse_stick_text(with("wp=0.5", "wp=half"), "probe.stick"), "probe.stick:3: bad value for wp");
     EXPECT_ERROR(parse_stick_text(with("g.p span", "q.p span"), "probe.stick"), "probe.stick:7: unknown column 'q'");
     EXPECT_ERROR(parse_stick_text(with("wire top GN", "wire top G"), "probe.stick"), "is on net GN, not G");
+
+    std::cout << "Metal2 over the rows lands on one side of diff columns\n";
+    const std::string over = "cell over\ndiff a p=P n=N\ngate g net=G wp=0.4 wn=0.3 l=0.13\ndiff b p=P n=N\n"
+                             "gate h net=H wp=0.4 wn=0.3 l=0.13\ndiff c net=Q\n";
+    EXPECT(parse_stick_text(over + "wire over P m2 a.p b.p\nwire over N m2 a.n b.n\n", "over.stick").wires.size() == 2,
+           "one row's side of two columns");
+    EXPECT_ERROR(parse_stick_text(over + "wire over Q m2 c c\n", "over.stick"), "lands on one side of a diff column");
+    EXPECT_ERROR(parse_stick_text(over + "wire over G m2 g.p g.n\n", "over.stick"), "lands on one side of a diff column");
+    EXPECT_ERROR(parse_stick_text(over + "wire over Q m2 c.p c.n c.p\n", "over.stick"), "or the two sides of one column");
+    EXPECT_ERROR(parse_stick_text(over + "wire over P m2 a.p b.n\n", "over.stick"), "is on net N, not P");
+    EXPECT_ERROR(parse_stick_text(over + "wire over P m1 a.p b.p\n", "over.stick"), "only Metal2 does");
+    EXPECT_ERROR(parse_stick_text(over + "wire channel P m2 a.p b.p\n", "over.stick"), "only Metal2 does");
+    EXPECT_ERROR(parse_stick_text(over + "wire over P m2 a.p\n", "over.stick"), "a wire with one terminal needs span=");
     EXPECT_ERROR(parse_stick_text(with("strap z\n", "strap g\n"), "probe.stick"), "a strap joins a diff column");
     EXPECT_ERROR(parse_stick_text(with("diff z net=Z\n", "diff z net=Z\ngate h net=Z wp=0.5 wn=0.4 l=0.13\n"), "probe.stick"),
                  "the last chain must end with a diff column");

@@ -9,7 +9,7 @@ namespace bagel {
 
 using Coord = std::int64_t;  // nanometres
 
-enum class Layer { Activ, GatPoly, Cont, Metal1, Metal1Pin, Metal1Text, NWell, pSD, prBoundary };
+enum class Layer { Activ, GatPoly, Cont, Metal1, Metal1Pin, Metal1Text, NWell, pSD, prBoundary, Via1, Metal2 };
 
 struct LayerInfo {
     const char* name;

@@ -10,8 +10,8 @@ namespace bagel {
 
 enum class ColumnKind { Diff, Gate };
 enum class Side { P, N, Both };
-enum class Region { Top, Bottom, Channel };
-enum class WireLayer { Metal1, Poly };
+enum class Region { Top, Bottom, Channel, Over };
+enum class WireLayer { Metal1, Poly, Metal2 };
 
 struct Column {
     std::string name;

@@ -21,7 +21,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTH
 | `make -j8 corners` | the same and fast_1p32V_m40C, which is not signed off yet |
 | `make -j8 kitref` | Liberty of three kit cells from the kit's netlist, for `signoff/kitref.toml` |
 | `make views` | copies the built LEF, signed-off Liberty, Verilog and CDL into `views/` for a commit |
-| `make benches` | writes the bench decks `benches/davis_fa14_1.sp`, `benches/power_fa14_1.sp` and `benches/swing_CELL.sp` |
+| `make benches` | writes the bench decks `benches/davis_CELL.sp` and `benches/power_CELL.sp` of both adders and `benches/swing_CELL.sp` |
 | `make datasheets` | after `make signoff`, the layout picture under `build/datasheets/` and `doc/datasheets/CELL.md` |
 | `build/venv/bin/python scripts/chain_search.py` | finds the allowed drivers and the max_capacitance of bagel_fa14_1 and writes them under `cells/bagel_fa14_1/` |
 | `build/venv/bin/python scripts/check_drivers.py NETLIST --drivers LIST --liberty LIB... [--spice SPICE...]` | names every BAGEL input in a Verilog or SPICE netlist whose driver is not on the allowed list |
@@ -40,6 +40,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTH
 | cell | function | transistors | width | status |
 |---|---|---|---|---|
 | bagel_fa14_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 14 | 12 sites (5.76 um) | drawn; DRC, LVS, extraction, LEF, abutment and originality pass; Liberty and Verilog pass logic, liberty and arcs at the three corners; the davis, power, driver and chain timing rows are met; datasheet `doc/datasheets/bagel_fa14_1.md` |
+| bagel_fa28_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 28 | 19 sites (9.12 um) | drawn; every layout check, logic, liberty and arcs pass at the three corners; the davis and power rows are met; datasheet `doc/datasheets/bagel_fa28_1.md` |
 | bagel_xor2tf_1 | X = A ^ B | 6 | 8 sites (3.84 um) | drawn; every layout check, logic, liberty and arcs pass at the three corners; the swing rows are met; datasheet `doc/datasheets/bagel_xor2tf_1.md` |
 | bagel_mux2pg_1 | X = S ? A1 : A0 | 6 | 8 sites (3.84 um) | the same; datasheet `doc/datasheets/bagel_mux2pg_1.md` |
 
@@ -48,8 +49,17 @@ The width was measured by `signoff run signoff/bagel.toml --only drc,lvs,pex,lef
 | cell | sites | nearest kit cell | its sites |
 |---|---|---|---|
 | bagel_fa14_1 | 12 | kit reference adder | 28 |
+| bagel_fa28_1 | 19 | kit reference adder | 28 |
 | bagel_xor2tf_1 | 8 | sg13g2_xor2_1 | 8 |
 | bagel_mux2pg_1 | 8 | sg13g2_mux2_1 | 10 |
+
+bagel_fa28_1 is the in-house reference: a static mirror adder with inverters on S and CO, sized 0.35/0.30 um with 0.13 um gates. It restores its own outputs, so its Liberty leaves it free for synthesis. The three adders compare as follows, the delays from `signoff run signoff/bagel.toml` (benches davis_fa14_1 and davis_fa28_1, worst delay over the survey sequence) and the power from the same run (benches power_fa14_1 and power_fa28_1, cell and input drivers over 1000 random states at typ_1p20V_25C only, as the specification gives power there). Each bench runs its cell beside the kit reference adder, and both give the same reference figures.
+
+| adder | sites | worst delay typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | slow_1p08V_m40C (ps) | power with input drivers (uW) |
+|---|---|---|---|---|---|
+| bagel_fa14_1 | 12 | 963 | 1713 | 6527 | 0.783 |
+| bagel_fa28_1 | 19 | 454 | 740 | 759 | 0.884 |
+| kit reference adder | 28 | 345 | 546 | 553 | 1.65 |
 
 bagel_xor2tf_1 and bagel_mux2pg_1 drive X through pass devices, as bagel_fa14_1 drives S and CO, and carry `dont_touch` and `dont_use`. Their max_capacitance is still the last load of their tables, because the chain search has not been run for them (`signoff/pending`). The other cells of the plan are not built yet. Each one stands in `signoff/pending` with its reason.
 
@@ -89,8 +99,9 @@ A cell is written as a stick diagram in `cells/CELL/CELL.stick` next to its sche
 | `wire top NET m1 TERMINALS` | a Metal1 track between the PMOS row and the VDD rail (`bottom`: between the NMOS row and VSS) |
 | `wire channel NET poly TERMINALS` | a poly jumper in the channel, which may pass under the Metal1 straps of other nets |
 | `wire channel NET m1 TERMINALS [span=A..B] [pin]` | a Metal1 track in the channel; `pin` makes it the pin bar |
+| `wire over NET m2 TERMINALS` | Metal2 over the rows under OBS, landing by Via1 on the contacts of one row's side of several diff columns, or joining the two sides of one column |
 
-The rows sit between two outer Metal1 tracks, one under each rail, which carry the nets that must pass the output straps (H and HN in bagel_fa14_1). Note that the channel between the rows must hold every channel wire, so the device widths and the channel share the height of the cell. When a stick asks for more, bagel-geo reports how many nanometres the channel lacks and at which column.
+The rows sit between two outer Metal1 tracks, one under each rail, which carry the nets that must pass the output straps (H and HN in bagel_fa14_1). The channel holds four Metal1 levels between 0.40/0.30 um rows and three between 0.60/0.40 (core/tests/test_compactor.cpp), and a rail stops both outer tracks, so a cell with many inner nodes, such as the mirror adder, joins them in Metal2 over the rows instead. A diffusion between two series gates whose net is used nowhere else gets no contact. Note that the channel between the rows must hold every channel wire, so the device widths and the channel share the height of the cell. When a stick asks for more, bagel-geo reports how many nanometres the channel lacks and at which column.
 
 bagel-geo places the columns at the least x that the rule table allows (a longest path over every spacing rule between the shapes of two columns), assigns the channel wires to levels with a constrained left-edge algorithm, splits wires into doglegs where the vertical constraints form a cycle, and rounds the width up to whole sites. It fails with the names of the nets that it cannot place. Before it writes anything, it checks its own layout for connectivity (one piece a net, one net a piece) and for the spacing rules that it uses.
 
@@ -104,11 +115,12 @@ The proof benches run inside the sign-off on the extracted netlists, with every 
 |---|---|---|
 | davis_fa14_1 | the survey's 57 input states, with the kit reference adder in the same deck | fa14_1_errors, fa14_1_swing, fa14_1_delay_ratio |
 | power_fa14_1 | 1000 random states at the typical corner | fa14_1_power_ratio, fa14_1_power_ratio_goal |
+| davis_fa28_1, power_fa28_1 | the same for bagel_fa28_1, each with the kit reference adder in its deck | fa28_1_errors, fa28_1_swing, fa28_1_delay_ratio, fa28_1_power_ratio |
 | driver_fa14_1 | weak gates on every input, chains of one to three cells with CO into CI, and one stage behind each allowed driver against its Liberty sum | fa14_1_required_drive, fa14_1_weak_drivers, fa14_1_chain, fa14_1_chain_timing |
 | chain_fa14_1 | two cells with S into A, or into B, of the next cell | fa14_1_chain_into_ab |
 | swing_xor2tf_1, swing_mux2pg_1 | every input state and transition of bagel_xor2tf_1 and bagel_mux2pg_1 | xor2tf_1_errors, xor2tf_1_swing, mux2pg_1_errors, mux2pg_1_swing |
 
-The decks `benches/davis_fa14_1.sp`, `benches/power_fa14_1.sp` and `benches/swing_CELL.sp` are written by `make benches` (`benches/adders.py`), and a test holds them equal to what the generator writes. The driver bench is a script that the sign-off runs once a corner. Timed one at a time with `/usr/bin/time signoff sim signoff/bagel.toml BENCH` on an 8-core machine, the davis, power and driver benches took 1.69, 3.25 and 6.14 core-minutes over their corners, 11.1 in all, and the chain bench took 2.87. Inside the driver bench, the chain timing deck took 7 to 9 s a corner in a full `signoff run signoff/bagel.toml` (the times of its files in the run folders), about 0.4 core-minutes at the three corners against the 10 that it may take. Every binding row is met. The delay ratio, a stretch row, is 2.79 at typ_1p20V_25C, 3.14 at slow_1p08V_125C and 11.80 at slow_1p08V_m40C against a goal of 2.
+The decks `benches/davis_CELL.sp`, `benches/power_CELL.sp` and `benches/swing_CELL.sp` are written by `make benches` (`benches/adders.py`), and a test holds them equal to what the generator writes. The driver bench is a script that the sign-off runs once a corner. Timed one at a time with `/usr/bin/time signoff sim signoff/bagel.toml BENCH` on an 8-core machine, the davis, power and driver benches took 1.69, 3.25 and 6.14 core-minutes over their corners, 11.1 in all, and the chain bench took 2.87. Inside the driver bench, the chain timing deck took 7 to 9 s a corner in a full `signoff run signoff/bagel.toml` (the times of its files in the run folders), about 0.4 core-minutes at the three corners against the 10 that it may take. Every binding row is met. The delay ratio of bagel_fa14_1, a stretch row, is 2.79 at typ_1p20V_25C, 3.14 at slow_1p08V_125C and 11.80 at slow_1p08V_m40C against a goal of 2. bagel_fa28_1 meets both of its stretch rows, with a delay ratio of 1.32, 1.36 and 1.37 at the three corners and a power ratio of 0.537.
 
 The survey's input sequence and its printed Sum and cout lists are copied from "Survey and Evaluation of Low-Power Full-Adder Cells", Section 3, by `scripts/survey_lists.py` into `tests/fixtures/survey_lists.json`. The benches check the outputs against the Boolean equations (`bagel/survey.py`, written out in `tests/cases/davis_expected.tsv`), and `doc/survey_lists.md` lists where the printed lists differ from them.
 
@@ -116,15 +128,15 @@ The chain bench matters because the sum reaches the next cell's feedback pair th
 
 ## Blocks
 
-The library block `blocks/bagel_block/bagel_block.v` places the cells in a routed design. It holds an 8-bit ripple-carry adder (`blocks/rca8/rca8.v`), a 4x4 array multiplier (`blocks/mul4x4/mul4x4.v`) and one bagel_xor2tf_1 and one bagel_mux2pg_1, all written by hand as structural Verilog. Every input and output of the block is registered in sg13g2_dfrbpq_1, so the block has register-to-register paths, and every result appears two clock cycles after its operands.
+The library block `blocks/bagel_block/bagel_block.v` places the cells in a routed design. It holds an 8-bit ripple-carry adder (`blocks/rca8/rca8.v`), a 4x4 array multiplier (`blocks/mul4x4/mul4x4.v`) and one bagel_fa28_1, one bagel_xor2tf_1 and one bagel_mux2pg_1, all written by hand as structural Verilog. Every input and output of the block is registered in sg13g2_dfrbpq_1, so the block has register-to-register paths, and every result appears two clock cycles after its operands.
 
 | block | BAGEL cells | sg13g2_inv_1 | sg13g2_dfrbpq_1 | other kit cells |
 |---|---|---|---|---|
 | rca8 | 8 bagel_fa14_1 | 46 | 26 | none |
 | mul4x4 | 8 bagel_fa14_1 | 37 | 16 | 19 sg13g2_and2_1, 4 sg13g2_xor2_1 and 1 sg13g2_nor2_1 |
-| bagel_block | the 16 above, 1 bagel_xor2tf_1 and 1 bagel_mux2pg_1 | 91 | 49 | 24 |
+| bagel_block | the 16 above, 1 bagel_fa28_1, 1 bagel_xor2tf_1 and 1 bagel_mux2pg_1 | 96 | 54 | 24 |
 
-Every BAGEL input is driven by an sg13g2_inv_1 of its own, and every S, CO and X drives exactly one sg13g2_inv_1, which is the limit of one pass stage from the datasheet of bagel_fa14_1. A full adder is self-dual, so the carry passes a single inverter from bit to bit and its polarity alternates. The operands of each bit take one or two inverters to match, and the comment at the top of each module gives the polarity. `tests/test_blocks.py` simulates the three netlists in Icarus Verilog with the cells' Verilog views and the kit's models, mul4x4 over all 256 operand pairs and rca8 over 2000 operand sets of a fixed seed plus the corner cases.
+Every BAGEL input is driven by an sg13g2_inv_1 of its own, and every S, CO and X drives exactly one sg13g2_inv_1, which is the limit of one pass stage from the datasheet of bagel_fa14_1. bagel_fa28_1 restores its outputs and needs neither rule, but it is wired the same way so that one check covers every BAGEL cell. A full adder is self-dual, so the carry passes a single inverter from bit to bit and its polarity alternates. The operands of each bit take one or two inverters to match, and the comment at the top of each module gives the polarity. `tests/test_blocks.py` simulates the three netlists in Icarus Verilog with the cells' Verilog views and the kit's models, mul4x4 over all 256 operand pairs and rca8 over 2000 operand sets of a fixed seed plus the corner cases.
 
 `make block` runs OpenROAD-flow-scripts from `$FLOW_HOME` on the platform ihp-sg13g2, with its work folder in `build/block/`. It then runs `scripts/count_pass_stages.py` and `scripts/check_drivers.py` on the final netlist and leaves `build/block/6_final.odb` and `6_final.gds`, which the sign-off's routed check reads, and a picture of the layout in `build/block/bagel_block.png`. The flow's own LVS target is not used, because the routed check runs the kit's DRC and LVS on the block.
 
@@ -137,16 +149,16 @@ To use the cells in your own ORFS design, copy these settings from `blocks/bagel
 | `ADDITIONAL_TYP_LIBS` and `ADDITIONAL_LIBS` | `views/lib/bagel_typ_1p20V_25C.lib` |
 | `ADDITIONAL_SLOW_LIBS` | `views/lib/bagel_slow_1p08V_125C.lib` |
 | `ADDITIONAL_FAST_LIBS` | `build/views/lib/bagel_fast_1p32V_m40C.lib`, made by `make corners` and not signed off |
-| `DONT_USE_CELLS` | every BAGEL cell with a pass output, so that synthesis never maps logic onto it |
+| `DONT_USE_CELLS` | every BAGEL cell with a pass output (all but bagel_fa28_1), so that synthesis never maps logic onto it |
 | `PRE_FLOORPLAN_TCL` | `blocks/bagel_block/dont_touch.tcl` |
 
 Synthesis keeps the hand-placed instances, but the resizer would buffer a pass output or resize the inverters around a pass cell. `dont_touch.tcl` marks every BAGEL instance, its signal nets and the cells on those nets dont_touch. Note that `global_connect` skips dont_touch instances, so the script connects VDD and VSS before it marks them, and it stops the flow if a marked cell is left without a supply.
 
-With a 5.0 ns clock the flow's final report (`build/block/reports/ihp-sg13g2/bagel_block/base/6_finish.rpt`) gives a worst setup slack of 2.08 ns and a least period of 2.92 ns at the typical corner, for 4035 um^2 of cells at 48% utilization. `/usr/bin/time make block` took 138 s of wall time and 6.04 core-minutes on an 8-core machine, with the cells and the fast Liberty already built. In a clean run of `.ci/run` on commit 8b3d235 the block stage took 161 s and 6.71 core-minutes, and the stages of `make ci` together took 46.3 core-minutes, within the 80 that the design review allows CI. Note that the platform times the block at the typical corner only. At slow_1p08V_m40C the max_capacitance of S (2 fF) lies below the input of sg13g2_inv_1, which `signoff/pending` lists as views/cold_sum_load.
+With a 5.0 ns clock the flow's final report (`build/block/reports/ihp-sg13g2/bagel_block/base/6_finish.rpt`) gives a worst setup slack of 2.06 ns and a least period of 2.94 ns at the typical corner, for 4351 um^2 of cells at 47% utilization. `/usr/bin/time make block` took 133 s of wall time and 5.82 core-minutes on an 8-core machine, with the cells and the fast Liberty already built. In a clean run of `.ci/run` on commit 8b3d235, before bagel_fa28_1 joined the block, the block stage took 161 s and 6.71 core-minutes, and the stages of `make ci` together took 46.3 core-minutes, within the 80 that the design review allows CI. Note that the platform times the block at the typical corner only. At slow_1p08V_m40C the max_capacitance of S (2 fF) lies below the input of sg13g2_inv_1, which `signoff/pending` lists as views/cold_sum_load.
 
 ## Sign-off
 
-`signoff/bagel.toml` names the cells, views, corners and faults, and includes the locked specification `signoff/bagel.limits.toml`. Keep that file equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .` in a working copy. The fault fa14_cut_h (`tests/faults/fa14_cut_h.patch`) cuts node H in the stick file only, and the sign-off must catch it in lvs. The fault fa14_no_feedback (`tests/faults/fa14_no_feedback.patch`) removes MP5 and MN6 from the stick file and the schematic alike, so LVS still matches and the row fa14_1_swing must catch it. The fault mux2pg_swapped_pins (`tests/faults/mux2pg_swapped_pins.patch`) swaps A0 and S of bagel_mux2pg_1 in both files, so logic must catch it.
+`signoff/bagel.toml` names the cells, views, corners and faults, and includes the locked specification `signoff/bagel.limits.toml`. Keep that file equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .` in a working copy. The fault fa14_cut_h (`tests/faults/fa14_cut_h.patch`) cuts node H in the stick file only, and the sign-off must catch it in lvs. The fault fa14_no_feedback (`tests/faults/fa14_no_feedback.patch`) removes MP5 and MN6 from the stick file and the schematic alike, so LVS still matches and the row fa14_1_swing must catch it. The fault mux2pg_swapped_pins (`tests/faults/mux2pg_swapped_pins.patch`) swaps A0 and S of bagel_mux2pg_1 in both files, so logic must catch it. The fault fa28_cut_con (`tests/faults/fa28_cut_con.patch`) drops the Metal2 join of CON in the stick file of bagel_fa28_1, so the NMOS side of the carry network leaves CON, and lvs must catch it.
 
 A second configuration, `signoff/kitref.toml`, tests the characteriser against something that nobody here wrote: it characterises sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_mux2_1 from the kit's netlist and holds the tables to the kit's own Liberty at the typical corner. `make ci` runs both configurations.
 
