@@ -47,7 +47,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - critical
      - Characterising every view at every corner in CI needs more parallel work than a 2-core machine can finish within its 60 minutes.
      - CI is held to 10 minutes of serial work and 80 core-minutes of parallel work. It characterises only the corners that it signs off, one ngspice job serves one cell, corner, pin and table point with every side state and both edges, and the time step is the largest that agrees with a 2 ps run.
-     - The per-stage print of wall time and core-minutes in ``make ci``. Characterising bagel_fa14_1 at the three signed-off corners took 5.1 core-minutes and the kit cells of signoff/kitref.toml 2.8 (README, Views), with the 200 ps largest step that scripts/step_study.py chose against a 2 ps run (doc/characterisation.md). A clean run of ``.ci/run`` with the routed block took 46.3 core-minutes over the stages of ``make ci``, 6.7 of them in the block's flow (README, Blocks).
+     - The per-stage print of wall time and core-minutes in ``make ci``. Characterising bagel_fa14_1 at the three signed-off corners took 5.1 core-minutes and the kit cells of signoff/kitref.toml 2.8 (README, Views), with the 200 ps largest step that scripts/step_study.py chose against a 2 ps run (doc/characterisation.md). A clean run of ``.ci/run`` on 02164a3, with the routed block and bagel_fa28_1, took 68.7 core-minutes over the stages of ``make ci``, 6.0 of them in the block's flow and 22.2 in characterisation (README, Blocks).
    * - 6
      - Planted faults patch files that the sign-off never reads
      - major
