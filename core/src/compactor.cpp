@@ -455,8 +455,6 @@ bool Compactor::contacted(int index, Side side) const {
     if (net == "VDD" || net == "VSS" || strapped(index)) return true;
     for (auto& wire : stick_.wires)
         if (attaches(wire, index, side)) return true;
-    for (auto& rail : stick_.rails)
-        if (rail.terminal.column == index) return true;
     int found = 0;
     for (auto& other : stick_.columns) found += (other.net_p == net) + (other.net_n == net);
     return found > 1;
