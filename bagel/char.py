@@ -85,7 +85,7 @@ def kit_path(*parts):
 
 
 # Loads of the BAGEL cells' tables
-FA14_LOADS_PF = (0.001, 0.003, 0.007, 0.015, 0.03)
+BAGEL_LOADS_PF = (0.001, 0.003, 0.007, 0.015, 0.03)
 
 # Kit cells take the kit's own 7 by 7 index, so that their tables can be compared with the kit's between points
 KIT_INDEX_SLEWS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
@@ -95,19 +95,19 @@ CELLS = {
     "bagel_fa14_1": Cell(
         "bagel_fa14_1", ("A", "B", "CI", "CO", "S", "VDD", "VSS"), ("A", "B", "CI"),
         {"S": "(A^B^CI)", "CO": "((A&B)|(A&CI)|(B&CI))"},
-        "build/extracted/bagel_fa14_1.spice", "build/views/lef/bagel_fa14_1.lef", FA14_LOADS_PF,
+        "build/extracted/bagel_fa14_1.spice", "build/views/lef/bagel_fa14_1.lef", BAGEL_LOADS_PF,
         pass_outputs=("S", "CO"), limits="cells/bagel_fa14_1/chain_limits.tsv"),
     "bagel_fa28_1": Cell(
         "bagel_fa28_1", ("A", "B", "CI", "CO", "S", "VDD", "VSS"), ("A", "B", "CI"),
         {"S": "(A^B^CI)", "CO": "((A&B)|(A&CI)|(B&CI))"},
-        "build/extracted/bagel_fa28_1.spice", "build/views/lef/bagel_fa28_1.lef", FA14_LOADS_PF),
+        "build/extracted/bagel_fa28_1.spice", "build/views/lef/bagel_fa28_1.lef", BAGEL_LOADS_PF),
     "bagel_xor2tf_1": Cell(
         "bagel_xor2tf_1", ("A", "B", "X", "VDD", "VSS"), ("A", "B"), {"X": "(A^B)"},
-        "build/extracted/bagel_xor2tf_1.spice", "build/views/lef/bagel_xor2tf_1.lef", FA14_LOADS_PF,
+        "build/extracted/bagel_xor2tf_1.spice", "build/views/lef/bagel_xor2tf_1.lef", BAGEL_LOADS_PF,
         pass_outputs=("X",)),
     "bagel_mux2pg_1": Cell(
         "bagel_mux2pg_1", ("A0", "A1", "S", "X", "VDD", "VSS"), ("A0", "A1", "S"), {"X": "((!S&A0)|(S&A1))"},
-        "build/extracted/bagel_mux2pg_1.spice", "build/views/lef/bagel_mux2pg_1.lef", FA14_LOADS_PF,
+        "build/extracted/bagel_mux2pg_1.spice", "build/views/lef/bagel_mux2pg_1.lef", BAGEL_LOADS_PF,
         pass_outputs=("X",)),
     "sg13g2_inv_1": Cell(
         "sg13g2_inv_1", ("Y", "A", "VDD", "VSS"), ("A",), {"Y": "!A"},

@@ -43,8 +43,10 @@ WHOLE_FIGURES = {"errors", "required_drive", "chain_stages", "weak_gate_errors"}
 NO_DRIVER = 99
 
 
-# The cells that synthesis maps a full adder to
-REFERENCE_ADDER = {
+# Pins of a full adder, and the cells that synthesis maps one to
+FULL_ADDER = {
+    "inputs": {"A": "addend", "B": "addend", "CI": "carry in"},
+    "outputs": {"S": "sum", "CO": "carry out"},
     "reference": ("sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_a21o_1", "sg13g2_and2_1"),
     "reference_name": "kit reference adder",
     "reference_note": ("The kit reference adder is sg13g2_xor2_1, sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_and2_1, "
@@ -73,10 +75,8 @@ CELLS = {
             "Four pass transistors form the inner node H = A ^ B and its inverse HN from A and B, and S and CO "
             "are driven from H, HN, CI and A through pass devices, so neither output is restored inside the cell. "
             "The feedback pair MP5 and MN6 pulls HN and H back to full rail levels."),
-        inputs={"A": "addend", "B": "addend", "CI": "carry in"},
-        outputs={"S": "sum", "CO": "carry out"},
         pass_inputs=("A", "B", "CI"),
-        **REFERENCE_ADDER,
+        **FULL_ADDER,
         benches=("davis", "power", "driver")),
     "bagel_fa28_1": Sheet(
         description=(
@@ -85,10 +85,8 @@ CELLS = {
             "static sum network forms SN = !S from A, B, CI and CON, and two inverters drive S and CO, so both "
             "outputs are restored inside the cell. The inner nodes of both networks and the two sides of CON "
             "and SN are joined in Metal2 over the rows."),
-        inputs={"A": "addend", "B": "addend", "CI": "carry in"},
-        outputs={"S": "sum", "CO": "carry out"},
         pass_inputs=(),
-        **REFERENCE_ADDER,
+        **FULL_ADDER,
         benches=("davis", "power"),
         restoring=True),
     "bagel_xor2tf_1": Sheet(

@@ -675,7 +675,7 @@ def only_root(roots, kind, source):
     return roots[0]
 
 
-def read_verilog(path, cells, nets, wanted_top):
+def read_modules(path, cells, wanted_top, report=say):
     source = str(path)
     text = read_text(path, "netlist")
     modules = VerilogParser(tokenize_verilog(text, source), source, set(cells)).modules()
@@ -690,8 +690,12 @@ def read_verilog(path, cells, nets, wanted_top):
             raise CheckError(f"netlist {source}: no module {wanted_top}")
     else:
         top = only_root([name for name in modules if name not in used], "module", source)
-    say(f"read netlist {source}, {counted(len(modules), 'module')}, top {shown(top)}")
+    report(f"read netlist {source}, {counted(len(modules), 'module')}, top {shown(top)}")
+    return modules, top
 
+
+def read_verilog(path, cells, nets, wanted_top):
+    modules, top = read_modules(path, cells, wanted_top)
     module = modules[top]
     for port in module.ports:
         direction = module.directions[port]

@@ -6,10 +6,7 @@ import sys
 from pathlib import Path
 
 import check_drivers
-from check_drivers import (
-    BAGEL_PREFIX, SUPPLY_PINS, CheckError, Nets, VerilogParser, counted, flatten_module, only_root, read_text,
-    shown, tokenize_verilog, verilog_key,
-)
+from check_drivers import BAGEL_PREFIX, SUPPLY_PINS, CheckError, Nets, counted, flatten_module
 
 VERILOG_SUFFIXES = {".v", ".vg"}
 DEFAULT_LIMIT = 1
@@ -44,20 +41,7 @@ def read_netlist(path, cells, wanted_top):
     source = str(path)
     if Path(path).suffix.lower() not in VERILOG_SUFFIXES:
         raise CheckError(f"netlist {source}: not a Verilog file (.v, .vg)")
-    text = read_text(path, "netlist")
-    modules = VerilogParser(tokenize_verilog(text, source), source, set(cells)).modules()
-    if not modules:
-        raise CheckError(f"netlist {source}: no modules apart from cell models")
-
-    # Find the top module
-    used = {instance.cell for module in modules.values() for instance in module.instances}
-    if wanted_top:
-        top = verilog_key(wanted_top)
-        if top not in modules:
-            raise CheckError(f"netlist {source}: no module {wanted_top}")
-    else:
-        top = only_root([name for name in modules if name not in used], "module", source)
-    say(f"read netlist {source}, {counted(len(modules), 'module')}, top {shown(top)}")
+    modules, top = check_drivers.read_modules(path, cells, wanted_top, say)
 
     # Drop fill and tap cells, which may connect only supplies
     fillers = {}
