@@ -5,7 +5,8 @@ VENV = build/venv
 VENV_STAMP = $(VENV)/.installed
 BAGEL = $(VENV)/bin/bagel
 GEO = build/core/bagel-geo
-NPROC := $(shell nproc)
+# Inner jobs follow the caller's -j: none runs one job, a bare -j runs one a core
+JOBS = $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),$(if $(filter -j,$(MAKEFLAGS)),$(shell nproc),1))
 SIGNOFF_CONFIG = signoff/bagel.toml
 
 # Cells as bagel_NAME_DRIVE
@@ -13,12 +14,10 @@ CELLS = bagel_fa14_1 bagel_fa28_1 bagel_xor2tf_1 bagel_mux2pg_1
 GDS = $(CELLS:%=build/gds/%.gds)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 
-# Liberty corners: CI signs off three, make corners adds the fast one
-SIGNED_CORNERS = typ_1p20V_25C slow_1p08V_125C slow_1p08V_m40C
-ALL_CORNERS = $(SIGNED_CORNERS) fast_1p32V_m40C
+# Liberty corners of the specification
+CORNERS = typ_1p20V_25C slow_1p08V_125C slow_1p08V_m40C fast_1p32V_m40C
 TYPICAL_LIB = build/views/lib/bagel_typ_1p20V_25C.lib
-SIGNED_LIBS = $(SIGNED_CORNERS:%=build/views/lib/bagel_%.lib)
-ALL_LIBS = $(ALL_CORNERS:%=build/views/lib/bagel_%.lib)
+LIBS = $(CORNERS:%=build/views/lib/bagel_%.lib)
 VERILOG = $(CELLS:%=build/views/verilog/%.v)
 CDL = build/views/cdl/bagel.cdl
 CHAR_SOURCES = bagel/char.py bagel/liberty.py bagel/views.py bagel/boolexpr.py bagel/jobserver.py
@@ -41,11 +40,11 @@ stage = start=$$EPOCHREALTIME; $(2); status=$$?; \
 	  $$times_file; \
 	rm -f $$times_file; exit $$status
 
-.PHONY: lib venv core cells views-typ corners signed kitref views benches datasheets block test signoff ci clean
+.PHONY: lib venv core cells views-typ corners kitref views benches datasheets block test signoff provenance ci clean
 
 lib: core
 	@$(MAKE) --no-print-directory cells
-	@$(MAKE) --no-print-directory -j$(NPROC) views-typ
+	@$(MAKE) --no-print-directory views-typ
 
 views-typ: $(TYPICAL_LIB) $(VERILOG) $(CDL)
 
@@ -60,7 +59,7 @@ $(VENV_STAMP): pyproject.toml
 
 core:
 	cmake -S . -B build/core -DCMAKE_BUILD_TYPE=Release
-	cmake --build build/core -j$(NPROC)
+	+cmake --build build/core
 
 $(GEO):
 	@$(MAKE) --no-print-directory core
@@ -89,9 +88,7 @@ $(VERILOG) &: $(TYPICAL_LIB) bagel/verilog.py bagel/libparse.py
 $(CDL): $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) bagel/views.py $(VENV_STAMP)
 	$(BAGEL) lib --views cdl
 
-corners: $(ALL_LIBS)
-
-signed: $(SIGNED_LIBS)
+corners: $(LIBS)
 
 $(KITREF_LIB): $(CHAR_SOURCES) $(VENV_STAMP)
 	+$(BAGEL) lib --views lib --corner typ --library kitref --cells $(KITREF_CELLS) --out build/kitref \
@@ -104,19 +101,18 @@ BLOCK = bagel_block
 BLOCK_WORK = build/block
 BLOCK_RESULTS = $(BLOCK_WORK)/results/ihp-sg13g2/$(BLOCK)/base
 BLOCK_SOURCES = blocks/rca8/rca8.v blocks/mul4x4/mul4x4.v $(wildcard blocks/$(BLOCK)/*)
-FAST_LIB = build/views/lib/bagel_fast_1p32V_m40C.lib
 KIT_TYP_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BLOCK_LIBERTY = views/lib/bagel_typ_1p20V_25C.lib $(KIT_TYP_LIB)
 
 block: $(BLOCK_WORK)/6_final.odb
 
 # The flow's make runs on its own, so it gets no jobserver or flags from this one
-$(BLOCK_WORK)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(FAST_LIB) $(wildcard views/lef/*.lef views/lib/*.lib) $(VENV_STAMP)
+$(BLOCK_WORK)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(wildcard views/lef/*.lef views/lib/*.lib) $(VENV_STAMP)
 	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME must name the OpenROAD-flow-scripts flow folder" >&2; exit 1; }
 	rm -rf $(BLOCK_WORK)
 	mkdir -p $(BLOCK_WORK)
 	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath blocks/$(BLOCK)/config.mk) \
-	  WORK_HOME=$(abspath $(BLOCK_WORK)) NUM_CORES=$(NPROC) > $(BLOCK_WORK)/flow.log 2>&1 || \
+	  WORK_HOME=$(abspath $(BLOCK_WORK)) NUM_CORES=$(JOBS) > $(BLOCK_WORK)/flow.log 2>&1 || \
 	  { tail -40 $(BLOCK_WORK)/flow.log; echo "the flow failed, see $(BLOCK_WORK)/flow.log" >&2; exit 1; }
 	$(VENV)/bin/python scripts/count_pass_stages.py $(BLOCK_RESULTS)/6_final.v --liberty $(BLOCK_LIBERTY)
 	$(VENV)/bin/python scripts/check_drivers.py $(BLOCK_RESULTS)/6_final.v --drivers cells/bagel_fa14_1/allowed_drivers.tsv \
@@ -127,10 +123,10 @@ $(BLOCK_WORK)/6_final.odb: $(BLOCK_SOURCES) $(GDS) $(FAST_LIB) $(wildcard views/
 	cp $(BLOCK_RESULTS)/6_final.odb $@
 
 # Copy the built views into views/ for a commit
-views: $(SIGNED_LIBS) $(VERILOG) $(CDL) cells
+views: $(LIBS) $(VERILOG) $(CDL) cells
 	mkdir -p views/lef views/lib views/verilog views/cdl
 	cp $(CELLS:%=build/views/lef/%.lef) views/lef/
-	cp $(SIGNED_LIBS) views/lib/
+	cp $(LIBS) views/lib/
 	cp $(VERILOG) views/verilog/
 	cp $(CDL) views/cdl/
 
@@ -155,16 +151,26 @@ test: venv core
 	ctest --test-dir build/core --output-on-failure
 	$(VENV)/bin/python -m pytest -q tests
 
+# Commit and tree state of a sign-off run, which the datasheets name
+provenance:
+	@mkdir -p build/signoff
+	@{ echo "commit $$(git rev-parse HEAD)"; \
+	  if [ -z "$$(git status --porcelain --untracked-files=no)" ]; then echo "tree clean"; else echo "tree modified"; fi; \
+	  echo "command signoff run $(SIGNOFF_CONFIG)"; } > build/signoff/bagel.provenance.new
+	@mv build/signoff/bagel.provenance.new build/signoff/bagel.provenance
+
 signoff: lib
-	@$(MAKE) --no-print-directory -j$(NPROC) signed $(FAST_LIB)
+	@$(MAKE) --no-print-directory corners
 	@$(MAKE) --no-print-directory block
+	@$(MAKE) --no-print-directory provenance
 	signoff run $(SIGNOFF_CONFIG)
 
 ci:
 	@$(call stage,build,$(MAKE) --no-print-directory lib)
 	@$(call stage,test,$(MAKE) --no-print-directory test)
-	@$(call stage,characterise,$(MAKE) --no-print-directory -j$(NPROC) signed kitref $(FAST_LIB))
+	@$(call stage,characterise,$(MAKE) --no-print-directory corners kitref)
 	@$(call stage,block,$(MAKE) --no-print-directory block)
+	@$(MAKE) --no-print-directory provenance
 	@status=0; \
 	  ( $(call stage,signoff,signoff run $(SIGNOFF_CONFIG)) ) || status=$$?; \
 	  ( $(call stage,kitref,signoff run signoff/kitref.toml) ) || status=$$?; \

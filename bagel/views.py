@@ -76,9 +76,21 @@ def check_lef(cells, out):
         liberty.lef_size(path, cell.name)
 
 
-def build_verilog(cells, out):
-    from bagel import verilog
+def check_lib_inputs(cells):
+    for cell in cells:
+        for path, making in ((char.netlist_path(cell), "signoff extract"), (char.lef_path(cell), "make cells")):
+            if not path.is_file():
+                raise CharError(f"{cell.name}: no {path} (run {making})")
+
+
+def check_verilog_source(out):
     lib = Path(out) / "lib" / f"bagel_{TYPICAL}.lib"
     if not lib.is_file():
-        raise CharError(f"no typical Liberty {lib} for the Verilog views")
+        raise CharError(f"no typical Liberty {lib} for the Verilog views (add --views lib --corner typ)")
+    return lib
+
+
+def build_verilog(cells, out):
+    from bagel import verilog
+    lib = check_verilog_source(out)
     return verilog.write_verilog(lib, Path(out) / "verilog", cells=[cell.name for cell in cells])

@@ -5,8 +5,11 @@ import argparse
 import math
 import os
 import random
+import re
+import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -337,54 +340,156 @@ def power_uw(charge, vdd, window):
     return -charge * vdd / window * 1e6
 
 
-# Power study
+# Hand checks
 
 def standalone(deck, corner_name="typ_1p20V_25C"):
+    # The kit's cells come from its schematic netlist here, which gives a slower kit reference than the
+    # sign-off's extracted cells, so use this only where a deck is compared with itself
     corner = char.CORNERS[corner_name]
     lines = deck.splitlines()
     header = char.standalone_header(corner, [char.CELLS["bagel_fa14_1"]])
     return "\n".join([lines[0], *header, *lines[1:]]) + "\n", corner.vdd
 
 
-def power_run(folder, deck):
-    text, vdd = standalone(deck)
+# Power study
+
+STUDY_CORNER = "typ_1p20V_25C"
+SIGNOFF_CONFIG = "signoff/bagel.toml"
+STUDY_JOBS = 2
+HEADER_CARDS = ("*", ".lib ", ".include ", ".option ", ".temp ", ".param ")
+
+
+def instantiated(deck):
+    return sorted({line.split()[-1] for line in deck.splitlines() if line.startswith(("X", "x"))})
+
+
+def extracted_cells(text):
+    # Cells whose first definition, the one that ngspice keeps, follows the extractor's title line
+    extracted, defined, title = set(), set(), None
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith("*"):
+            title = line.strip()
+        elif len(words) > 1 and words[0].lower() == ".subckt":
+            name = words[1].lower()
+            if name not in defined and title == f"* {words[1]}, extracted by Magic":
+                extracted.add(name)
+            defined.add(name)
+    return extracted
+
+
+def signoff_netlists(folder, cells):
+    # Take the header that the sign-off's run.sp holds ahead of its cells, and the cells
+    folder = Path(folder)
+    deck, netlist = folder / "run.sp", folder / "cells.spice"
+    for path in (deck, netlist):
+        if not path.is_file():
+            raise BenchError(f"no sign-off {path.name} in {folder}")
+    lines = deck.read_text().splitlines()
+    if ".include cells.spice" not in lines:
+        raise BenchError(f"{deck}: no '.include cells.spice' after the sign-off's header")
+    header = lines[:lines.index(".include cells.spice")]
+    vdd = None
+    for line in header:
+        if not line.startswith(HEADER_CARDS):
+            raise BenchError(f"{deck}: unexpected line in the sign-off's header: {line.strip()!r}")
+        if line.startswith(".param vdd="):
+            try:
+                vdd = float(line.split("=", 1)[1])
+            except ValueError:
+                raise BenchError(f"{deck}: garbled supply {line.strip()!r}") from None
+    if vdd is None or not any(line.startswith(".lib ") for line in header):
+        raise BenchError(f"{deck}: the sign-off's header lacks {'.param vdd' if vdd is None else 'model libraries'}")
+
+    # Refuse a cell that is not extracted
+    text = netlist.read_text()
+    plain = [cell for cell in cells if cell.lower() not in extracted_cells(text)]
+    if plain:
+        raise BenchError(f"{netlist} holds no extracted {', '.join(plain)}")
+    return header, text, vdd
+
+
+def signoff_run(cell, build):
+    # Run the sign-off's power bench once, for the netlists and start-up file that it simulates with
+    out = Path(build).resolve() / "signoff"
+    bench = f"power_{cell.removeprefix('bagel_')}"
+    command = ["signoff", "sim", SIGNOFF_CONFIG, bench, "--corner", STUDY_CORNER, "-j", "1", "--out", str(out)]
+    print(f"power study: {' '.join(command)}", flush=True)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    log = out.parent / "signoff.log"
+    try:
+        with open(log, "w") as stream:
+            result = subprocess.run(command, cwd=HERE.parent, stdout=stream, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise BenchError("signoff is not on PATH") from None
+
+    # Accept exit 1, a failed or missed row, because its netlists are still written
+    if result.returncode not in (0, 1):
+        raise BenchError(f"signoff sim exited {result.returncode}, see {log}")
+    if result.returncode:
+        print(f"power study: signoff sim exited 1 (a row failed), see {log}", flush=True)
+    return out / "spec" / bench / STUDY_CORNER, out / "spice" / ".spiceinit"
+
+
+def power_run(folder, deck, init):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    (folder / ".spiceinit").write_text(char.spiceinit().read_text())
-    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=open(folder / "run.log", "w"),
-                            stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"}), vdd
+    lines = deck.splitlines()
+    (folder / "run.sp").write_text("\n".join([lines[0], ".include ../signoff.spice", *lines[1:]]) + "\n")
+    shutil.copy(init, folder / ".spiceinit")
+    print(f"power study: running {folder.name}", flush=True)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env={**os.environ, "PDK": "ihp-sg13g2"})
+    text = (folder / "run.log").read_text(errors="replace")
+    check_log(text, result.returncode, folder / "run.sp")
+    return text
 
 
-def power_study(cell, states, steps, build):
-    # Compare the power options at each largest step with the delay options, over a shorter pattern
-    runs = {"reference": power_run(build / "reference", power_deck(cell, 20, states, DECK_OPTIONS))}
-    for step in steps:
-        runs[step] = power_run(build / f"step{step:g}", power_deck(cell, step, states))
-    figures = {}
-    for name, (process, vdd) in runs.items():
-        code = process.wait()
-        folder = build / ("reference" if name == "reference" else f"step{name:g}")
-        text = (folder / "run.log").read_text(errors="replace")
-        check_log(text, code, folder / "run.sp")
-        charges, window = power_figures(text, cell)
-        figures[name] = {key: power_uw(value, vdd, window) for key, value in charges.items()}
-    tag = tag_of(cell)
-
+def step_agreement(reference, figures, tag):
+    # Worst supply gap and power_ratio gap of each step, and the largest step within the agreement on both
     def ratio(values):
         return (values[f"q_{tag}_cell"] + values[f"q_{tag}_in"]) / (values["q_ref_cell"] + values["q_ref_in"])
 
-    print(f"| largest step (ps) | worst supply gap (%) | power_ratio | gap (%) |")
-    print(f"|---|---|---|---|")
-    reference = figures.pop("reference")
-    print(f"| 20, delay options | reference | {ratio(reference):.4f} | |")
-    largest = None
-    for step, values in figures.items():
-        worst = max(abs(values[key] / reference[key] - 1) * 100 for key in values)
+    rows, largest = [], None
+    for step in sorted(figures):
+        values = figures[step]
+        worst = max(abs(values[key] / reference[key] - 1) * 100 for key in reference)
         gap = abs(ratio(values) / ratio(reference) - 1) * 100
-        print(f"| {step:g} | {worst:.2f} | {ratio(values):.4f} | {gap:.2f} |", flush=True)
+        rows.append((step, worst, ratio(values), gap))
         if worst <= POWER_AGREEMENT_PCT and gap <= POWER_AGREEMENT_PCT:
             largest = step
-    print(f"power study: largest agreeing step {largest:g} ps" if largest else "power study: no step agrees")
+    return ratio(reference), rows, largest
+
+
+def power_study(cell, states, steps, build, jobs=STUDY_JOBS):
+    # Compare the power options at each largest step with the delay options, over a shorter pattern
+    build = Path(build).resolve()
+    folder, init = signoff_run(cell, build)
+    decks = {"reference": power_deck(cell, 20, states, DECK_OPTIONS)}
+    decks |= {step: power_deck(cell, step, states) for step in steps}
+    header, cells, vdd = signoff_netlists(folder, instantiated(decks["reference"]))
+    if not init.is_file():
+        raise BenchError(f"no sign-off start-up file {init}")
+    (build / "signoff.spice").write_text("\n".join(header + ["", cells]))
+
+    # Run two decks at a time
+    names = {name: "reference" if name == "reference" else f"step{name:g}" for name in decks}
+    with ThreadPoolExecutor(jobs) as pool:
+        logs = dict(zip(decks, pool.map(lambda name: power_run(build / names[name], decks[name], init), decks)))
+    figures = {}
+    for name, text in logs.items():
+        charges, window = power_figures(text, cell)
+        figures[name] = {key: power_uw(value, vdd, window) for key, value in charges.items()}
+
+    # Print the step table
+    reference = figures.pop("reference")
+    reference_ratio, rows, largest = step_agreement(reference, figures, tag_of(cell))
+    print("| largest step (ps) | worst supply gap (%) | power_ratio | gap (%) |")
+    print("|---|---|---|---|")
+    print(f"| 20, delay options | reference | {reference_ratio:.4f} | |")
+    for step, worst, ratio, gap in rows:
+        print(f"| {step:g} | {worst:.2f} | {ratio:.4f} | {gap:.2f} |")
+    print(f"power study: largest agreeing step {largest:g} ps" if largest else "power study: no step agrees", flush=True)
     return largest
 
 

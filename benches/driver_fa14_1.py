@@ -167,16 +167,17 @@ def main():
     sequence = adders.survey_sequence()
 
     # Weak gates, inverter drivers and chains in one run
-    chains = {length: [f"c{length}x{stage}" for stage in range(1, length + 1)] for length in range(1, LONGEST_CHAIN + 1)}
+    chain_tags = {length: [f"c{length}x{stage}" for stage in range(1, length + 1)]
+                  for length in range(1, LONGEST_CHAIN + 1)}
     body = single("wn", "nor4") + single("wd", "nand4")
-    for length in chains:
+    for length in chain_tags:
         body += chain(length)
-    nodes = [f"{tag}_{node}" for tag in ["wn", "wd"] + sum(chains.values(), []) for node in ("s", "co")]
+    nodes = [f"{tag}_{node}" for tag in ["wn", "wd"] + sum(chain_tags.values(), []) for node in ("s", "co")]
     columns = simulate("driver", body, nodes)
 
     weak = sum(outputs_judged(columns, [tag], sequence, vdd)[0] for tag in ("wn", "wd"))
     passing = {}
-    for length, stages in chains.items():
+    for length, stages in chain_tags.items():
         errors, swing = outputs_judged(columns, stages, sequence, vdd)
         passing[length] = errors == 0 and swing <= SWING_LIMIT_PCT
         print(f"driver: chain of {length}: {errors} errors, worst level {swing:.3g}% short of its rail", flush=True)

@@ -97,6 +97,36 @@ Severity is critical where the plan could not work as written, major where a sta
      - The block restores chains with bagel_fa14_2, but a check that admits only kit cells fails it.
      - The datasheet lists the restoring BAGEL outputs as drivers, each with the run that admits it.
      - Partly covered. The allowed drivers are a list (cells/bagel_fa14_1/allowed_drivers.tsv) with the run that admits each, which the datasheet states and scripts/check_drivers.py reads, so a restoring BAGEL output joins it as a line with its own run. bagel_fa14_2 does not exist yet.
+   * - 14
+     - Width rows compared two different measures
+     - minor
+     - bagel_xor2tf_1 is 8 sites like sg13g2_xor2_1, yet missed its width row at 4.32 um against 3.84, because the sign-off's width is the bounding box with the NWell overhang of 0.24 um on each side. A goal that read width_um found no figure.
+     - The width limits are on the bounding box (xor2 and xnor2 4.32 um, mux2 5.28 um, bagel_fa14_1 5.76 um for 11 sites), and the goals read area_um2, which lvs records on the cell boundary.
+     - The sign-off run of this issue (``signoff run signoff/bagel.toml`` on the synced specification): the goal fa14_1_narrower_sites reads 7 against at least 1, xor2tf_1_width is met at 4.32 um and mux2pg_1_width at 4.32 um, and the stretch row fa14_1_width is missed at 6.24 um for 12 sites (``signoff/pending``).
+   * - 15
+     - The library block can never be clean while it must hold bagel_fa14_1
+     - critical
+     - At slow_1p08V_m40C the max_capacitance of S is 2 fF, while sg13g2_inv_1 draws 2.70 fF before its wire and every BAGEL input 3.41 fF or more, so bagel_block, which must use every row cell, breaks a limit whatever it restores S with.
+     - Limit breaks are counted apart for rca8 and mul4x4 on bagel_fa14_2 (blocks_limit_violations) and for the rest of bagel_block (library_block_limit_violations), and the study of bagel_fa14_2's output stage also gives bagel_fa14_1 a receiver or a resize.
+     - Not yet covered. The receiver study belongs to the bagel_fa14_2 issue and both limit rows to the blocks issue. Until then both rows and views/cold_sum_load stand in ``signoff/pending``.
+   * - 16
+     - The budgets rested on the wrong machine's figures
+     - major
+     - The fast corner was admitted on 18.5 core-minutes measured on a faster machine, while the same commit took 54.6 on the developers' machine, and ten cells at four corners need about 43 core-minutes of characterisation.
+     - Budgets are kept in the figures of the machine that CI runs on, every issue gives its stage figures, and a clean run past 80 core-minutes stands in ``signoff/pending``.
+     - The stage lines that ``make ci`` prints (wall time and core-minutes of build, test, characterise, block, signoff and kitref) in each clean run. The README's Blocks section gives the figures of the last clean run with its commit.
+   * - 17
+     - Chain timing of bagel_fa14_2 never drove A or B
+     - major
+     - In rca8 on bagel_fa14_2 the operand registers drive A and B, and a driver into A with B = CI = 0 was the worst case of the fa14 core's chain search, yet a row over CO-into-CI chains alone would pass a layout whose register-into-A stage is 10% optimistic.
+     - The row fa14_2_chain_timing covers one stage behind each listed driver into A, B and CI, chains with CO on the next CI, and S on A or B of the next cell.
+     - Not yet covered. The row fa14_2_chain_timing is in the specification and stands in ``signoff/pending`` until bagel_fa14_2 and its driver_fa14_2 bench are built.
+   * - 18
+     - The block power ratio compared activity of different delay models
+     - major
+     - The BAGEL Verilog views carry delays from A to S, so S of the upper bits of rca8 glitches, while every path of the kit's Verilog models has zero delay, and OpenSTA would charge glitch power to the BAGEL block alone.
+     - Both blocks are simulated with the delays of an SDF that OpenSTA writes from each flow's SPEF, and the ngspice check of power runs on the adder logic of rca8 and of rca8_kit.
+     - Not yet covered. The row rca8_power_ratio stands in ``signoff/pending`` until the block_compare bench and its power check are built.
 
 Second review
 -------------

@@ -59,7 +59,7 @@ def limits_of(rows):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Find the allowed drivers and max_capacitance of bagel_fa14_1.")
-    parser.add_argument("--corners", default="typ_1p20V_25C,slow_1p08V_125C,slow_1p08V_m40C")
+    parser.add_argument("--corners", default="typ_1p20V_25C,slow_1p08V_125C,slow_1p08V_m40C,fast_1p32V_m40C")
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "chain_search")
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)

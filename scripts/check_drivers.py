@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Driver check for BAGEL inputs
+# Driver and load check for BAGEL cells
 
 import argparse
 import re
@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bagel.libparse import LibertyError, read_liberty  # noqa: E402
 
 BAGEL_PREFIX = "bagel_"
+RECEIVERS = ["sg13g2_inv_1"]
 SUPPLY_PINS = {"VDD", "VSS"}
 DIRECTIONS = {"input", "output", "inout", "internal"}
 LIST_HEADER = ["cell", "pin", "admitted by"]
@@ -120,6 +121,18 @@ def read_cells(paths, report=say):
     return cells
 
 
+def pass_cells(cells):
+    # Take a BAGEL cell marked dont_use and dont_touch as a pass cell.
+    # Kit cells carry the same flags for other reasons (fill, decap, antenna, sg13g2_sdfbbp_1).
+    passing = set()
+    for cell in cells.values():
+        kinds = {cell.directions[pin] for pin in cell.signal_pins()}
+        marked = {"dont_use", "dont_touch"} <= cell.flags
+        if cell.name.startswith(BAGEL_PREFIX) and marked and {"input", "output"} <= kinds:
+            passing.add(cell.name)
+    return passing
+
+
 def checked_cell(cells, name, where):
     cell = cells.get(name)
     if cell is None:
@@ -180,6 +193,20 @@ def is_allowed(allowed, cell, pin):
     return (cell, pin) in allowed or (cell, "*") in allowed
 
 
+# Allowed receivers of pass outputs
+
+def read_receivers(names, cells, passing):
+    for name in names:
+        cell = cells.get(name)
+        if cell is None:
+            raise CheckError(f"receiver {name} is in no Liberty file given")
+        if name in passing:
+            raise CheckError(f"receiver {name} is a pass cell ({cell.source}), which cannot restore a pass output")
+        if "input" not in cell.directions.values():
+            raise CheckError(f"receiver {name} has no inputs ({cell.source})")
+    return list(dict.fromkeys(names))
+
+
 # Flat connectivity
 
 class Nets:
@@ -224,20 +251,29 @@ class Nets:
         self.pins.append((node, instance, cell, pin))
 
 
-def check(nets, cells, allowed):
-    drivers, notes, labels = {}, {}, {}
-    for node, instance, cell, pin in nets.pins:
-        if cells[cell].drives(pin):
-            drivers.setdefault(nets.find(node), []).append((instance, pin, cell))
-    for node, texts in nets.notes.items():
-        notes.setdefault(nets.find(node), []).extend(texts)
-
+def net_labels(nets):
     # Name each net after its label nearest the top
+    labels = {}
     for node, label in nets.labels.items():
         root = nets.find(node)
         depth = len(node[0])
         if root not in labels or depth < labels[root][0]:
             labels[root] = (depth, label)
+    return {root: label for root, (_, label) in labels.items()}
+
+
+def net_notes(nets):
+    notes = {}
+    for node, texts in nets.notes.items():
+        notes.setdefault(nets.find(node), []).extend(texts)
+    return notes
+
+
+def check(nets, cells, allowed):
+    drivers, notes, labels = {}, net_notes(nets), net_labels(nets)
+    for node, instance, cell, pin in nets.pins:
+        if cells[cell].drives(pin):
+            drivers.setdefault(nets.find(node), []).append((instance, pin, cell))
 
     reports, total = [], 0
     for node, instance, cell, pin in nets.pins:
@@ -247,7 +283,7 @@ def check(nets, cells, allowed):
         root = nets.find(node)
         found = drivers.get(root, [])
         if not found:
-            details = ([f"net {labels[root][1]}"] if root in labels else []) + notes.get(root, [])
+            details = ([f"net {labels[root]}"] if root in labels else []) + notes.get(root, [])
             reports.append(f"{instance}/{pin} has no driving cell ({', '.join(details)})")
         elif len(found) > 1:
             names = ", ".join(f"{name}/{output} ({driver})" for name, output, driver in found)
@@ -255,6 +291,41 @@ def check(nets, cells, allowed):
         elif not is_allowed(allowed, found[0][2], found[0][1]):
             name, output, driver = found[0]
             reports.append(f"{instance}/{pin} is driven by {name}/{output} ({driver}), which is not an allowed driver")
+    return total, reports
+
+
+def check_loads(nets, cells, passing, receivers):
+    pins, notes, labels = {}, net_notes(nets), net_labels(nets)
+    for node, instance, cell, pin in nets.pins:
+        pins.setdefault(nets.find(node), []).append((instance, cell, pin))
+    wanted = " or ".join(receivers)
+
+    reports, total = [], 0
+    for node, instance, cell, pin in nets.pins:
+        if cell not in passing or not cells[cell].drives(pin):
+            continue
+        total += 1
+        root = nets.find(node)
+
+        # List every other pin, port, source and tie on the net
+        found, accepted = [], []
+        for other, other_cell, other_pin in pins[root]:
+            if (other, other_pin) == (instance, pin):
+                continue
+            direction = cells[other_cell].directions[other_pin]
+            text = f"{other}/{other_pin} ({other_cell})"
+            found.append(f"output {text}" if direction == "output" else text)
+            accepted.append(direction == "input" and other_cell in receivers)
+        found += [text for text in notes.get(root, []) if text != "unconnected"]
+        if len(found) == 1 and accepted == [True]:
+            continue
+
+        place = f" on net {labels[root]}" if root in labels else ""
+        if found:
+            what = ", ".join(found)
+        else:
+            what = "nothing (unconnected)" if "unconnected" in notes.get(root, []) else "nothing"
+        reports.append(f"{instance}/{pin} ({cell}){place} must load exactly one input of {wanted}, found {what}")
     return total, reports
 
 
@@ -699,9 +770,8 @@ def read_verilog(path, cells, nets, wanted_top):
     module = modules[top]
     for port in module.ports:
         direction = module.directions[port]
-        if direction != "output":
-            for bit in port_bits(module, port):
-                nets.note(nets.node((), bit, shown(bit)), f"top-level {direction}")
+        for bit in port_bits(module, port):
+            nets.note(nets.node((), bit, shown(bit)), f"top-level {direction}")
 
     counts = {"cells": 0}
     flatten_module(module, (), modules, cells, nets, [top], counts)
@@ -988,12 +1058,15 @@ def read_spice_deck(path, cells, library, nets, wanted_top):
 # Command line
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check that every BAGEL input is driven by an allowed cell.")
+    parser = argparse.ArgumentParser(description="Check that every BAGEL input is driven by an allowed cell "
+                                                 "and that every pass output loads exactly one allowed receiver.")
     parser.add_argument("netlist", type=Path, help="structural Verilog (.v) or SPICE deck (.sp, .spice)")
     parser.add_argument("--drivers", type=Path, required=True, metavar="LIST", help="TSV of allowed drivers")
     parser.add_argument("--liberty", type=Path, nargs="+", action="extend", default=[], metavar="LIB")
     parser.add_argument("--spice", type=Path, nargs="+", action="extend", default=[], metavar="SPICE",
                         help="files whose .subckt lines give the port order of cells")
+    parser.add_argument("--receivers", nargs="+", action="extend", metavar="CELL",
+                        help=f"cells whose input may restore a pass output (default {' '.join(RECEIVERS)})")
     parser.add_argument("--top", help="top module or subcircuit when the netlist has several")
     args = parser.parse_args(argv)
 
@@ -1009,6 +1082,9 @@ def main(argv=None):
         # Read the views and the list
         cells = read_cells(args.liberty)
         allowed = read_allowed(args.drivers, cells)
+        passing = pass_cells(cells)
+        receivers = read_receivers(args.receivers or RECEIVERS, cells, passing)
+        say(f"pass cells: {', '.join(sorted(passing)) or 'none'}, receivers: {', '.join(receivers)}")
         library = read_spice_files(args.spice)
 
         # Flatten the netlist
@@ -1025,15 +1101,27 @@ def main(argv=None):
         print(f"check_drivers: error: {error}", file=sys.stderr, flush=True)
         return 2
 
-    # Check every BAGEL input
+    # Check the load of every pass output
+    outputs, load_reports = check_loads(nets, cells, passing, receivers)
+    for report in load_reports:
+        print(report, flush=True)
+    wanted = " or ".join(receivers)
+    if load_reports:
+        say(f"{len(load_reports)} of {counted(outputs, 'pass output')} do not load exactly one input of {wanted}")
+    elif outputs:
+        say(f"{counted(outputs, 'pass output')}, each loading exactly one input of {wanted}")
+    else:
+        say("no pass outputs, so no load to check")
+
+    # Check every BAGEL input last, so its summary ends the output
     total, reports = check(nets, cells, allowed)
     for report in reports:
         print(report, flush=True)
     if reports:
         say(f"{len(reports)} of {total} BAGEL inputs are not driven by an allowed driver")
-        return 1
-    say(f"{total} BAGEL inputs, every driver allowed")
-    return 0
+    else:
+        say(f"{total} BAGEL inputs, every driver allowed")
+    return 1 if reports or load_reports else 0
 
 
 if __name__ == "__main__":

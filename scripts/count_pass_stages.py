@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 import check_drivers
-from check_drivers import BAGEL_PREFIX, SUPPLY_PINS, CheckError, Nets, counted, flatten_module
+from check_drivers import SUPPLY_PINS, CheckError, Nets, counted, flatten_module, net_labels, pass_cells
 
 VERILOG_SUFFIXES = {".v", ".vg"}
 DEFAULT_LIMIT = 1
@@ -20,15 +20,7 @@ def say(text):
 
 def read_cells(paths):
     cells = check_drivers.read_cells(paths, say)
-
-    # Take a BAGEL cell marked dont_use and dont_touch as a pass cell.
-    # Kit cells carry the same flags for other reasons (fill, decap, antenna, sg13g2_sdfbbp_1).
-    passing = set()
-    for cell in cells.values():
-        kinds = {cell.directions[pin] for pin in cell.signal_pins()}
-        if cell.name.startswith(BAGEL_PREFIX) and {"dont_use", "dont_touch"} <= cell.flags and {"input", "output"} <= kinds:
-            passing.add(cell.name)
-    return cells, passing
+    return cells, pass_cells(cells)
 
 
 # Netlist
@@ -71,16 +63,6 @@ def placed_fillers(name, modules, fillers):
 
 
 # Pass graph
-
-def net_labels(nets):
-    labels = {}
-    for node, label in nets.labels.items():
-        root = nets.find(node)
-        depth = len(node[0])
-        if root not in labels or depth < labels[root][0]:
-            labels[root] = (depth, label)
-    return {root: label for root, (_, label) in labels.items()}
-
 
 def pass_graph(nets, cells, passing):
     kinds, outputs, inputs = {}, {}, {}

@@ -122,3 +122,149 @@ def test_transition_walk_covers_every_ordered_pair_once():
         print(f"{inputs} inputs: {len(walk)} states")
         assert walk[0] == walk[-1] == 0
         assert sorted(pairs) == sorted((a, b) for a in range(count) for b in range(count) if a != b)
+
+
+# Power study netlists from the sign-off
+
+CASES = Path(__file__).resolve().parent / "cases"
+POWER_CELLS = ["bagel_fa14_1", "sg13g2_a21o_1", "sg13g2_and2_1", "sg13g2_inv_1", "sg13g2_xor2_1"]
+
+
+def signoff_folder(tmp_path, run=None, cells=None):
+    folder = tmp_path / "typ_1p20V_25C"
+    folder.mkdir()
+    (folder / "run.sp").write_text(run if run is not None else (CASES / "power_signoff_run.sp").read_text())
+    (folder / "cells.spice").write_text(cells if cells is not None else (CASES / "power_signoff_cells.spice").read_text())
+    return folder
+
+
+def test_power_deck_instantiates_the_adder_and_the_kit_reference():
+    assert adders.instantiated(adders.power_deck("bagel_fa14_1", 2000, 4)) == POWER_CELLS
+
+
+def test_signoff_netlists_read_header_cells_and_supply(tmp_path):
+    header, cells, vdd = adders.signoff_netlists(signoff_folder(tmp_path), POWER_CELLS)
+    print(f"header of {len(header)} lines, supply {vdd} V")
+    assert header[1] == ".lib cornerMOSlv.lib mos_tt" and header[-1] == ".param vdd=1.2"
+    assert vdd == 1.2
+    assert "extracted by Magic" in cells
+
+
+@pytest.mark.parametrize("missing", ["run.sp", "cells.spice"])
+def test_missing_signoff_file_fails(tmp_path, missing):
+    folder = signoff_folder(tmp_path)
+    (folder / missing).unlink()
+    with pytest.raises(adders.BenchError, match=f"no sign-off {missing}"):
+        adders.signoff_netlists(folder, POWER_CELLS)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".include cells.spice\n", "", "no '.include cells.spice'"),
+    (".temp 25\n", ".temp 25\nR1 a 0 1k\n", "unexpected line"),
+    (".param vdd=1.2\n", ".param vdd=high\n", "garbled supply"),
+    (".param vdd=1.2\n", "", "lacks .param vdd"),
+    (".lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n", "", "lacks model libraries"),
+])
+def test_garbled_signoff_header_fails(tmp_path, old, new, message):
+    run = (CASES / "power_signoff_run.sp").read_text()
+    assert old in run
+    with pytest.raises(adders.BenchError, match=message):
+        adders.signoff_netlists(signoff_folder(tmp_path, run=run.replace(old, new)), POWER_CELLS)
+
+
+def test_schematic_kit_cell_fails(tmp_path):
+    cells = (CASES / "power_signoff_cells.spice").read_text().replace(
+        "* sg13g2_xor2_1, extracted by Magic", "* Cell name: sg13g2_xor2_1")
+    with pytest.raises(adders.BenchError, match="no extracted sg13g2_xor2_1"):
+        adders.signoff_netlists(signoff_folder(tmp_path, cells=cells), POWER_CELLS)
+
+
+def test_missing_bagel_cell_fails(tmp_path):
+    cells = (CASES / "power_signoff_cells.spice").read_text().replace(".subckt bagel_fa14_1", ".subckt bagel_fa14_2")
+    with pytest.raises(adders.BenchError, match="no extracted bagel_fa14_1"):
+        adders.signoff_netlists(signoff_folder(tmp_path, cells=cells), POWER_CELLS)
+
+
+def test_first_definition_decides_extracted_or_schematic():
+    # ngspice keeps the first of two definitions, so a schematic ahead of the extraction is what runs
+    extracted = "* sg13g2_inv_1, extracted by Magic\n.subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n"
+    schematic = "* Cell name: sg13g2_inv_1\n.subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n"
+    assert adders.extracted_cells(extracted + schematic) == {"sg13g2_inv_1"}
+    assert adders.extracted_cells(schematic + extracted) == set()
+
+
+def fake_signoff(tmp_path, monkeypatch, code):
+    # A signoff that writes nothing, alone on PATH, so ngspice cannot run either
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "signoff"
+    script.write_text(f"#!/bin/sh\nexit {code}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", str(folder))
+
+
+def test_power_study_without_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(adders.BenchError, match="signoff is not on PATH"):
+        adders.power_study("bagel_fa14_1", 4, [2000], tmp_path / "study")
+    assert not (tmp_path / "study" / "reference").exists()
+
+
+def test_power_study_without_signoff_netlists_fails(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, 0)
+    with pytest.raises(adders.BenchError, match="no sign-off run.sp"):
+        adders.power_study("bagel_fa14_1", 4, [2000], tmp_path / "study")
+    assert not (tmp_path / "study" / "reference").exists()
+
+
+def test_broken_signoff_run_fails(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, 2)
+    with pytest.raises(adders.BenchError, match="signoff sim exited 2"):
+        adders.power_study("bagel_fa14_1", 4, [2000], tmp_path / "study")
+
+
+# Agreement of the study's steps
+
+def charges(**scales):
+    values = {"q_fa141_cell": 1.0, "q_fa141_in": 4.0, "q_fa141_out": 8.0, "q_ref_cell": 6.0, "q_ref_in": 4.0, "q_ref_out": 8.0}
+    return {name: value * scales.get(name.removeprefix("q_"), 1.0) for name, value in values.items()}
+
+
+def test_supply_gap_past_the_agreement_is_refused():
+    reference = charges()
+    # 2.01% on one supply moves power_ratio by 0.4%, so only the supply gap refuses the step
+    for order in ([500, 2000], [2000, 500]):
+        figures = {step: charges(fa141_cell=1.0199 if step == 500 else 1.0201) for step in order}
+        _, rows, largest = adders.step_agreement(reference, figures, "fa141")
+        print(f"steps in order {order}: {rows}")
+        assert [row[0] for row in rows] == [500, 2000]
+        assert largest == 500
+
+
+def test_ratio_gap_past_the_agreement_is_refused():
+    reference = charges()
+    # Every supply within 1.01%, but the adder's up and the reference's down, so power_ratio moves twice as far
+    for order in ([500, 2000], [2000, 500]):
+        figures = {}
+        for step in order:
+            up, down = (1.0099, 0.9901) if step == 500 else (1.0101, 0.9899)
+            figures[step] = charges(fa141_cell=up, fa141_in=up, ref_cell=down, ref_in=down)
+        _, rows, largest = adders.step_agreement(reference, figures, "fa141")
+        print(f"steps in order {order}: {rows}")
+        assert rows[0][3] < 2 < rows[1][3]
+        assert largest == 500
+
+
+def test_largest_agreeing_step_is_chosen_in_either_order():
+    reference = charges()
+    for order in ([200, 2000], [2000, 200]):
+        figures = {step: charges(fa141_cell=1.01 if step == 200 else 1.001) for step in order}
+        assert adders.step_agreement(reference, figures, "fa141")[2] == 2000
+
+
+def test_worst_supply_gap_is_the_greatest_in_either_place():
+    reference = charges()
+    for cell_scale, ref_scale in ((1.03, 1.001), (1.001, 1.03)):
+        _, rows, largest = adders.step_agreement(reference, {1000: charges(fa141_cell=cell_scale, ref_cell=ref_scale)}, "fa141")
+        assert rows[0][1] == pytest.approx(3.0)
+        assert largest is None

@@ -8,18 +8,87 @@
 namespace bagel {
 
 namespace {
-std::string option(const std::map<std::string, std::string>& options, const std::string& key, const std::string& fallback) {
-    auto found = options.find(key);
-    return found == options.end() ? fallback : found->second;
+struct Kind {
+    std::string name;
+    std::vector<std::string> required;
+    std::vector<std::string> optional;
+};
+
+const std::vector<Kind> kinds = {
+    {"tgate", {"--wn", "--wp"}, {"--l"}},
+    {"mosstack", {"--wn", "--wp", "--fingers"}, {"--l"}},
+    {"xpair", {"--wn", "--wp"}, {"--l"}},
+    {"tap", {"--sites"}, {}},
+};
+
+const Kind& kind_named(const std::string& name) {
+    for (auto& kind : kinds)
+        if (kind.name == name) return kind;
+    throw Error("unknown primitive '" + name + "' (tgate, mosstack, xpair, tap)");
+}
+
+std::string listed(const std::vector<std::string>& words) {
+    std::string text;
+    for (size_t i = 0; i < words.size(); ++i) text += (i ? i + 1 == words.size() ? " and " : ", " : "") + words[i];
+    return text;
+}
+
+int count(const std::string& where, const std::string& key, const std::string& text, int least, int most) {
+    std::string allowed = " (a whole number from " + std::to_string(least) + " to " + std::to_string(most) + ")";
+    if (text.empty() || text.size() > 3 || text.find_first_not_of("0123456789") != std::string::npos)
+        throw Error(where + ": bad value for " + key + ": '" + text + "'" + allowed);
+    int value = std::stoi(text);
+    if (value < least || value > most) throw Error(where + ": " + key + " " + text + " is out of range" + allowed);
+    return value;
 }
 }  // namespace
 
-Stick primitive_stick(const std::string& kind, const std::map<std::string, std::string>& options) {
-    std::string wn = option(options, "--wn", "0.5"), wp = option(options, "--wp", "0.8"), l = option(options, "--l", "0.13");
-    std::string sizes = " wn=" + wn + " wp=" + wp + " l=" + l;
-    std::ostringstream text;
+std::vector<std::string> primitive_options(const std::string& kind) {
+    const Kind& found = kind_named(kind);
+    std::vector<std::string> options = found.required;
+    options.insert(options.end(), found.optional.begin(), found.optional.end());
+    return options;
+}
 
-    if (kind == "tgate") {
+Stick primitive_stick(const std::string& kind_name, const std::map<std::string, std::string>& given, std::string* command) {
+    const Kind& kind = kind_named(kind_name);
+    std::string where = "prim " + kind.name;
+    std::vector<std::string> allowed = primitive_options(kind.name);
+
+    // check the options against the primitive's own
+    for (auto& [key, value] : given) {
+        bool known = false;
+        for (auto& option : allowed) known = known || option == key;
+        if (!known)
+            throw Error(where + ": option " + key + " does not apply (" + kind.name + " takes " + listed(allowed) +
+                        " besides --out, --lef, --shapes and --root)");
+    }
+    for (auto& key : kind.required)
+        if (!given.count(key)) throw Error(where + ": " + key + " is required (" + kind.name + " needs " + listed(kind.required) + ")");
+
+    // read every value before any is used, defaulting --l to the least gate length
+    std::map<std::string, std::string> options = given;
+    for (auto& key : kind.optional)
+        if (key == "--l" && !options.count(key)) options[key] = "0.13";
+    for (auto& key : {"--wn", "--wp", "--l"}) {
+        if (!options.count(key)) continue;
+        try {
+            parse_micrometres(key, options.at(key));
+        } catch (const Error& error) {
+            throw Error(where + ": " + error.what());
+        }
+    }
+    int fingers = options.count("--fingers") ? count(where, "--fingers", options.at("--fingers"), 1, 16) : 0;
+    int sites = options.count("--sites") ? count(where, "--sites", options.at("--sites"), 2, 64) : 0;
+    if (command) {
+        *command = "bagel-geo " + where;
+        for (auto& key : allowed) *command += " " + key + " " + options.at(key);
+    }
+
+    std::string sizes;
+    if (options.count("--wn")) sizes = " wn=" + options.at("--wn") + " wp=" + options.at("--wp") + " l=" + options.at("--l");
+    std::ostringstream text;
+    if (kind.name == "tgate") {
         // both gates contacted outside the rows, so nothing crosses the straps
         text << "cell bagel_tgate\n"
              << "diff a net=A\ngate g p=GN n=G" << sizes << "\ndiff z net=Z\n"
@@ -27,24 +96,35 @@ Stick primitive_stick(const std::string& kind, const std::map<std::string, std::
              << "wire top GN m1 g.p span=a..z\nwire bottom G m1 g.n span=a..z\n"
              << "wire channel A m1 a span=a..g pin\nwire channel Z m1 z span=g..z pin\n"
              << "pin A input\npin Z output\n";
-    } else if (kind == "mosstack") {
-        int fingers = std::stoi(option(options, "--fingers", "2"));
-        if (fingers < 1 || fingers > 16) throw Error("mosstack: --fingers must be 1 to 16");
+    } else if (kind.name == "mosstack") {
+        // fingers alternate supply and output diffusions, so every odd one is Y
         text << "cell bagel_mosstack\n";
-        for (int i = 0; i < fingers; ++i) {
+        auto diff = [&](int i) {
             text << "diff d" << i << " p=" << (i % 2 ? "Y" : "VDD") << " n=" << (i % 2 ? "Y" : "VSS") << "\n";
+        };
+        for (int i = 0; i < fingers; ++i) {
+            diff(i);
             text << "gate g" << i << " net=A" << sizes << "\n";
         }
-        text << "diff d" << fingers << " p=" << (fingers % 2 ? "Y" : "VDD") << " n=" << (fingers % 2 ? "Y" : "VSS") << "\n";
+        diff(fingers);
         for (int i = 0; i <= fingers; i += 2) text << "rail d" << i << ".p\nrail d" << i << ".n\n";
         for (int i = 1; i <= fingers; i += 2) text << "strap d" << i << "\n";
-        // gates joined in poly under the output straps
-        text << "wire channel A poly";
-        for (int i = 0; i < fingers; ++i) text << " g" << i;
-        text << "\nwire channel A m1 g0 span=d0..g0 pin\npin A input\n";
-        text << "wire channel Y m1 d1 span=d1..d" << (fingers > 1 ? 2 : 1) << " pin\n";
-        text << "pin Y output\n";
-    } else if (kind == "xpair") {
+
+        // join the gates in poly under the output straps
+        if (fingers > 1) {
+            text << "wire channel A poly";
+            for (int i = 0; i < fingers; ++i) text << " g" << i;
+            text << "\n";
+        }
+        text << "wire channel A m1 g0 span=d0..g0 pin\npin A input\n";
+
+        // join the outputs, giving a lone one a span long enough for its pin
+        text << "wire channel Y m1";
+        for (int i = 1; i <= fingers; i += 2) text << " d" << i;
+        if (fingers == 1) text << " span=g0..d1";
+        if (fingers == 2) text << " span=d1..d2";
+        text << " pin\npin Y output\n";
+    } else if (kind.name == "xpair") {
         // cross-coupled pass pair: H = A ^ B on the PMOS side, HN on the NMOS side
         text << "cell bagel_xpair\n"
              << "diff d0 net=B\ngate g1 net=A" << sizes << "\ndiff d2 p=H n=HN\ngate g3 net=B" << sizes << "\ndiff d4 net=A\n"
@@ -52,15 +132,11 @@ Stick primitive_stick(const std::string& kind, const std::map<std::string, std::
              << "wire top H m1 d2.p span=g1..g3\nwire bottom HN m1 d2.n span=g1..g3\n"
              << "wire channel A m1 g1 d4 pin\nwire channel B m1 d0 g3 pin\n"
              << "pin A input\npin B input\n";
-    } else if (kind == "tap") {
-        // one site leaves the tap's pSD strip under the pSD.k area when it stands alone
-        int sites = std::stoi(option(options, "--sites", "2"));
-        if (sites < 2 || sites > 64) throw Error("tap: --sites must be 2 to 64");
-        text << "cell bagel_tap\nsites " << sites << "\n";
     } else {
-        throw Error("unknown primitive '" + kind + "' (tgate, mosstack, xpair, tap)");
+        // one site leaves the tap's pSD strip under the pSD.k area when it stands alone
+        text << "cell bagel_tap\nsites " << sites << "\n";
     }
-    return parse_stick_text(text.str(), "prim " + kind);
+    return parse_stick_text(text.str(), where);
 }
 
 }  // namespace bagel

@@ -1,7 +1,7 @@
 // Stick diagram reader
 #include "bagel/stick.hpp"
 
-#include <cmath>
+#include <algorithm>
 #include <fstream>
 #include <map>
 #include <set>
@@ -10,6 +10,27 @@
 #include "bagel/tech.hpp"
 
 namespace bagel {
+
+Coord parse_micrometres(const std::string& key, const std::string& text) {
+    const std::string allowed = " (a positive length in um below 1000, such as 0.5)";
+    size_t point = text.find('.');
+    std::string whole = text.substr(0, point);
+    std::string fraction = point == std::string::npos ? "" : text.substr(point + 1);
+    auto digits = [](const std::string& part) { return part.find_first_not_of("0123456789") == std::string::npos; };
+    if (!digits(whole) || !digits(fraction) || whole.size() + fraction.size() == 0)
+        throw Error("bad value for " + key + ": '" + text + "'" + allowed);
+
+    // sum in whole nanometres, so no rounding can put a value on the grid
+    whole.erase(0, std::min(whole.find_first_not_of('0'), whole.size()));
+    if (whole.size() > 3) throw Error("bad value for " + key + ": '" + text + "'" + allowed);
+    Coord nm = whole.empty() ? 0 : std::stoll(whole) * 1000;
+    std::string thousandths = (fraction + "000").substr(0, 3);
+    nm += std::stoll(thousandths);
+    bool finer = fraction.size() > 3 && fraction.find_first_not_of('0', 3) != std::string::npos;
+    if (nm == 0 && !finer) throw Error("bad value for " + key + ": '" + text + "'" + allowed);
+    if (finer || nm % 5) throw Error(key + " is off the 5 nm grid: " + text);
+    return nm;
+}
 
 int Stick::column_index(const std::string& name) const {
     for (size_t i = 0; i < columns.size(); ++i)
@@ -28,12 +49,11 @@ struct Reader {
     }
 
     Coord micrometres(const std::string& key, const std::string& text) const {
-        char* end = nullptr;
-        double value = std::strtod(text.c_str(), &end);
-        if (text.empty() || *end != '\0' || value <= 0) fail("bad value for " + key + ": '" + text + "'");
-        Coord nm = static_cast<Coord>(std::llround(value * 1000.0));
-        if (std::fabs(value * 1000.0 - nm) > 1e-6 || nm % 5) fail(key + " is off the 5 nm grid: " + text);
-        return nm;
+        try {
+            return parse_micrometres(key, text);
+        } catch (const Error& error) {
+            fail(error.what());
+        }
     }
 };
 

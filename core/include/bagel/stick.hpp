@@ -60,6 +60,9 @@ struct Stick {
     int column_index(const std::string& name) const;
 };
 
+// Plain decimal micrometres to nanometres, positive, below 1000 um and on the 5 nm grid
+Coord parse_micrometres(const std::string& key, const std::string& text);
+
 Stick parse_stick_file(const std::string& path);
 Stick parse_stick_text(const std::string& text, const std::string& path);
 

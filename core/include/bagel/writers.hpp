@@ -8,7 +8,8 @@
 namespace bagel {
 
 void write_gds(const CellLayout& cell, const std::string& path);
-void write_lef(const CellLayout& cell, const std::string& path);
+// command names what made the cell, for the LEF's first line
+void write_lef(const CellLayout& cell, const std::string& path, const std::string& command);
 void write_shapes(const CellLayout& cell, const std::string& path);
 
 }  // namespace bagel

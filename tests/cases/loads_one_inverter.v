@@ -1,0 +1,19 @@
+// Written by hand for tests/test_check_drivers.py, with S and CO each restored by one sg13g2_inv_1
+module loads_one_inverter (a, b, ci, s_n, co_n);
+  input a, b, ci;
+  output s_n, co_n;
+
+  wire a_n, b_n, ci_n, s, co;
+
+  // Drivers
+  sg13g2_inv_1 u_drive_a (.A(a), .Y(a_n));
+  sg13g2_inv_1 u_drive_b (.A(b), .Y(b_n));
+  sg13g2_inv_1 u_drive_ci (.A(ci), .Y(ci_n));
+
+  // Adder
+  bagel_fa14_1 u_add (.A(a_n), .B(b_n), .CI(ci_n), .S(s), .CO(co));
+
+  // Loads
+  sg13g2_inv_1 u_load_s (.A(s), .Y(s_n));
+  sg13g2_inv_1 u_load_co (.A(co), .Y(co_n));
+endmodule

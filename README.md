@@ -6,10 +6,13 @@ BAGEL (Bit-Adder Generator for Efficient Layout) is a library of arithmetic stan
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, CMake with gcc, OpenROAD-flow-scripts in `$FLOW_HOME`, Icarus Verilog, and the sign-off command `signoff` on your PATH. The sign-off is the project's judge of a cell: only a run whose last line reads `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` has failed only on items that stand in `signoff/pending`.
 
-    make        # geometry core, every cell's GDS and LEF, extraction, typical Liberty, Verilog and CDL
-    make ci     # build, unit tests, Liberty at the signed-off corners, the block, both sign-offs, then the open items
+    make -j8                  # geometry core, every cell's GDS and LEF, extraction, typical Liberty, Verilog and CDL
+    . build/venv/bin/activate # puts bagel on your PATH
+    make -j8 ci               # build, unit tests, Liberty at every corner, the block, both sign-offs, then the open items
 
-`.ci/run` installs what CI uses, makes `build/venv` from `$PYTHON_EXE` and runs `make ci`. It prints the wall time and core-minutes of each stage.
+Every inner step takes its width from your `-j`: the ngspice jobs of the characteriser, the compiler jobs of the geometry core and the `NUM_CORES` of the place-and-route flow. Without `-j` they run one at a time. `make` makes `build/venv` from `$PYTHON_EXE` and installs the package `bagel` into it, and the command `bagel` is on your PATH once you have sourced `build/venv/bin/activate` (or call it as `build/venv/bin/bagel`). The geometry core itself is `build/core/bagel-geo`.
+
+`.ci/run` installs what CI uses, makes `build/venv` from `$PYTHON_EXE` and runs `make -j$(nproc) ci`. It prints the wall time and core-minutes of each stage.
 
 ## Commands
 
@@ -17,21 +20,20 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTH
 |---|---|
 | `make` | builds `build/core/bagel-geo`, each cell's `build/gds/CELL.gds`, `build/views/lef/CELL.lef` and `build/shapes/CELL.tsv`, the extracted netlist `build/extracted/CELL.spice`, the typical Liberty, the Verilog views and the library CDL under `build/views/` |
 | `make test` | the core's ctest tests and the pytest tests |
-| `make -j8 signed` | Liberty at the three corners of the specification |
-| `make -j8 corners` | the same and fast_1p32V_m40C, which is not signed off yet |
+| `make -j8 corners` | Liberty at the four corners of the specification |
 | `make -j8 kitref` | Liberty of three kit cells from the kit's netlist, for `signoff/kitref.toml` |
 | `make views` | copies the built LEF, signed-off Liberty, Verilog and CDL into `views/` for a commit |
 | `make benches` | writes the bench decks `benches/davis_CELL.sp` and `benches/power_CELL.sp` of both adders and `benches/swing_CELL.sp` |
 | `make datasheets` | after `make signoff`, the layout picture under `build/datasheets/` and `doc/datasheets/CELL.md` |
 | `build/venv/bin/python scripts/chain_search.py` | finds the allowed drivers and the max_capacitance of bagel_fa14_1 and writes them under `cells/bagel_fa14_1/` |
-| `build/venv/bin/python scripts/check_drivers.py NETLIST --drivers LIST --liberty LIB... [--spice SPICE...]` | names every BAGEL input in a Verilog or SPICE netlist whose driver is not on the allowed list |
+| `build/venv/bin/python scripts/check_drivers.py NETLIST --drivers LIST --liberty LIB... [--spice SPICE...] [--receivers CELL...]` | names every BAGEL input in a Verilog or SPICE netlist whose driver is not on the allowed list, and every pass output that does not load exactly one input of a receiver cell (sg13g2_inv_1 unless `--receivers` names others) |
 | `build/venv/bin/python scripts/count_pass_stages.py NETLIST --liberty LIB... [--max-stages N]` | counts the pass cells in a row on every path of a Verilog netlist and names each path longer than N (default 1) and each cycle |
 | `make block` | the library block through OpenROAD-flow-scripts into `build/block/`, then the pass-stage and driver checks on its final netlist |
-| `make signoff` | the signed-off corners and the block, then `signoff run signoff/bagel.toml` |
+| `make -j8 signoff` | Liberty at every corner and the block, then `signoff run signoff/bagel.toml`, recording the commit in `build/signoff/bagel.provenance` |
 | `bagel lib --views lib --corner typ [--cells LIST]` | one corner's Liberty through ngspice (`--views v,cdl` for the other views) |
-| `bagel cell fa14 --drive 1 --out build/gds/bagel_fa14_1.gds` | one cell's GDS and LEF, through bagel-geo |
-| `bagel prim tgate --wn 0.5 --wp 0.8 --out build/tg.gds` | a primitive: tgate, mosstack (`--fingers N`), xpair (the cross-coupled pass pair) or tap (`--sites N`) |
-| `bagel-geo cell STICK --out GDS --lef LEF --shapes TSV` | the geometry core itself |
+| `bagel cell fa14 --drive 1 --out build/gds/bagel_fa14_1.gds` | one cell's GDS and, without `--lef`, its LEF beside the GDS, through bagel-geo |
+| `bagel prim tgate --wn 0.5 --wp 0.8 --out build/tg.gds` | a primitive: tgate, mosstack (`--fingers N`, 1 to 16), xpair (the cross-coupled pass pair), each with `--wn` and `--wp` and a gate length `--l` of 0.13 um unless you give one, or tap (`--sites N`, 2 to 64) |
+| `build/core/bagel-geo cell STICK --out GDS --lef LEF --shapes TSV` | the geometry core itself |
 | `$PYTHON_EXE scripts/measure_template.py --check` | measures the kit's row again and compares it with `core/template/sg13g2_row.tsv` |
 | `$PYTHON_EXE scripts/pin_access.py --lef LEF --cell CELL [--on-track] [--orient MY]` | places the cell at seven consecutive sites in OpenROAD and looks for an access point, or one on a Metal2 track, on every pin |
 
@@ -39,7 +41,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTH
 
 | cell | function | transistors | width | status |
 |---|---|---|---|---|
-| bagel_fa14_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 14 | 12 sites (5.76 um) | drawn; DRC, LVS, extraction, LEF, abutment and originality pass; Liberty and Verilog pass logic, liberty and arcs at the three corners; the davis, power, driver and chain timing rows are met; datasheet `doc/datasheets/bagel_fa14_1.md` |
+| bagel_fa14_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 14 | 12 sites (5.76 um) | drawn; DRC, LVS, extraction, LEF, abutment and originality pass; Liberty and Verilog pass logic, liberty and arcs at the four corners; the davis, power, driver and chain timing rows are met; datasheet `doc/datasheets/bagel_fa14_1.md` |
 | bagel_fa28_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 28 | 19 sites (9.12 um) | drawn; every layout check, logic, liberty and arcs pass at the three corners; the davis and power rows are met; datasheet `doc/datasheets/bagel_fa28_1.md` |
 | bagel_xor2tf_1 | X = A ^ B | 6 | 8 sites (3.84 um) | drawn; every layout check, logic, liberty and arcs pass at the three corners; the swing rows are met; datasheet `doc/datasheets/bagel_xor2tf_1.md` |
 | bagel_mux2pg_1 | X = S ? A1 : A0 | 6 | 8 sites (3.84 um) | the same; datasheet `doc/datasheets/bagel_mux2pg_1.md` |
@@ -53,24 +55,24 @@ The width was measured by `signoff run signoff/bagel.toml --only drc,lvs,pex,lef
 | bagel_xor2tf_1 | 8 | sg13g2_xor2_1 | 8 |
 | bagel_mux2pg_1 | 8 | sg13g2_mux2_1 | 10 |
 
-bagel_fa28_1 is the in-house reference: a static mirror adder with inverters on S and CO, sized 0.35/0.30 um with 0.13 um gates. It restores its own outputs, so its Liberty leaves it free for synthesis. The three adders compare as follows, the delays from `signoff run signoff/bagel.toml` (benches davis_fa14_1 and davis_fa28_1, worst delay over the survey sequence) and the power from the same run (benches power_fa14_1 and power_fa28_1, cell and input drivers over 1000 random states at typ_1p20V_25C only, as the specification gives power there). Each bench runs its cell beside the kit reference adder, and both give the same reference figures.
+bagel_fa28_1 is the in-house reference: a static mirror adder with inverters on S and CO, sized 0.35/0.30 um with 0.13 um gates. It restores its own outputs, so its Liberty leaves it free for synthesis. The three adders compare as follows, the delays from `signoff run signoff/bagel.toml` of commit FASTCOMMIT (benches davis_fa14_1 and davis_fa28_1, worst delay over the survey sequence) and the power from the same run (benches power_fa14_1 and power_fa28_1, cell and input drivers over 1000 random states at typ_1p20V_25C only, as the specification gives power there). Each bench runs its cell beside the kit reference adder, and both give the same reference figures.
 
-| adder | sites | worst delay typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | slow_1p08V_m40C (ps) | power with input drivers (uW) |
-|---|---|---|---|---|---|
-| bagel_fa14_1 | 12 | 963 | 1713 | 6527 | 0.783 |
-| bagel_fa28_1 | 19 | 454 | 740 | 759 | 0.884 |
-| kit reference adder | 28 | 345 | 546 | 553 | 1.65 |
+| adder | sites | worst delay typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | slow_1p08V_m40C (ps) | fast_1p32V_m40C (ps) | power with input drivers (uW) |
+|---|---|---|---|---|---|---|
+| bagel_fa14_1 | 12 | 963 | 1713 | 6527 | 476 | 0.783 |
+| bagel_fa28_1 | 19 | 454 | 740 | 759 | 291 | 0.884 |
+| kit reference adder | 28 | 345 | 546 | 553 | 226 | 1.65 |
 
 bagel_xor2tf_1 and bagel_mux2pg_1 drive X through pass devices, as bagel_fa14_1 drives S and CO, and carry `dont_touch` and `dont_use`. Their max_capacitance is still the last load of their tables, because the chain search has not been run for them (`signoff/pending`). The other cells of the plan are not built yet. Each one stands in `signoff/pending` with its reason.
 
 ## Views
 
-The committed views in `views/` are copies of what `make` and `make signed` build under `build/views/`, and the sign-off's rebuilt check holds them equal. Each file says in its first lines which command made it.
+The committed views in `views/` are copies of what `make` and `make corners` build under `build/views/`, and the sign-off's rebuilt check holds them equal. Each file says in its first lines which command made it.
 
 | view | file |
 |---|---|
 | LEF | `views/lef/CELL.lef` |
-| Liberty | `views/lib/bagel_CORNER.lib` for typ_1p20V_25C, slow_1p08V_125C and slow_1p08V_m40C |
+| Liberty | `views/lib/bagel_CORNER.lib` for typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and fast_1p32V_m40C |
 | Verilog | `views/verilog/CELL.v`, a functional model with a specify block from the typical Liberty |
 | CDL | `views/cdl/bagel.cdl`, the hand-written schematics |
 
@@ -120,7 +122,7 @@ The proof benches run inside the sign-off on the extracted netlists, with every 
 | chain_fa14_1 | two cells with S into A, or into B, of the next cell | fa14_1_chain_into_ab |
 | swing_xor2tf_1, swing_mux2pg_1 | every input state and transition of bagel_xor2tf_1 and bagel_mux2pg_1 | xor2tf_1_errors, xor2tf_1_swing, mux2pg_1_errors, mux2pg_1_swing |
 
-The decks `benches/davis_CELL.sp`, `benches/power_CELL.sp` and `benches/swing_CELL.sp` are written by `make benches` (`benches/adders.py`), and a test holds them equal to what the generator writes. The driver bench is a script that the sign-off runs once a corner. Timed one at a time with `/usr/bin/time signoff sim signoff/bagel.toml BENCH` on an 8-core machine, the davis, power and driver benches took 1.69, 3.25 and 6.14 core-minutes over their corners, 11.1 in all, and the chain bench took 2.87. Inside the driver bench, the chain timing deck took 7 to 9 s a corner in a full `signoff run signoff/bagel.toml` (the times of its files in the run folders), about 0.4 core-minutes at the three corners against the 10 that it may take. Every binding row is met. The delay ratio of bagel_fa14_1, a stretch row, is 2.79 at typ_1p20V_25C, 3.14 at slow_1p08V_125C and 11.80 at slow_1p08V_m40C against a goal of 2. bagel_fa28_1 meets both of its stretch rows, with a delay ratio of 1.32, 1.36 and 1.37 at the three corners and a power ratio of 0.537.
+The decks `benches/davis_CELL.sp`, `benches/power_CELL.sp` and `benches/swing_CELL.sp` are written by `make benches` (`benches/adders.py`), and a test holds them equal to what the generator writes. The driver bench is a script that the sign-off runs once a corner. Timed one at a time with `/usr/bin/time signoff sim signoff/bagel.toml BENCH` on an 8-core machine, the davis, power and driver benches took 1.69, 3.25 and 6.14 core-minutes over their corners, 11.1 in all, and the chain bench took 2.87. Inside the driver bench, the chain timing deck took 7 to 9 s a corner in a full `signoff run signoff/bagel.toml` (the times of its files in the run folders), about 0.4 core-minutes at the three corners against the 10 that it may take. Every binding row is met at the four corners. The delay ratio of bagel_fa14_1, a stretch row, is 2.79 at typ_1p20V_25C, 3.14 at slow_1p08V_125C, 11.80 at slow_1p08V_m40C and 2.11 at fast_1p32V_m40C against a goal of 2. bagel_fa28_1 meets both of its stretch rows, with a delay ratio of 1.32, 1.36, 1.37 and 1.29 at the four corners and a power ratio of 0.537.
 
 The survey's input sequence and its printed Sum and cout lists are copied from "Survey and Evaluation of Low-Power Full-Adder Cells", Section 3, by `scripts/survey_lists.py` into `tests/fixtures/survey_lists.json`. The benches check the outputs against the Boolean equations (`bagel/survey.py`, written out in `tests/cases/davis_expected.tsv`), and `doc/survey_lists.md` lists where the printed lists differ from them.
 
@@ -148,7 +150,7 @@ To use the cells in your own ORFS design, copy these settings from `blocks/bagel
 | `ADDITIONAL_GDS` | `build/gds/CELL.gds`, made by `make` |
 | `ADDITIONAL_TYP_LIBS` and `ADDITIONAL_LIBS` | `views/lib/bagel_typ_1p20V_25C.lib` |
 | `ADDITIONAL_SLOW_LIBS` | `views/lib/bagel_slow_1p08V_125C.lib` |
-| `ADDITIONAL_FAST_LIBS` | `build/views/lib/bagel_fast_1p32V_m40C.lib`, made by `make corners` and not signed off |
+| `ADDITIONAL_FAST_LIBS` | `views/lib/bagel_fast_1p32V_m40C.lib` |
 | `DONT_USE_CELLS` | every BAGEL cell with a pass output (all but bagel_fa28_1), so that synthesis never maps logic onto it |
 | `PRE_FLOORPLAN_TCL` | `blocks/bagel_block/dont_touch.tcl` |
 

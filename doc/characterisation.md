@@ -4,7 +4,7 @@ The timing and power views of BAGEL are made by `bagel.char`, which runs ngspice
 
     make build/views/lib/bagel_typ_1p20V_25C.lib      # or: bagel lib --views lib --corner typ
 
-and every corner of the specification with `make -j signed`. `make corners` also builds fast_1p32V_m40C, which is not signed off yet.
+and the four corners of the specification with `make -j8 corners`.
 
 ## Jobs and runs
 
@@ -50,7 +50,7 @@ Each transient integrates the current of the VDD source and of every input sourc
 
 Pin capacitance is the charge that the switching pin delivers over its swing, with every output at the least load (1 fF, the load of the sign-off's own capacitance runs in `build/signoff/bagel/models/`) and at the fastest slew. `rise_capacitance` and `fall_capacitance` are the largest charge over the side states, and `capacitance` the larger of the two, because a driver timed with less charge than the side state really draws is optimistic, and the chain timing bounds only that side. `rise_capacitance_range` and `fall_capacitance_range` give the spread over side states. The charge of a pass input includes the load that it passes through, so the capacitance of A, B and CI grows with the load on S and CO.
 
-The `max_capacitance` of a pass output is the largest load at which one stage behind every allowed driver stays within 5% of its Liberty sum. `scripts/chain_search.py` finds it and the allowed drivers and writes `cells/bagel_fa14_1/chain_limits.tsv` and `allowed_drivers.tsv`, which the Liberty writer reads (`doc/benches.md`, Chain timing). A corner that the search did not run, such as fast_1p32V_m40C, takes the least limit of the others. Kit cells keep the last load of their table.
+The `max_capacitance` of a pass output is the largest load at which one stage behind every allowed driver stays within 5% of its Liberty sum. `scripts/chain_search.py` finds it and the allowed drivers and writes `cells/bagel_fa14_1/chain_limits.tsv` and `allowed_drivers.tsv`, which the Liberty writer reads (`doc/benches.md`, Chain timing). The search runs at the four corners. A corner missing from that file takes the least limit of the others, and kit cells keep the last load of their table.
 
 Leakage is the power that every source delivers at the DC state, for each input state.
 
@@ -64,7 +64,7 @@ Units and thresholds are the kit's (ns, pF, pW, 50/20/80%), so BAGEL and kit cel
 
 ## Runs
 
-With the committed views, `signoff run signoff/bagel.toml` passed logic (13 items), liberty (28) and arcs (769) at the three corners, and rebuilt found every committed view equal to the one just built. The arcs check compares delays and slews with fresh ngspice runs within 5% or 2 ps, and capacitance, leakage and energy within a factor of 1.35.
+With the committed views of the four cells, `signoff run signoff/bagel.toml` passed logic (49 items), liberty (100) and arcs (2829) at the four corners (the run of this tree before the commit that added fast_1p32V_m40C to the specification), and rebuilt found every committed Liberty equal to the one just built. The arcs check compares delays and slews with fresh ngspice runs within 5% or 2 ps, and capacitance, leakage and energy within a factor of 1.35.
 
 `signoff run signoff/kitref.toml` ended SIGNOFF PASS. The median error of the kit cells' delays and slews against the kit's own tables (the figure kit_median_error_typ_1p20V_25C_plain_pct) was 1.52%, against the 25% that the sign-off allows for a plain netlist.
 
