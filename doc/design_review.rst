@@ -102,7 +102,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - minor
      - bagel_xor2tf_1 is 8 sites like sg13g2_xor2_1, yet missed its width row at 4.32 um against 3.84, because the sign-off's width is the bounding box with the NWell overhang of 0.24 um on each side. A goal that read width_um found no figure.
      - The width limits are on the bounding box (xor2 and xnor2 4.32 um, mux2 5.28 um, bagel_fa14_1 5.76 um for 11 sites), and the goals read area_um2, which lvs records on the cell boundary.
-     - The sign-off run of this issue (``signoff run signoff/bagel.toml`` on the synced specification): the goal fa14_1_narrower_sites reads 7 against at least 1, xor2tf_1_width is met at 4.32 um and mux2pg_1_width at 4.32 um, and the stretch row fa14_1_width is missed at 6.24 um for 12 sites (``signoff/pending``).
+     - ``signoff run signoff/bagel.toml`` of commit c3ec48d, the first on the synced specification: the goal fa14_1_narrower_sites reads 7 against at least 1, xor2tf_1_width is met at 4.32 um and mux2pg_1_width at 4.32 um, and the stretch row fa14_1_width is missed at 6.24 um for 12 sites (``signoff/pending``).
    * - 15
      - The library block can never be clean while it must hold bagel_fa14_1
      - critical

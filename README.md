@@ -55,7 +55,7 @@ The width was measured by `signoff run signoff/bagel.toml --only drc,lvs,pex,lef
 | bagel_xor2tf_1 | 8 | sg13g2_xor2_1 | 8 |
 | bagel_mux2pg_1 | 8 | sg13g2_mux2_1 | 10 |
 
-bagel_fa28_1 is the in-house reference: a static mirror adder with inverters on S and CO, sized 0.35/0.30 um with 0.13 um gates. It restores its own outputs, so its Liberty leaves it free for synthesis. The three adders compare as follows, the delays from `signoff run signoff/bagel.toml` of commit FASTCOMMIT (benches davis_fa14_1 and davis_fa28_1, worst delay over the survey sequence) and the power from the same run (benches power_fa14_1 and power_fa28_1, cell and input drivers over 1000 random states at typ_1p20V_25C only, as the specification gives power there). Each bench runs its cell beside the kit reference adder, and both give the same reference figures.
+bagel_fa28_1 is the in-house reference: a static mirror adder with inverters on S and CO, sized 0.35/0.30 um with 0.13 um gates. It restores its own outputs, so its Liberty leaves it free for synthesis. The three adders compare as follows, the delays from `signoff run signoff/bagel.toml` of commit c3ec48d (benches davis_fa14_1 and davis_fa28_1, worst delay over the survey sequence) and the power from the same run (benches power_fa14_1 and power_fa28_1, cell and input drivers over 1000 random states at typ_1p20V_25C only, as the specification gives power there). Each bench runs its cell beside the kit reference adder, and both give the same reference figures.
 
 | adder | sites | worst delay typ_1p20V_25C (ps) | slow_1p08V_125C (ps) | slow_1p08V_m40C (ps) | fast_1p32V_m40C (ps) | power with input drivers (uW) |
 |---|---|---|---|---|---|---|

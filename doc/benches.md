@@ -26,7 +26,7 @@ The davis and driver decks use the options of the characteriser (KLU, Gear, relt
 
 which first runs the sign-off's own power bench (`signoff sim signoff/bagel.toml power_fa14_1 --corner typ_1p20V_25C`) and takes the header, the cells and the ngspice start-up file of that run, so that its decks simulate the kit's cells and bagel_fa14_1 as the sign-off extracts them. It then runs the first 100 states of the pattern with the delay options at a 20 ps step and with the power options at each candidate step, two decks at a time, at the typical corner. The study stops with an error when the sign-off's run leaves no header or cells, or when a cell in them is not extracted, and it never falls back to the kit's schematic netlist. It takes about 5 minutes.
 
-The figures below come from that command on the tree of commit FASTCOMMIT.
+The figures below come from that command on the tree of commit c3ec48d.
 
 | largest step (ps) | worst supply gap (%) | power_ratio | gap (%) |
 |---|---|---|---|
@@ -40,7 +40,7 @@ A step agrees when every supply's average power and power_ratio lie within 2% of
 
 ## Results
 
-The figures below come from `signoff run signoff/bagel.toml` on the committed views and extracted netlists, in the run of commit FASTCOMMIT, the first with fast_1p32V_m40C in the specification.
+The figures below come from `signoff run signoff/bagel.toml` on the committed views and extracted netlists, in the run of commit c3ec48d, the first with fast_1p32V_m40C in the specification.
 
 | bench | corner | figures |
 |---|---|---|
@@ -56,11 +56,11 @@ The figures below come from `signoff run signoff/bagel.toml` on the committed vi
 
 Every binding row of bagel_fa14_1 that these benches feed is met. The stretch row fa14_1_delay_ratio is missed at every corner, most of all when cold, where the feedback pair pulls H and HN to their rails slowly. The fault fa14_no_feedback, which removes MP5 and MN6 from the stick file and the schematic, was caught by the row fa14_1_swing with a swing loss of 35% to 65% over the three corners of the first run. At fast_1p32V_m40C, where the feedback pair's contention is hardest, the cell made no error and its worst delay was 2.11 times the kit reference's.
 
-The sign-off simulates the kit's cells as it extracts them from the kit's layout, just as it does the BAGEL cells. A run with the kit's schematic netlist in their place gives a kit reference about 8% slower. The schematic gives every transistor a whole source and drain of its own, where the layout shares diffusions between neighbours, and that is the likely cause. On the tree of commit FASTCOMMIT, `signoff sim signoff/bagel.toml davis_fa14_1 --corner typ_1p20V_25C` gave a reference_delay_max_ps of 345.1 ps. The same deck run in ngspice with the typical models, build/extracted/bagel_fa14_1.spice and the kit's schematic netlist gave 371.8 ps, and 990.2 ps for bagel_fa14_1, whose drivers and loads are kit inverters too. If you rerun a deck by hand, include what the sign-off includes. `signoff sim signoff/bagel.toml BENCH --corner CORNER` leaves run.sp (the sign-off's models, `.include cells.spice` and the deck) and cells.spice in spec/BENCH/CORNER under the output folder that it prints, and `ngspice -b run.sp` in that folder, with SPICE_USERINIT_DIR set to the spice folder of the same output, gave 345.1 ps again. Note that the driver bench is an exception, because $SIGNOFF_NETLIST holds bagel_fa14_1 alone and its decks take the kit's cells from the kit's schematic netlist.
+The sign-off simulates the kit's cells as it extracts them from the kit's layout, just as it does the BAGEL cells. A run with the kit's schematic netlist in their place gives a kit reference about 8% slower. The schematic gives every transistor a whole source and drain of its own, where the layout shares diffusions between neighbours, and that is the likely cause. On the tree of commit c3ec48d, `signoff sim signoff/bagel.toml davis_fa14_1 --corner typ_1p20V_25C` gave a reference_delay_max_ps of 345.1 ps. The same deck run in ngspice with the typical models, build/extracted/bagel_fa14_1.spice and the kit's schematic netlist gave 371.8 ps, and 990.2 ps for bagel_fa14_1, whose drivers and loads are kit inverters too. If you rerun a deck by hand, include what the sign-off includes. `signoff sim signoff/bagel.toml BENCH --corner CORNER` leaves run.sp (the sign-off's models, `.include cells.spice` and the deck) and cells.spice in spec/BENCH/CORNER under the output folder that it prints, and `ngspice -b run.sp` in that folder, with SPICE_USERINIT_DIR set to the spice folder of the same output, gave 345.1 ps again. Note that the driver bench is an exception, because $SIGNOFF_NETLIST holds bagel_fa14_1 alone and its decks take the kit's cells from the kit's schematic netlist.
 
 ## Swing benches of the other cells
 
-bagel_xor2tf_1 and bagel_mux2pg_1 are run through every input state and every ordered transition between states (13 and 57 states, written by `python benches/adders.py swing CELL`), with the same drivers and loads. The figures are errors, swing_loss_pct and, for information, delay_max_ps. In `signoff run signoff/bagel.toml` of commit FASTCOMMIT both cells made no error at the four corners, with a swing loss below 0.0003%, and a worst delay of 208, 336, 333 and 138 ps (bagel_xor2tf_1) and 186, 298, 304 and 123 ps (bagel_mux2pg_1) at typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and fast_1p32V_m40C. The fault mux2pg_swapped_pins, which swaps A0 and S in the stick file and the schematic alike, was caught by logic.
+bagel_xor2tf_1 and bagel_mux2pg_1 are run through every input state and every ordered transition between states (13 and 57 states, written by `python benches/adders.py swing CELL`), with the same drivers and loads. The figures are errors, swing_loss_pct and, for information, delay_max_ps. In `signoff run signoff/bagel.toml` of commit c3ec48d both cells made no error at the four corners, with a swing loss below 0.0003%, and a worst delay of 208, 336, 333 and 138 ps (bagel_xor2tf_1) and 186, 298, 304 and 123 ps (bagel_mux2pg_1) at typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and fast_1p32V_m40C. The fault mux2pg_swapped_pins, which swaps A0 and S in the stick file and the schematic alike, was caught by logic.
 
 The core time of each bench over its corners was taken with `/usr/bin/time signoff sim signoff/bagel.toml BENCH` on an 8-core machine, one bench at a time (user plus system time):
 
@@ -89,6 +89,6 @@ which runs the same single stages behind sg13g2_inv_1, sg13g2_nand4_1 and sg13g2
 | slow_1p08V_m40C | 2, 5 | none, 4 | none, 3 |
 | fast_1p32V_m40C | 5, 4 | none, 3 | none, 3 |
 
-Only sg13g2_inv_1 is admitted. Behind sg13g2_nand4_1 and sg13g2_nor4_1 the sum into S is more than 5% optimistic even at 1 fF (A falling with B = CI = 0 is the worst case), although both gates drive the cell without an error. The max_capacitance of S is therefore 4, 3, 2 and 5 fF and that of CO 4, 4, 5 and 4 fF at typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and fast_1p32V_m40C. The table comes from `build/venv/bin/python scripts/chain_search.py` on the tree of commit FASTCOMMIT, which gave the first three corners the same limits as before. Every input of the cell draws 5.8 fF or more, so no pass output may drive another pass input, and the allowed chain length is one. Note that at slow_1p08V_m40C even one sg13g2_inv_1 (2.9 fF) on S is past max_capacitance, so the sign-off timing of a block at that corner reports S until a restoring cell with a smaller input exists.
+Only sg13g2_inv_1 is admitted. Behind sg13g2_nand4_1 and sg13g2_nor4_1 the sum into S is more than 5% optimistic even at 1 fF (A falling with B = CI = 0 is the worst case), although both gates drive the cell without an error. The max_capacitance of S is therefore 4, 3, 2 and 5 fF and that of CO 4, 4, 5 and 4 fF at typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and fast_1p32V_m40C. The table comes from `build/venv/bin/python scripts/chain_search.py` on the tree of commit c3ec48d, which gave the first three corners the same limits as before. Every input of the cell draws 5.8 fF or more, so no pass output may drive another pass input, and the allowed chain length is one. Note that at slow_1p08V_m40C even one sg13g2_inv_1 (2.9 fF) on S is past max_capacitance, so the sign-off timing of a block at that corner reports S until a restoring cell with a smaller input exists.
 
-With these limits the driver bench gave chain_liberty_optimism_pct of 4.34% at typ_1p20V_25C, 4.51% at slow_1p08V_125C, 4.33% at slow_1p08V_m40C and 4.42% at fast_1p32V_m40C (`signoff run signoff/bagel.toml` of commit FASTCOMMIT), within the specification's 5%. The worst cases are A into S with B = CI = 0 into max_capacitance. The chain timing deck took 7 to 9 s a corner in a full `signoff run signoff/bagel.toml`, from the times of its files in the run folders.
+With these limits the driver bench gave chain_liberty_optimism_pct of 4.34% at typ_1p20V_25C, 4.51% at slow_1p08V_125C, 4.33% at slow_1p08V_m40C and 4.42% at fast_1p32V_m40C (`signoff run signoff/bagel.toml` of commit c3ec48d), within the specification's 5%. The worst cases are A into S with B = CI = 0 into max_capacitance. The chain timing deck took 7 to 9 s a corner in a full `signoff run signoff/bagel.toml`, from the times of its files in the run folders.

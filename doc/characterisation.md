@@ -64,7 +64,7 @@ Units and thresholds are the kit's (ns, pF, pW, 50/20/80%), so BAGEL and kit cel
 
 ## Runs
 
-With the committed views of the four cells, `signoff run signoff/bagel.toml` passed logic (49 items), liberty (100) and arcs (2829) at the four corners (the run of this tree before the commit that added fast_1p32V_m40C to the specification), and rebuilt found every committed Liberty equal to the one just built. The arcs check compares delays and slews with fresh ngspice runs within 5% or 2 ps, and capacitance, leakage and energy within a factor of 1.35.
+With the committed views of the four cells, `signoff run signoff/bagel.toml` passed logic (49 items), liberty (100) and arcs (2829) at the four corners in `make -j8 signoff` of commit c3ec48d, and rebuilt found every committed Liberty equal to the one just built. The arcs check compares delays and slews with fresh ngspice runs within 5% or 2 ps, and capacitance, leakage and energy within a factor of 1.35.
 
 `signoff run signoff/kitref.toml` ended SIGNOFF PASS. The median error of the kit cells' delays and slews against the kit's own tables (the figure kit_median_error_typ_1p20V_25C_plain_pct) was 1.52%, against the 25% that the sign-off allows for a plain netlist.
 

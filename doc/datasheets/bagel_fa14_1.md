@@ -6,7 +6,7 @@ bagel_fa14_1 is a 14-transistor full adder with S = A ^ B ^ CI and CO = maj(A, B
 
 ## Pins
 
-Pin capacitance at typ_1p20V_25C (bagel lib --views lib --corner typ_1p20V_25C, Liberty views/lib/bagel_typ_1p20V_25C.lib):
+Pin capacitance at typ_1p20V_25C (`bagel lib --views lib --corner typ_1p20V_25C`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 02164a36bf82):
 
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
@@ -18,9 +18,11 @@ Pin capacitance at typ_1p20V_25C (bagel lib --views lib --corner typ_1p20V_25C, 
 | VDD | inout | power |  |
 | VSS | inout | ground |  |
 
-The outputs are characterised up to 4 fF. The Liberty capacitance of an input is taken with both outputs at 1 fF. Because A, B and CI pass current on to S and CO, the charge that an input takes grows with the load of the output that it passes through, so you should budget the capacitance at your own load from the table below. Each entry is the mean of the rise and fall capacitance over the runs in which that output carries the load and the other output carries 1 fF.
+The Liberty tables of S and CO hold loads from 1 fF to 30 fF at every corner. The max_capacitance of each output is a separate limit and is given under Output load.
 
-Input capacitance (fF) at typ_1p20V_25C and 18.6 ps input slew against the output load (bagel lib --views lib --corner typ_1p20V_25C, results build/char/typ_1p20V_25C/bagel_fa14_1/results.json):
+The Liberty capacitance of an input is the largest charge that the pin takes over its side states and both edges, divided by the supply, with every output at 1 fF (the load of the sign-off's own capacitance runs) and at the fastest slew, because a driver timed with less charge than a side state draws is optimistic. Because A, B and CI pass current on to S and CO, the charge that an input takes grows with the load of the output that it passes through, so you should budget the capacitance at your own load from the table below. Each entry of the table below is the mean of the rise and fall capacitance, each averaged over the side states in which that output switches, with that output at the load and the other at 1 fF. A mean is never above the largest value, so the 1 fF column lies at or below the Pins table.
+
+Input capacitance (fF) at typ_1p20V_25C and 18.6 ps input slew against the output load (`bagel lib --views lib --corner typ_1p20V_25C`, results build/char/typ_1p20V_25C/bagel_fa14_1/results.json, whose largest charges give the Liberty capacitance above):
 
 | input | output | 1 fF | 3 fF | 7 fF | 15 fF | 30 fF |
 |---|---|---|---|---|---|---|
@@ -33,29 +35,44 @@ Input capacitance (fF) at typ_1p20V_25C and 18.6 ps input slew against the outpu
 
 ## Size
 
-The cell is placed on CoreSite rows of 3.78 um. The kit reference adder is sg13g2_xor2_1, sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_and2_1, the cells that synthesis maps a full adder to.
+The cell is placed on CoreSite rows of 3.78 um, and its LEF is written by `bagel cell fa14 --drive 1`. The kit reference adder is sg13g2_xor2_1, sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_and2_1, the cells that synthesis maps a full adder to.
 
 | cell | sites | width (um) | source |
 |---|---|---|---|
-| bagel_fa14_1 | 12 | 5.76 | LEF views/lef/bagel_fa14_1.lef, SIZE |
+| bagel_fa14_1 | 12 | 5.76 | LEF views/lef/bagel_fa14_1.lef of commit c3ec48da4774, SIZE |
 | kit reference adder | 28 | 13.44 | kit LEF sg13g2_stdcell, SIZE |
 
 ## Timing
 
-The Liberty views hold an arc for each sensitising state and an unconditional arc that covers all of them. Use the Liberty tables for timing. The excerpt gives cell_rise and cell_fall of the unconditional arcs in ps at 18.6 ps input slew and 7 fF load (bagel lib --views lib --corner CORNER, Liberty views/lib/bagel_CORNER.lib):
+The Liberty views hold an arc for each sensitising state and an unconditional arc that covers all of them. Use the Liberty tables for timing. The excerpt gives cell_rise and cell_fall of the unconditional arcs in ps at 18.6 ps input slew and 7 fF load (`bagel lib --views lib --corner CORNER`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 02164a36bf82, views/lib/bagel_slow_1p08V_125C.lib of commit 02164a36bf82, views/lib/bagel_slow_1p08V_m40C.lib of commit 02164a36bf82 and views/lib/bagel_fast_1p32V_m40C.lib of commit c3ec48da4774):
 
-| output | related pin | typ_1p20V_25C rise | typ_1p20V_25C fall | slow_1p08V_125C rise | slow_1p08V_125C fall | slow_1p08V_m40C rise | slow_1p08V_m40C fall |
-|---|---|---|---|---|---|---|---|
-| S | A | 661.8 | 885.5 | 1262.9 | 1641.7 | 7071.8 | 7120.1 |
-| S | B | 656.5 | 870.9 | 1251.7 | 1610.7 | 6986.6 | 6951.6 |
-| S | CI | 165.7 | 112.2 | 262.5 | 189.1 | 266.9 | 185.0 |
-| CO | A | 493.8 | 627.1 | 993.4 | 1181.9 | 4340.9 | 5618.3 |
-| CO | B | 487.7 | 620.7 | 978.5 | 1167.8 | 4235.9 | 5506.8 |
-| CO | CI | 53.1 | 53.2 | 92.6 | 91.6 | 101.0 | 99.9 |
+| output | related pin | typ_1p20V_25C rise | typ_1p20V_25C fall | slow_1p08V_125C rise | slow_1p08V_125C fall | slow_1p08V_m40C rise | slow_1p08V_m40C fall | fast_1p32V_m40C rise | fast_1p32V_m40C fall |
+|---|---|---|---|---|---|---|---|---|---|
+| S | A | 661.8 | 885.5 | 1262.9 | 1641.7 | 7071.8 | 7120.1 | 301.6 | 404.7 |
+| S | B | 656.5 | 870.9 | 1251.7 | 1610.7 | 6986.6 | 6951.6 | 299.8 | 399.4 |
+| S | CI | 165.7 | 112.2 | 262.5 | 189.1 | 266.9 | 185.0 | 104.5 | 76.3 |
+| CO | A | 493.8 | 627.1 | 993.4 | 1181.9 | 4340.9 | 5618.3 | 237.2 | 299.7 |
+| CO | B | 487.7 | 620.7 | 978.5 | 1167.8 | 4235.9 | 5506.8 | 235.3 | 297.8 |
+| CO | CI | 53.1 | 53.2 | 92.6 | 91.6 | 101.0 | 99.9 | 32.4 | 33.0 |
+
+## Output load
+
+The max_capacitance of S and CO is the largest load at which one stage behind every allowed driver stays within 5% of its Liberty sum (see Driving and chaining).
+
+Every pass output must be restored by one sg13g2_inv_1 placed next to it, before any wire. The table compares each max_capacitance with the input capacitance of that inverter, the larger of the rise_capacitance and fall_capacitance of its pin A in the kit's Liberty, and the wire to the inverter adds to that load. The kit has no Liberty at slow_1p08V_m40C, so its slow_1p08V_125C Liberty stands in there as the nearest. The limits come from Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 02164a36bf82, views/lib/bagel_slow_1p08V_125C.lib of commit 02164a36bf82, views/lib/bagel_slow_1p08V_m40C.lib of commit 02164a36bf82 and views/lib/bagel_fast_1p32V_m40C.lib of commit c3ec48da4774 (`bagel lib --views lib --corner CORNER`), and the inverter from the kit's sg13g2_stdcell_CORNER.lib:
+
+| corner | max_capacitance S (fF) | max_capacitance CO (fF) | sg13g2_inv_1 A (fF) | kit Liberty | one sg13g2_inv_1 on S | one sg13g2_inv_1 on CO |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 4.00 | 4.00 | 2.92 | typ_1p20V_25C | fits | fits |
+| slow_1p08V_125C | 3.00 | 4.00 | 2.76 | slow_1p08V_125C | fits | fits |
+| slow_1p08V_m40C | 2.00 | 5.00 | 2.76 | slow_1p08V_125C | breaks max_capacitance | fits |
+| fast_1p32V_m40C | 5.00 | 4.00 | 3.10 | fast_1p32V_m40C | fits | fits |
+
+One sg13g2_inv_1 fits at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C. It breaks the max_capacitance of S at slow_1p08V_m40C (2.00 fF against 2.76 fF). There a timing run reports a max_capacitance violation on that output, and no bench holds the Liberty arcs of the cell into the inverter to simulation.
 
 ## Power
 
-The power bench drives the cell and the kit reference adder through 1000 random input states, each input from an sg13g2_inv_1 and each output into an sg13g2_inv_1 with 20 fF, with a supply of its own for the cell, the input drivers and the output loads. Because the inputs pass current to the outputs, part of the cell's power is drawn through its input drivers, so the ratio compares the cell and its input drivers together with the reference adder and its drivers. Average power at typ_1p20V_25C (signoff run signoff/bagel.toml, bench power_fa14_1):
+The power bench drives the cell and the kit reference adder through 1000 random input states, each input from an sg13g2_inv_1 and each output into an sg13g2_inv_1 with 20 fF, with a supply of its own for the cell, the input drivers and the output loads. Because the inputs pass current to the outputs, part of the cell's power is drawn through its input drivers, so the ratio compares the cell and its input drivers together with the reference adder and its drivers. Average power at typ_1p20V_25C (signoff run signoff/bagel.toml on commit c3ec48da4774, bench power_fa14_1):
 
 | supply | power (uW) |
 |---|---|
@@ -68,30 +85,62 @@ The power ratio is 0.48.
 
 ## Driving and chaining
 
-The inputs of bagel_fa14_1 carry current to its outputs, so each input must be driven by a cell that can hold its level and whose Liberty arc stays true into the input's load. The required driver is the smallest sg13g2_inv that drives every input with no wrong output and the levels within 2% of the rails, with sg13g2_inv_1 and 20 fF on each output. The weak-gate errors count the wrong outputs over the survey sequence when every input is driven by sg13g2_nor4_1 or sg13g2_nand4_1 instead. The chain stages are the longest chain of cells, CO into CI, that works. The optimism is how far the sum of the Liberty arcs, driver included, lies below the simulated delay of one stage behind each allowed driver, worst over S and CO from every input and side state, at the least load and at max_capacitance (0 where the sum is not below). The limit is 5% (signoff run signoff/bagel.toml, bench driver_fa14_1, and the Liberty views for max_capacitance):
+The inputs of bagel_fa14_1 carry current to its outputs, so each input must be driven by a cell that can hold its level and whose Liberty arc stays true into the input's load. The required driver is the smallest sg13g2_inv that drives every input with no wrong output and the levels within 2% of the rails, with sg13g2_inv_1 and 20 fF on each output. The weak-gate errors count the wrong outputs over the survey sequence when every input is driven by sg13g2_nor4_1 or sg13g2_nand4_1 instead. The chain stages are the longest chain of cells, CO into CI, that works. The optimism is how far the sum of the Liberty arcs, driver included, lies below the simulated delay of one stage behind each allowed driver, worst over S and CO from every input and side state, at the least load and at max_capacitance (0 where the sum is not below). The limit is 5% (signoff run signoff/bagel.toml on commit c3ec48da4774, bench driver_fa14_1):
 
-| corner | required driver | weak-gate errors | chain stages | optimism (%) | max_capacitance S (fF) | max_capacitance CO (fF) |
-|---|---|---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_inv_1 | 0 | 3 | 4.34 | 4.00 | 4.00 |
-| slow_1p08V_125C | sg13g2_inv_1 | 0 | 3 | 4.51 | 3.00 | 4.00 |
-| slow_1p08V_m40C | sg13g2_inv_1 | 0 | 3 | 4.33 | 2.00 | 5.00 |
+| corner | required driver | weak-gate errors | chain stages | optimism (%) |
+|---|---|---|---|---|
+| typ_1p20V_25C | sg13g2_inv_1 | 0 | 3 | 4.34 |
+| slow_1p08V_125C | sg13g2_inv_1 | 0 | 3 | 4.51 |
+| slow_1p08V_m40C | sg13g2_inv_1 | 0 | 3 | 4.33 |
+| fast_1p32V_m40C | sg13g2_inv_1 | 0 | 3 | 4.42 |
 
-The allowed drivers are sg13g2_inv_1, admitted by `python scripts/chain_search.py --corners typ_1p20V_25C,slow_1p08V_125C,slow_1p08V_m40C`, which simulates one stage behind each candidate into loads from 1 fF up and keeps the drivers whose sums stay within 5% at the least load. It sets max_capacitance at each corner to the largest load that stays within 5% behind every allowed driver, and `scripts/check_drivers.py` holds a netlist to the list.
+The allowed drivers are sg13g2_inv_1, admitted by `python scripts/chain_search.py --corners typ_1p20V_25C,slow_1p08V_125C,slow_1p08V_m40C,fast_1p32V_m40C`, which simulates one stage behind each candidate into loads from 1 fF up and keeps the drivers whose sums stay within 5% at the least load. It sets max_capacitance at each corner to the largest load that stays within 5% behind every allowed driver, and `scripts/check_drivers.py` holds a netlist to the list.
 sg13g2_nand4_1 and sg13g2_nor4_1 drive the cell without errors but their sums are more than 5% optimistic even at 1 fF, so they are not allowed.
 
 Every input of bagel_fa14_1 (5.76 fF or more) exceeds the max_capacitance of S and CO (5.00 fF or less), so no pass output may drive another pass input. The allowed chain length is one: restore every S and CO with an allowed driver placed next to it, before any wire. The function alone would allow 3 cells CO into CI.
 
 ## Survey sequence
 
-The survey bench steps the cell and the kit reference adder through every transition between the eight input states, with sg13g2_inv_1 drivers and sg13g2_inv_1 with 20 fF on each output. The swing loss is the settled level short of either rail as a share of the supply, and the worst delay is taken over the whole sequence (signoff run signoff/bagel.toml, bench davis_fa14_1):
+The survey bench steps the cell and the kit reference adder through every transition between the eight input states, with sg13g2_inv_1 drivers and sg13g2_inv_1 with 20 fF on each output. The swing loss is the settled level short of either rail as a share of the supply, and the worst delay is taken over the whole sequence (signoff run signoff/bagel.toml on commit c3ec48da4774, bench davis_fa14_1):
 
 | corner | errors | swing loss (%) | worst delay (ps) | kit reference (ps) | ratio |
 |---|---|---|---|---|---|
 | typ_1p20V_25C | 0 | 0.0000764 | 962.8 | 345.1 | 2.79 |
 | slow_1p08V_125C | 0 | 0.000560 | 1713.4 | 546.2 | 3.14 |
 | slow_1p08V_m40C | 0 | 0.00000390 | 6527.2 | 553.3 | 11.80 |
+| fast_1p32V_m40C | 0 | 0.0000841 | 476.0 | 225.8 | 2.11 |
 
-Note the slow and cold corner, slow_1p08V_m40C, where the feedback pair settles slowly. There the worst delay of bagel_fa14_1 is 6527.2 ps against 553.3 ps for the kit reference adder, the longest of the three corners.
+Note the slow and cold corner, slow_1p08V_m40C, where the feedback pair settles slowly. There the worst delay of bagel_fa14_1 is 6527.2 ps against 553.3 ps for the kit reference adder, the longest at any corner.
+
+## Instantiation
+
+Bit 0 of rca8 drives A, B and CI each from an sg13g2_inv_1 of its own and restores S and CO with one sg13g2_inv_1 each. The carry polarity of rca8 alternates from bit to bit, as the comment at the top of the module explains. Bit 0 adds the inverted operands and carry, so its inverters give the true sum (s_d[0]) and carry (ci[1]). The lines below are cut from blocks/rca8/rca8.v (instances u_cin_inv, u_a_inv0, u_b_inv0, u_fa0, u_s_inv0 and u_co_inv0).
+
+```verilog
+sg13g2_inv_1 u_cin_inv (.A(cin_q), .Y(ci[0]));
+sg13g2_inv_1 u_a_inv0 (.A(a_q[0]), .Y(a_n[0]));
+sg13g2_inv_1 u_b_inv0 (.A(b_q[0]), .Y(b_n[0]));
+bagel_fa14_1 u_fa0 (.A(a_n[0]), .B(b_n[0]), .CI(ci[0]), .S(fa_s[0]), .CO(fa_co[0]));
+sg13g2_inv_1 u_s_inv0 (.A(fa_s[0]), .Y(s_d[0]));
+sg13g2_inv_1 u_co_inv0 (.A(fa_co[0]), .Y(ci[1]));
+```
+
+To place the cells in a design of OpenROAD-flow-scripts, copy these lines of blocks/bagel_block/config.mk into your own config.mk and set BAGEL_ROOT to your BAGEL checkout:
+
+```make
+BAGEL_CELLS = bagel_fa14_1 bagel_fa28_1 bagel_xor2tf_1 bagel_mux2pg_1
+PASS_CELLS = bagel_fa14_1 bagel_xor2tf_1 bagel_mux2pg_1
+export ADDITIONAL_LEFS += $(BAGEL_CELLS:%=$(BAGEL_ROOT)/views/lef/%.lef)
+export ADDITIONAL_GDS += $(BAGEL_CELLS:%=$(BAGEL_ROOT)/build/gds/%.gds)
+export ADDITIONAL_TYP_LIBS += $(BAGEL_ROOT)/views/lib/bagel_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS += $(BAGEL_ROOT)/views/lib/bagel_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS += $(BAGEL_ROOT)/views/lib/bagel_fast_1p32V_m40C.lib
+export ADDITIONAL_LIBS += $(BAGEL_ROOT)/views/lib/bagel_typ_1p20V_25C.lib
+export DONT_USE_CELLS += $(PASS_CELLS)
+export PRE_FLOORPLAN_TCL = $(BAGEL_ROOT)/blocks/bagel_block/dont_touch.tcl
+```
+
+Paths under build/ name files that `make` writes in that checkout, and they are not committed. DONT_USE_CELLS keeps synthesis from mapping logic onto the cells with a pass output. The script named by PRE_FLOORPLAN_TCL marks every BAGEL instance, its signal nets and the cells on those nets dont_touch, so the resizer neither buffers a pass output nor resizes the inverters around a pass cell. It connects VDD and VSS before it marks them, because global_connect skips dont_touch instances.
 
 ## Layout
 

@@ -6,7 +6,7 @@ bagel_fa28_1 is the 28-transistor mirror adder, the in-house reference for bagel
 
 ## Pins
 
-Pin capacitance at typ_1p20V_25C (bagel lib --views lib --corner typ_1p20V_25C, Liberty views/lib/bagel_typ_1p20V_25C.lib):
+Pin capacitance at typ_1p20V_25C (`bagel lib --views lib --corner typ_1p20V_25C`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 02164a36bf82):
 
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
@@ -18,9 +18,11 @@ Pin capacitance at typ_1p20V_25C (bagel lib --views lib --corner typ_1p20V_25C, 
 | VDD | inout | power |  |
 | VSS | inout | ground |  |
 
-The outputs are characterised up to 30 fF. The Liberty capacitance of an input is taken with both outputs at 1 fF. The inputs drive only transistor gates, so the table below, which gives each input's capacitance at every table load on each output, changes little with the load.
+The Liberty tables of S and CO hold loads from 1 fF to 30 fF at every corner. The max_capacitance of each output is a separate limit and is given under Output load.
 
-Input capacitance (fF) at typ_1p20V_25C and 18.6 ps input slew against the output load (bagel lib --views lib --corner typ_1p20V_25C, results build/char/typ_1p20V_25C/bagel_fa28_1/results.json):
+The Liberty capacitance of an input is the largest charge that the pin takes over its side states and both edges, divided by the supply, with every output at 1 fF (the load of the sign-off's own capacitance runs) and at the fastest slew, because a driver timed with less charge than a side state draws is optimistic. The inputs drive only transistor gates, so their capacitance changes little with the output load. Each entry of the table below is the mean of the rise and fall capacitance, each averaged over the side states in which that output switches, with that output at the load and the other at 1 fF. A mean is never above the largest value, so the 1 fF column lies at or below the Pins table.
+
+Input capacitance (fF) at typ_1p20V_25C and 18.6 ps input slew against the output load (`bagel lib --views lib --corner typ_1p20V_25C`, results build/char/typ_1p20V_25C/bagel_fa28_1/results.json, whose largest charges give the Liberty capacitance above):
 
 | input | output | 1 fF | 3 fF | 7 fF | 15 fF | 30 fF |
 |---|---|---|---|---|---|---|
@@ -33,29 +35,42 @@ Input capacitance (fF) at typ_1p20V_25C and 18.6 ps input slew against the outpu
 
 ## Size
 
-The cell is placed on CoreSite rows of 3.78 um. The kit reference adder is sg13g2_xor2_1, sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_and2_1, the cells that synthesis maps a full adder to.
+The cell is placed on CoreSite rows of 3.78 um, and its LEF is written by `bagel cell fa28 --drive 1`. The kit reference adder is sg13g2_xor2_1, sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_and2_1, the cells that synthesis maps a full adder to.
 
 | cell | sites | width (um) | source |
 |---|---|---|---|
-| bagel_fa28_1 | 19 | 9.12 | LEF views/lef/bagel_fa28_1.lef, SIZE |
+| bagel_fa28_1 | 19 | 9.12 | LEF views/lef/bagel_fa28_1.lef of commit c3ec48da4774, SIZE |
 | kit reference adder | 28 | 13.44 | kit LEF sg13g2_stdcell, SIZE |
 
 ## Timing
 
-The Liberty views hold an arc for each sensitising state and an unconditional arc that covers all of them. Use the Liberty tables for timing. The excerpt gives cell_rise and cell_fall of the unconditional arcs in ps at 18.6 ps input slew and 7 fF load (bagel lib --views lib --corner CORNER, Liberty views/lib/bagel_CORNER.lib):
+The Liberty views hold an arc for each sensitising state and an unconditional arc that covers all of them. Use the Liberty tables for timing. The excerpt gives cell_rise and cell_fall of the unconditional arcs in ps at 18.6 ps input slew and 7 fF load (`bagel lib --views lib --corner CORNER`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 02164a36bf82, views/lib/bagel_slow_1p08V_125C.lib of commit 02164a36bf82, views/lib/bagel_slow_1p08V_m40C.lib of commit 02164a36bf82 and views/lib/bagel_fast_1p32V_m40C.lib of commit c3ec48da4774):
 
-| output | related pin | typ_1p20V_25C rise | typ_1p20V_25C fall | slow_1p08V_125C rise | slow_1p08V_125C fall | slow_1p08V_m40C rise | slow_1p08V_m40C fall |
-|---|---|---|---|---|---|---|---|
-| S | A | 356.7 | 289.0 | 582.4 | 480.9 | 597.8 | 484.8 |
-| S | B | 377.4 | 312.1 | 617.1 | 518.9 | 631.8 | 525.8 |
-| S | CI | 332.1 | 286.7 | 543.8 | 476.4 | 558.0 | 477.5 |
-| CO | A | 205.2 | 266.6 | 339.8 | 435.2 | 336.8 | 446.7 |
-| CO | B | 218.7 | 289.7 | 363.4 | 473.9 | 364.7 | 485.4 |
-| CO | CI | 194.6 | 241.7 | 322.4 | 395.0 | 322.1 | 408.3 |
+| output | related pin | typ_1p20V_25C rise | typ_1p20V_25C fall | slow_1p08V_125C rise | slow_1p08V_125C fall | slow_1p08V_m40C rise | slow_1p08V_m40C fall | fast_1p32V_m40C rise | fast_1p32V_m40C fall |
+|---|---|---|---|---|---|---|---|---|---|
+| S | A | 356.7 | 289.0 | 582.4 | 480.9 | 597.8 | 484.8 | 223.9 | 187.2 |
+| S | B | 377.4 | 312.1 | 617.1 | 518.9 | 631.8 | 525.8 | 236.4 | 201.9 |
+| S | CI | 332.1 | 286.7 | 543.8 | 476.4 | 558.0 | 477.5 | 208.7 | 184.9 |
+| CO | A | 205.2 | 266.6 | 339.8 | 435.2 | 336.8 | 446.7 | 135.2 | 166.1 |
+| CO | B | 218.7 | 289.7 | 363.4 | 473.9 | 364.7 | 485.4 | 143.4 | 180.0 |
+| CO | CI | 194.6 | 241.7 | 322.4 | 395.0 | 322.1 | 408.3 | 127.9 | 150.9 |
+
+## Output load
+
+The max_capacitance of S and CO at each corner (`bagel lib --views lib --corner CORNER`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 02164a36bf82, views/lib/bagel_slow_1p08V_125C.lib of commit 02164a36bf82, views/lib/bagel_slow_1p08V_m40C.lib of commit 02164a36bf82 and views/lib/bagel_fast_1p32V_m40C.lib of commit c3ec48da4774):
+
+| corner | max_capacitance S (fF) | max_capacitance CO (fF) |
+|---|---|---|
+| typ_1p20V_25C | 30.00 | 30.00 |
+| slow_1p08V_125C | 30.00 | 30.00 |
+| slow_1p08V_m40C | 30.00 | 30.00 |
+| fast_1p32V_m40C | 30.00 | 30.00 |
+
+That is the last load of the Liberty tables. The outputs are driven by inverters inside the cell, so the tables hold up to that load, and any cell may drive the inputs, which drive only transistor gates.
 
 ## Power
 
-The power bench drives the cell and the kit reference adder through 1000 random input states, each input from an sg13g2_inv_1 and each output into an sg13g2_inv_1 with 20 fF, with a supply of its own for the cell, the input drivers and the output loads. The ratio compares the cell and its input drivers together with the reference adder and its drivers, as for bagel_fa14_1, whose inputs pass current to its outputs. Average power at typ_1p20V_25C (signoff run signoff/bagel.toml, bench power_fa28_1):
+The power bench drives the cell and the kit reference adder through 1000 random input states, each input from an sg13g2_inv_1 and each output into an sg13g2_inv_1 with 20 fF, with a supply of its own for the cell, the input drivers and the output loads. The ratio compares the cell and its input drivers together with the reference adder and its drivers, as for bagel_fa14_1, whose inputs pass current to its outputs. Average power at typ_1p20V_25C (signoff run signoff/bagel.toml on commit c3ec48da4774, bench power_fa28_1):
 
 | supply | power (uW) |
 |---|---|
@@ -68,19 +83,46 @@ The power ratio is 0.54.
 
 ## Survey sequence
 
-The survey bench steps the cell and the kit reference adder through every transition between the eight input states, with sg13g2_inv_1 drivers and sg13g2_inv_1 with 20 fF on each output. The swing loss is the settled level short of either rail as a share of the supply, and the worst delay is taken over the whole sequence (signoff run signoff/bagel.toml, bench davis_fa28_1):
+The survey bench steps the cell and the kit reference adder through every transition between the eight input states, with sg13g2_inv_1 drivers and sg13g2_inv_1 with 20 fF on each output. The swing loss is the settled level short of either rail as a share of the supply, and the worst delay is taken over the whole sequence (signoff run signoff/bagel.toml on commit c3ec48da4774, bench davis_fa28_1):
 
 | corner | errors | swing loss (%) | worst delay (ps) | kit reference (ps) | ratio |
 |---|---|---|---|---|---|
 | typ_1p20V_25C | 0 | 0.0000116 | 454.2 | 345.0 | 1.32 |
 | slow_1p08V_125C | 0 | 0.0000464 | 739.9 | 546.1 | 1.36 |
 | slow_1p08V_m40C | 0 | 0.00000142 | 758.5 | 553.3 | 1.37 |
+| fast_1p32V_m40C | 0 | 0.0000251 | 290.7 | 225.8 | 1.29 |
 
 At the slow and cold corner, slow_1p08V_m40C, the worst delay of bagel_fa28_1 is 758.5 ps against 553.3 ps for the kit reference adder, and the slowest corner for the cell is slow_1p08V_m40C.
 
-## Load limit and driving
+## Instantiation
 
-The max_capacitance of S and CO is 30 fF at every corner, the last load of the Liberty tables. The outputs are driven by inverters inside the cell, so the tables hold up to that load, and any cell may drive the inputs, which drive only transistor gates.
+The library block wires its bagel_fa28_1 like a bit of rca8, with an sg13g2_inv_1 on each input and one on S and on CO, so that one netlist check covers every BAGEL cell. It adds the inverted operands and carry, so the inverters give the true sum and carry. The cell restores its own outputs, so your design needs neither the input drivers nor the output inverters. The lines below are cut from blocks/bagel_block/bagel_block.v (instances u_fa_a_inv, u_fa_b_inv, u_fa_ci_inv, u_fa28, u_fa_s_inv and u_fa_co_inv).
+
+```verilog
+sg13g2_inv_1 u_fa_a_inv (.A(fa_a_q), .Y(fa_a_n));
+sg13g2_inv_1 u_fa_b_inv (.A(fa_b_q), .Y(fa_b_n));
+sg13g2_inv_1 u_fa_ci_inv (.A(fa_ci_q), .Y(fa_ci_n));
+bagel_fa28_1 u_fa28 (.A(fa_a_n), .B(fa_b_n), .CI(fa_ci_n), .S(fa_s_n), .CO(fa_co_n));
+sg13g2_inv_1 u_fa_s_inv (.A(fa_s_n), .Y(fa_s_d));
+sg13g2_inv_1 u_fa_co_inv (.A(fa_co_n), .Y(fa_co_d));
+```
+
+To place the cells in a design of OpenROAD-flow-scripts, copy these lines of blocks/bagel_block/config.mk into your own config.mk and set BAGEL_ROOT to your BAGEL checkout:
+
+```make
+BAGEL_CELLS = bagel_fa14_1 bagel_fa28_1 bagel_xor2tf_1 bagel_mux2pg_1
+PASS_CELLS = bagel_fa14_1 bagel_xor2tf_1 bagel_mux2pg_1
+export ADDITIONAL_LEFS += $(BAGEL_CELLS:%=$(BAGEL_ROOT)/views/lef/%.lef)
+export ADDITIONAL_GDS += $(BAGEL_CELLS:%=$(BAGEL_ROOT)/build/gds/%.gds)
+export ADDITIONAL_TYP_LIBS += $(BAGEL_ROOT)/views/lib/bagel_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS += $(BAGEL_ROOT)/views/lib/bagel_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS += $(BAGEL_ROOT)/views/lib/bagel_fast_1p32V_m40C.lib
+export ADDITIONAL_LIBS += $(BAGEL_ROOT)/views/lib/bagel_typ_1p20V_25C.lib
+export DONT_USE_CELLS += $(PASS_CELLS)
+export PRE_FLOORPLAN_TCL = $(BAGEL_ROOT)/blocks/bagel_block/dont_touch.tcl
+```
+
+Paths under build/ name files that `make` writes in that checkout, and they are not committed. DONT_USE_CELLS keeps synthesis from mapping logic onto the cells with a pass output. The script named by PRE_FLOORPLAN_TCL marks every BAGEL instance, its signal nets and the cells on those nets dont_touch, so the resizer neither buffers a pass output nor resizes the inverters around a pass cell. It connects VDD and VSS before it marks them, because global_connect skips dont_touch instances.
 
 ## Layout
 

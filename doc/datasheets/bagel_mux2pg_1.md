@@ -6,7 +6,7 @@ bagel_mux2pg_1 is a 6-transistor 2:1 multiplexer with X = S ? A1 : A0. An invert
 
 ## Pins
 
-Pin capacitance at typ_1p20V_25C (bagel lib --views lib --corner typ_1p20V_25C, Liberty views/lib/bagel_typ_1p20V_25C.lib):
+Pin capacitance at typ_1p20V_25C (`bagel lib --views lib --corner typ_1p20V_25C`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 02164a36bf82):
 
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
@@ -17,9 +17,11 @@ Pin capacitance at typ_1p20V_25C (bagel lib --views lib --corner typ_1p20V_25C, 
 | VDD | inout | power |  |
 | VSS | inout | ground |  |
 
-X is characterised up to 30 fF. The Liberty capacitance of an input is taken with X at 1 fF. The table below gives the capacitance of each input at every table load on X, and each entry is the mean of the rise and fall capacitance over the runs in which X carries that load.
+The Liberty tables of X hold loads from 1 fF to 30 fF at every corner. The max_capacitance of each output is a separate limit and is given under Output load.
 
-Input capacitance (fF) at typ_1p20V_25C and 18.6 ps input slew against the output load (bagel lib --views lib --corner typ_1p20V_25C, results build/char/typ_1p20V_25C/bagel_mux2pg_1/results.json):
+The Liberty capacitance of an input is the largest charge that the pin takes over its side states and both edges, divided by the supply, with every output at 1 fF (the load of the sign-off's own capacitance runs) and at the fastest slew, because a driver timed with less charge than a side state draws is optimistic. Because A0 and A1 pass current on to X, the charge that an input takes grows with the load of the output that it passes through, so you should budget the capacitance at your own load from the table below. Each entry of the table below is the mean of the rise and fall capacitance, each averaged over the side states in which that output switches. A mean is never above the largest value, so the 1 fF column lies at or below the Pins table.
+
+Input capacitance (fF) at typ_1p20V_25C and 18.6 ps input slew against the output load (`bagel lib --views lib --corner typ_1p20V_25C`, results build/char/typ_1p20V_25C/bagel_mux2pg_1/results.json, whose largest charges give the Liberty capacitance above):
 
 | input | output | 1 fF | 3 fF | 7 fF | 15 fF | 30 fF |
 |---|---|---|---|---|---|---|
@@ -29,38 +31,79 @@ Input capacitance (fF) at typ_1p20V_25C and 18.6 ps input slew against the outpu
 
 ## Size
 
-The cell is placed on CoreSite rows of 3.78 um. The nearest kit cell is sg13g2_mux2_1.
+The cell is placed on CoreSite rows of 3.78 um, and its LEF is written by `bagel cell mux2pg --drive 1`. The nearest kit cell is sg13g2_mux2_1.
 
 | cell | sites | width (um) | source |
 |---|---|---|---|
-| bagel_mux2pg_1 | 8 | 3.84 | LEF views/lef/bagel_mux2pg_1.lef, SIZE |
+| bagel_mux2pg_1 | 8 | 3.84 | LEF views/lef/bagel_mux2pg_1.lef of commit c3ec48da4774, SIZE |
 | sg13g2_mux2_1 | 10 | 4.80 | kit LEF sg13g2_stdcell, SIZE |
 
 ## Timing
 
-The Liberty views hold an arc for each sensitising state and an unconditional arc that covers all of them. Use the Liberty tables for timing. The excerpt gives cell_rise and cell_fall of the unconditional arcs in ps at 18.6 ps input slew and 7 fF load (bagel lib --views lib --corner CORNER, Liberty views/lib/bagel_CORNER.lib):
+The Liberty views hold an arc for each sensitising state and an unconditional arc that covers all of them. Use the Liberty tables for timing. The excerpt gives cell_rise and cell_fall of the unconditional arcs in ps at 18.6 ps input slew and 7 fF load (`bagel lib --views lib --corner CORNER`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 02164a36bf82, views/lib/bagel_slow_1p08V_125C.lib of commit 02164a36bf82, views/lib/bagel_slow_1p08V_m40C.lib of commit 02164a36bf82 and views/lib/bagel_fast_1p32V_m40C.lib of commit c3ec48da4774):
 
-| output | related pin | typ_1p20V_25C rise | typ_1p20V_25C fall | slow_1p08V_125C rise | slow_1p08V_125C fall | slow_1p08V_m40C rise | slow_1p08V_m40C fall |
-|---|---|---|---|---|---|---|---|
-| X | A0 | 42.4 | 44.3 | 70.0 | 73.0 | 73.1 | 73.7 |
-| X | A1 | 46.9 | 40.0 | 77.2 | 65.7 | 80.4 | 65.9 |
-| X | S | 74.0 | 78.5 | 119.7 | 126.1 | 123.6 | 129.1 |
+| output | related pin | typ_1p20V_25C rise | typ_1p20V_25C fall | slow_1p08V_125C rise | slow_1p08V_125C fall | slow_1p08V_m40C rise | slow_1p08V_m40C fall | fast_1p32V_m40C rise | fast_1p32V_m40C fall |
+|---|---|---|---|---|---|---|---|---|---|
+| X | A0 | 42.4 | 44.3 | 70.0 | 73.0 | 73.1 | 73.7 | 27.2 | 29.2 |
+| X | A1 | 46.9 | 40.0 | 77.2 | 65.7 | 80.4 | 65.9 | 29.8 | 26.9 |
+| X | S | 74.0 | 78.5 | 119.7 | 126.1 | 123.6 | 129.1 | 48.8 | 51.4 |
+
+## Output load
+
+The max_capacitance of X is 30 fF at every corner. That is the last load of the Liberty tables and not a measured limit, because the chain search (scripts/chain_search.py) that sets max_capacitance for bagel_fa14_1 has not been run for bagel_mux2pg_1. No simulated stage behind a driver has checked the Liberty arcs of the cell, and it has no allowed driver list and no power, driver or survey bench.
+
+Every pass output must be restored by one sg13g2_inv_1 placed next to it, before any wire. The table compares each max_capacitance with the input capacitance of that inverter, the larger of the rise_capacitance and fall_capacitance of its pin A in the kit's Liberty, and the wire to the inverter adds to that load. The kit has no Liberty at slow_1p08V_m40C, so its slow_1p08V_125C Liberty stands in there as the nearest. The limits come from Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 02164a36bf82, views/lib/bagel_slow_1p08V_125C.lib of commit 02164a36bf82, views/lib/bagel_slow_1p08V_m40C.lib of commit 02164a36bf82 and views/lib/bagel_fast_1p32V_m40C.lib of commit c3ec48da4774 (`bagel lib --views lib --corner CORNER`), and the inverter from the kit's sg13g2_stdcell_CORNER.lib:
+
+| corner | max_capacitance X (fF) | sg13g2_inv_1 A (fF) | kit Liberty | one sg13g2_inv_1 on X |
+|---|---|---|---|---|
+| typ_1p20V_25C | 30.00 | 2.92 | typ_1p20V_25C | fits |
+| slow_1p08V_125C | 30.00 | 2.76 | slow_1p08V_125C | fits |
+| slow_1p08V_m40C | 30.00 | 2.76 | slow_1p08V_125C | fits |
+| fast_1p32V_m40C | 30.00 | 3.10 | fast_1p32V_m40C | fits |
+
+One sg13g2_inv_1 fits under the max_capacitance of X at every corner.
+
+Like the inputs of bagel_fa14_1, A0 and A1 pass current on to X, so the charge that each takes grows with the output load. You should budget the input capacitance at your own load from the table under Pins. S drives only transistor gates.
 
 ## Swing bench
 
-The swing bench steps the cell through every input state and every transition between them, with A0, A1 and S each driven by an sg13g2_inv_1 and X loading an sg13g2_inv_1 with 20 fF. The errors count the sampled outputs that differ from the function, and the swing loss is the settled level short of either rail as a share of the supply. The worst delay is taken from the source edge to the buffered output over the whole sequence and is given for information only (signoff run signoff/bagel.toml, bench swing_mux2pg_1):
+The swing bench steps the cell through every input state and every transition between them, with A0, A1 and S each driven by an sg13g2_inv_1 and X loading an sg13g2_inv_1 with 20 fF. The errors count the sampled outputs that differ from the function, and the swing loss is the settled level short of either rail as a share of the supply. The worst delay is taken from the source edge to the buffered output over the whole sequence and is given for information only (signoff run signoff/bagel.toml on commit c3ec48da4774, bench swing_mux2pg_1):
 
 | corner | errors | swing loss (%) | worst delay (ps) |
 |---|---|---|---|
 | typ_1p20V_25C | 0 | 0.0000275 | 186.4 |
 | slow_1p08V_125C | 0 | 0.000177 | 297.9 |
 | slow_1p08V_m40C | 0 | 0.00000180 | 303.8 |
+| fast_1p32V_m40C | 0 | 0.0000382 | 122.6 |
 
-## Load limit and driving
+## Instantiation
 
-The max_capacitance of X is 30 fF at every corner. That is the last load of the Liberty tables and not a measured limit, because the chain search (scripts/chain_search.py) that sets max_capacitance for bagel_fa14_1 has not been run for bagel_mux2pg_1. No simulated stage behind a driver has checked the Liberty arcs of the cell, and it has no allowed driver list and no power, driver or survey bench.
+The library block drives A0, A1 and S each from an sg13g2_inv_1 of its own and restores X with one sg13g2_inv_1. It takes the inverted select and the inverted data with A0 and A1 crossed (A0 from mux_a1_n), so X is the inverted multiplexer output and the inverter gives the true value (mux_x_d). The lines below are cut from blocks/bagel_block/bagel_block.v (instances u_mux_a0_inv, u_mux_a1_inv, u_mux_sel_inv, u_mux and u_mux_x_inv).
 
-Like the inputs of bagel_fa14_1, A0 and A1 pass current on to X, so the charge that each takes grows with the output load. You should budget the input capacitance at your own load from the table under Pins. S drives only transistor gates.
+```verilog
+sg13g2_inv_1 u_mux_a0_inv (.A(mux_a0_q), .Y(mux_a0_n));
+sg13g2_inv_1 u_mux_a1_inv (.A(mux_a1_q), .Y(mux_a1_n));
+sg13g2_inv_1 u_mux_sel_inv (.A(mux_sel_q), .Y(mux_sel_n));
+bagel_mux2pg_1 u_mux (.A0(mux_a1_n), .A1(mux_a0_n), .S(mux_sel_n), .X(mux_out));
+sg13g2_inv_1 u_mux_x_inv (.A(mux_out), .Y(mux_x_d));
+```
+
+To place the cells in a design of OpenROAD-flow-scripts, copy these lines of blocks/bagel_block/config.mk into your own config.mk and set BAGEL_ROOT to your BAGEL checkout:
+
+```make
+BAGEL_CELLS = bagel_fa14_1 bagel_fa28_1 bagel_xor2tf_1 bagel_mux2pg_1
+PASS_CELLS = bagel_fa14_1 bagel_xor2tf_1 bagel_mux2pg_1
+export ADDITIONAL_LEFS += $(BAGEL_CELLS:%=$(BAGEL_ROOT)/views/lef/%.lef)
+export ADDITIONAL_GDS += $(BAGEL_CELLS:%=$(BAGEL_ROOT)/build/gds/%.gds)
+export ADDITIONAL_TYP_LIBS += $(BAGEL_ROOT)/views/lib/bagel_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS += $(BAGEL_ROOT)/views/lib/bagel_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS += $(BAGEL_ROOT)/views/lib/bagel_fast_1p32V_m40C.lib
+export ADDITIONAL_LIBS += $(BAGEL_ROOT)/views/lib/bagel_typ_1p20V_25C.lib
+export DONT_USE_CELLS += $(PASS_CELLS)
+export PRE_FLOORPLAN_TCL = $(BAGEL_ROOT)/blocks/bagel_block/dont_touch.tcl
+```
+
+Paths under build/ name files that `make` writes in that checkout, and they are not committed. DONT_USE_CELLS keeps synthesis from mapping logic onto the cells with a pass output. The script named by PRE_FLOORPLAN_TCL marks every BAGEL instance, its signal nets and the cells on those nets dont_touch, so the resizer neither buffers a pass output nor resizes the inverters around a pass cell. It connects VDD and VSS before it marks them, because global_connect skips dont_touch instances.
 
 ## Layout
 

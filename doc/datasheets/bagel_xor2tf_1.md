@@ -6,7 +6,7 @@ bagel_xor2tf_1 is a 6-transistor XOR gate with X = A ^ B. An inverter makes AN f
 
 ## Pins
 
-Pin capacitance at typ_1p20V_25C (bagel lib --views lib --corner typ_1p20V_25C, Liberty views/lib/bagel_typ_1p20V_25C.lib):
+Pin capacitance at typ_1p20V_25C (`bagel lib --views lib --corner typ_1p20V_25C`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 02164a36bf82):
 
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
@@ -16,9 +16,11 @@ Pin capacitance at typ_1p20V_25C (bagel lib --views lib --corner typ_1p20V_25C, 
 | VDD | inout | power |  |
 | VSS | inout | ground |  |
 
-X is characterised up to 30 fF. The Liberty capacitance of an input is taken with X at 1 fF. The table below gives the capacitance of each input at every table load on X, and each entry is the mean of the rise and fall capacitance over the runs in which X carries that load.
+The Liberty tables of X hold loads from 1 fF to 30 fF at every corner. The max_capacitance of each output is a separate limit and is given under Output load.
 
-Input capacitance (fF) at typ_1p20V_25C and 18.6 ps input slew against the output load (bagel lib --views lib --corner typ_1p20V_25C, results build/char/typ_1p20V_25C/bagel_xor2tf_1/results.json):
+The Liberty capacitance of an input is the largest charge that the pin takes over its side states and both edges, divided by the supply, with every output at 1 fF (the load of the sign-off's own capacitance runs) and at the fastest slew, because a driver timed with less charge than a side state draws is optimistic. Because A and B pass current on to X, the charge that an input takes grows with the load of the output that it passes through, so you should budget the capacitance at your own load from the table below. Each entry of the table below is the mean of the rise and fall capacitance, each averaged over the side states in which that output switches. A mean is never above the largest value, so the 1 fF column lies at or below the Pins table.
+
+Input capacitance (fF) at typ_1p20V_25C and 18.6 ps input slew against the output load (`bagel lib --views lib --corner typ_1p20V_25C`, results build/char/typ_1p20V_25C/bagel_xor2tf_1/results.json, whose largest charges give the Liberty capacitance above):
 
 | input | output | 1 fF | 3 fF | 7 fF | 15 fF | 30 fF |
 |---|---|---|---|---|---|---|
@@ -27,37 +29,77 @@ Input capacitance (fF) at typ_1p20V_25C and 18.6 ps input slew against the outpu
 
 ## Size
 
-The cell is placed on CoreSite rows of 3.78 um. The nearest kit cell is sg13g2_xor2_1.
+The cell is placed on CoreSite rows of 3.78 um, and its LEF is written by `bagel cell xor2tf --drive 1`. The nearest kit cell is sg13g2_xor2_1.
 
 | cell | sites | width (um) | source |
 |---|---|---|---|
-| bagel_xor2tf_1 | 8 | 3.84 | LEF views/lef/bagel_xor2tf_1.lef, SIZE |
+| bagel_xor2tf_1 | 8 | 3.84 | LEF views/lef/bagel_xor2tf_1.lef of commit c3ec48da4774, SIZE |
 | sg13g2_xor2_1 | 8 | 3.84 | kit LEF sg13g2_stdcell, SIZE |
 
 ## Timing
 
-The Liberty views hold an arc for each sensitising state and an unconditional arc that covers all of them. Use the Liberty tables for timing. The excerpt gives cell_rise and cell_fall of the unconditional arcs in ps at 18.6 ps input slew and 7 fF load (bagel lib --views lib --corner CORNER, Liberty views/lib/bagel_CORNER.lib):
+The Liberty views hold an arc for each sensitising state and an unconditional arc that covers all of them. Use the Liberty tables for timing. The excerpt gives cell_rise and cell_fall of the unconditional arcs in ps at 18.6 ps input slew and 7 fF load (`bagel lib --views lib --corner CORNER`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 02164a36bf82, views/lib/bagel_slow_1p08V_125C.lib of commit 02164a36bf82, views/lib/bagel_slow_1p08V_m40C.lib of commit 02164a36bf82 and views/lib/bagel_fast_1p32V_m40C.lib of commit c3ec48da4774):
 
-| output | related pin | typ_1p20V_25C rise | typ_1p20V_25C fall | slow_1p08V_125C rise | slow_1p08V_125C fall | slow_1p08V_m40C rise | slow_1p08V_m40C fall |
-|---|---|---|---|---|---|---|---|
-| X | A | 80.5 | 123.0 | 123.1 | 207.5 | 121.7 | 202.4 |
-| X | B | 84.1 | 108.7 | 129.4 | 183.0 | 128.1 | 178.9 |
+| output | related pin | typ_1p20V_25C rise | typ_1p20V_25C fall | slow_1p08V_125C rise | slow_1p08V_125C fall | slow_1p08V_m40C rise | slow_1p08V_m40C fall | fast_1p32V_m40C rise | fast_1p32V_m40C fall |
+|---|---|---|---|---|---|---|---|---|---|
+| X | A | 80.5 | 123.0 | 123.1 | 207.5 | 121.7 | 202.4 | 53.6 | 83.1 |
+| X | B | 84.1 | 108.7 | 129.4 | 183.0 | 128.1 | 178.9 | 55.1 | 73.8 |
+
+## Output load
+
+The max_capacitance of X is 30 fF at every corner. That is the last load of the Liberty tables and not a measured limit, because the chain search (scripts/chain_search.py) that sets max_capacitance for bagel_fa14_1 has not been run for bagel_xor2tf_1. No simulated stage behind a driver has checked the Liberty arcs of the cell, and it has no allowed driver list and no power, driver or survey bench.
+
+Every pass output must be restored by one sg13g2_inv_1 placed next to it, before any wire. The table compares each max_capacitance with the input capacitance of that inverter, the larger of the rise_capacitance and fall_capacitance of its pin A in the kit's Liberty, and the wire to the inverter adds to that load. The kit has no Liberty at slow_1p08V_m40C, so its slow_1p08V_125C Liberty stands in there as the nearest. The limits come from Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 02164a36bf82, views/lib/bagel_slow_1p08V_125C.lib of commit 02164a36bf82, views/lib/bagel_slow_1p08V_m40C.lib of commit 02164a36bf82 and views/lib/bagel_fast_1p32V_m40C.lib of commit c3ec48da4774 (`bagel lib --views lib --corner CORNER`), and the inverter from the kit's sg13g2_stdcell_CORNER.lib:
+
+| corner | max_capacitance X (fF) | sg13g2_inv_1 A (fF) | kit Liberty | one sg13g2_inv_1 on X |
+|---|---|---|---|---|
+| typ_1p20V_25C | 30.00 | 2.92 | typ_1p20V_25C | fits |
+| slow_1p08V_125C | 30.00 | 2.76 | slow_1p08V_125C | fits |
+| slow_1p08V_m40C | 30.00 | 2.76 | slow_1p08V_125C | fits |
+| fast_1p32V_m40C | 30.00 | 3.10 | fast_1p32V_m40C | fits |
+
+One sg13g2_inv_1 fits under the max_capacitance of X at every corner.
+
+Like the inputs of bagel_fa14_1, A and B pass current on to X, so the charge that each takes grows with the output load. You should budget the input capacitance at your own load from the table under Pins.
 
 ## Swing bench
 
-The swing bench steps the cell through every input state and every transition between them, with A and B each driven by an sg13g2_inv_1 and X loading an sg13g2_inv_1 with 20 fF. The errors count the sampled outputs that differ from the function, and the swing loss is the settled level short of either rail as a share of the supply. The worst delay is taken from the source edge to the buffered output over the whole sequence and is given for information only (signoff run signoff/bagel.toml, bench swing_xor2tf_1):
+The swing bench steps the cell through every input state and every transition between them, with A and B each driven by an sg13g2_inv_1 and X loading an sg13g2_inv_1 with 20 fF. The errors count the sampled outputs that differ from the function, and the swing loss is the settled level short of either rail as a share of the supply. The worst delay is taken from the source edge to the buffered output over the whole sequence and is given for information only (signoff run signoff/bagel.toml on commit c3ec48da4774, bench swing_xor2tf_1):
 
 | corner | errors | swing loss (%) | worst delay (ps) |
 |---|---|---|---|
 | typ_1p20V_25C | 0 | 0.0000309 | 208.0 |
 | slow_1p08V_125C | 0 | 0.000289 | 336.2 |
 | slow_1p08V_m40C | 0 | 0.00000191 | 333.3 |
+| fast_1p32V_m40C | 0 | 0.0000407 | 138.0 |
 
-## Load limit and driving
+## Instantiation
 
-The max_capacitance of X is 30 fF at every corner. That is the last load of the Liberty tables and not a measured limit, because the chain search (scripts/chain_search.py) that sets max_capacitance for bagel_fa14_1 has not been run for bagel_xor2tf_1. No simulated stage behind a driver has checked the Liberty arcs of the cell, and it has no allowed driver list and no power, driver or survey bench.
+The library block drives A and B each from an sg13g2_inv_1 of its own and restores X with one sg13g2_inv_1. It takes both operands inverted, which leaves X true, so the inverter gives the inverted result (xor_x_n). The lines below are cut from blocks/bagel_block/bagel_block.v (instances u_xor_a_inv, u_xor_b_inv, u_xor and u_xor_x_inv).
 
-Like the inputs of bagel_fa14_1, A and B pass current on to X, so the charge that each takes grows with the output load. You should budget the input capacitance at your own load from the table under Pins.
+```verilog
+sg13g2_inv_1 u_xor_a_inv (.A(xor_a_q), .Y(xor_a_n));
+sg13g2_inv_1 u_xor_b_inv (.A(xor_b_q), .Y(xor_b_n));
+bagel_xor2tf_1 u_xor (.A(xor_a_n), .B(xor_b_n), .X(xor_out));
+sg13g2_inv_1 u_xor_x_inv (.A(xor_out), .Y(xor_x_n));
+```
+
+To place the cells in a design of OpenROAD-flow-scripts, copy these lines of blocks/bagel_block/config.mk into your own config.mk and set BAGEL_ROOT to your BAGEL checkout:
+
+```make
+BAGEL_CELLS = bagel_fa14_1 bagel_fa28_1 bagel_xor2tf_1 bagel_mux2pg_1
+PASS_CELLS = bagel_fa14_1 bagel_xor2tf_1 bagel_mux2pg_1
+export ADDITIONAL_LEFS += $(BAGEL_CELLS:%=$(BAGEL_ROOT)/views/lef/%.lef)
+export ADDITIONAL_GDS += $(BAGEL_CELLS:%=$(BAGEL_ROOT)/build/gds/%.gds)
+export ADDITIONAL_TYP_LIBS += $(BAGEL_ROOT)/views/lib/bagel_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS += $(BAGEL_ROOT)/views/lib/bagel_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS += $(BAGEL_ROOT)/views/lib/bagel_fast_1p32V_m40C.lib
+export ADDITIONAL_LIBS += $(BAGEL_ROOT)/views/lib/bagel_typ_1p20V_25C.lib
+export DONT_USE_CELLS += $(PASS_CELLS)
+export PRE_FLOORPLAN_TCL = $(BAGEL_ROOT)/blocks/bagel_block/dont_touch.tcl
+```
+
+Paths under build/ name files that `make` writes in that checkout, and they are not committed. DONT_USE_CELLS keeps synthesis from mapping logic onto the cells with a pass output. The script named by PRE_FLOORPLAN_TCL marks every BAGEL instance, its signal nets and the cells on those nets dont_touch, so the resizer neither buffers a pass output nor resizes the inverters around a pass cell. It connects VDD and VSS before it marks them, because global_connect skips dont_touch instances.
 
 ## Layout
 
