@@ -42,9 +42,8 @@ stage = start=$$EPOCHREALTIME; $(2); status=$$?; \
 
 .PHONY: lib venv core cells views-typ corners kitref views benches datasheets block test signoff provenance ci clean
 
-lib: core
-	@$(MAKE) --no-print-directory cells
-	@$(MAKE) --no-print-directory views-typ
+# One graph for every goal, so that parallel goals never make one file twice
+lib: cells views-typ
 
 views-typ: $(TYPICAL_LIB) $(VERILOG) $(CDL)
 
@@ -61,8 +60,8 @@ core:
 	cmake -S . -B build/core -DCMAKE_BUILD_TYPE=Release
 	+cmake --build build/core
 
-$(GEO):
-	@$(MAKE) --no-print-directory core
+$(GEO): CMakeLists.txt $(wildcard core/src/*.cpp core/include/bagel/*.hpp)
+	+@$(MAKE) --no-print-directory core
 
 cells: $(GDS)
 
