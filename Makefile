@@ -40,7 +40,7 @@ stage = start=$$EPOCHREALTIME; $(2); status=$$?; \
 	  $$times_file; \
 	rm -f $$times_file; exit $$status
 
-.PHONY: lib venv core cells views-typ corners kitref views benches datasheets block test signoff provenance ci clean
+.PHONY: lib venv core cells prims views-typ corners kitref views benches datasheets block test signoff provenance ci clean
 
 # One graph for every goal, so that parallel goals never make one file twice
 lib: cells views-typ
@@ -69,6 +69,22 @@ cells: $(GDS)
 build/gds/%.gds: cells/$$*/$$*.stick $(GEO) $(VENV_STAMP)
 	$(BAGEL) cell $(call name_of,$(*:bagel_%=%)) --drive $(call drive_of,$*) --out $@ \
 	  --lef build/views/lef/$*.lef --shapes build/shapes/$*.tsv
+
+# Primitive instances that signoff/prims.toml signs off, each with its bagel-geo prim arguments
+PRIMS = bagel_prim_tgate_min bagel_prim_tgate_max bagel_prim_mosstack_1 bagel_prim_mosstack_4 bagel_prim_xpair bagel_prim_tap
+PRIM_ARGS_bagel_prim_tgate_min = tgate --wn 0.3 --wp 0.3
+PRIM_ARGS_bagel_prim_tgate_max = tgate --wn 0.7 --wp 0.975
+PRIM_ARGS_bagel_prim_mosstack_1 = mosstack --wn 0.5 --wp 0.8 --fingers 1
+PRIM_ARGS_bagel_prim_mosstack_4 = mosstack --wn 0.5 --wp 0.8 --fingers 4
+PRIM_ARGS_bagel_prim_xpair = xpair --wn 0.3 --wp 0.4
+PRIM_ARGS_bagel_prim_tap = tap --sites 2
+
+prims: $(PRIMS:%=build/prims/%.gds)
+
+build/prims/%.gds: $(GEO) Makefile
+	@test -n "$(PRIM_ARGS_$*)" || { echo "$* is not a primitive instance in PRIMS" >&2; exit 1; }
+	@mkdir -p build/prims
+	$(GEO) prim $(PRIM_ARGS_$*) --name $* --out $@ --lef build/prims/$*.lef --root .
 
 cells/%.stick:
 	@echo "stick file $@ is missing" >&2; exit 1
@@ -165,7 +181,7 @@ signoff: lib
 	signoff run $(SIGNOFF_CONFIG)
 
 ci:
-	@$(call stage,build,$(MAKE) --no-print-directory lib)
+	@$(call stage,build,$(MAKE) --no-print-directory lib prims)
 	@$(call stage,test,$(MAKE) --no-print-directory test)
 	@$(call stage,characterise,$(MAKE) --no-print-directory corners kitref)
 	@$(call stage,block,$(MAKE) --no-print-directory block)
@@ -173,6 +189,7 @@ ci:
 	@status=0; \
 	  ( $(call stage,signoff,signoff run $(SIGNOFF_CONFIG)) ) || status=$$?; \
 	  ( $(call stage,kitref,signoff run signoff/kitref.toml) ) || status=$$?; \
+	  ( $(call stage,prims,signoff run signoff/prims.toml) ) || status=$$?; \
 	  echo "signoff/pending:"; if [ -f signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi; \
 	  exit $$status
 

@@ -18,11 +18,13 @@ namespace {
 
 const char* usage =
     "usage: bagel-geo cell STICK --out GDS [--lef LEF] [--shapes TSV] [--root DIR]\n"
-    "       bagel-geo prim tgate|xpair --wn UM --wp UM [--l UM] --out GDS [--lef LEF] [--shapes TSV] [--root DIR]\n"
-    "       bagel-geo prim mosstack --wn UM --wp UM [--l UM] --fingers N --out GDS [--lef LEF] [--shapes TSV] [--root DIR]\n"
-    "       bagel-geo prim tap --sites N --out GDS [--lef LEF] [--shapes TSV] [--root DIR]\n"
+    "       bagel-geo prim tgate|xpair --wn UM --wp UM [--l UM] [--name NAME] --out GDS [--lef LEF] [--shapes TSV] [--root DIR]\n"
+    "       bagel-geo prim mosstack --wn UM --wp UM [--l UM] --fingers N [--name NAME] --out GDS [--lef LEF] [--shapes TSV] [--root DIR]\n"
+    "       bagel-geo prim tap --sites N [--name NAME] --out GDS [--lef LEF] [--shapes TSV] [--root DIR]\n"
     "Widths and lengths are in um on the 5 nm grid, below 1000 um. --l defaults to 0.13, the least gate length.\n"
-    "--fingers is 1 to 16 and --sites is 2 to 64.\n";
+    "--fingers is 1 to 16 and --sites is 2 to 64.\n"
+    "--name sets the cell name (default bagel_KIND): lower-case letters, digits and underscores, starting with a letter,\n"
+    "at most 32 characters.\n";
 
 const std::set<std::string> output_options = {"--out", "--lef", "--shapes", "--root"};
 

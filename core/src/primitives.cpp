@@ -41,6 +41,15 @@ int count(const std::string& where, const std::string& key, const std::string& t
     if (value < least || value > most) throw Error(where + ": " + key + " " + text + " is out of range" + allowed);
     return value;
 }
+
+// GDSII structure names are at most 32 characters
+std::string cell_name(const std::string& where, const std::string& text) {
+    std::string allowed = " (lower-case letters, digits and underscores, starting with a letter, at most 32 characters)";
+    if (text.empty() || text.size() > 32 || text[0] < 'a' || text[0] > 'z' ||
+        text.find_first_not_of("abcdefghijklmnopqrstuvwxyz0123456789_") != std::string::npos)
+        throw Error(where + ": bad value for --name: '" + text + "'" + allowed);
+    return text;
+}
 }  // namespace
 
 std::vector<std::string> primitive_options(const std::string& kind) {
@@ -57,11 +66,11 @@ Stick primitive_stick(const std::string& kind_name, const std::map<std::string, 
 
     // check the options against the primitive's own
     for (auto& [key, value] : given) {
-        bool known = false;
+        bool known = key == "--name";
         for (auto& option : allowed) known = known || option == key;
         if (!known)
             throw Error(where + ": option " + key + " does not apply (" + kind.name + " takes " + listed(allowed) +
-                        " besides --out, --lef, --shapes and --root)");
+                        " besides --name, --out, --lef, --shapes and --root)");
     }
     for (auto& key : kind.required)
         if (!given.count(key)) throw Error(where + ": " + key + " is required (" + kind.name + " needs " + listed(kind.required) + ")");
@@ -80,9 +89,11 @@ Stick primitive_stick(const std::string& kind_name, const std::map<std::string, 
     }
     int fingers = options.count("--fingers") ? count(where, "--fingers", options.at("--fingers"), 1, 16) : 0;
     int sites = options.count("--sites") ? count(where, "--sites", options.at("--sites"), 2, 64) : 0;
+    std::string cell = options.count("--name") ? cell_name(where, options.at("--name")) : "bagel_" + kind.name;
     if (command) {
         *command = "bagel-geo " + where;
         for (auto& key : allowed) *command += " " + key + " " + options.at(key);
+        if (options.count("--name")) *command += " --name " + cell;
     }
 
     std::string sizes;
@@ -90,7 +101,7 @@ Stick primitive_stick(const std::string& kind_name, const std::map<std::string, 
     std::ostringstream text;
     if (kind.name == "tgate") {
         // both gates contacted outside the rows, so nothing crosses the straps
-        text << "cell bagel_tgate\n"
+        text << "cell " << cell << "\n"
              << "diff a net=A\ngate g p=GN n=G" << sizes << "\ndiff z net=Z\n"
              << "strap a\nstrap z\n"
              << "wire top GN m1 g.p span=a..z\nwire bottom G m1 g.n span=a..z\n"
@@ -98,7 +109,7 @@ Stick primitive_stick(const std::string& kind_name, const std::map<std::string, 
              << "pin A input\npin Z output\n";
     } else if (kind.name == "mosstack") {
         // fingers alternate supply and output diffusions, so every odd one is Y
-        text << "cell bagel_mosstack\n";
+        text << "cell " << cell << "\n";
         auto diff = [&](int i) {
             text << "diff d" << i << " p=" << (i % 2 ? "Y" : "VDD") << " n=" << (i % 2 ? "Y" : "VSS") << "\n";
         };
@@ -126,7 +137,7 @@ Stick primitive_stick(const std::string& kind_name, const std::map<std::string, 
         text << " pin\npin Y output\n";
     } else if (kind.name == "xpair") {
         // cross-coupled pass pair: H = A ^ B on the PMOS side, HN on the NMOS side
-        text << "cell bagel_xpair\n"
+        text << "cell " << cell << "\n"
              << "diff d0 net=B\ngate g1 net=A" << sizes << "\ndiff d2 p=H n=HN\ngate g3 net=B" << sizes << "\ndiff d4 net=A\n"
              << "strap d0\nstrap d4\n"
              << "wire top H m1 d2.p span=g1..g3\nwire bottom HN m1 d2.n span=g1..g3\n"
@@ -134,7 +145,7 @@ Stick primitive_stick(const std::string& kind_name, const std::map<std::string, 
              << "pin A input\npin B input\n";
     } else {
         // one site leaves the tap's pSD strip under the pSD.k area when it stands alone
-        text << "cell bagel_tap\nsites " << sites << "\n";
+        text << "cell " << cell << "\nsites " << sites << "\n";
     }
     return parse_stick_text(text.str(), where);
 }

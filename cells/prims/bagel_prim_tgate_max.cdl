@@ -1,0 +1,7 @@
+* bagel_prim_tgate_max: transmission gate at the largest widths the row allows, A to Z while G = 1 and GN = 0
+* G and GN are the gate wires inside the cell, which a parent layout joins; they have no pins.
+.SUBCKT bagel_prim_tgate_max A Z VDD VSS
+*.PININFO A:I Z:O VDD:B VSS:B
+MN1 Z G A VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
+MP1 Z GN A VDD sg13_lv_pmos m=1 w=975.00n l=130.00n ng=1
+.ENDS

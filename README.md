@@ -32,8 +32,10 @@ Every inner step takes its width from your `-j`: the ngspice jobs of the charact
 | `make -j8 signoff` | Liberty at every corner and the block, then `signoff run signoff/bagel.toml`, recording the commit in `build/signoff/bagel.provenance` |
 | `bagel lib --views lib --corner typ [--cells LIST]` | one corner's Liberty through ngspice (`--views v,cdl` for the other views) |
 | `bagel cell fa14 --drive 1 --out build/gds/bagel_fa14_1.gds` | one cell's GDS and, without `--lef`, its LEF beside the GDS, through bagel-geo |
-| `bagel prim tgate --wn 0.5 --wp 0.8 --out build/tg.gds` | a primitive: tgate, mosstack (`--fingers N`, 1 to 16), xpair (the cross-coupled pass pair), each with `--wn` and `--wp` and a gate length `--l` of 0.13 um unless you give one, or tap (`--sites N`, 2 to 64) |
+| `bagel prim tgate --wn 0.5 --wp 0.8 --out build/tg.gds` | a primitive: tgate, mosstack (`--fingers N`, 1 to 16), xpair (the cross-coupled pass pair), each with `--wn` and `--wp` and a gate length `--l` of 0.13 um unless you give one, or tap (`--sites N`, 2 to 64); `--name` names its cell |
+| `make prims` | the six primitive instances of `signoff/prims.toml` under `build/prims/` |
 | `build/core/bagel-geo cell STICK --out GDS --lef LEF --shapes TSV` | the geometry core itself |
+| `klayout -zz -r scripts/place.py` | after `make`, places every PCell of the KLayout library BAGEL in `build/place/place.gds` and prints each instance with its width in sites |
 | `$PYTHON_EXE scripts/measure_template.py --check` | measures the kit's row again and compares it with `core/template/sg13g2_row.tsv` |
 | `$PYTHON_EXE scripts/pin_access.py --lef LEF --cell CELL [--on-track] [--orient MY]` | places the cell at seven consecutive sites in OpenROAD and looks for an access point, or one on a Metal2 track, on every pin |
 
@@ -42,8 +44,8 @@ Every inner step takes its width from your `-j`: the ngspice jobs of the charact
 | cell | function | transistors | width | status |
 |---|---|---|---|---|
 | bagel_fa14_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 14 | 12 sites (5.76 um) | drawn; DRC, LVS, extraction, LEF, abutment and originality pass; Liberty and Verilog pass logic, liberty and arcs at the four corners; the davis, power, driver and chain timing rows are met; datasheet `doc/datasheets/bagel_fa14_1.md` |
-| bagel_fa28_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 28 | 19 sites (9.12 um) | drawn; every layout check, logic, liberty and arcs pass at the three corners; the davis and power rows are met; datasheet `doc/datasheets/bagel_fa28_1.md` |
-| bagel_xor2tf_1 | X = A ^ B | 6 | 8 sites (3.84 um) | drawn; every layout check, logic, liberty and arcs pass at the three corners; the swing rows are met; datasheet `doc/datasheets/bagel_xor2tf_1.md` |
+| bagel_fa28_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 28 | 19 sites (9.12 um) | drawn; every layout check, logic, liberty and arcs pass at the four corners; the davis and power rows are met; datasheet `doc/datasheets/bagel_fa28_1.md` |
+| bagel_xor2tf_1 | X = A ^ B | 6 | 8 sites (3.84 um) | drawn; every layout check, logic, liberty and arcs pass at the four corners; the swing rows are met; datasheet `doc/datasheets/bagel_xor2tf_1.md` |
 | bagel_mux2pg_1 | X = S ? A1 : A0 | 6 | 8 sites (3.84 um) | the same; datasheet `doc/datasheets/bagel_mux2pg_1.md` |
 
 The width was measured by `signoff run signoff/bagel.toml --only drc,lvs,pex,lef,original,abutment`, whose lef item reads a size of 5.76 by 3.78 um. Note that the sign-off's figure bagel_fa14_1.width_um is taken over the bounding box, which includes the NWell's 0.24 um overhang on each side, so it reads 6.24 um. The transistor sizes and the sweep that chose them are in `doc/fa14_sizing.md`. The kit reference adder (two sg13g2_xor2_1, one sg13g2_a21o_1 and one sg13g2_and2_1) takes 28 sites. Each cell compares with the nearest kit cell as follows (LEF sizes):
@@ -109,6 +111,42 @@ bagel-geo places the columns at the least x that the rule table allows (a longes
 
 Every layout rule value comes from `core/rules/sg13g2.rules`, which a test compares with the kit's own KLayout rule values. The row frame (height, rails, tap strips under both rails, NWell and pSD) comes from `core/template/sg13g2_row.tsv`, which is measured from the kit's cell layouts. Cells tie their wells in every cell, as the kit's cells do, so no tap cell is needed.
 
+## KLayout library
+
+The KLayout library BAGEL (`klayout/bagel_pcells.py`) holds a PCell for each primitive and for each cell. A PCell runs bagel-geo into a temporary folder and copies the layout into its own cell, so its shapes are those that `bagel prim` or `bagel cell` writes for the same values. Parameters are strings, as in the kit's PCells. A length can be written as 0.5u, 0.5 or 500n and must lie on the 5 nm grid, and a count is a whole number. The library runs `build/core/bagel-geo` of the repository that holds the library file (or `$BAGEL_GEO` when it is set), so you must run `make` first.
+
+To use the library in the KLayout GUI, start KLayout in edit mode with the file as a startup macro, and the PCells appear under the library BAGEL in the instance dialog:
+
+    klayout -e -rm klayout/bagel_pcells.py
+
+In a script run by `klayout -zz` or by a Python that has the klayout module, load the file and place a PCell by its name:
+
+    import importlib.util
+    import pya
+    spec = importlib.util.spec_from_file_location("bagel_pcells", "klayout/bagel_pcells.py")
+    spec.loader.exec_module(importlib.util.module_from_spec(spec))
+    layout = pya.Layout()
+    cell = layout.create_cell("TGate", "BAGEL", {"wn": "0.5u", "wp": "0.8u"})
+
+| PCell | draws | parameters (default) | range |
+|---|---|---|---|
+| MosStack | `bagel prim mosstack` | wn (0.5u), wp (0.8u), l (0.13u), fingers (1) | wn 0.3u to 0.7u, wp 0.3u to 0.975u, l 0.13u to 10u, fingers 1 to 16 |
+| TGate | `bagel prim tgate` | wn (0.5u), wp (0.8u), l (0.13u) | as MosStack |
+| XCoupledPair | `bagel prim xpair` | wn (0.5u), wp (0.8u), l (0.13u) | as MosStack |
+| Tap | `bagel prim tap` | sites (2) | 2 to 64 |
+| FA14 | bagel_fa14_DRIVE | drive (1) | 1 |
+| FA28 | bagel_fa28_DRIVE | drive (1) | 1 |
+| XOR2TF | bagel_xor2tf_DRIVE | drive (1) | 1 |
+| MUX2PG | bagel_mux2pg_DRIVE | drive (1) | 1 |
+
+The widths are bounded by the row template. The NMOS row must stay NW.d below the NWell, and the PMOS row must stay NW.c inside it. The gate length stops at 10 um, as in the kit's nmos and pmos PCells. In XCoupledPair and in a MosStack of one finger, the two rows also share the cell's height with the channel tracks, so a wide wn leaves less room for wp. XCoupledPair takes wp up to 0.89u at wn 0.5u and only up to 0.635u from wn 0.64u, and a one-finger MosStack takes wp up to 0.865u at wn 0.64u and 0.855u at wn 0.7u. A new drive of a cell is one more row of the table CELLS in the library file, once its stick file exists.
+
+When a value does not parse, lies outside its range or cannot be drawn, the PCell draws nothing and KLayout shows the error text on the instance. The text names the parameter and its range, and when the channel is too short, it also gives the largest wp for the given wn and the largest wn for the given wp, which the PCell finds by trial with bagel-geo.
+
+`klayout -zz -r scripts/place.py` places every PCell at its defaults and each primitive at a second set of values, in three rows, and writes `build/place/place.gds` (`-rd out=PATH` writes another file). It prints each instance with its width in sites of 0.48 um, taken from the prBoundary (or from the bounding box, when a cell has no prBoundary, which the line then says). It exits with an error, and writes nothing, when any PCell reports an error. The picture below is made by `klayout -zz -r scripts/layout_picture.py -rd gds=build/place/place.gds -rd png=build/place/place.png` and is not committed.
+
+![BAGEL PCells placed by scripts/place.py](build/place/place.png)
+
 ## Benches
 
 The proof benches run inside the sign-off on the extracted netlists, with every input driven through a sg13g2_inv_1 and every output loading a sg13g2_inv_1 with 20 fF, as in the paper's bench. Their design, the power step study and the figures are in `doc/benches.md`, and the datasheet `doc/datasheets/bagel_fa14_1.md` collects them.
@@ -162,6 +200,6 @@ With a 5.0 ns clock the flow's final report (`build/block/reports/ihp-sg13g2/bag
 
 `signoff/bagel.toml` names the cells, views, corners and faults, and includes the locked specification `signoff/bagel.limits.toml`. Keep that file equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .` in a working copy. The fault fa14_cut_h (`tests/faults/fa14_cut_h.patch`) cuts node H in the stick file only, and the sign-off must catch it in lvs. The fault fa14_no_feedback (`tests/faults/fa14_no_feedback.patch`) removes MP5 and MN6 from the stick file and the schematic alike, so LVS still matches and the row fa14_1_swing must catch it. The fault mux2pg_swapped_pins (`tests/faults/mux2pg_swapped_pins.patch`) swaps A0 and S of bagel_mux2pg_1 in both files, so logic must catch it. The fault fa28_cut_con (`tests/faults/fa28_cut_con.patch`) drops the Metal2 join of CON in the stick file of bagel_fa28_1, so the NMOS side of the carry network leaves CON, and lvs must catch it.
 
-A second configuration, `signoff/kitref.toml`, tests the characteriser against something that nobody here wrote: it characterises sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_mux2_1 from the kit's netlist and holds the tables to the kit's own Liberty at the typical corner. `make ci` runs both configurations.
+A second configuration, `signoff/kitref.toml`, tests the characteriser against something that nobody here wrote: it characterises sg13g2_inv_1, sg13g2_xor2_1 and sg13g2_mux2_1 from the kit's netlist and holds the tables to the kit's own Liberty at the typical corner. A third, `signoff/prims.toml` (kind analog), signs off six primitive instances drawn by `make prims`: TGate at its least and largest widths, MosStack of one and four fingers, XCoupledPair and Tap, each with a hand-written schematic in `cells/prims/` and a bench of its on-resistance, drive current or levels at the four corners. `doc/primitives.md` gives the instances, the limits and what that configuration cannot judge. `make ci` runs all three configurations.
 
 `signoff/pending` lists every item that is not met yet, and every cell, specification row and fault of the plan that is not built yet. No release is made while it holds a row.
