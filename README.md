@@ -194,7 +194,7 @@ To use the cells in your own ORFS design, copy these settings from `blocks/bagel
 
 Synthesis keeps the hand-placed instances, but the resizer would buffer a pass output or resize the inverters around a pass cell. `dont_touch.tcl` marks every BAGEL instance, its signal nets and the cells on those nets dont_touch. Note that `global_connect` skips dont_touch instances, so the script connects VDD and VSS before it marks them, and it stops the flow if a marked cell is left without a supply.
 
-With a 5.0 ns clock the flow's final report (`build/block/reports/ihp-sg13g2/bagel_block/base/6_finish.rpt`) gives a worst setup slack of 2.06 ns and a least period of 2.94 ns at the typical corner, for 4351 um^2 of cells at 47% utilization. `/usr/bin/time make block` took 133 s of wall time and 5.82 core-minutes on an 8-core machine, with the cells and the fast Liberty already built. In a clean run of `.ci/run` on commit b8acf6b, the first with fast_1p32V_m40C in the specification, the block stage took 86 s and 3.56 core-minutes, and the stages of `make ci` together took 49.1 core-minutes in 12.2 minutes of wall time on 8 cores (14.4 of them characterising four cells at four corners and 24.0 in the sign-off), within the 80 that the design review allows CI. Note that the platform times the block at the typical corner only. At slow_1p08V_m40C the max_capacitance of S (2 fF) lies below the input of sg13g2_inv_1, which `signoff/pending` lists as views/cold_sum_load.
+With a 5.0 ns clock the flow's final report (`build/block/reports/ihp-sg13g2/bagel_block/base/6_finish.rpt`) gives a worst setup slack of 2.06 ns and a least period of 2.94 ns at the typical corner, for 4351 um^2 of cells at 47% utilization. `/usr/bin/time make block` took 133 s of wall time and 5.82 core-minutes on an 8-core machine, with the cells and the fast Liberty already built. In a clean run of `.ci/run` on commit f5210cd the block stage took 69 s and 2.64 core-minutes, and the stages of `make ci` together took 42.4 core-minutes in 10.1 minutes of wall time on 8 cores (12.1 of them characterising four cells at four corners, 20.5 in the sign-off of the library and 0.8 in that of the primitives), within the 80 that the design review allows CI. Note that the platform times the block at the typical corner only. At slow_1p08V_m40C the max_capacitance of S (2 fF) lies below the input of sg13g2_inv_1, which `signoff/pending` lists as views/cold_sum_load.
 
 ## Sign-off
 

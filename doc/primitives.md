@@ -72,7 +72,7 @@ The 0.3 um devices of bagel_prim_tgate_min carry less than 0.3 of a 1 um device,
 
 ## Sign-off run
 
-The figures below come from `signoff run signoff/prims.toml -j 2`, run on the working tree of HEAD fb9d530 with uncommitted changes. The run took 20 s of wall time on two cores.
+The figures below come from `signoff run signoff/prims.toml` in the clean CI run of commit f5210cd (`bash .ci/run` in a fresh clone), where the stage took 9.4 s of wall time and 0.82 core-minutes.
 
 | check | result |
 |---|---|
