@@ -154,8 +154,10 @@ def kit_liberty(corner):
 CELL = "bagel_fa14_1"
 PORTS = ("A", "B", "CI", "CO", "S")
 
-# Chain kinds: the pin that each stage takes from the stage before, and the output that it passes on
-KINDS = {"co_ci": ("CI", "CO"), "s_a": ("A", "S"), "s_b": ("B", "S")}
+# Chain kinds: the pin that each stage takes from the stage before, and the output that it passes on.
+# Every input reaches both outputs through pass devices, so every pair is a kind.
+KINDS = {"co_ci": ("CI", "CO"), "co_a": ("A", "CO"), "co_b": ("B", "CO"),
+         "s_a": ("A", "S"), "s_b": ("B", "S"), "s_ci": ("CI", "S")}
 
 # Listed drivers and how each one is wired as an inverter
 DRIVERS = {

@@ -140,13 +140,26 @@ def max_capacitance(cell, corner):
             continue
         fields = line.split("\t")
         try:
-            found.setdefault(fields[0], {})[fields[1]] = float(fields[2])
+            name, pin, value = fields[0], fields[1], float(fields[2])
         except (IndexError, ValueError):
             raise CharError(f"{path}:{number}: garbled line {line!r}") from None
+        if len(fields) != 3 or not math.isfinite(value) or value <= 0:
+            raise CharError(f"{path}:{number}: garbled line {line!r}")
+        if name not in CORNERS:
+            raise CharError(f"{path}:{number}: unknown corner {name!r} (known: {', '.join(CORNERS)})")
+        limits = found.setdefault(name, {})
+        if pin in limits:
+            raise CharError(f"{path}:{number}: second limit for {pin} at {name}")
+        limits[pin] = value
     if not found:
         raise CharError(f"{path}: no limits")
-    chosen = found.get(corner.name) or {output: min(limits[output] for limits in found.values() if output in limits)
-                                        for output in cell.outputs}
+    chosen = found.get(corner.name)
+    if chosen is None:
+        chosen = {}
+        for output in cell.outputs:
+            values = [limits[output] for limits in found.values() if output in limits]
+            if values:
+                chosen[output] = min(values)
     missing = [output for output in cell.outputs if output not in chosen]
     if missing:
         raise CharError(f"{path}: no limit for {', '.join(missing)} at {corner.name}")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # bagel_fa14_1 behind weak drivers and in carry chains
 
+import math
 import os
 import subprocess
 import sys
@@ -20,6 +21,9 @@ STRONGER_INVERTERS = (2, 4, 8)
 
 # Swing limit of the specification's swing rows, for a pass
 SWING_LIMIT_PCT = 2
+
+# Figure printed when no inverter in the deck drives the cell to a pass
+NO_DRIVE = 99
 
 
 def driver_lines(tag, pin, source, kind, supply="vdd"):
@@ -115,6 +119,34 @@ def outputs_judged(columns, stages, sequence, vdd):
     return errors, swing
 
 
+def passes(errors, swing):
+    return errors == 0 and swing <= SWING_LIMIT_PCT
+
+
+def chain_stages(passing):
+    # Longest chain that passes with every shorter chain
+    stages = 0
+    while stages < LONGEST_CHAIN and passing[stages + 1]:
+        stages += 1
+    return stages
+
+
+def required_drive(first_passes, stronger_passes):
+    # The chain of one is the cell behind sg13g2_inv_1; stronger inverters run only where it fails
+    if first_passes:
+        return 1
+    for drive in STRONGER_INVERTERS:
+        if stronger_passes(drive):
+            return drive
+    return NO_DRIVE
+
+
+def inverter_passes(drive, sequence, vdd):
+    tag = f"i{drive}"
+    columns = simulate(f"inv_{drive}", single(tag, f"inv_{drive}"), [f"{tag}_s", f"{tag}_co"])
+    return passes(*outputs_judged(columns, [tag], sequence, vdd))
+
+
 def allowed_drivers():
     if not ALLOWED.is_file():
         raise adders.BenchError(f"no allowed driver list at {ALLOWED}")
@@ -131,13 +163,27 @@ def allowed_drivers():
     return drivers
 
 
-def chain_timing(corner):
-    # One stage of every kind behind every allowed driver, into the least load and into max_capacitance
-    ours = libparse.read_liberty(ROOT / "views" / "lib" / f"bagel_{corner}.lib")
-    kit = libparse.read_liberty(chains.kit_liberty(corner))
+def output_load(cell, output, name):
+    group = cell.subgroup("pin", output)
+    text = group.get(name) if group is not None else None
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        value = math.nan
+    if not (math.isfinite(value) and value >= 0):
+        raise chains.ChainError(f"{CELL}: pin {output} has no usable {name} ({text!r})")
+    return value
+
+
+def chain_cases(ours, drivers):
+    # One stage of every kind behind every driver, into the least load and into max_capacitance
     cell = chains.cell_group(ours, CELL)
-    limits = {output: float(cell.subgroup("pin", output).get("max_capacitance")) for output in ("S", "CO")}
-    least = float(cell.subgroup("pin", "S").get("min_capacitance"))
+    limits, least = {}, {}
+    for output in ("S", "CO"):
+        limits[output] = output_load(cell, output, "max_capacitance")
+        least[output] = output_load(cell, output, "min_capacitance")
+        if least[output] > limits[output]:
+            raise chains.ChainError(f"{CELL}: pin {output} has min_capacitance above max_capacitance")
 
     # A longer chain loads a pass output with the next pin, so it is allowed only where that pin fits
     lengths = {}
@@ -145,9 +191,17 @@ def chain_timing(corner):
         fits = all(chains.pin_capacitance(ours, CELL, pin, edge) <= limits[output] for edge in ("rise", "fall"))
         lengths[kind] = 2 if fits else 1
     cases = [chains.Case(driver, kind, side, length, load)
-             for driver in allowed_drivers() for kind in chains.KINDS for side in chains.side_states(kind)
+             for driver in drivers for kind in chains.KINDS for side in chains.side_states(kind)
              for length in range(1, lengths[kind] + 1)
-             for load in sorted({least, limits[chains.KINDS[kind][1]]})]
+             for load in sorted({least[chains.KINDS[kind][1]], limits[chains.KINDS[kind][1]]})]
+    return cases, lengths
+
+
+def chain_timing(corner):
+    # Simulate every case and compare it with its Liberty sum
+    ours = libparse.read_liberty(ROOT / "views" / "lib" / f"bagel_{corner}.lib")
+    kit = libparse.read_liberty(chains.kit_liberty(corner))
+    cases, lengths = chain_cases(ours, allowed_drivers())
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     print(f"driver: {len(cases)} chain timing cases", flush=True)
@@ -179,21 +233,10 @@ def main():
     passing = {}
     for length, stages in chain_tags.items():
         errors, swing = outputs_judged(columns, stages, sequence, vdd)
-        passing[length] = errors == 0 and swing <= SWING_LIMIT_PCT
+        passing[length] = passes(errors, swing)
         print(f"driver: chain of {length}: {errors} errors, worst level {swing:.3g}% short of its rail", flush=True)
-    stages = 0
-    while stages < LONGEST_CHAIN and passing[stages + 1]:
-        stages += 1
-
-    # The chain of one is the cell behind sg13g2_inv_1; stronger inverters run only where it fails
-    required = 1 if passing[1] else None
-    for drive in STRONGER_INVERTERS if required is None else ():
-        tag = f"i{drive}"
-        columns = simulate(f"inv_{drive}", single(tag, f"inv_{drive}"), [f"{tag}_s", f"{tag}_co"])
-        errors, swing = outputs_judged(columns, [tag], sequence, vdd)
-        if errors == 0 and swing <= SWING_LIMIT_PCT:
-            required = drive
-            break
+    stages = chain_stages(passing)
+    required = required_drive(passing[1], lambda drive: inverter_passes(drive, sequence, vdd))
     if stages == LONGEST_CHAIN:
         print(f"driver: the longest chain in the deck, {LONGEST_CHAIN} stages, passes", flush=True)
     # Chain timing against the Liberty sums
@@ -205,7 +248,7 @@ def main():
 
     print(f"weak_gate_errors = {weak}")
     print(f"chain_stages = {stages}")
-    print(f"required_drive = {required if required is not None else 99}")
+    print(f"required_drive = {required}")
     print(f"chain_liberty_optimism_pct = {optimism:.4g}")
     return 0
 

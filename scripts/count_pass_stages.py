@@ -237,11 +237,16 @@ def main(argv=None):
 
         # Read the views and the netlist
         cells, passing = read_cells(args.liberty)
-        say(f"pass cells: {', '.join(sorted(passing)) or 'none'}")
+        if not passing:
+            raise CheckError("no pass cell in the Liberty files (a BAGEL cell marked dont_use and dont_touch, "
+                             "with inputs and outputs), so no stage can be counted")
+        say(f"pass cells: {', '.join(sorted(passing))}")
         nets, count, fillers = read_netlist(args.netlist, cells, args.top)
         kinds, links = pass_graph(nets, cells, passing)
         say(f"found {counted(count, 'cell instance')}, {len(kinds)} of pass cells, "
             f"{counted(fillers, 'fill or tap cell')} left out")
+        if not kinds:
+            raise CheckError(f"netlist {args.netlist}: no pass cell instances, so nothing was counted")
     except CheckError as error:
         print(f"count_pass_stages: error: {error}", file=sys.stderr, flush=True)
         return 2
@@ -254,10 +259,6 @@ def main(argv=None):
             print(f"cycle of {counted(len(cycle) - 1, 'pass stage')}: {described(cycle, kinds, links)}", flush=True)
         say(f"{counted(len(cycles), 'cycle')} through pass cells")
         return 1
-    if not order:
-        say("no pass cell instances, so no pass path")
-        return 0
-
     # Follow every path through pass outputs
     reports, longest = check(kinds, links, order, args.max_stages)
     for report in reports:

@@ -268,3 +268,246 @@ def test_worst_supply_gap_is_the_greatest_in_either_place():
         _, rows, largest = adders.step_agreement(reference, {1000: charges(fa141_cell=cell_scale, ref_cell=ref_scale)}, "fa141")
         assert rows[0][1] == pytest.approx(3.0)
         assert largest is None
+
+
+# Levels, errors and delay of judged outputs
+
+def interpolate(points, moment):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= moment <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (moment - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def wave_columns(waves):
+    # Breakpoints in ns and V, put on one shared time axis as wrdata writes it
+    grid = sorted({time for points in waves.values() for time, _ in points})
+    columns = {"time": [time * 1e-9 for time in grid]}
+    for node, points in waves.items():
+        columns[node] = [interpolate(points, time) for time in grid]
+    return columns
+
+
+def held(levels):
+    # Each state's level from 1 ns into the state to its end
+    points = [(0.0, levels[0])]
+    for step, level in enumerate(levels):
+        points += [(step * adders.STATE_NS + 1, level), ((step + 1) * adders.STATE_NS - 0.5, level)]
+    return points
+
+
+def switched(levels, delays_ps):
+    # Each change of level as a 100 ps ramp centred the given delay after its input edge
+    points = [(0.0, levels[0])]
+    for step in range(1, len(levels)):
+        if levels[step] != levels[step - 1]:
+            centre = step * adders.STATE_NS + adders.EDGE_START_NS + adders.EDGE_NS / 2 + delays_ps[step] / 1000
+            points += [(centre - 0.05, levels[step - 1]), (centre + 0.05, levels[step])]
+    return points + [(len(levels) * adders.STATE_NS, levels[-1])]
+
+
+def judged(bench, bits, levels, buffer_points=None):
+    columns = wave_columns({"v(x)": held(levels), **({"v(xb)": buffer_points} if buffer_points else {})})
+    return bench.judge_outputs(columns, [{"X": bit} for bit in bits], {"X": "v(x)"},
+                               {"X": "v(xb)"} if buffer_points else {}, VDD)
+
+
+@pytest.mark.parametrize("step, level, errors", [
+    (1, VDD / 2 + 0.001, 0), (1, VDD / 2 - 0.001, 1), (2, VDD / 2 + 0.001, 1), (2, VDD / 2 - 0.001, 0),
+])
+def test_judged_level_just_past_half_the_supply(step, level, errors):
+    bits = [0, 1, 0]
+    levels = [VDD * bit for bit in bits]
+    levels[step] = level
+    figures = judged(adders, bits, levels)
+    print(f"X at {level:.3f} V wanting {bits[step]}: {figures}")
+    assert figures["errors"] == errors
+
+    # A wrong level lies 0.601 V from its rail, a right one 0.599 V
+    assert figures["swing_loss_pct"] == pytest.approx(100 * (VDD / 2 + (0.001 if errors else -0.001)) / VDD)
+
+
+def judged_level_and_swing(bench, high_short=0.12, low_above=0.06):
+    # X is high 0.12 V short in state 1 and low 0.06 V up in state 2: 10% of the supply is the worst
+    bits = [0, 1, 0, 1]
+    levels = [VDD * bit for bit in bits]
+    levels[1], levels[2] = VDD - high_short, low_above
+    figures = judged(bench, bits, levels)
+    print(f"high {high_short} V short, low {low_above} V up: {figures}")
+    assert figures["errors"] == 0
+    assert figures["swing_loss_pct"] == pytest.approx(10.0)
+
+    # Then state 3 just below half the supply is one error
+    levels[3] = VDD / 2 - 0.001
+    assert judged(bench, bits, levels)["errors"] == 1
+
+
+@pytest.mark.parametrize("high_short, low_above", [(0.12, 0.06), (0.06, 0.12)])
+def test_worst_judged_swing_in_both_orders(high_short, low_above):
+    judged_level_and_swing(adders, high_short, low_above)
+
+
+@pytest.mark.parametrize("first, second", [(60.0, 40.0), (40.0, 60.0)])
+def test_worst_delay_in_both_orders(first, second):
+    # X rises in state 1 and falls in state 2, so its load inverter falls and then rises
+    bits = [0, 1, 0]
+    buffer = switched([VDD * (1 - bit) for bit in bits], [0, first, second])
+    figures = judged(adders, bits, [VDD * bit for bit in bits], buffer)
+    print(f"delays {first} and {second} ps: {figures}")
+    assert figures["errors"] == 0
+    assert figures["delay_max_ps"] == pytest.approx(60.0, abs=1e-6)
+
+
+def test_switch_that_never_finishes_counts_the_whole_state():
+    # Sampled at 39.5 ns against an edge centred at 20.125 ns
+    bits = [0, 1]
+    figures = judged(adders, bits, [0, VDD], held([VDD, VDD]))
+    assert figures["delay_max_ps"] == pytest.approx(19375.0)
+
+
+def test_judged_output_with_a_missing_node_fails():
+    columns = wave_columns({"v(x)": held([0, VDD])})
+    with pytest.raises(KeyError, match="v\\(y\\)"):
+        adders.judge_outputs(columns, [{"X": 0, "Y": 1}, {"X": 1, "Y": 0}], {"X": "v(x)", "Y": "v(y)"}, {}, VDD)
+
+
+def test_judged_waveform_that_ends_early_fails():
+    columns = wave_columns({"v(x)": held([0, VDD])})
+    with pytest.raises(adders.BenchError, match="ends at"):
+        adders.judge_outputs(columns, [{"X": 0}, {"X": 1}, {"X": 0}], {"X": "v(x)"}, {}, VDD)
+
+
+# Swing figures of bagel_xor2tf_1 from a written run
+
+XOR_WALK = adders.transition_walk(2)
+XOR_BITS = [((state >> 1) ^ state) & 1 for state in XOR_WALK]
+
+
+def write_swing(folder, change=None):
+    # Ideal X and its load inverter switching 30 ps after each edge, as wrdata writes them
+    levels = [VDD * bit for bit in XOR_BITS]
+    if change:
+        change(levels)
+    columns = wave_columns({"v(out_x)": held(levels),
+                            "v(out_xb)": switched([VDD * (1 - bit) for bit in XOR_BITS], [30.0] * len(XOR_BITS))})
+    rows = ["time v(out_x) v(out_xb)"]
+    for time, x, xb in zip(columns["time"], columns["v(out_x)"], columns["v(out_xb)"]):
+        rows.append(f"{time:.9e} {x:.9e} {xb:.9e}")
+    (folder / "swing.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_xor_walk_by_hand():
+    # A is the first input and the most significant bit, so states 1 and 2 are the two with X high
+    assert XOR_WALK[:4] == [0, 1, 0, 2]
+    assert XOR_BITS[:4] == [0, 1, 0, 1]
+
+
+def test_swing_figures_of_a_clean_walk(tmp_path):
+    write_swing(tmp_path)
+    figures = adders.swing_figures(tmp_path, "bagel_xor2tf_1", VDD)
+    print(f"{len(XOR_WALK)} states: {figures}")
+    assert figures["errors"] == 0
+    assert figures["swing_loss_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["delay_max_ps"] == pytest.approx(30.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("first, second", [(0.12, 0.06), (0.06, 0.12)])
+def test_swing_figures_worst_in_both_orders(tmp_path, first, second):
+    # 0.12 V short of 1.2 V is 10%
+    highs = [step for step, bit in enumerate(XOR_BITS) if bit]
+
+    def short(levels):
+        levels[highs[0]] = VDD - first
+        levels[highs[-1]] = VDD - second
+
+    write_swing(tmp_path, short)
+    figures = adders.swing_figures(tmp_path, "bagel_xor2tf_1", VDD)
+    print(f"high states {highs[0]} and {highs[-1]} short by {first} and {second} V: {figures}")
+    assert figures["errors"] == 0
+    assert figures["swing_loss_pct"] == pytest.approx(10.0)
+
+
+def test_swing_figures_without_a_run_fail(tmp_path):
+    with pytest.raises(adders.BenchError, match="wrote no swing.dat"):
+        adders.swing_figures(tmp_path, "bagel_xor2tf_1", VDD)
+
+
+def test_garbled_swing_run_fails(tmp_path):
+    write_swing(tmp_path)
+    lines = (tmp_path / "swing.dat").read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    (tmp_path / "swing.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(adders.BenchError, match="line 6 is not numeric"):
+        adders.swing_figures(tmp_path, "bagel_xor2tf_1", VDD)
+
+
+def test_short_swing_run_fails(tmp_path):
+    write_swing(tmp_path)
+    lines = (tmp_path / "swing.dat").read_text().splitlines()
+    (tmp_path / "swing.dat").write_text("\n".join(lines[:-10]) + "\n")
+    with pytest.raises(adders.BenchError, match="ends at"):
+        adders.swing_figures(tmp_path, "bagel_xor2tf_1", VDD)
+
+
+# Power figures of a finished run
+
+POWER_CHARGES = {"fa141_cell": -3e-12, "fa141_in": -1e-12, "fa141_out": -5e-12,
+                 "ref_cell": -6e-12, "ref_in": -2e-12, "ref_out": -7e-12}
+
+
+def power_run(tmp_path, monkeypatch, capsys, charges=POWER_CHARGES):
+    lines = [f"q_{name:<16}=  {value:.6e} from=  0.000000e+00 to=  1.000000e-07" for name, value in charges.items()]
+    (tmp_path / "run.log").write_text("\n".join(lines + ["window_ns = 100"]) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert adders.main(["figures", "power", "bagel_fa14_1"]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", printed, re.M)}
+
+
+def test_power_figures_by_hand(tmp_path, monkeypatch, capsys):
+    # 3 pC at 1.2 V over 100 ns is 36 uW; the adder's 36 + 12 uW against the reference's 72 + 24 uW is 0.5
+    figures = power_run(tmp_path, monkeypatch, capsys)
+    assert figures == pytest.approx({"power_uw": 36.0, "buffer_power_uw": 60.0, "input_power_uw": 12.0,
+                                     "reference_power_uw": 96.0, "power_ratio": 0.5})
+
+
+def test_power_ratio_with_adder_and_reference_swapped(tmp_path, monkeypatch, capsys):
+    owners = {"fa141": "ref", "ref": "fa141"}
+    swapped = {owners[name.split("_")[0]] + "_" + name.split("_")[1]: value for name, value in POWER_CHARGES.items()}
+    assert power_run(tmp_path, monkeypatch, capsys, swapped)["power_ratio"] == pytest.approx(2.0)
+
+
+def test_power_ratio_with_cell_and_input_swapped(tmp_path, monkeypatch, capsys):
+    # The ratio counts the cell and its input inverters together, so only their own figures trade places
+    swapped = dict(POWER_CHARGES, fa141_cell=POWER_CHARGES["fa141_in"], fa141_in=POWER_CHARGES["fa141_cell"])
+    figures = power_run(tmp_path, monkeypatch, capsys, swapped)
+    assert (figures["power_uw"], figures["input_power_uw"]) == pytest.approx((12.0, 36.0))
+    assert figures["power_ratio"] == pytest.approx(0.5)
+
+
+def test_power_ratio_leaves_out_the_output_inverters(tmp_path, monkeypatch, capsys):
+    swapped = dict(POWER_CHARGES, fa141_cell=POWER_CHARGES["fa141_out"], fa141_out=POWER_CHARGES["fa141_cell"])
+    figures = power_run(tmp_path, monkeypatch, capsys, swapped)
+    assert figures["power_ratio"] == pytest.approx((60.0 + 12.0) / 96.0)
+
+
+def test_power_figures_without_a_supply_fail(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert adders.main(["figures", "power", "bagel_fa14_1"]) == 1
+    assert "SIGNOFF_VDD is not set" in capsys.readouterr().err
+
+
+def test_power_figures_without_a_log_fail(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    with pytest.raises(FileNotFoundError, match="run.log"):
+        adders.main(["figures", "power", "bagel_fa14_1"])
+
+
+def test_power_figures_without_a_window_fail():
+    text = "".join(f"q_{name} = {value}\n" for name, value in POWER_CHARGES.items())
+    with pytest.raises(adders.BenchError, match="lacks its window"):
+        adders.power_figures(text, "bagel_fa14_1")

@@ -10,6 +10,7 @@ import pytest
 from bagel import chains, libparse
 from bagel.chains import ChainError
 
+CASES = Path(__file__).resolve().parent / "cases"
 SLEWS = [0.01, 0.1, 1.0]
 LOADS = [0.001, 0.01, 0.1]
 KIT_TYPICAL = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -68,6 +69,24 @@ def test_lookup_extrapolates_beyond_the_table():
     assert chains.lookup(table, 0.001, 0.0005) == pytest.approx(0.1 + 0.001 + 0.0025)
 
 
+@pytest.mark.parametrize("index", [[], [0.1]])
+def test_segment_needs_two_points(index):
+    with pytest.raises(ChainError, match="at least two points"):
+        chains.segment(index, 0.1)
+
+
+def test_segment_of_two_points():
+    assert chains.segment([0.1, 0.2], 0.05) == (0, 1)
+    assert chains.segment([0.1, 0.2], 0.3) == (0, 1)
+    assert chains.segment([0.1, 0.2, 0.4], 0.3) == (1, 2)
+
+
+def test_lookup_of_a_one_point_index():
+    table = libparse.Table("case", [0.1], LOADS, [[0.1, 0.2, 0.3]], "case")
+    with pytest.raises(ChainError, match="at least two points"):
+        chains.lookup(table, 0.1, 0.01)
+
+
 def test_lookup_matches_opensta_on_the_kit_inverter(tmp_path):
     # OpenSTA's own delay calculation of sg13g2_inv_1 at 30 ps and 5 fF
     (tmp_path / "net.v").write_text("module top (in, out);\n  input in;\n  output out;\n"
@@ -87,6 +106,67 @@ def test_lookup_matches_opensta_on_the_kit_inverter(tmp_path):
         ours = chains.lookup(inverter.tables[kind], 0.03, 0.005)
         print(f"sg13g2_inv_1 {kind} at 30 ps and 5 fF: {ours:.6f} ns, OpenSTA {delay} ns")
         assert ours == pytest.approx(float(delay), abs=2e-6)
+
+
+# Arcs and pins from a Liberty file
+
+@pytest.fixture(scope="module")
+def case_library():
+    return libparse.read_liberty(CASES / "chains_arcs.lib")
+
+
+def test_conditional_and_default_arcs(case_library):
+    conditional = chains.arc(case_library, "case_fa_1", "A", "S", "!B&!CI")
+    default = chains.arc(case_library, "case_fa_1", "A", "S")
+
+    assert conditional.sense == "positive_unate" and default.sense == "non_unate"
+    assert sorted(conditional.tables) == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+    assert conditional.step("fall", 0.055, 0.0055) == (pytest.approx(0.026), pytest.approx(0.028), "fall")
+    assert chains.lookup(default.tables["cell_rise"], 0.055, 0.0055) == pytest.approx(0.035)
+
+
+@pytest.mark.parametrize("cell, related, output, when, fragment", [
+    ("case_nand_1", "A", "S", None, "no cell case_nand_1"),
+    ("case_fa_1", "A", "Q", None, "case_fa_1: no pin Q"),
+    ("case_fa_1", "B", "S", None, "case_fa_1: no arc B to S"),
+    ("case_fa_1", "A", "S", "B&CI", "case_fa_1: no arc A to S when B&CI"),
+    ("case_fa_1", "CI", "CO", None, "case_fa_1: arc CI to CO lacks a delay or transition table"),
+])
+def test_missing_arcs(case_library, cell, related, output, when, fragment):
+    with pytest.raises(ChainError, match=re.escape(fragment)):
+        chains.arc(case_library, cell, related, output, when)
+
+
+def test_non_unate_arc_needs_a_side_state(case_library):
+    default = chains.arc(case_library, "case_fa_1", "A", "S")
+    for edge in ("rise", "fall"):
+        with pytest.raises(ChainError, match="case_fa_1 A to S is non-unate"):
+            default.out_edge(edge)
+        with pytest.raises(ChainError, match="non-unate"):
+            default.step(edge, 0.05, 0.005)
+
+
+def test_unate_out_edges():
+    stage = rc_stage("case", 2.0, 0.02)
+    assert [stage.out_edge(edge) for edge in ("rise", "fall")] == ["rise", "fall"]
+    stage.sense = "negative_unate"
+    assert [stage.out_edge(edge) for edge in ("rise", "fall")] == ["fall", "rise"]
+
+
+def test_pin_capacitance(case_library):
+    assert chains.pin_capacitance(case_library, "case_fa_1", "A", "rise") == 0.0031
+    assert chains.pin_capacitance(case_library, "case_fa_1", "A", "fall") == 0.0027
+    assert chains.pin_capacitance(case_library, "case_fa_1", "B", "fall") == 0.0029
+
+
+@pytest.mark.parametrize("cell, pin, fragment", [
+    ("case_fa_1", "CI", "case_fa_1: pin CI has no capacitance"),
+    ("case_fa_1", "D", "case_fa_1: no pin D"),
+    ("case_nand_1", "A", "no cell case_nand_1"),
+])
+def test_missing_pin_capacitance(case_library, cell, pin, fragment):
+    with pytest.raises(ChainError, match=re.escape(fragment)):
+        chains.pin_capacitance(case_library, cell, pin, "rise")
 
 
 # Gaps and the worst case
@@ -118,6 +198,19 @@ def test_largest_passing_load_stops_at_the_first_failing_load():
     assert chains.largest_passing_load(list(reversed(results))) == 0.002
 
 
+@pytest.mark.parametrize("results", [
+    [(0.001, 1.0), (0.002, 5.5), (0.002, 1.0), (0.003, 1.0)],
+    [(0.001, 1.0), (0.002, 1.0), (0.002, 5.5), (0.003, 1.0)],
+])
+def test_largest_passing_load_with_the_larger_gap_in_either_order(results):
+    assert chains.largest_passing_load(results) == 0.001
+
+
+@pytest.mark.parametrize("gap, largest", [(5.0, 0.002), (5.01, 0.001)])
+def test_largest_passing_load_at_the_limit(gap, largest):
+    assert chains.largest_passing_load([(0.001, 4.0), (0.002, gap), (0.003, 6.0)]) == largest
+
+
 def test_largest_passing_load_takes_the_worst_case_at_each_load():
     results = [(0.001, 1.0), (0.002, 1.0), (0.002, 5.5), (0.003, 1.0)]
     assert chains.largest_passing_load(results) == 0.001
@@ -131,6 +224,29 @@ def test_largest_passing_load_takes_the_worst_case_at_each_load():
 def test_side_states_are_the_sensitising_ones():
     assert chains.side_states("co_ci") == [(("A", 0), ("B", 1)), (("A", 1), ("B", 0))]
     assert len(chains.side_states("s_a")) == 4
+
+
+# States in which the pin switches the output, worked out from the full adder's truth table by hand.
+# S follows every input in every state, and CO follows an input only while the other two differ.
+SENSITISING = {
+    "co_ci": [(("A", 0), ("B", 1)), (("A", 1), ("B", 0))],
+    "co_a": [(("B", 0), ("CI", 1)), (("B", 1), ("CI", 0))],
+    "co_b": [(("A", 0), ("CI", 1)), (("A", 1), ("CI", 0))],
+    "s_a": [(("B", 0), ("CI", 0)), (("B", 0), ("CI", 1)), (("B", 1), ("CI", 0)), (("B", 1), ("CI", 1))],
+    "s_b": [(("A", 0), ("CI", 0)), (("A", 0), ("CI", 1)), (("A", 1), ("CI", 0)), (("A", 1), ("CI", 1))],
+    "s_ci": [(("A", 0), ("B", 0)), (("A", 0), ("B", 1)), (("A", 1), ("B", 0)), (("A", 1), ("B", 1))],
+}
+
+
+def test_every_kind_has_its_pin_and_output():
+    assert chains.KINDS == {"co_ci": ("CI", "CO"), "co_a": ("A", "CO"), "co_b": ("B", "CO"),
+                            "s_a": ("A", "S"), "s_b": ("B", "S"), "s_ci": ("CI", "S")}
+
+
+@pytest.mark.parametrize("kind", sorted(SENSITISING))
+def test_side_states_of_every_kind(kind):
+    print(f"{kind}: {chains.side_states(kind)}")
+    assert chains.side_states(kind) == SENSITISING[kind]
 
 
 def test_missing_and_garbled_measures_fail():

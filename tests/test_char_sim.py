@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from bagel import char, libparse
+from bagel import char, libparse, views
 from bagel.jobserver import JobSlots
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -206,32 +206,36 @@ def test_restoring_arc_energy_is_positive_and_takes_the_whole_load_from_the_supp
 
 # Committed views
 
-def test_each_committed_verilog_delay_is_its_table_entry():
+def test_committed_verilog_views_are_the_library_cells():
+    assert sorted(path.stem for path in (ROOT / "views/verilog").glob("*.v")) == sorted(views.LIBRARY_CELLS)
+
+
+@pytest.mark.parametrize("cell", views.LIBRARY_CELLS)
+def test_each_committed_verilog_delay_is_its_table_entry(cell):
     library = libparse.read_liberty(ROOT / "views/lib/bagel_typ_1p20V_25C.lib")
-    for cell in ("bagel_fa14_1",):
-        text = (ROOT / "views/verilog" / f"{cell}.v").read_text()
-        group = library.subgroup("cell", cell)
-        expected = []
-        for pin in group.subgroups("pin"):
-            for timing in pin.subgroups("timing"):
-                rise = libparse.read_table(timing.subgroup("cell_rise")).values[1][1]
-                fall = libparse.read_table(timing.subgroup("cell_fall")).values[1][1]
-                when = timing.get("when")
-                expected.append((timing.attribute("related_pin").value.strip('"'), pin.name,
-                                 when.strip('"') if when else None, rise, fall))
-        lines = re.findall(r"^\s*(?:if \((.*)\)|ifnone)?\s*\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);", text, re.M)
-        assert len(lines) == len(expected), f"{cell}: {len(lines)} specify paths, {len(expected)} timing groups"
-        for (condition, related, output, rise, fall), (want_related, want_output, when, want_rise, want_fall) in zip(
-                lines, expected):
-            assert (related, output) == (want_related, want_output)
-            assert bool(condition) == bool(when)
-            assert float(rise) == pytest.approx(want_rise, rel=1e-5)
-            assert float(fall) == pytest.approx(want_fall, rel=1e-5)
-        print(f"{cell}: {len(lines)} specify delays equal their table entries")
+    text = (ROOT / "views/verilog" / f"{cell}.v").read_text()
+    group = library.subgroup("cell", cell)
+    assert group is not None, f"no {cell} in the typical Liberty file"
+    expected = []
+    for pin in group.subgroups("pin"):
+        for timing in pin.subgroups("timing"):
+            rise = libparse.read_table(timing.subgroup("cell_rise")).values[1][1]
+            fall = libparse.read_table(timing.subgroup("cell_fall")).values[1][1]
+            condition = timing.get("sdf_cond")
+            expected.append((timing.attribute("related_pin").value.strip('"'), pin.name,
+                             condition.strip('"') if condition else "", rise, fall))
+    lines = re.findall(r"^\s*(?:if \((.*)\)|ifnone)?\s*\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);", text, re.M)
+    assert expected, f"{cell}: no timing groups"
+    assert len(lines) == len(expected), f"{cell}: {len(lines)} specify paths, {len(expected)} timing groups"
+    for (condition, related, output, rise, fall), (want_related, want_output, want_condition, want_rise,
+                                                    want_fall) in zip(lines, expected):
+        assert (related, output, condition) == (want_related, want_output, want_condition)
+        assert float(rise) == pytest.approx(want_rise, rel=1e-5)
+        assert float(fall) == pytest.approx(want_fall, rel=1e-5)
+    print(f"{cell}: {len(lines)} specify delays equal their table entries")
 
 
 def test_pin_capacitance_is_taken_at_the_least_load_of_every_cell():
-    from bagel import views
     for name in views.LIBRARY_CELLS:
         assert char.CELLS[name].loads_pf[0] == views.CAPACITANCE_LOAD_PF
 

@@ -3,14 +3,19 @@
 import os
 import re
 import stat
+from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
-from bagel import char, liberty, views
+from bagel import char, libparse, liberty, views
 from bagel.char import CharError
 from bagel.jobserver import JobSlots
 
+CASES = Path(__file__).resolve().parent / "cases"
 TYP = char.CORNERS["typ_1p20V_25C"]
+SLOW = char.CORNERS["slow_1p08V_125C"]
+FAST = char.CORNERS["fast_1p32V_m40C"]
 VDD = TYP.vdd
 ADDER = char.CELLS["bagel_fa14_1"]
 MUX = char.CELLS["sg13g2_mux2_1"]
@@ -172,9 +177,76 @@ def test_glitch_measured_at_last_crossing():
     assert slew == pytest.approx(0.742857 - 0.257143, abs=1e-6)
 
 
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("away_pct, settled", [(5.1, False), (4.9, True)])
+def test_initial_level(rising, away_pct, settled):
+    # Start just inside and just outside 5% of the first rail
+    away = VDD * away_pct / 100
+    initial, final = (away, VDD) if rising else (VDD - away, 0)
+    arguments = (times_ns(0, 0.2, 0.6, 2.0), [initial, initial, final, final], RUN, VDD, rising, "deck", "Y")
+
+    if settled:
+        char.measure_output(*arguments)
+    else:
+        with pytest.raises(CharError, match=message(f"deck: Y starts at {initial:.3f} V, not at its rail")):
+            char.measure_output(*arguments)
+
+
 def test_rising_measurement_of_falling_waveform():
     with pytest.raises(CharError, match=r"Y starts at 1\.200 V, not at its rail"):
         char.measure_output(times_ns(0, 0.2, 0.6, 2.0), [VDD, VDD, 0, 0], RUN, VDD, True, "deck", "Y")
+
+
+# Whole runs
+
+def inverter_columns(end_ns=2.0):
+    # Inverter output falling from 0.2 to 0.6 ns. The currents are trapezoids of 1.2 and 2.4 fC.
+    return {"time": times_ns(0, 0.2, 0.6, end_ns), "v(a)": [0, 0, VDD, VDD], "v(y)": [VDD, VDD, 0, 0],
+            "i(vdd)": [0, -1e-6, -1e-6, 0], "i(va)": [0, -2e-6, -2e-6, 0]}
+
+
+INVERTER_JOB = char.Job(INVERTER, TYP, "A", 0, 0, 10)
+RISING_RUN = {"output": "Y", "state": {}, "edge": "rise", **RUN}
+
+
+def test_measure_run():
+    found = char.measure_run(INVERTER_JOB, RISING_RUN, inverter_columns(), "deck")
+
+    assert found["rising"] == {"Y": False}
+    assert found["delay_ns"] == pytest.approx(0.25)
+    assert found["slew_ns"] == pytest.approx(0.24)
+    assert found["supply_charge_pc"] == pytest.approx(1.2e-3)
+    assert found["supply_energy_pj"] == pytest.approx(1.2e-3 * VDD)
+    assert found["pin_charge_pc"] == pytest.approx(2.4e-3)
+
+
+@pytest.mark.parametrize("name", ["time", "v(a)", "v(y)", "i(vdd)", "i(va)"])
+def test_measure_run_missing_column(name):
+    columns = inverter_columns()
+    del columns[name]
+
+    with pytest.raises(CharError, match=message(f"deck: waveform has no column {name}")):
+        char.measure_run(INVERTER_JOB, RISING_RUN, columns, "deck")
+
+
+@pytest.mark.parametrize("late_ps, accepted", [(2.1, False), (1.9, True), (-2.1, False), (-1.9, True)])
+def test_measure_run_end_of_waveform(late_ps, accepted):
+    # A 2 ns run may end at most 2 ps away from its window
+    columns = inverter_columns(2.0 + late_ps / 1000)
+
+    if accepted:
+        char.measure_run(INVERTER_JOB, RISING_RUN, columns, "deck")
+    else:
+        with pytest.raises(CharError, match=r"deck: waveform ends at .* s, not at 2e-09 s"):
+            char.measure_run(INVERTER_JOB, RISING_RUN, columns, "deck")
+
+
+def test_measure_run_output_that_stays():
+    columns = inverter_columns()
+    columns["v(y)"] = [VDD] * 4
+
+    with pytest.raises(CharError, match=message("deck: Y (A rise, no side input) ends at 1.200 V")):
+        char.measure_run(INVERTER_JOB, RISING_RUN, columns, "deck")
 
 
 # Waveform files
@@ -414,6 +486,112 @@ def test_assemble_splits_between_outputs():
     for (output, direction), edge in expected.items():
         for energy in data["energies"][(output, "A", (), direction)].values():
             assert energy == pytest.approx((base[edge] * VDD - LEAK_PJ) / 2)
+
+
+# Input pin capacitance in the Liberty file
+
+def input_pin(rises, falls):
+    data = char.assemble(INVERTER, TYP, inverter_raw(0.5), LOADS_PF[0])
+    data["capacitance"]["A"] = {"rise": rises, "fall": falls}
+    lines = liberty.cell_group(INVERTER, TYP, data, 1.0, ("delay", "energy", "passive"))
+    library = libparse.parse_liberty("\n".join(["library (case) {"] + lines + ["}"]))
+    return library.subgroup("cell", INVERTER.name).subgroup("pin", "A")
+
+
+@pytest.mark.parametrize("rises, falls, rise, fall", [
+    ([0.002, 0.003], [0.004, 0.001], 0.003, 0.004),
+    ([0.003, 0.002], [0.001, 0.004], 0.003, 0.004),
+    ([0.006, 0.001], [0.002, 0.005], 0.006, 0.005),
+    ([0.001, 0.006], [0.005, 0.002], 0.006, 0.005),
+])
+def test_pin_capacitance_takes_the_largest_charge(rises, falls, rise, fall):
+    pin = input_pin(rises, falls)
+
+    assert float(pin.get("rise_capacitance")) == rise
+    assert float(pin.get("fall_capacitance")) == fall
+    assert float(pin.get("capacitance")) == max(rise, fall)
+    assert [float(value) for value in pin.get("rise_capacitance_range")] == sorted(rises)
+    assert [float(value) for value in pin.get("fall_capacitance_range")] == sorted(falls)
+
+
+# max_capacitance from the chain limits
+
+def limited(path):
+    return replace(ADDER, limits=str(path))
+
+
+def test_max_capacitance_of_a_corner_in_the_file():
+    cell = limited(CASES / "char_limits_two_corners.tsv")
+
+    assert char.max_capacitance(cell, TYP) == {"CO": 0.003, "S": 0.007}
+    assert char.max_capacitance(cell, SLOW) == {"CO": 0.005, "S": 0.002}
+
+
+def least_limit_of_a_missing_corner(module, path=CASES / "char_limits_two_corners.tsv"):
+    assert module.max_capacitance(limited(path), FAST) == {"CO": 0.003, "S": 0.002}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_max_capacitance_of_a_missing_corner_is_the_least(tmp_path, reverse):
+    # CO is least at the first corner and S at the second, in either order of the lines
+    lines = (CASES / "char_limits_two_corners.tsv").read_text().splitlines()
+    rows = [line for line in lines if line.startswith(("typ", "slow"))]
+    path = tmp_path / "chain_limits.tsv"
+    path.write_text("\n".join(reversed(rows) if reverse else rows) + "\n")
+
+    least_limit_of_a_missing_corner(char, path)
+
+
+def test_max_capacitance_without_limits_is_the_last_load():
+    assert char.max_capacitance(INVERTER, TYP) == {"Y": LOADS_PF[-1]}
+
+
+def test_max_capacitance_without_a_file(tmp_path):
+    path = tmp_path / "chain_limits.tsv"
+
+    with pytest.raises(CharError, match=message(f"bagel_fa14_1: no chain limits at {path}")):
+        char.max_capacitance(limited(path), TYP)
+
+
+@pytest.mark.parametrize("corner", [TYP, FAST])
+def test_max_capacitance_without_an_output(corner):
+    path = CASES / "char_limits_no_s.tsv"
+
+    with pytest.raises(CharError, match=message(f"{path}: no limit for S at {corner.name}")):
+        char.max_capacitance(limited(path), corner)
+
+
+def test_max_capacitance_of_a_garbled_file():
+    path = CASES / "char_limits_garbled.tsv"
+
+    with pytest.raises(CharError, match=message(f"{path}:4: garbled line 'typ_1p20V_25C\\tS\\t3fF'")):
+        char.max_capacitance(limited(path), TYP)
+
+
+@pytest.mark.parametrize("row, fragment", [
+    ("typ_1p20V_25C\tS", "garbled line"),
+    ("typ_1p20V_25C S 0.007", "garbled line"),
+    ("typ_1p20V_25C\tS\tnan", "garbled line"),
+    ("typ_1p20V_25C\tS\t0", "garbled line"),
+    ("typ_1p20V_25C\tS\t-0.007", "garbled line"),
+    ("typ_1p20V_25C\tS\t0.007\t0.003", "garbled line"),
+    ("typ_1p20V_25C\tCO\t0.007", "second limit for CO at typ_1p20V_25C"),
+    ("nokit_1p20V_25C\tS\t0.007", "unknown corner 'nokit_1p20V_25C'"),
+])
+def test_max_capacitance_of_a_bad_row(tmp_path, row, fragment):
+    path = tmp_path / "chain_limits.tsv"
+    path.write_text(f"corner\toutput\tmax_capacitance_pf\ntyp_1p20V_25C\tCO\t0.003\n{row}\n")
+
+    with pytest.raises(CharError, match=message(f"{path}:3: {fragment}")):
+        char.max_capacitance(limited(path), TYP)
+
+
+def test_max_capacitance_of_an_empty_file(tmp_path):
+    path = tmp_path / "chain_limits.tsv"
+    path.write_text("# no rows\ncorner\toutput\tmax_capacitance_pf\n")
+
+    with pytest.raises(CharError, match=message(f"{path}: no limits")):
+        char.max_capacitance(limited(path), TYP)
 
 
 # Corners, cells and LEF sizes

@@ -130,3 +130,25 @@ def test_bad_input_fails(netlist, liberty, message):
     assert result.returncode == 2
     assert message in result.stderr
     assert reports(result) == []
+
+
+# Nothing to count
+
+def test_liberty_without_pass_cells_fails():
+    # The same two-stage chain, with views that mark no cell as a pass cell
+    liberty = [CASES / "stages_unflagged.lib", CASES / "check_drivers_kit.lib"]
+    result = run_count(CASES / "stages_two_fa.v", liberty=liberty)
+    assert result.returncode == 2
+    assert "no pass cell in the Liberty files" in result.stderr
+
+
+def test_netlist_without_pass_instances_fails():
+    result = run_count(CASES / "stages_no_pass.v")
+    assert result.returncode == 2
+    assert "no pass cell instances, so nothing was counted" in result.stderr
+
+
+def test_zero_stage_limit_is_refused():
+    result = run_count(CASES / "stages_two_fa.v", "--max-stages", "0")
+    assert result.returncode == 2
+    assert "--max-stages must be 1 or more" in result.stderr

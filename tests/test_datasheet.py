@@ -328,12 +328,13 @@ def test_page_compares_max_capacitance_with_one_inverter(sources, capsys):
         print(expected)
         assert expected in lines
 
-    # The committed S limit at slow_1p08V_m40C lies below the case inverter, and typ_1p20V_25C fits both
+    # The committed S limit breaks at slow_1p08V_m40C and fits at typ_1p20V_25C; CO breaks at typ_1p20V_25C
     assert ("S", "slow_1p08V_m40C", 2.0) in broken
-    assert not any(corner == "typ_1p20V_25C" for _, corner, _ in broken)
+    assert ("CO", "typ_1p20V_25C", 2.0) in broken
+    assert not any(pin == "S" and corner == "typ_1p20V_25C" for pin, corner, _ in broken)
     summary = [line for line in lines if " breaks the max_capacitance of " in line][0]
-    assert summary.startswith("One sg13g2_inv_1 fits at typ_1p20V_25C")
     assert "S at slow_1p08V_m40C (2.00 fF against 2.75 fF)" in summary
+    assert "CO at typ_1p20V_25C (2.00 fF against 2.90 fF)" in summary
     page = "\n".join(lines)
     assert "The kit has no Liberty at slow_1p08V_m40C, so its slow_1p08V_125C Liberty stands in there" in page
 

@@ -20,13 +20,13 @@ The driver bench runs one transient with the survey sequence. One copy of the ce
 
 ## Time steps
 
-The davis and driver decks use the options of the characteriser (KLU, Gear, reltol 1e-4, trtol 0.15) with a largest step of 200 ps, because their delays are compared at the same accuracy as the Liberty tables. The power bench is a 20 us transient, which takes about 11 minutes with those options, so it uses reltol 3e-4 and trtol 1. Its largest step is chosen by
+The davis and driver decks use the options of the characteriser (KLU, Gear, reltol 1e-4, trtol 0.15) with a largest step of 200 ps, because their delays are compared at the same accuracy as the Liberty tables. The power bench is a 20 us transient, which took about 11 minutes with those options on the tree of commit f19523e (the command of that run is not recorded), so it uses reltol 3e-4 and trtol 1. Its largest step is chosen by
 
     build/venv/bin/python benches/adders.py power-study bagel_fa14_1
 
-which first runs the sign-off's own power bench (`signoff sim signoff/bagel.toml power_fa14_1 --corner typ_1p20V_25C`) and takes the header, the cells and the ngspice start-up file of that run, so that its decks simulate the kit's cells and bagel_fa14_1 as the sign-off extracts them. It then runs the first 100 states of the pattern with the delay options at a 20 ps step and with the power options at each candidate step, two decks at a time, at the typical corner. The study stops with an error when the sign-off's run leaves no header or cells, or when a cell in them is not extracted, and it never falls back to the kit's schematic netlist. It takes about 5 minutes.
+which first runs the sign-off's own power bench (`signoff sim signoff/bagel.toml power_fa14_1 --corner typ_1p20V_25C`) and takes the header, the cells and the ngspice start-up file of that run, so that its decks simulate the kit's cells and bagel_fa14_1 as the sign-off extracts them. It then runs the first 100 states of the pattern with the delay options at a 20 ps step and with the power options at each candidate step, two decks at a time, at the typical corner. The study stops with an error when the sign-off's run leaves no header or cells, or when a cell in them is not extracted, and it never falls back to the kit's schematic netlist.
 
-The figures below come from that command on the tree of commit c3ec48d.
+The figures below come from that command on the tree of commit c3ec48d, where it took about 5 minutes.
 
 | largest step (ps) | worst supply gap (%) | power_ratio | gap (%) |
 |---|---|---|---|
@@ -54,7 +54,7 @@ The figures below come from `signoff run signoff/bagel.toml` on the committed vi
 | driver_fa14_1 | slow_1p08V_m40C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 4.33 |
 | driver_fa14_1 | fast_1p32V_m40C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 4.42 |
 
-Every binding row of bagel_fa14_1 that these benches feed is met. The stretch row fa14_1_delay_ratio is missed at every corner, most of all when cold, where the feedback pair pulls H and HN to their rails slowly. The fault fa14_no_feedback, which removes MP5 and MN6 from the stick file and the schematic, was caught by the row fa14_1_swing with a swing loss of 35% to 65% over the three corners of the first run. At fast_1p32V_m40C, where the feedback pair's contention is hardest, the cell made no error and its worst delay was 2.11 times the kit reference's.
+Every binding row of bagel_fa14_1 that these benches feed is met. The stretch row fa14_1_delay_ratio is missed at every corner, most of all when cold, where the feedback pair pulls H and HN to their rails slowly. The fault fa14_no_feedback, which removes MP5 and MN6 from the stick file and the schematic, was caught by the row fa14_1_swing with a swing loss of 35% to 65% at typ_1p20V_25C, slow_1p08V_125C and slow_1p08V_m40C and of 32% at fast_1p32V_m40C, in the faults check of `make -j8 signoff` on commit c3ec48d. At fast_1p32V_m40C, where the feedback pair's contention is hardest, the cell made no error and its worst delay was 2.11 times the kit reference's.
 
 The sign-off simulates the kit's cells as it extracts them from the kit's layout, just as it does the BAGEL cells. A run with the kit's schematic netlist in their place gives a kit reference about 8% slower. The schematic gives every transistor a whole source and drain of its own, where the layout shares diffusions between neighbours, and that is the likely cause. On the tree of commit c3ec48d, `signoff sim signoff/bagel.toml davis_fa14_1 --corner typ_1p20V_25C` gave a reference_delay_max_ps of 345.1 ps. The same deck run in ngspice with the typical models, build/extracted/bagel_fa14_1.spice and the kit's schematic netlist gave 371.8 ps, and 990.2 ps for bagel_fa14_1, whose drivers and loads are kit inverters too. If you rerun a deck by hand, include what the sign-off includes. `signoff sim signoff/bagel.toml BENCH --corner CORNER` leaves run.sp (the sign-off's models, `.include cells.spice` and the deck) and cells.spice in spec/BENCH/CORNER under the output folder that it prints, and `ngspice -b run.sp` in that folder, with SPICE_USERINIT_DIR set to the spice folder of the same output, gave 345.1 ps again. Note that the driver bench is an exception, because $SIGNOFF_NETLIST holds bagel_fa14_1 alone and its decks take the kit's cells from the kit's schematic netlist.
 
@@ -62,7 +62,7 @@ The sign-off simulates the kit's cells as it extracts them from the kit's layout
 
 bagel_xor2tf_1 and bagel_mux2pg_1 are run through every input state and every ordered transition between states (13 and 57 states, written by `python benches/adders.py swing CELL`), with the same drivers and loads. The figures are errors, swing_loss_pct and, for information, delay_max_ps. In `signoff run signoff/bagel.toml` of commit c3ec48d both cells made no error at the four corners, with a swing loss below 0.0003%, and a worst delay of 208, 336, 333 and 138 ps (bagel_xor2tf_1) and 186, 298, 304 and 123 ps (bagel_mux2pg_1) at typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and fast_1p32V_m40C. The fault mux2pg_swapped_pins, which swaps A0 and S in the stick file and the schematic alike, was caught by logic.
 
-The core time of each bench over its corners was taken with `/usr/bin/time signoff sim signoff/bagel.toml BENCH` on an 8-core machine, one bench at a time (user plus system time):
+The core time of each bench over its corners was taken with `/usr/bin/time signoff sim signoff/bagel.toml BENCH` on an 8-core machine, one bench at a time (user plus system time), on the tree of commit 2b5615f:
 
 | bench | corners | core-minutes |
 |---|---|---|
@@ -74,21 +74,23 @@ The core time of each bench over its corners was taken with `/usr/bin/time signo
 
 ## Chain timing
 
-A Liberty arc is measured into a capacitor, so the sum of arcs along a path cannot see the load that a driver charges through a pass stage. The driver bench therefore simulates one stage of bagel_fa14_1 behind each allowed driver, for every chain kind (CI into CO, A into S, B into S) and every side state that sensitises it, into the least load (1 fF) and into max_capacitance, and compares each delay from the source to the stage output with the sum of the driver's arc and the stage's conditional arc from the Liberty tables. Each arc is looked up at the slew that the arc before it gives and at the load that it sees (the next pin's capacitance, or the end load), by bilinear interpolation as OpenSTA does, and `tests/test_chains.py` holds the lookup to OpenSTA's own delay calculation at one point. chain_liberty_optimism_pct is the worst amount by which a sum lies below its simulation, and a sum that is not below counts as zero. Every case's signed gap is written to `chain_gaps.tsv` and printed in the bench's log.
+A Liberty arc is measured into a capacitor, so the sum of arcs along a path cannot see the load that a driver charges through a pass stage. The driver bench therefore simulates one stage of bagel_fa14_1 behind each allowed driver, for every chain kind and every side state that sensitises it, into the least load (1 fF) and into max_capacitance, and compares each delay from the source to the stage output with the sum of the driver's arc and the stage's conditional arc from the Liberty tables. Every input reaches both outputs through pass devices, so there are six kinds: A, B and CI each into S and into CO. Each arc is looked up at the slew that the arc before it gives and at the load that it sees (the next pin's capacitance, or the end load), by bilinear interpolation as OpenSTA does, and `tests/test_chains.py` holds the lookup to OpenSTA's own delay calculation at one point. chain_liberty_optimism_pct is the worst amount by which a sum lies below its simulation, and a sum that is not below counts as zero. Every case's signed gap is written to `chain_gaps.tsv` and printed in the bench's log.
 
 The allowed drivers and max_capacitance come from
 
     build/venv/bin/python scripts/chain_search.py
 
-which runs the same single stages behind sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1 into 1, 2, 3, 4, 5, 7 and 10 fF at the four corners. It admits a driver whose sums stay within 5% at 1 fF for S and CO at every corner, and sets max_capacitance of each output at each corner to the largest load up to which every case behind every allowed driver stays within 5%. It writes `cells/bagel_fa14_1/allowed_drivers.tsv` and `cells/bagel_fa14_1/chain_limits.tsv`.
+which runs the same single stages behind sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1 into 1, 2, 3, 4, 5, 7 and 10 fF at the four corners. It admits a driver whose sums stay within 5% at 1 fF for S and CO at every corner, and sets max_capacitance of each output at each corner to the largest load up to which every case behind every allowed driver stays within 5%. It writes `cells/bagel_fa14_1/allowed_drivers.tsv` and `cells/bagel_fa14_1/chain_limits.tsv`. The table below comes from that command on the tree of commit NEWCOMMIT, the first with all six kinds.
 
 | corner | largest load within 5% (fF): sg13g2_inv_1 into S, CO | sg13g2_nand4_1 into S, CO | sg13g2_nor4_1 into S, CO |
 |---|---|---|---|
-| typ_1p20V_25C | 4, 4 | none, 3 | none, 3 |
-| slow_1p08V_125C | 3, 4 | none, 3 | none, 2 |
-| slow_1p08V_m40C | 2, 5 | none, 4 | none, 3 |
-| fast_1p32V_m40C | 5, 4 | none, 3 | none, 3 |
+| typ_1p20V_25C | 4, 2 | none, 3 | none, 3 |
+| slow_1p08V_125C | 3, 2 | none, 3 | none, 2 |
+| slow_1p08V_m40C | 2, 1 | none, 4 | none, 2 |
+| fast_1p32V_m40C | 5, 3 | none, 3 | none, 3 |
 
-Only sg13g2_inv_1 is admitted. Behind sg13g2_nand4_1 and sg13g2_nor4_1 the sum into S is more than 5% optimistic even at 1 fF (A falling with B = CI = 0 is the worst case), although both gates drive the cell without an error. The max_capacitance of S is therefore 4, 3, 2 and 5 fF and that of CO 4, 4, 5 and 4 fF at typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and fast_1p32V_m40C. The table comes from `build/venv/bin/python scripts/chain_search.py` on the tree of commit c3ec48d, which gave the first three corners the same limits as before. Every input of the cell draws 5.8 fF or more, so no pass output may drive another pass input, and the allowed chain length is one. Note that at slow_1p08V_m40C even one sg13g2_inv_1 (2.9 fF) on S is past max_capacitance, so the sign-off timing of a block at that corner reports S until a restoring cell with a smaller input exists.
+Only sg13g2_inv_1 is admitted. Behind sg13g2_nand4_1 and sg13g2_nor4_1 the sum into S is more than 5% optimistic even at 1 fF (A falling with B = CI = 0 is the worst case), although both gates drive the cell without an error. The max_capacitance of S is therefore 4, 3, 2 and 5 fF and that of CO 2, 2, 1 and 3 fF at typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and fast_1p32V_m40C. Until the kinds A into CO, B into CO and CI into S were added, the search ran three kinds and gave CO 4, 4, 5 and 4 fF (commit c3ec48d). The stage that now sets CO is A into CO with B = 1 and CI = 0, where A passes to CO through MN13 and MP14: behind sg13g2_inv_1 at typ_1p20V_25C its sum is 14.8% below the simulation at 3 fF (117.1 ps simulated, 99.7 ps summed). S is unchanged.
 
-With these limits the driver bench gave chain_liberty_optimism_pct of 4.34% at typ_1p20V_25C, 4.51% at slow_1p08V_125C, 4.33% at slow_1p08V_m40C and 4.42% at fast_1p32V_m40C (`signoff run signoff/bagel.toml` of commit c3ec48d), within the specification's 5%. The worst cases are A into S with B = CI = 0 into max_capacitance. The chain timing deck took 7 to 9 s a corner in a full `signoff run signoff/bagel.toml`, from the times of its files in the run folders.
+Every input of bagel_fa14_1 draws 5.76 fF or more in the committed Liberty at the four corners, so its own outputs cannot drive its inputs within max_capacitance, and the allowed chain length is one. That is not true of every pass input of the library: A0 and A1 of bagel_mux2pg_1 draw 3.35 to 3.67 fF and B of bagel_xor2tf_1 3.59 to 3.65 fF, below the 4 and 5 fF of S at typ_1p20V_25C and fast_1p32V_m40C, and X of both cells keeps the 30 fF of the last table load. Today only `scripts/count_pass_stages.py` on a netlist keeps a pass output off another pass input, and `signoff/pending` lists the gap (views/pass_cell_limits) until the chain search covers those cells. Note that one sg13g2_inv_1 (2.76 to 3.10 fF) on CO is past max_capacitance at every corner, and on S at slow_1p08V_m40C, so the sign-off timing of a block reports those outputs until a restoring cell with a smaller input exists.
+
+With these limits the driver bench gave chain_liberty_optimism_pct of OPT_TYP at typ_1p20V_25C, OPT_SLOW at slow_1p08V_125C, OPT_COLD at slow_1p08V_m40C and OPT_FAST at fast_1p32V_m40C (`signoff run signoff/bagel.toml` of commit NEWCOMMIT), within the specification's 5%. The chain timing deck took 7 to 9 s a corner with three kinds in a full `signoff run signoff/bagel.toml` on the tree of commit 2b5615f, from the times of its files in the run folders.

@@ -21,11 +21,11 @@ Inputs are straight ramps whose 20-80% time is the index slew, so the whole ramp
 | slow_1p08V_m40C | mos_ss | 1.08 | -40 | 0.0186, 0.174, 0.6408, 2.5074, 10.0 | 18 ns + 500 ns/pF |
 | fast_1p32V_m40C | mos_ff | 1.32 | -40 | as typical | 3 ns + 80 ns/pF |
 
-The cold corner's slew index reaches 10 ns because the sum output of bagel_fa14_1 has a 20-80% slew of 5.9 ns there even at 18.6 ps and 1 fF, so the next pass cell must not be timed by extrapolation. Cold jobs need the longest transients, because the feedback pair settles slowly. The load index of bagel_fa14_1 is 1, 3, 7, 15 and 30 fF. Kit cells take the kit's own 7 by 7 index.
+The cold corner's slew index reaches 10 ns because the sum output of bagel_fa14_1 has a 20-80% slew of 5.9 ns there even at 18.6 ps and 1 fF, so the next pass cell must not be timed by extrapolation. That slew comes from `bagel lib --views lib --corner slow_1p08V_m40C`, which has given it since the first committed Liberty of commit 7661b2f, most recently in the clean CI run of commit f5210cd. Cold jobs need the longest transients, because the feedback pair settles slowly. The load index of bagel_fa14_1 is 1, 3, 7, 15 and 30 fF. Kit cells take the kit's own 7 by 7 index.
 
 ## Time step
 
-The deck uses KLU, Gear integration, abstol 1 nA, reltol 1e-4 and trtol 0.15, and the step is bounded by a largest step. With ngspice's defaults a 2 ps step stopped on a timestep failure at fast edges, and the 50% crossing of CO on A falling with B = 1 and CI = 0, where CO rests near half the supply for some tens of picoseconds, landed 4.5 ps late against a 2 ps run. The largest step is chosen by
+The deck uses KLU, Gear integration, abstol 1 nA, reltol 1e-4 and trtol 0.15, and the step is bounded by a largest step. With ngspice's defaults a 2 ps step stopped on a timestep failure at fast edges, and the 50% crossing of CO on A falling with B = 1 and CI = 0, where CO rests near half the supply for some tens of picoseconds, landed 4.5 ps late against a 2 ps run. Both come from runs on the tree of commit 2df8b71, whose commands are not recorded. The largest step is chosen by
 
     build/venv/bin/python scripts/step_study.py
 
@@ -40,7 +40,7 @@ which runs every pin of bagel_fa14_1 at typ_1p20V_25C at the fastest slew and th
 | 100 | 18.96 | 23.47 | delay B to S (fall, !A&!CI, 1 fF): 450.49 against 469.45 ps | 5.7 |
 | 200 | 18.96 | 23.47 | delay B to S (fall, !A&!CI, 1 fF): 450.49 against 469.45 ps | 5.5 |
 
-The table is the output of the command above on this machine. The seconds are the study's own wall time for its 6 jobs a step, one after another.
+The table is the output of the command above on the tree of commit 2df8b71. The seconds are the study's own wall time for its 6 jobs a step, one after another.
 
 The characteriser uses the largest step that agrees, 200 ps. Beyond 100 ps the step is set by the truncation error alone. Note that the worst gap at 200 ps is 4% of a slow feedback transition (S falling while A = B = 0), close to the sign-off's own 5%, so a change of the cell or of the options must repeat the study.
 
@@ -66,6 +66,6 @@ Units and thresholds are the kit's (ns, pF, pW, 50/20/80%), so BAGEL and kit cel
 
 With the committed views of the four cells, `signoff run signoff/bagel.toml` passed logic (49 items), liberty (100) and arcs (2829) at the four corners in `make -j8 signoff` of commit c3ec48d, and rebuilt found every committed Liberty equal to the one just built. The arcs check compares delays and slews with fresh ngspice runs within 5% or 2 ps, and capacitance, leakage and energy within a factor of 1.35.
 
-`signoff run signoff/kitref.toml` ended SIGNOFF PASS. The median error of the kit cells' delays and slews against the kit's own tables (the figure kit_median_error_typ_1p20V_25C_plain_pct) was 1.52%, against the 25% that the sign-off allows for a plain netlist.
+`signoff run signoff/kitref.toml` ended SIGNOFF PASS in the clean CI run of commit f5210cd (`bash .ci/run` in a fresh clone). The median error of the kit cells' delays and slews against the kit's own tables (the figure kit_median_error_typ_1p20V_25C_plain_pct) was 1.52%, against the 25% that the sign-off allows for a plain netlist.
 
 The tighter checks are in `tests/test_char_sim.py`. On an RC cell of 20 kohm and 4 fF, delay and slew agree with the closed-form ramp response within 1%, the pin capacitance is the 5 fF that the input charges, and the internal energy is zero. On sg13g2_inv_1 at 18.6 ps and 300 fF, each of cell_rise, cell_fall, rise_transition and fall_transition lies within 8% of the kit's table, where rise and fall differ by a quarter. Its rise plus fall energy at 1 fF lies within 5% of a second ngspice deck that integrates the supply current with `meas`, and its leakage within 10% of the kit's.
