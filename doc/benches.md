@@ -40,7 +40,7 @@ A step agrees when every supply's average power and power_ratio lie within 2% of
 
 ## Results
 
-The figures below come from `signoff run signoff/bagel.toml` on the committed views and extracted netlists, in the run of commit c3ec48d, the first with fast_1p32V_m40C in the specification.
+The figures below come from `signoff run signoff/bagel.toml` on the committed views and extracted netlists, in the run of commit c3ec48d, the first with fast_1p32V_m40C in the specification, except the driver_fa14_1 rows, which come from the run of commit ac6a147, the first with all six chain kinds (the davis and power figures of that run are the same).
 
 | bench | corner | figures |
 |---|---|---|
@@ -51,8 +51,8 @@ The figures below come from `signoff run signoff/bagel.toml` on the committed vi
 | power_fa14_1 | typ_1p20V_25C | cell 0.116 uW, input inverters 0.667 uW, output inverters 1.02 uW, reference with its inverters 1.65 uW, power_ratio 0.476 |
 | driver_fa14_1 | typ_1p20V_25C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 4.34 |
 | driver_fa14_1 | slow_1p08V_125C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 4.51 |
-| driver_fa14_1 | slow_1p08V_m40C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 4.33 |
-| driver_fa14_1 | fast_1p32V_m40C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 4.42 |
+| driver_fa14_1 | slow_1p08V_m40C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 4.35 |
+| driver_fa14_1 | fast_1p32V_m40C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 3.93 |
 
 Every binding row of bagel_fa14_1 that these benches feed is met. The stretch row fa14_1_delay_ratio is missed at every corner, most of all when cold, where the feedback pair pulls H and HN to their rails slowly. The fault fa14_no_feedback, which removes MP5 and MN6 from the stick file and the schematic, was caught by the row fa14_1_swing with a swing loss of 35% to 65% at typ_1p20V_25C, slow_1p08V_125C and slow_1p08V_m40C and of 32% at fast_1p32V_m40C, in the faults check of `make -j8 signoff` on commit c3ec48d. At fast_1p32V_m40C, where the feedback pair's contention is hardest, the cell made no error and its worst delay was 2.11 times the kit reference's.
 
@@ -80,7 +80,7 @@ The allowed drivers and max_capacitance come from
 
     build/venv/bin/python scripts/chain_search.py
 
-which runs the same single stages behind sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1 into 1, 2, 3, 4, 5, 7 and 10 fF at the four corners. It admits a driver whose sums stay within 5% at 1 fF for S and CO at every corner, and sets max_capacitance of each output at each corner to the largest load up to which every case behind every allowed driver stays within 5%. It writes `cells/bagel_fa14_1/allowed_drivers.tsv` and `cells/bagel_fa14_1/chain_limits.tsv`. The table below comes from that command on the tree of commit NEWCOMMIT, the first with all six kinds.
+which runs the same single stages behind sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1 into 1, 2, 3, 4, 5, 7 and 10 fF at the four corners. It admits a driver whose sums stay within 5% at 1 fF for S and CO at every corner, and sets max_capacitance of each output at each corner to the largest load up to which every case behind every allowed driver stays within 5%. It writes `cells/bagel_fa14_1/allowed_drivers.tsv` and `cells/bagel_fa14_1/chain_limits.tsv`. The table below comes from that command on the tree of commit ac6a147, the first with all six kinds.
 
 | corner | largest load within 5% (fF): sg13g2_inv_1 into S, CO | sg13g2_nand4_1 into S, CO | sg13g2_nor4_1 into S, CO |
 |---|---|---|---|
@@ -93,4 +93,4 @@ Only sg13g2_inv_1 is admitted. Behind sg13g2_nand4_1 and sg13g2_nor4_1 the sum i
 
 Every input of bagel_fa14_1 draws 5.76 fF or more in the committed Liberty at the four corners, so its own outputs cannot drive its inputs within max_capacitance, and the allowed chain length is one. That is not true of every pass input of the library: A0 and A1 of bagel_mux2pg_1 draw 3.35 to 3.67 fF and B of bagel_xor2tf_1 3.59 to 3.65 fF, below the 4 and 5 fF of S at typ_1p20V_25C and fast_1p32V_m40C, and X of both cells keeps the 30 fF of the last table load. Today only `scripts/count_pass_stages.py` on a netlist keeps a pass output off another pass input, and `signoff/pending` lists the gap (views/pass_cell_limits) until the chain search covers those cells. Note that one sg13g2_inv_1 (2.76 to 3.10 fF) on CO is past max_capacitance at every corner, and on S at slow_1p08V_m40C, so the sign-off timing of a block reports those outputs until a restoring cell with a smaller input exists.
 
-With these limits the driver bench gave chain_liberty_optimism_pct of OPT_TYP at typ_1p20V_25C, OPT_SLOW at slow_1p08V_125C, OPT_COLD at slow_1p08V_m40C and OPT_FAST at fast_1p32V_m40C (`signoff run signoff/bagel.toml` of commit NEWCOMMIT), within the specification's 5%. The chain timing deck took 7 to 9 s a corner with three kinds in a full `signoff run signoff/bagel.toml` on the tree of commit 2b5615f, from the times of its files in the run folders.
+With these limits the driver bench gave chain_liberty_optimism_pct of 4.34% at typ_1p20V_25C, 4.51% at slow_1p08V_125C, 4.35% at slow_1p08V_m40C and 3.93% at fast_1p32V_m40C (`signoff run signoff/bagel.toml` of commit ac6a147), within the specification's 5%. The chain timing deck took 7 to 9 s a corner with three kinds in a full `signoff run signoff/bagel.toml` on the tree of commit 2b5615f, from the times of its files in the run folders.
