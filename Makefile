@@ -10,7 +10,7 @@ JOBS = $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),$(if $(filter -j,$(MAKE
 SIGNOFF_CONFIG = signoff/bagel.toml
 
 # Cells as bagel_NAME_DRIVE
-CELLS = bagel_fa14_1 bagel_fa28_1 bagel_xor2tf_1 bagel_mux2pg_1
+CELLS = bagel_fa14_1 bagel_fa28_1 bagel_xor2tf_1 bagel_xnor2tf_1 bagel_mux2pg_1
 GDS = $(CELLS:%=build/gds/%.gds)
 EXTRACTED = $(CELLS:%=build/extracted/%.spice)
 
@@ -152,6 +152,7 @@ benches: $(VENV_STAMP)
 	$(VENV)/bin/python benches/adders.py davis bagel_fa28_1
 	$(VENV)/bin/python benches/adders.py power bagel_fa28_1
 	$(VENV)/bin/python benches/adders.py swing bagel_xor2tf_1
+	$(VENV)/bin/python benches/adders.py swing bagel_xnor2tf_1
 	$(VENV)/bin/python benches/adders.py swing bagel_mux2pg_1
 
 # Datasheets from the views and the last signoff run; the layout picture is built, never committed

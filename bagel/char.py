@@ -105,6 +105,10 @@ CELLS = {
         "bagel_xor2tf_1", ("A", "B", "X", "VDD", "VSS"), ("A", "B"), {"X": "(A^B)"},
         "build/extracted/bagel_xor2tf_1.spice", "build/views/lef/bagel_xor2tf_1.lef", BAGEL_LOADS_PF,
         pass_outputs=("X",)),
+    "bagel_xnor2tf_1": Cell(
+        "bagel_xnor2tf_1", ("A", "B", "X", "VDD", "VSS"), ("A", "B"), {"X": "!(A^B)"},
+        "build/extracted/bagel_xnor2tf_1.spice", "build/views/lef/bagel_xnor2tf_1.lef", BAGEL_LOADS_PF,
+        pass_outputs=("X",)),
     "bagel_mux2pg_1": Cell(
         "bagel_mux2pg_1", ("A0", "A1", "S", "X", "VDD", "VSS"), ("A0", "A1", "S"), {"X": "((!S&A0)|(S&A1))"},
         "build/extracted/bagel_mux2pg_1.spice", "build/views/lef/bagel_mux2pg_1.lef", BAGEL_LOADS_PF,

@@ -138,6 +138,24 @@ CELLS = {
             "The library block drives A and B each from an sg13g2_inv_1 of its own and restores X with one "
             "sg13g2_inv_1. It takes both operands inverted, which leaves X true, so the inverter gives the "
             "inverted result (xor_x_n).")),
+    "bagel_xnor2tf_1": Sheet(
+        description=(
+            "bagel_xnor2tf_1 is a 6-transistor XNOR gate with X = !(A ^ B). An inverter makes AN from A, and X "
+            "is formed by the transmission-function XOR of bagel_xor2tf_1 with A and AN exchanged. A "
+            "transmission gate passes B to X while A = 1, and B switches AN (while B = 0) or A (while B = 1) "
+            "onto X, so X is driven through pass devices only and is not restored inside the cell."),
+        inputs={"A": "operand", "B": "operand"},
+        outputs={"X": "exclusive nor"},
+        pass_inputs=("A", "B"),
+        reference=("sg13g2_xnor2_1",),
+        reference_name="sg13g2_xnor2_1",
+        reference_note="The nearest kit cell is sg13g2_xnor2_1.",
+        benches=("swing",),
+        example=("blocks/bagel_block/bagel_block.v", ("u_xnor_a_inv", "u_xnor_b_inv", "u_xnor", "u_xnor_x_inv")),
+        example_note=(
+            "The library block drives A and B each from an sg13g2_inv_1 of its own and restores X with one "
+            "sg13g2_inv_1. It takes both operands inverted, which leaves X true, so the inverter gives the "
+            "inverted result (xnor_x_n).")),
     "bagel_mux2pg_1": Sheet(
         description=(
             "bagel_mux2pg_1 is a 6-transistor 2:1 multiplexer with X = S ? A1 : A0. An inverter makes SN from S, "

@@ -6,7 +6,7 @@ from pathlib import Path
 from bagel import char, liberty
 from bagel.char import CharError
 
-LIBRARY_CELLS = ("bagel_fa14_1", "bagel_fa28_1", "bagel_xor2tf_1", "bagel_mux2pg_1")
+LIBRARY_CELLS = ("bagel_fa14_1", "bagel_fa28_1", "bagel_xor2tf_1", "bagel_xnor2tf_1", "bagel_mux2pg_1")
 TYPICAL = "typ_1p20V_25C"
 
 # Pin capacitance is taken with every output at this load and the fastest input slew, where the

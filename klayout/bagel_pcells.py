@@ -115,6 +115,7 @@ CELLS = (
     ("FA14", "fa14", 1),
     ("FA28", "fa28", 1),
     ("XOR2TF", "xor2tf", 1),
+    ("XNOR2TF", "xnor2tf", 1),
     ("MUX2PG", "mux2pg", 1),
 )
 

@@ -110,7 +110,7 @@ def test_committed_decks_are_what_the_generator_writes():
         name = cell.removeprefix("bagel_")
         assert (adders.HERE / f"davis_{name}.sp").read_text() == adders.davis_deck([cell], 200)
         assert (adders.HERE / f"power_{name}.sp").read_text() == adders.power_deck(cell, adders.POWER_STEP_PS)
-    for cell in ("bagel_xor2tf_1", "bagel_mux2pg_1"):
+    for cell in ("bagel_xor2tf_1", "bagel_xnor2tf_1", "bagel_mux2pg_1"):
         assert (adders.HERE / f"swing_{cell.removeprefix('bagel_')}.sp").read_text() == adders.swing_deck(cell)
 
 
@@ -409,6 +409,15 @@ def test_swing_figures_of_a_clean_walk(tmp_path):
     assert figures["errors"] == 0
     assert figures["swing_loss_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["delay_max_ps"] == pytest.approx(30.0, abs=1e-3)
+
+
+def test_xor_walk_fails_as_xnor(tmp_path):
+    # bagel_xnor2tf_1 reads the same waveform names, so an XOR run misses in every state
+    write_swing(tmp_path)
+    figures = adders.swing_figures(tmp_path, "bagel_xnor2tf_1", VDD)
+    print(f"{len(XOR_WALK)} states judged as XNOR: {figures}")
+    assert figures["errors"] == len(XOR_WALK)
+    assert figures["swing_loss_pct"] == pytest.approx(100.0)
 
 
 @pytest.mark.parametrize("first, second", [(0.12, 0.06), (0.06, 0.12)])

@@ -27,8 +27,8 @@ NETLISTS = {"rca8": [RCA8], "mul4x4": [MUL4X4], "bagel_block": [RCA8, MUL4X4, BA
 
 # Vectors each bench checks, BAGEL cells and their inputs in each block
 VECTORS = {"rca8": 2003, "mul4x4": 256, "bagel_block": 16}
-BAGEL_CELLS = {"rca8": 8, "mul4x4": 8, "bagel_block": 19}
-BAGEL_INPUTS = {"rca8": 24, "mul4x4": 24, "bagel_block": 56}
+BAGEL_CELLS = {"rca8": 8, "mul4x4": 8, "bagel_block": 20}
+BAGEL_INPUTS = {"rca8": 24, "mul4x4": 24, "bagel_block": 58}
 
 SPEC = importlib.util.spec_from_file_location("check_drivers", SCRIPT)
 check_drivers = importlib.util.module_from_spec(SPEC)
@@ -174,11 +174,12 @@ def test_block_simulates(block, tmp_path):
     assert (checked, mismatches, result) == (VECTORS[block], 0, "PASS")
 
 
-# Each fault swaps two pins of one cell
+# Each fault swaps two pins of one cell, or puts the xor cell in place of the xnor
 @pytest.mark.parametrize("block, original, swapped", [
     ("rca8", ".S(fa_s[3]), .CO(fa_co[3])", ".S(fa_co[3]), .CO(fa_s[3])"),
     ("mul4x4", ".S(fa34_s), .CO(fa34_co)", ".S(fa34_co), .CO(fa34_s)"),
     ("bagel_block", ".A0(mux_a1_n), .A1(mux_a0_n)", ".A0(mux_a0_n), .A1(mux_a1_n)"),
+    ("bagel_block", "bagel_xnor2tf_1 u_xnor ", "bagel_xor2tf_1 u_xnor "),
 ])
 def test_bench_catches_swapped_pins(block, original, swapped, tmp_path):
     netlist = NETLISTS[block][-1]
@@ -226,6 +227,7 @@ def test_netlist_rules(block):
     ("rca8", ".CI(ci[1])", ".CI(fa_co[0])", "u_fa0/CO drives"),
     ("rca8", ".B(b_n[0])", ".B(a_n[0])", "u_fa0/A shares its net"),
     ("mul4x4", ".D(p_d[2])", ".D(fa22_s)", "u_fa22/S drives"),
+    ("bagel_block", ".A(xnor_x_n), .Y(xnor_x_d)", ".A(xnor_out), .Y(xnor_x_d)", "u_xnor/X drives"),
 ])
 def test_netlist_rules_catch_faults(block, original, faulty, problem):
     text = "".join(path.read_text() for path in NETLISTS[block])

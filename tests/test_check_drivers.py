@@ -258,8 +258,8 @@ def test_restoring_adder_is_exempt():
     result = run_check(CASES / "loads_restoring.v", liberty=[VIEWS_LIBERTY, CASES / "check_drivers_kit.lib"])
     assert result.returncode == 0
     assert reports(result) == []
-    assert "check_drivers: pass cells: bagel_fa14_1, bagel_mux2pg_1, bagel_xor2tf_1, receivers: sg13g2_inv_1" \
-        in result.stdout
+    assert ("check_drivers: pass cells: bagel_fa14_1, bagel_mux2pg_1, bagel_xnor2tf_1, bagel_xor2tf_1, "
+            "receivers: sg13g2_inv_1") in result.stdout
     assert "check_drivers: no pass outputs, so no load to check" in result.stdout
 
 
@@ -289,7 +289,7 @@ def test_load_decks_with_kit_views(deck, expected):
 @pytest.mark.parametrize("block, sources, outputs", [
     ("rca8", ["rca8"], 16),
     ("mul4x4", ["mul4x4"], 16),
-    ("bagel_block", ["rca8", "mul4x4", "bagel_block"], 34),
+    ("bagel_block", ["rca8", "mul4x4", "bagel_block"], 35),
 ])
 def test_block_outputs_each_load_one_inverter(block, sources, outputs, tmp_path):
     # Join the block with the modules it instantiates

@@ -272,13 +272,14 @@ def test_lib_default_views_with_unknown_corner_write_nothing(fake_library, capsy
     assert written_files(out) == before
 
 
-def test_lib_missing_netlist_writes_nothing(fake_library, capsys):
+@pytest.mark.parametrize("cell", ["bagel_xor2tf_1", "bagel_xnor2tf_1"])
+def test_lib_missing_netlist_writes_nothing(fake_library, capsys, cell):
     from bagel import char
 
     out, built = fake_library
-    (char.ROOT / char.CELLS["bagel_xor2tf_1"].netlist).unlink()
+    (char.ROOT / char.CELLS[cell].netlist).unlink()
     assert cli.main(["lib", "--views", "cdl,lib", "--out", str(out)]) == 2
-    assert "bagel_xor2tf_1: no " in capsys.readouterr().err
+    assert f"{cell}: no " in capsys.readouterr().err
     assert built == [] and written_files(out) == []
 
 

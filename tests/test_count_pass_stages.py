@@ -53,7 +53,7 @@ def test_xor_into_mux_fails_with_the_views():
     liberty = [ROOT / "views" / "lib" / "bagel_typ_1p20V_25C.lib", CASES / "check_drivers_kit.lib"]
     result = run_count(CASES / "stages_xor_into_mux.v", liberty=liberty)
     assert result.returncode == 1
-    assert "count_pass_stages: pass cells: bagel_fa14_1, bagel_mux2pg_1, bagel_xor2tf_1" in result.stdout
+    assert "count_pass_stages: pass cells: bagel_fa14_1, bagel_mux2pg_1, bagel_xnor2tf_1, bagel_xor2tf_1" in result.stdout
     assert reports(result) == [
         "2 pass stages, limit 1: u_xor (bagel_xor2tf_1) X -> net diff -> A1 u_mux (bagel_mux2pg_1)"
     ]

@@ -59,6 +59,9 @@ END sg13g2_a21o_1
 MACRO sg13g2_xor2_1
   SIZE 3.84 BY 3.78 ;
 END sg13g2_xor2_1
+MACRO sg13g2_xnor2_1
+  SIZE 3.84 BY 3.78 ;
+END sg13g2_xnor2_1
 MACRO sg13g2_mux2_1
   SIZE 4.8 BY 3.78 ;
 END sg13g2_mux2_1
@@ -779,6 +782,16 @@ NEW_CELLS = {
             "slow_1p08V_125C": {"errors": "0", "swing_loss_pct": "0.0512", "delay_max_ps": "201.7"},
             "slow_1p08V_m40C": {"errors": "3", "swing_loss_pct": "1.27", "delay_max_ps": "346.2"},
             "fast_1p32V_m40C": {"errors": "0", "swing_loss_pct": "0.00876", "delay_max_ps": "71.9"},
+        },
+    },
+    "bagel_xnor2tf_1": {
+        "inputs": {"A": 2.87, "B": 4.71}, "function": "!(A^B)", "width": 3.36, "kit": ("sg13g2_xnor2_1", 3.84),
+        "roles": {"A": "operand", "B": "operand"}, "scale": {"A": 0.12, "B": 0.2},
+        "swing": {
+            "typ_1p20V_25C": {"errors": "0", "swing_loss_pct": "0.0187", "delay_max_ps": "123.6"},
+            "slow_1p08V_125C": {"errors": "2", "swing_loss_pct": "0.0433", "delay_max_ps": "209.5"},
+            "slow_1p08V_m40C": {"errors": "0", "swing_loss_pct": "0.00654", "delay_max_ps": "352.8"},
+            "fast_1p32V_m40C": {"errors": "0", "swing_loss_pct": "0.0129", "delay_max_ps": "75.2"},
         },
     },
     "bagel_mux2pg_1": {

@@ -44,5 +44,5 @@ def test_parallel_goals_make_each_file_once():
     # lib and corners both need the extracted netlists, which a second make would write at the same time.
     # A dry run still runs the + lines, so the characteriser is replaced by true.
     printed = make("-n", "-B", "-j8", "BAGEL=true", "lib", "corners")
-    for cell in ("bagel_fa14_1", "bagel_fa28_1", "bagel_xor2tf_1", "bagel_mux2pg_1"):
+    for cell in ("bagel_fa14_1", "bagel_fa28_1", "bagel_xor2tf_1", "bagel_xnor2tf_1", "bagel_mux2pg_1"):
         assert printed.count(f"signoff extract signoff/bagel.toml {cell}\n") == 1, cell

@@ -31,6 +31,7 @@ DRAWN = [
     ("FA14", {}, ["cell", "fa14", "--drive", "1"]),
     ("FA28", {}, ["cell", "fa28", "--drive", "1"]),
     ("XOR2TF", {}, ["cell", "xor2tf", "--drive", "1"]),
+    ("XNOR2TF", {}, ["cell", "xnor2tf", "--drive", "1"]),
     ("MUX2PG", {}, ["cell", "mux2pg", "--drive", "1"]),
 ]
 
@@ -62,7 +63,7 @@ REFUSED = [
     ("Tap", {"sites": "1"}, "sites", "2 to 64"),
     ("Tap", {"sites": "65"}, "sites", "2 to 64"),
 ]
-for cell in ("FA14", "FA28", "XOR2TF", "MUX2PG"):
+for cell in ("FA14", "FA28", "XOR2TF", "XNOR2TF", "MUX2PG"):
     REFUSED += [(cell, {"drive": "x1"}, "drive", ": 1)"), (cell, {"drive": "-1"}, "drive", ": 1)"),
                 (cell, {"drive": "0"}, "drive", ": 1)"), (cell, {"drive": "2"}, "drive", ": 1)")]
 

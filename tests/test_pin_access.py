@@ -174,7 +174,7 @@ def test_bagel_fa14_1():
 
 
 
-@pytest.mark.parametrize("cell", ["bagel_fa14_1", "bagel_fa28_1", "bagel_xor2tf_1", "bagel_mux2pg_1"])
+@pytest.mark.parametrize("cell", ["bagel_fa14_1", "bagel_fa28_1", "bagel_xor2tf_1", "bagel_xnor2tf_1", "bagel_mux2pg_1"])
 @pytest.mark.parametrize("orient", ["R0", "MY"])
 def test_bagel_cells_on_track(cell, orient):
     lef = BAGEL_LEF.with_name(f"{cell}.lef")

@@ -1,14 +1,15 @@
 // BAGEL library block
 
 module bagel_block (clk, rst_n, a, b, cin, s, cout, p,
-                    xor_a, xor_b, xor_x, mux_a0, mux_a1, mux_sel, mux_x,
+                    xor_a, xor_b, xor_x, xnor_a, xnor_b, xnor_x, mux_a0, mux_a1, mux_sel, mux_x,
                     fa_a, fa_b, fa_ci, fa_s, fa_co);
 
   // The adder takes a and b whole, and the multiplier takes their low nibbles. The xor
   // cell takes both operands inverted, which leaves X true, so X passes its restoring
-  // inverter and a second one before the register. The mux cell takes the inverted
-  // select and the inverted data with A0 and A1 crossed (A0 from mux_a1, A1 from mux_a0),
-  // so X is the inverted mux output and its restoring inverter gives the true value.
+  // inverter and a second one before the register. The xnor cell is wired the same way.
+  // The mux cell takes the inverted select and the inverted data with A0 and A1 crossed
+  // (A0 from mux_a1, A1 from mux_a0), so X is the inverted mux output and its restoring
+  // inverter gives the true value.
   // The mirror adder restores its own outputs, but it takes the same drivers and output
   // inverters as the pass cells, so it adds the inverted operands and its inverters give
   // the true sum and carry.
@@ -21,6 +22,8 @@ module bagel_block (clk, rst_n, a, b, cin, s, cout, p,
   output [7:0] p;
   input xor_a, xor_b;
   output xor_x;
+  input xnor_a, xnor_b;
+  output xnor_x;
   input mux_a0, mux_a1, mux_sel;
   output mux_x;
   input fa_a, fa_b, fa_ci;
@@ -28,6 +31,8 @@ module bagel_block (clk, rst_n, a, b, cin, s, cout, p,
 
   wire xor_a_q, xor_b_q, xor_a_n, xor_b_n;
   wire xor_out, xor_x_n, xor_x_d;
+  wire xnor_a_q, xnor_b_q, xnor_a_n, xnor_b_n;
+  wire xnor_out, xnor_x_n, xnor_x_d;
   wire mux_a0_q, mux_a1_q, mux_sel_q, mux_a0_n, mux_a1_n, mux_sel_n;
   wire mux_out, mux_x_d;
   wire fa_a_q, fa_b_q, fa_ci_q, fa_a_n, fa_b_n, fa_ci_n;
@@ -46,6 +51,16 @@ module bagel_block (clk, rst_n, a, b, cin, s, cout, p,
   sg13g2_inv_1 u_xor_x_inv (.A(xor_out), .Y(xor_x_n));
   sg13g2_inv_1 u_xor_x_out (.A(xor_x_n), .Y(xor_x_d));
   sg13g2_dfrbpq_1 u_xor_x_reg (.CLK(clk), .RESET_B(rst_n), .D(xor_x_d), .Q(xor_x));
+
+  // Xnor
+  sg13g2_dfrbpq_1 u_xnor_a_reg (.CLK(clk), .RESET_B(rst_n), .D(xnor_a), .Q(xnor_a_q));
+  sg13g2_dfrbpq_1 u_xnor_b_reg (.CLK(clk), .RESET_B(rst_n), .D(xnor_b), .Q(xnor_b_q));
+  sg13g2_inv_1 u_xnor_a_inv (.A(xnor_a_q), .Y(xnor_a_n));
+  sg13g2_inv_1 u_xnor_b_inv (.A(xnor_b_q), .Y(xnor_b_n));
+  bagel_xnor2tf_1 u_xnor (.A(xnor_a_n), .B(xnor_b_n), .X(xnor_out));
+  sg13g2_inv_1 u_xnor_x_inv (.A(xnor_out), .Y(xnor_x_n));
+  sg13g2_inv_1 u_xnor_x_out (.A(xnor_x_n), .Y(xnor_x_d));
+  sg13g2_dfrbpq_1 u_xnor_x_reg (.CLK(clk), .RESET_B(rst_n), .D(xnor_x_d), .Q(xnor_x));
 
   // Mux
   sg13g2_dfrbpq_1 u_mux_a0_reg (.CLK(clk), .RESET_B(rst_n), .D(mux_a0), .Q(mux_a0_q));

@@ -10,8 +10,8 @@ export VERILOG_FILES = $(BAGEL_ROOT)/blocks/rca8/rca8.v \
 export SDC_FILE = $(BAGEL_ROOT)/blocks/bagel_block/constraint.sdc
 
 # BAGEL cells: committed LEF and Liberty, GDS from bagel-geo
-BAGEL_CELLS = bagel_fa14_1 bagel_fa28_1 bagel_xor2tf_1 bagel_mux2pg_1
-PASS_CELLS = bagel_fa14_1 bagel_xor2tf_1 bagel_mux2pg_1
+BAGEL_CELLS = bagel_fa14_1 bagel_fa28_1 bagel_xor2tf_1 bagel_xnor2tf_1 bagel_mux2pg_1
+PASS_CELLS = bagel_fa14_1 bagel_xor2tf_1 bagel_xnor2tf_1 bagel_mux2pg_1
 export ADDITIONAL_LEFS += $(BAGEL_CELLS:%=$(BAGEL_ROOT)/views/lef/%.lef)
 export ADDITIONAL_GDS += $(BAGEL_CELLS:%=$(BAGEL_ROOT)/build/gds/%.gds)
 export ADDITIONAL_TYP_LIBS += $(BAGEL_ROOT)/views/lib/bagel_typ_1p20V_25C.lib

@@ -9,20 +9,21 @@ module tb_bagel_block;
 
   reg clk, rst_n;
   reg [7:0] a, b;
-  reg cin, xor_a, xor_b, mux_a0, mux_a1, mux_sel, fa_a, fa_b, fa_ci;
+  reg cin, xor_a, xor_b, xnor_a, xnor_b, mux_a0, mux_a1, mux_sel, fa_a, fa_b, fa_ci;
   wire [7:0] s, p;
-  wire cout, xor_x, mux_x, fa_s, fa_co;
+  wire cout, xor_x, xnor_x, mux_x, fa_s, fa_co;
 
   reg [16:0] operands [0:COUNT - 1];
   reg [16:0] applied;
   reg [3:0] controls;
   reg [8:0] sum;
   reg [7:0] product;
-  reg xor_expected, mux_expected, fa_s_expected, fa_co_expected;
+  reg xor_expected, xnor_expected, mux_expected, fa_s_expected, fa_co_expected;
   integer index, checked, errors;
 
   bagel_block dut (.clk(clk), .rst_n(rst_n), .a(a), .b(b), .cin(cin), .s(s), .cout(cout), .p(p),
                    .xor_a(xor_a), .xor_b(xor_b), .xor_x(xor_x),
+                   .xnor_a(xnor_a), .xnor_b(xnor_b), .xnor_x(xnor_x),
                    .mux_a0(mux_a0), .mux_a1(mux_a1), .mux_sel(mux_sel), .mux_x(mux_x),
                    .fa_a(fa_a), .fa_b(fa_b), .fa_ci(fa_ci), .fa_s(fa_s), .fa_co(fa_co));
 
@@ -60,16 +61,16 @@ module tb_bagel_block;
     checked = 0;
     errors = 0;
     rst_n = 1'b0;
-    {a, b, cin, xor_a, xor_b, mux_sel, mux_a1, mux_a0, fa_a, fa_b, fa_ci} = 25'd0;
+    {a, b, cin, xor_a, xor_b, xnor_a, xnor_b, mux_sel, mux_a1, mux_a0, fa_a, fa_b, fa_ci} = 27'd0;
     repeat (2) @(negedge clk);
-    if ({cout, s, p, xor_x, mux_x, fa_s, fa_co} !== 21'd0) begin
-      $display("tb_bagel_block: mismatch in reset, s %b cout %b p %b xor_x %b mux_x %b fa_s %b fa_co %b",
-               s, cout, p, xor_x, mux_x, fa_s, fa_co);
+    if ({cout, s, p, xor_x, xnor_x, mux_x, fa_s, fa_co} !== 22'd0) begin
+      $display("tb_bagel_block: mismatch in reset, s %b cout %b p %b xor_x %b xnor_x %b mux_x %b fa_s %b fa_co %b",
+               s, cout, p, xor_x, xnor_x, mux_x, fa_s, fa_co);
       errors = errors + 1;
     end
     rst_n = 1'b1;
 
-    // Step the mux and the mirror adder through their eight input states and the xor through its four
+    // Step the mux and the mirror adder through their eight input states, and the xor and xnor through their four
     for (index = 0; index < COUNT + LATENCY; index = index + 1) begin
       if (index >= LATENCY) begin
         applied = operands[index - LATENCY];
@@ -77,17 +78,18 @@ module tb_bagel_block;
         sum = applied[16:9] + applied[8:1] + applied[0];
         product = applied[12:9] * applied[4:1];
         xor_expected = controls[3] ^ controls[2];
+        xnor_expected = ~(controls[1] ^ controls[0]);
         mux_expected = controls[2] ? controls[1] : controls[0];
         fa_s_expected = ^controls[2:0];
         fa_co_expected = (controls[2] & controls[1]) | (controls[2] & controls[0]) | (controls[1] & controls[0]);
         checked = checked + 1;
-        if ({cout, s} !== sum || p !== product || xor_x !== xor_expected || mux_x !== mux_expected ||
-            fa_s !== fa_s_expected || fa_co !== fa_co_expected) begin
+        if ({cout, s} !== sum || p !== product || xor_x !== xor_expected || xnor_x !== xnor_expected ||
+            mux_x !== mux_expected || fa_s !== fa_s_expected || fa_co !== fa_co_expected) begin
           errors = errors + 1;
           if (errors <= 10)
-            $display("tb_bagel_block: mismatch in vector %0d, sum %0d (expected %0d), product %0d (%0d), xor %b (%b), mux %b (%b), fa %b%b (%b%b)",
-                     index - LATENCY, {cout, s}, sum, p, product, xor_x, xor_expected, mux_x, mux_expected,
-                     fa_co, fa_s, fa_co_expected, fa_s_expected);
+            $display("tb_bagel_block: mismatch in vector %0d, sum %0d (expected %0d), product %0d (%0d), xor %b (%b), xnor %b (%b), mux %b (%b), fa %b%b (%b%b)",
+                     index - LATENCY, {cout, s}, sum, p, product, xor_x, xor_expected, xnor_x, xnor_expected,
+                     mux_x, mux_expected, fa_co, fa_s, fa_co_expected, fa_s_expected);
         end
       end
       if (index < COUNT) begin
@@ -98,6 +100,7 @@ module tb_bagel_block;
         controls = 4'd0;
       end
       {xor_a, xor_b} = controls[3:2];
+      {xnor_a, xnor_b} = controls[1:0];
       {mux_sel, mux_a1, mux_a0} = controls[2:0];
       {fa_a, fa_b, fa_ci} = controls[2:0];
       @(negedge clk);

@@ -46,6 +46,7 @@ Every inner step takes its width from your `-j`: the ngspice jobs of the charact
 | bagel_fa14_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 14 | 12 sites (5.76 um) | drawn; DRC, LVS, extraction, LEF, abutment and originality pass; Liberty and Verilog pass logic, liberty and arcs at the four corners; the davis, power, driver and chain timing rows are met; datasheet `doc/datasheets/bagel_fa14_1.md` |
 | bagel_fa28_1 | S = A ^ B ^ CI, CO = maj(A, B, CI) | 28 | 19 sites (9.12 um) | drawn; every layout check, logic, liberty and arcs pass at the four corners; the davis and power rows are met; datasheet `doc/datasheets/bagel_fa28_1.md` |
 | bagel_xor2tf_1 | X = A ^ B | 6 | 8 sites (3.84 um) | drawn; every layout check, logic, liberty and arcs pass at the four corners; the swing rows are met; datasheet `doc/datasheets/bagel_xor2tf_1.md` |
+| bagel_xnor2tf_1 | X = !(A ^ B) | 6 | 7 sites (3.36 um) | the same; datasheet `doc/datasheets/bagel_xnor2tf_1.md` |
 | bagel_mux2pg_1 | X = S ? A1 : A0 | 6 | 8 sites (3.84 um) | the same; datasheet `doc/datasheets/bagel_mux2pg_1.md` |
 
 The width was measured by `signoff run signoff/bagel.toml --only drc,lvs,pex,lef,original,abutment`, whose lef item reads a size of 5.76 by 3.78 um. Note that the sign-off's figure bagel_fa14_1.width_um is taken over the bounding box, which includes the NWell's 0.24 um overhang on each side, so it reads 6.24 um. The transistor sizes and the sweep that chose them are in `doc/fa14_sizing.md`. The kit reference adder (two sg13g2_xor2_1, one sg13g2_a21o_1 and one sg13g2_and2_1) takes 28 sites. Each cell compares with the nearest kit cell as follows (LEF sizes):
@@ -55,6 +56,7 @@ The width was measured by `signoff run signoff/bagel.toml --only drc,lvs,pex,lef
 | bagel_fa14_1 | 12 | kit reference adder | 28 |
 | bagel_fa28_1 | 19 | kit reference adder | 28 |
 | bagel_xor2tf_1 | 8 | sg13g2_xor2_1 | 8 |
+| bagel_xnor2tf_1 | 7 | sg13g2_xnor2_1 | 8 |
 | bagel_mux2pg_1 | 8 | sg13g2_mux2_1 | 10 |
 
 bagel_fa28_1 is the in-house reference: a static mirror adder with inverters on S and CO, sized 0.35/0.30 um with 0.13 um gates. It restores its own outputs, so its Liberty leaves it free for synthesis. The three adders compare as follows, the delays from `signoff run signoff/bagel.toml` of commit c3ec48d (benches davis_fa14_1 and davis_fa28_1, worst delay over the survey sequence) and the power from the same run (benches power_fa14_1 and power_fa28_1, cell and input drivers over 1000 random states at typ_1p20V_25C only, as the specification gives power there). Each bench runs its cell beside the kit reference adder, and both give the same reference figures.
@@ -65,7 +67,7 @@ bagel_fa28_1 is the in-house reference: a static mirror adder with inverters on 
 | bagel_fa28_1 | 19 | 454 | 740 | 759 | 291 | 0.884 |
 | kit reference adder | 28 | 345 | 546 | 553 | 226 | 1.65 |
 
-bagel_xor2tf_1 and bagel_mux2pg_1 drive X through pass devices, as bagel_fa14_1 drives S and CO, and carry `dont_touch` and `dont_use`. Their max_capacitance is still the last load of their tables, because the chain search has not been run for them (`signoff/pending`). The other cells of the plan are not built yet. Each one stands in `signoff/pending` with its reason.
+bagel_xor2tf_1, bagel_xnor2tf_1 and bagel_mux2pg_1 drive X through pass devices, as bagel_fa14_1 drives S and CO, and carry `dont_touch` and `dont_use`. bagel_xnor2tf_1 is bagel_xor2tf_1 with A and AN exchanged, and it is one site narrower because A runs under the NMOS row. Their max_capacitance is still the last load of their tables, because the chain search has not been run for them (`signoff/pending`). The other cells of the plan are not built yet. Each one stands in `signoff/pending` with its reason.
 
 ## Views
 
@@ -168,13 +170,13 @@ The chain bench matters because the sum reaches the next cell's feedback pair th
 
 ## Blocks
 
-The library block `blocks/bagel_block/bagel_block.v` places the cells in a routed design. It holds an 8-bit ripple-carry adder (`blocks/rca8/rca8.v`), a 4x4 array multiplier (`blocks/mul4x4/mul4x4.v`) and one bagel_fa28_1, one bagel_xor2tf_1 and one bagel_mux2pg_1, all written by hand as structural Verilog. Every input and output of the block is registered in sg13g2_dfrbpq_1, so the block has register-to-register paths, and every result appears two clock cycles after its operands.
+The library block `blocks/bagel_block/bagel_block.v` places the cells in a routed design. It holds an 8-bit ripple-carry adder (`blocks/rca8/rca8.v`), a 4x4 array multiplier (`blocks/mul4x4/mul4x4.v`) and one bagel_fa28_1, one bagel_xor2tf_1, one bagel_xnor2tf_1 and one bagel_mux2pg_1, all written by hand as structural Verilog. Every input and output of the block is registered in sg13g2_dfrbpq_1, so the block has register-to-register paths, and every result appears two clock cycles after its operands.
 
 | block | BAGEL cells | sg13g2_inv_1 | sg13g2_dfrbpq_1 | other kit cells |
 |---|---|---|---|---|
 | rca8 | 8 bagel_fa14_1 | 46 | 26 | none |
 | mul4x4 | 8 bagel_fa14_1 | 37 | 16 | 19 sg13g2_and2_1, 4 sg13g2_xor2_1 and 1 sg13g2_nor2_1 |
-| bagel_block | the 16 above, 1 bagel_fa28_1, 1 bagel_xor2tf_1 and 1 bagel_mux2pg_1 | 96 | 54 | 24 |
+| bagel_block | the 16 above, 1 bagel_fa28_1, 1 bagel_xor2tf_1, 1 bagel_xnor2tf_1 and 1 bagel_mux2pg_1 | 100 | 57 | 24 |
 
 Every BAGEL input is driven by an sg13g2_inv_1 of its own, and every S, CO and X drives exactly one sg13g2_inv_1, which is the limit of one pass stage from the datasheet of bagel_fa14_1. bagel_fa28_1 restores its outputs and needs neither rule, but it is wired the same way so that one check covers every BAGEL cell. A full adder is self-dual, so the carry passes a single inverter from bit to bit and its polarity alternates. The operands of each bit take one or two inverters to match, and the comment at the top of each module gives the polarity. `tests/test_blocks.py` simulates the three netlists in Icarus Verilog with the cells' Verilog views and the kit's models, mul4x4 over all 256 operand pairs and rca8 over 2000 operand sets of a fixed seed plus the corner cases.
 
