@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from bagel import chains, char, libparse  # noqa: E402
 
-LOADS_PF = (0.001, 0.002, 0.003, 0.004, 0.005, 0.007, 0.010)
+LOADS_PF = (0.001, 0.0015, 0.002, 0.0025, 0.003, 0.004, 0.005, 0.007, 0.010)
 OUTPUTS = {output: tuple(kind for kind, (_, out) in chains.KINDS.items() if out == output) for output in ("CO", "S")}
 LIMITS = ROOT / "cells" / "bagel_fa14_1" / "chain_limits.tsv"
 DRIVERS = ROOT / "cells" / "bagel_fa14_1" / "allowed_drivers.tsv"

@@ -332,12 +332,12 @@ def test_page_compares_max_capacitance_with_one_inverter(sources, capsys):
         assert expected in lines
 
     # The committed S limit breaks at slow_1p08V_m40C and fits at typ_1p20V_25C; CO breaks at typ_1p20V_25C
-    assert ("S", "slow_1p08V_m40C", 2.0) in broken
-    assert ("CO", "typ_1p20V_25C", 2.0) in broken
+    assert ("S", "slow_1p08V_m40C", 2.5) in broken
+    assert ("CO", "typ_1p20V_25C", 2.5) in broken
     assert not any(pin == "S" and corner == "typ_1p20V_25C" for pin, corner, _ in broken)
     summary = [line for line in lines if " breaks the max_capacitance of " in line][0]
-    assert "S at slow_1p08V_m40C (2.00 fF against 2.75 fF)" in summary
-    assert "CO at typ_1p20V_25C (2.00 fF against 2.90 fF)" in summary
+    assert "S at slow_1p08V_m40C (2.50 fF against 2.75 fF)" in summary
+    assert "CO at typ_1p20V_25C (2.50 fF against 2.90 fF)" in summary
     page = "\n".join(lines)
     assert "The kit has no Liberty at slow_1p08V_m40C, so its slow_1p08V_125C Liberty stands in there" in page
 

@@ -80,17 +80,17 @@ The allowed drivers and max_capacitance come from
 
     build/venv/bin/python scripts/chain_search.py
 
-which runs the same single stages behind sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1 into 1, 2, 3, 4, 5, 7 and 10 fF at the four corners. It admits a driver whose sums stay within 5% at 1 fF for S and CO at every corner, and sets max_capacitance of each output at each corner to the largest load up to which every case behind every allowed driver stays within 5%. It writes `cells/bagel_fa14_1/allowed_drivers.tsv` and `cells/bagel_fa14_1/chain_limits.tsv`. The table below comes from that command on the tree of commit ac6a147, the first with all six kinds.
+which runs the same single stages behind sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1 into 1, 1.5, 2, 2.5, 3, 4, 5, 7 and 10 fF at the four corners. It admits a driver whose sums stay within 5% at 1 fF for S and CO at every corner, and sets max_capacitance of each output at each corner to the largest load up to which every case behind every allowed driver stays within 5%. It writes `cells/bagel_fa14_1/allowed_drivers.tsv` and `cells/bagel_fa14_1/chain_limits.tsv`. The table below comes from that command on the tree of commit NEWCOMMIT2, with all six kinds and the loads of 1.5 and 2.5 fF.
 
 | corner | largest load within 5% (fF): sg13g2_inv_1 into S, CO | sg13g2_nand4_1 into S, CO | sg13g2_nor4_1 into S, CO |
 |---|---|---|---|
-| typ_1p20V_25C | 4, 2 | none, 3 | none, 3 |
-| slow_1p08V_125C | 3, 2 | none, 3 | none, 2 |
-| slow_1p08V_m40C | 2, 1 | none, 4 | none, 2 |
+| typ_1p20V_25C | 4, 2.5 | none, 3 | none, 3 |
+| slow_1p08V_125C | 3, 2.5 | none, 3 | none, 2.5 |
+| slow_1p08V_m40C | 2.5, 1.5 | none, 4 | none, 2.5 |
 | fast_1p32V_m40C | 5, 3 | none, 3 | none, 3 |
 
-Only sg13g2_inv_1 is admitted. Behind sg13g2_nand4_1 and sg13g2_nor4_1 the sum into S is more than 5% optimistic even at 1 fF (A falling with B = CI = 0 is the worst case), although both gates drive the cell without an error. The max_capacitance of S is therefore 4, 3, 2 and 5 fF and that of CO 2, 2, 1 and 3 fF at typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and fast_1p32V_m40C. Until the kinds A into CO, B into CO and CI into S were added, the search ran three kinds and gave CO 4, 4, 5 and 4 fF (commit c3ec48d). The stage that now sets CO is A into CO with B = 1 and CI = 0, where A passes to CO through MN13 and MP14: behind sg13g2_inv_1 at typ_1p20V_25C its sum is 14.8% below the simulation at 3 fF (117.1 ps simulated, 99.7 ps summed). S is unchanged.
+Only sg13g2_inv_1 is admitted. Behind sg13g2_nand4_1 and sg13g2_nor4_1 the sum into S is more than 5% optimistic even at 1 fF (A falling with B = CI = 0 is the worst case), although both gates drive the cell without an error. The max_capacitance of S is therefore 4, 3, 2.5 and 5 fF and that of CO 2.5, 2.5, 1.5 and 3 fF at typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and fast_1p32V_m40C. Until the kinds A into CO, B into CO and CI into S were added, the search ran three kinds and gave CO 4, 4, 5 and 4 fF (commit c3ec48d), and with them but without the loads of 1.5 and 2.5 fF it gave CO 2, 2, 1 and 3 fF and S 2 fF at slow_1p08V_m40C (commit ac6a147). The half-femtofarad loads were added so that a receiver of about 1.2 fF can be judged at slow_1p08V_m40C. The stage that now sets CO is A into CO with B = 1 and CI = 0, where A passes to CO through MN13 and MP14: behind sg13g2_inv_1 at typ_1p20V_25C its sum is 14.8% below the simulation at 3 fF (117.1 ps simulated, 99.7 ps summed). At slow_1p08V_m40C the same stage is 2.2% below at 1.5 fF and 12.2% below at 2 fF.
 
 Every input of bagel_fa14_1 draws 5.76 fF or more in the committed Liberty at the four corners, so its own outputs cannot drive its inputs within max_capacitance, and the allowed chain length is one. That is not true of every pass input of the library: A0 and A1 of bagel_mux2pg_1 draw 3.35 to 3.67 fF and B of bagel_xor2tf_1 3.59 to 3.65 fF, below the 4 and 5 fF of S at typ_1p20V_25C and fast_1p32V_m40C, and X of both cells keeps the 30 fF of the last table load. Today only `scripts/count_pass_stages.py` on a netlist keeps a pass output off another pass input, and `signoff/pending` lists the gap (views/pass_cell_limits) until the chain search covers those cells. Note that one sg13g2_inv_1 (2.76 to 3.10 fF) on CO is past max_capacitance at every corner, and on S at slow_1p08V_m40C, so the sign-off timing of a block reports those outputs until a restoring cell with a smaller input exists.
 
-With these limits the driver bench gave chain_liberty_optimism_pct of 4.34% at typ_1p20V_25C, 4.51% at slow_1p08V_125C, 4.35% at slow_1p08V_m40C and 3.93% at fast_1p32V_m40C (`signoff run signoff/bagel.toml` of commit ac6a147), within the specification's 5%. The chain timing deck took 7 to 9 s a corner with three kinds in a full `signoff run signoff/bagel.toml` on the tree of commit 2b5615f, from the times of its files in the run folders.
+With these limits the driver bench gave chain_liberty_optimism_pct of OPT2_TYP at typ_1p20V_25C, OPT2_SLOW at slow_1p08V_125C, OPT2_COLD at slow_1p08V_m40C and OPT2_FAST at fast_1p32V_m40C (`signoff run signoff/bagel.toml` of commit NEWCOMMIT2), within the specification's 5%. The chain timing deck took 7 to 9 s a corner with three kinds in a full `signoff run signoff/bagel.toml` on the tree of commit 2b5615f, from the times of its files in the run folders.
