@@ -35,7 +35,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - major
      - With A unequal to B, CI is joined to CO, so a CI capacitance taken at the max_capacitance of CO exceeds the max_capacitance of the CO that drives it on every carry net of rca8.
      - Input capacitance is measured at the sign-off's comparison load, the max_capacitance of a pass-gate output counts the pass-through load of the next stage, and the blocks restore carry and sum paths after the number of pass stages that the driver bench allows.
-     - Partly covered. Pin capacitance is taken with every output at 1 fF, the load of the sign-off's own capacitance runs, as the largest charge over the side states, and the capacitance items of the arcs check pass at the three corners. The max_capacitance of S (2.5 to 5 fF) and CO (1.5 to 3 fF) from scripts/chain_search.py on the tree of commit NEWCOMMIT2 lies below every input of bagel_fa14_1 (5.76 fF or more), but not below A0 and A1 of bagel_mux2pg_1 or B of bagel_xor2tf_1 (3.35 to 3.67 fF), and X of those cells keeps 30 fF. So the Liberty alone does not keep a pass output off another pass input. scripts/count_pass_stages.py does, on a netlist (tests/test_count_pass_stages.py), and ``signoff/pending`` lists the gap as views/pass_cell_limits. The chain case of the driver_fa14_1 bench (row fa14_1_chain) passes chains of three cells, CO into CI, functionally at the three corners (doc/benches.md). The blocks rca8 and mul4x4 restore every S and CO with one sg13g2_inv_1 and drive every input through one of its own (tests/test_blocks.py), and ``make block`` runs scripts/count_pass_stages.py and scripts/check_drivers.py on the routed netlist of bagel_block, which passes the routed item of ``signoff run signoff/bagel.toml``.
+     - Partly covered. Pin capacitance is taken with every output at 1 fF, the load of the sign-off's own capacitance runs, as the largest charge over the side states, and the capacitance items of the arcs check pass at the three corners. The max_capacitance of S (2.5 to 5 fF) and CO (1.5 to 3 fF) from scripts/chain_search.py on the tree of commit 0e9c3cd lies below every input of bagel_fa14_1 (5.76 fF or more), but not below A0 and A1 of bagel_mux2pg_1 or B of bagel_xor2tf_1 (3.35 to 3.67 fF), and X of those cells keeps 30 fF. So the Liberty alone does not keep a pass output off another pass input. scripts/count_pass_stages.py does, on a netlist (tests/test_count_pass_stages.py), and ``signoff/pending`` lists the gap as views/pass_cell_limits. The chain case of the driver_fa14_1 bench (row fa14_1_chain) passes chains of three cells, CO into CI, functionally at the three corners (doc/benches.md). The blocks rca8 and mul4x4 restore every S and CO with one sg13g2_inv_1 and drive every input through one of its own (tests/test_blocks.py), and ``make block`` runs scripts/count_pass_stages.py and scripts/check_drivers.py on the routed netlist of bagel_block, which passes the routed item of ``signoff run signoff/bagel.toml``.
    * - 4
      - Pins sized for a routing grid that the platform does not have
      - major
@@ -72,7 +72,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - critical
      - One stage of bagel_fa14_1 behind sg13g2_inv_1 is 7.0% pessimistic at ss and 125 C and two stages are 9.6% optimistic, so no length lies within plus or minus 5%.
      - The row fa14_1_chain_timing bounds only the optimistic side, and a pessimistic sum counts as zero.
-     - The driver_fa14_1 bench prints chain_liberty_optimism_pct, in which a pessimistic sum counts as zero (bagel/chains.py, tests/test_chains.py). In ``signoff run signoff/bagel.toml`` of commit NEWCOMMIT2, with all six chain kinds, the row fa14_1_chain_timing was met at OPT2_TYP, OPT2_SLOW, OPT2_COLD and OPT2_FAST at the four corners (doc/benches.md, Chain timing).
+     - The driver_fa14_1 bench prints chain_liberty_optimism_pct, in which a pessimistic sum counts as zero (bagel/chains.py, tests/test_chains.py). In ``signoff run signoff/bagel.toml`` of commit 0e9c3cd, with all six chain kinds, the row fa14_1_chain_timing was met at 4.35%, 4.51%, 4.76% and 3.93% at the four corners (doc/benches.md, Chain timing).
    * - 10
      - The benches alone spend the CI parallel budget
      - major
@@ -84,7 +84,7 @@ Severity is critical where the plan could not work as written, major where a sta
      - major
      - One stage behind sg13g2_nor4_1 into sg13g2_inv_1 and 10 fF is 418.5 ps simulated against 295.6 ps summed at typical.
      - Chain timing runs behind every listed driver and with end loads up to max_capacitance, which is set from one stage behind the weakest driver.
-     - scripts/chain_search.py simulates one stage behind sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1 into 1 to 10 fF. Only sg13g2_inv_1 stays within 5% at the least load, and max_capacitance is 2.5 to 5 fF for S and 1.5 to 3 fF for CO in the Liberty views of the four corners (the search on the tree of commit NEWCOMMIT2, over A, B and CI into both outputs). The chain timing of the driver_fa14_1 bench checks one stage behind every allowed driver into the least load and into max_capacitance (doc/benches.md, Chain timing).
+     - scripts/chain_search.py simulates one stage behind sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1 into 1 to 10 fF. Only sg13g2_inv_1 stays within 5% at the least load, and max_capacitance is 2.5 to 5 fF for S and 1.5 to 3 fF for CO in the Liberty views of the four corners (the search on the tree of commit 0e9c3cd, over A, B and CI into both outputs). The chain timing of the driver_fa14_1 bench checks one stage behind every allowed driver into the least load and into max_capacitance (doc/benches.md, Chain timing).
    * - 12
      - The sum output at the cold corner is slower than any kit table
      - major
@@ -151,7 +151,7 @@ A second review of the plan gave five cases, found by reading and not by simulat
      - Fixed. MP5 is now 0.60/0.30, chosen by the sizing sweep with the two-cell chain as a pass condition. The row fa14_1_chain_into_ab of signoff/bagel.toml runs the chain bench benches/chain_fa14_1.sp on the extracted netlists at both corners, at -40 C and 125 C.
    * - 3
      - Liberty times legal chains of pass stages optimistically, and the driver bench ignores delay.
-     - Holds. In scripts/chain_search.py one stage into S behind sg13g2_nand4_1 or sg13g2_nor4_1 is more than 5% optimistic even at 1 fF, and one stage behind sg13g2_inv_1 is past 5% above 1.5 to 5 fF, depending on the output and corner, because the driver charges the load through the pass devices (the search on the tree of commit NEWCOMMIT2).
+     - Holds. In scripts/chain_search.py one stage into S behind sg13g2_nand4_1 or sg13g2_nor4_1 is more than 5% optimistic even at 1 fF, and one stage behind sg13g2_inv_1 is past 5% above 1.5 to 5 fF, depending on the output and corner, because the driver charges the load through the pass devices (the search on the tree of commit 0e9c3cd).
      - Fixed for bagel_fa14_1. Pin capacitance takes the worst side state, only sg13g2_inv_1 may drive an input, max_capacitance keeps the outputs of bagel_fa14_1 off its own inputs, and the row fa14_1_chain_timing holds one stage of each of the six kinds within 5% at the four corners (doc/benches.md, Chain timing). The pass inputs of bagel_xor2tf_1 and bagel_mux2pg_1 are kept off pass outputs by scripts/count_pass_stages.py alone until the chain search covers them (``signoff/pending``, views/pass_cell_limits).
    * - 4
      - max_capacitance cannot limit the number of pass stages.

@@ -40,7 +40,7 @@ A step agrees when every supply's average power and power_ratio lie within 2% of
 
 ## Results
 
-The figures below come from `signoff run signoff/bagel.toml` on the committed views and extracted netlists, in the run of commit c3ec48d, the first with fast_1p32V_m40C in the specification, except the driver_fa14_1 rows, which come from the run of commit ac6a147, the first with all six chain kinds (the davis and power figures of that run are the same).
+The figures below come from `signoff run signoff/bagel.toml` on the committed views and extracted netlists, in the run of commit c3ec48d, the first with fast_1p32V_m40C in the specification, except the driver_fa14_1 rows, which come from the run of commit 0e9c3cd, with all six chain kinds and the chain search's half-femtofarad loads (the davis and power figures of that run are the same).
 
 | bench | corner | figures |
 |---|---|---|
@@ -49,9 +49,9 @@ The figures below come from `signoff run signoff/bagel.toml` on the committed vi
 | davis_fa14_1 | slow_1p08V_m40C | 0 errors, swing loss 0.000004%, worst delay 6527.2 ps against 553.3 ps, ratio 11.80 |
 | davis_fa14_1 | fast_1p32V_m40C | 0 errors, swing loss 0.00008%, worst delay 476.0 ps against 225.8 ps, ratio 2.11 |
 | power_fa14_1 | typ_1p20V_25C | cell 0.116 uW, input inverters 0.667 uW, output inverters 1.02 uW, reference with its inverters 1.65 uW, power_ratio 0.476 |
-| driver_fa14_1 | typ_1p20V_25C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 4.34 |
+| driver_fa14_1 | typ_1p20V_25C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 4.35 |
 | driver_fa14_1 | slow_1p08V_125C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 4.51 |
-| driver_fa14_1 | slow_1p08V_m40C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 4.35 |
+| driver_fa14_1 | slow_1p08V_m40C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 4.76 |
 | driver_fa14_1 | fast_1p32V_m40C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 3.93 |
 
 Every binding row of bagel_fa14_1 that these benches feed is met. The stretch row fa14_1_delay_ratio is missed at every corner, most of all when cold, where the feedback pair pulls H and HN to their rails slowly. The fault fa14_no_feedback, which removes MP5 and MN6 from the stick file and the schematic, was caught by the row fa14_1_swing with a swing loss of 35% to 65% at typ_1p20V_25C, slow_1p08V_125C and slow_1p08V_m40C and of 32% at fast_1p32V_m40C, in the faults check of `make -j8 signoff` on commit c3ec48d. At fast_1p32V_m40C, where the feedback pair's contention is hardest, the cell made no error and its worst delay was 2.11 times the kit reference's.
@@ -60,7 +60,7 @@ The sign-off simulates the kit's cells as it extracts them from the kit's layout
 
 ## Swing benches of the other cells
 
-bagel_xor2tf_1 and bagel_mux2pg_1 are run through every input state and every ordered transition between states (13 and 57 states, written by `python benches/adders.py swing CELL`), with the same drivers and loads. The figures are errors, swing_loss_pct and, for information, delay_max_ps. In `signoff run signoff/bagel.toml` of commit c3ec48d both cells made no error at the four corners, with a swing loss below 0.0003%, and a worst delay of 208, 336, 333 and 138 ps (bagel_xor2tf_1) and 186, 298, 304 and 123 ps (bagel_mux2pg_1) at typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and fast_1p32V_m40C. The fault mux2pg_swapped_pins, which swaps A0 and S in the stick file and the schematic alike, was caught by logic.
+bagel_xor2tf_1, bagel_xnor2tf_1 and bagel_mux2pg_1 are run through every input state and every ordered transition between states (13, 13 and 57 states, written by `python benches/adders.py swing CELL`), with the same drivers and loads. The figures are errors, swing_loss_pct and, for information, delay_max_ps. In `signoff run signoff/bagel.toml` of commit c3ec48d both cells made no error at the four corners, with a swing loss below 0.0003%, and a worst delay of 208, 336, 333 and 138 ps (bagel_xor2tf_1) and 186, 298, 304 and 123 ps (bagel_mux2pg_1) at typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and fast_1p32V_m40C. The fault mux2pg_swapped_pins, which swaps A0 and S in the stick file and the schematic alike, was caught by logic. bagel_xnor2tf_1 (bench swing_xnor2tf_1, in `signoff run signoff/bagel.toml` of commit 0e9c3cd) made no error at the four corners either, with a swing loss below 0.00025% and a worst delay of 237, 378, 385 and 154 ps in the same order of corners.
 
 The core time of each bench over its corners was taken with `/usr/bin/time signoff sim signoff/bagel.toml BENCH` on an 8-core machine, one bench at a time (user plus system time), on the tree of commit 2b5615f:
 
@@ -80,7 +80,7 @@ The allowed drivers and max_capacitance come from
 
     build/venv/bin/python scripts/chain_search.py
 
-which runs the same single stages behind sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1 into 1, 1.5, 2, 2.5, 3, 4, 5, 7 and 10 fF at the four corners. It admits a driver whose sums stay within 5% at 1 fF for S and CO at every corner, and sets max_capacitance of each output at each corner to the largest load up to which every case behind every allowed driver stays within 5%. It writes `cells/bagel_fa14_1/allowed_drivers.tsv` and `cells/bagel_fa14_1/chain_limits.tsv`. The table below comes from that command on the tree of commit NEWCOMMIT2, with all six kinds and the loads of 1.5 and 2.5 fF.
+which runs the same single stages behind sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1 into 1, 1.5, 2, 2.5, 3, 4, 5, 7 and 10 fF at the four corners. It admits a driver whose sums stay within 5% at 1 fF for S and CO at every corner, and sets max_capacitance of each output at each corner to the largest load up to which every case behind every allowed driver stays within 5%. It writes `cells/bagel_fa14_1/allowed_drivers.tsv` and `cells/bagel_fa14_1/chain_limits.tsv`. The table below comes from that command on the tree of commit 0e9c3cd, with all six kinds and the loads of 1.5 and 2.5 fF.
 
 | corner | largest load within 5% (fF): sg13g2_inv_1 into S, CO | sg13g2_nand4_1 into S, CO | sg13g2_nor4_1 into S, CO |
 |---|---|---|---|
@@ -93,4 +93,4 @@ Only sg13g2_inv_1 is admitted. Behind sg13g2_nand4_1 and sg13g2_nor4_1 the sum i
 
 Every input of bagel_fa14_1 draws 5.76 fF or more in the committed Liberty at the four corners, so its own outputs cannot drive its inputs within max_capacitance, and the allowed chain length is one. That is not true of every pass input of the library: A0 and A1 of bagel_mux2pg_1 draw 3.35 to 3.67 fF and B of bagel_xor2tf_1 3.59 to 3.65 fF, below the 4 and 5 fF of S at typ_1p20V_25C and fast_1p32V_m40C, and X of both cells keeps the 30 fF of the last table load. Today only `scripts/count_pass_stages.py` on a netlist keeps a pass output off another pass input, and `signoff/pending` lists the gap (views/pass_cell_limits) until the chain search covers those cells. Note that one sg13g2_inv_1 (2.76 to 3.10 fF) on CO is past max_capacitance at every corner, and on S at slow_1p08V_m40C, so the sign-off timing of a block reports those outputs until a restoring cell with a smaller input exists.
 
-With these limits the driver bench gave chain_liberty_optimism_pct of OPT2_TYP at typ_1p20V_25C, OPT2_SLOW at slow_1p08V_125C, OPT2_COLD at slow_1p08V_m40C and OPT2_FAST at fast_1p32V_m40C (`signoff run signoff/bagel.toml` of commit NEWCOMMIT2), within the specification's 5%. The chain timing deck took 7 to 9 s a corner with three kinds in a full `signoff run signoff/bagel.toml` on the tree of commit 2b5615f, from the times of its files in the run folders.
+With these limits the driver bench gave chain_liberty_optimism_pct of 4.35% at typ_1p20V_25C, 4.51% at slow_1p08V_125C, 4.76% at slow_1p08V_m40C and 3.93% at fast_1p32V_m40C (`signoff run signoff/bagel.toml` of commit 0e9c3cd), within the specification's 5%. The chain timing deck took 7 to 9 s a corner with three kinds in a full `signoff run signoff/bagel.toml` on the tree of commit 2b5615f, from the times of its files in the run folders.

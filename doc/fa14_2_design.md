@@ -96,7 +96,7 @@ The slews are the 20-80% times of S and CO of bagel_fa14_1 behind sg13g2_inv_1 i
 
 The smallest answer is a receiver cell of one 0.30/0.30 um inverter (named here bagel_invrx_1), 3 sites wide, whose Liberty takes the 10 ns slew index at slow_1p08V_m40C and the kit's index elsewhere. Behind a 10 ns ramp at slow_1p08V_m40C its output slew stays at 2.36 ns into 30 fF, within the kit's 2.5074 ns, and its crowbar charge (0.17 fC, peak 0.07 uA) stays below that of sg13g2_inv_1 at 2.5074 ns (0.33 fC, 0.71 uA). At the other corners the slews of bagel_fa14_1 stay under 1.3 ns, where the cell is well within its bound. Its input of 1.16 fF meets the max_capacitance of S at both slow corners with 0.84 fF left for the wire at slow_1p08V_m40C.
 
-With the chain search's loads of 1, 2, 3 fF and up, CO allowed only 1 fF at slow_1p08V_m40C, which the receiver missed by 0.16 fF. The chain search then gained loads of 1.5 and 2.5 fF (commit NEWCOMMIT2), and CO now allows 1.5 fF at that corner (one stage behind sg13g2_inv_1 is 2.2% below its Liberty sum at 1.5 fF and 12.2% at 2 fF), and S 2.5 fF. The receiver then fits both outputs at slow_1p08V_m40C, with 0.34 fF left for the wire on CO and 1.34 fF on S. The table above keeps the limits that the study ran with.
+With the chain search's loads of 1, 2, 3 fF and up, CO allowed only 1 fF at slow_1p08V_m40C, which the receiver missed by 0.16 fF. The chain search then gained loads of 1.5 and 2.5 fF (commit 0e9c3cd), and CO now allows 1.5 fF at that corner (one stage behind sg13g2_inv_1 is 2.2% below its Liberty sum at 1.5 fF and 12.2% at 2 fF), and S 2.5 fF. The receiver then fits both outputs at slow_1p08V_m40C, with 0.34 fF left for the wire on CO and 1.34 fF on S. The table above keeps the limits that the study ran with.
 
 ## Runs
 

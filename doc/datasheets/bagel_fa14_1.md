@@ -6,7 +6,7 @@ bagel_fa14_1 is a 14-transistor full adder with S = A ^ B ^ CI and CO = maj(A, B
 
 ## Pins
 
-Pin capacitance at typ_1p20V_25C (`bagel lib --views lib --corner typ_1p20V_25C`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 8f98da3db7f7):
+Pin capacitance at typ_1p20V_25C (`bagel lib --views lib --corner typ_1p20V_25C`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 0e9c3cd81d9a):
 
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
@@ -44,7 +44,7 @@ The cell is placed on CoreSite rows of 3.78 um, and its LEF is written by `bagel
 
 ## Timing
 
-The Liberty views hold an arc for each sensitising state and an unconditional arc that covers all of them. Use the Liberty tables for timing. The excerpt gives cell_rise and cell_fall of the unconditional arcs in ps at 18.6 ps input slew and 7 fF load (`bagel lib --views lib --corner CORNER`, Liberty views/lib/bagel_CORNER.lib of commit 8f98da3db7f7):
+The Liberty views hold an arc for each sensitising state and an unconditional arc that covers all of them. Use the Liberty tables for timing. The excerpt gives cell_rise and cell_fall of the unconditional arcs in ps at 18.6 ps input slew and 7 fF load (`bagel lib --views lib --corner CORNER`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 0e9c3cd81d9a, views/lib/bagel_slow_1p08V_125C.lib of commit 0e9c3cd81d9a, views/lib/bagel_slow_1p08V_m40C.lib of commit 0e9c3cd81d9a and views/lib/bagel_fast_1p32V_m40C.lib of commit 8f98da3db7f7):
 
 | output | related pin | typ_1p20V_25C rise | typ_1p20V_25C fall | slow_1p08V_125C rise | slow_1p08V_125C fall | slow_1p08V_m40C rise | slow_1p08V_m40C fall | fast_1p32V_m40C rise | fast_1p32V_m40C fall |
 |---|---|---|---|---|---|---|---|---|---|
@@ -59,20 +59,20 @@ The Liberty views hold an arc for each sensitising state and an unconditional ar
 
 The max_capacitance of S and CO is the largest load at which one stage behind every allowed driver stays within 5% of its Liberty sum (see Driving and chaining).
 
-Every pass output must be restored by one sg13g2_inv_1 placed next to it, before any wire. The table compares each max_capacitance with the input capacitance of that inverter, the larger of the rise_capacitance and fall_capacitance of its pin A in the kit's Liberty, and the wire to the inverter adds to that load. The kit has no Liberty at slow_1p08V_m40C, so its slow_1p08V_125C Liberty stands in there as the nearest. The limits come from Liberty views/lib/bagel_CORNER.lib of commit 8f98da3db7f7 (`bagel lib --views lib --corner CORNER`), and the inverter from the kit's sg13g2_stdcell_CORNER.lib:
+Every pass output must be restored by one sg13g2_inv_1 placed next to it, before any wire. The table compares each max_capacitance with the input capacitance of that inverter, the larger of the rise_capacitance and fall_capacitance of its pin A in the kit's Liberty, and the wire to the inverter adds to that load. The kit has no Liberty at slow_1p08V_m40C, so its slow_1p08V_125C Liberty stands in there as the nearest. The limits come from Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 0e9c3cd81d9a, views/lib/bagel_slow_1p08V_125C.lib of commit 0e9c3cd81d9a, views/lib/bagel_slow_1p08V_m40C.lib of commit 0e9c3cd81d9a and views/lib/bagel_fast_1p32V_m40C.lib of commit 8f98da3db7f7 (`bagel lib --views lib --corner CORNER`), and the inverter from the kit's sg13g2_stdcell_CORNER.lib:
 
 | corner | max_capacitance S (fF) | max_capacitance CO (fF) | sg13g2_inv_1 A (fF) | kit Liberty | one sg13g2_inv_1 on S | one sg13g2_inv_1 on CO |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 4.00 | 2.00 | 2.92 | typ_1p20V_25C | fits | breaks max_capacitance |
-| slow_1p08V_125C | 3.00 | 2.00 | 2.76 | slow_1p08V_125C | fits | breaks max_capacitance |
-| slow_1p08V_m40C | 2.00 | 1.00 | 2.76 | slow_1p08V_125C | breaks max_capacitance | breaks max_capacitance |
+| typ_1p20V_25C | 4.00 | 2.50 | 2.92 | typ_1p20V_25C | fits | breaks max_capacitance |
+| slow_1p08V_125C | 3.00 | 2.50 | 2.76 | slow_1p08V_125C | fits | breaks max_capacitance |
+| slow_1p08V_m40C | 2.50 | 1.50 | 2.76 | slow_1p08V_125C | breaks max_capacitance | breaks max_capacitance |
 | fast_1p32V_m40C | 5.00 | 3.00 | 3.10 | fast_1p32V_m40C | fits | breaks max_capacitance |
 
-One sg13g2_inv_1 breaks the max_capacitance of CO at typ_1p20V_25C (2.00 fF against 2.92 fF), CO at slow_1p08V_125C (2.00 fF against 2.76 fF), S at slow_1p08V_m40C (2.00 fF against 2.76 fF), CO at slow_1p08V_m40C (1.00 fF against 2.76 fF) and CO at fast_1p32V_m40C (3.00 fF against 3.10 fF). There a timing run reports a max_capacitance violation on that output, and no bench holds the Liberty arcs of the cell into the inverter to simulation.
+One sg13g2_inv_1 breaks the max_capacitance of CO at typ_1p20V_25C (2.50 fF against 2.92 fF), CO at slow_1p08V_125C (2.50 fF against 2.76 fF), S at slow_1p08V_m40C (2.50 fF against 2.76 fF), CO at slow_1p08V_m40C (1.50 fF against 2.76 fF) and CO at fast_1p32V_m40C (3.00 fF against 3.10 fF). There a timing run reports a max_capacitance violation on that output, and no bench holds the Liberty arcs of the cell into the inverter to simulation.
 
 ## Power
 
-The power bench drives the cell and the kit reference adder through 1000 random input states, each input from an sg13g2_inv_1 and each output into an sg13g2_inv_1 with 20 fF, with a supply of its own for the cell, the input drivers and the output loads. Because the inputs pass current to the outputs, part of the cell's power is drawn through its input drivers, so the ratio compares the cell and its input drivers together with the reference adder and its drivers. Average power at typ_1p20V_25C (signoff run signoff/bagel.toml on commit 8f98da3db7f7, bench power_fa14_1):
+The power bench drives the cell and the kit reference adder through 1000 random input states, each input from an sg13g2_inv_1 and each output into an sg13g2_inv_1 with 20 fF, with a supply of its own for the cell, the input drivers and the output loads. Because the inputs pass current to the outputs, part of the cell's power is drawn through its input drivers, so the ratio compares the cell and its input drivers together with the reference adder and its drivers. Average power at typ_1p20V_25C (signoff run signoff/bagel.toml on commit 0e9c3cd81d9a, bench power_fa14_1):
 
 | supply | power (uW) |
 |---|---|
@@ -85,13 +85,13 @@ The power ratio is 0.48.
 
 ## Driving and chaining
 
-The inputs of bagel_fa14_1 carry current to its outputs, so each input must be driven by a cell that can hold its level and whose Liberty arc stays true into the input's load. The required driver is the smallest sg13g2_inv that drives every input with no wrong output and the levels within 2% of the rails, with sg13g2_inv_1 and 20 fF on each output. The weak-gate errors count the wrong outputs over the survey sequence when every input is driven by sg13g2_nor4_1 or sg13g2_nand4_1 instead. The chain stages are the longest chain of cells, CO into CI, that works. The optimism is how far the sum of the Liberty arcs, driver included, lies below the simulated delay of one stage behind each allowed driver, worst over S and CO from every input and side state, at the least load and at max_capacitance (0 where the sum is not below). The limit is 5% (signoff run signoff/bagel.toml on commit 8f98da3db7f7, bench driver_fa14_1):
+The inputs of bagel_fa14_1 carry current to its outputs, so each input must be driven by a cell that can hold its level and whose Liberty arc stays true into the input's load. The required driver is the smallest sg13g2_inv that drives every input with no wrong output and the levels within 2% of the rails, with sg13g2_inv_1 and 20 fF on each output. The weak-gate errors count the wrong outputs over the survey sequence when every input is driven by sg13g2_nor4_1 or sg13g2_nand4_1 instead. The chain stages are the longest chain of cells, CO into CI, that works. The optimism is how far the sum of the Liberty arcs, driver included, lies below the simulated delay of one stage behind each allowed driver, worst over S and CO from every input and side state, at the least load and at max_capacitance (0 where the sum is not below). The limit is 5% (signoff run signoff/bagel.toml on commit 0e9c3cd81d9a, bench driver_fa14_1):
 
 | corner | required driver | weak-gate errors | chain stages | optimism (%) |
 |---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_inv_1 | 0 | 3 | 4.34 |
+| typ_1p20V_25C | sg13g2_inv_1 | 0 | 3 | 4.35 |
 | slow_1p08V_125C | sg13g2_inv_1 | 0 | 3 | 4.51 |
-| slow_1p08V_m40C | sg13g2_inv_1 | 0 | 3 | 4.35 |
+| slow_1p08V_m40C | sg13g2_inv_1 | 0 | 3 | 4.76 |
 | fast_1p32V_m40C | sg13g2_inv_1 | 0 | 3 | 3.93 |
 
 The allowed drivers are sg13g2_inv_1, admitted by `python scripts/chain_search.py --corners typ_1p20V_25C,slow_1p08V_125C,slow_1p08V_m40C,fast_1p32V_m40C`, which simulates one stage behind each candidate into loads from 1 fF up and keeps the drivers whose sums stay within 5% at the least load. It sets max_capacitance at each corner to the largest load that stays within 5% behind every allowed driver, and `scripts/check_drivers.py` holds a netlist to the list.
@@ -101,7 +101,7 @@ Every input of bagel_fa14_1 (5.76 fF or more) exceeds the max_capacitance of S a
 
 ## Survey sequence
 
-The survey bench steps the cell and the kit reference adder through every transition between the eight input states, with sg13g2_inv_1 drivers and sg13g2_inv_1 with 20 fF on each output. The swing loss is the settled level short of either rail as a share of the supply, and the worst delay is taken over the whole sequence (signoff run signoff/bagel.toml on commit 8f98da3db7f7, bench davis_fa14_1):
+The survey bench steps the cell and the kit reference adder through every transition between the eight input states, with sg13g2_inv_1 drivers and sg13g2_inv_1 with 20 fF on each output. The swing loss is the settled level short of either rail as a share of the supply, and the worst delay is taken over the whole sequence (signoff run signoff/bagel.toml on commit 0e9c3cd81d9a, bench davis_fa14_1):
 
 | corner | errors | swing loss (%) | worst delay (ps) | kit reference (ps) | ratio |
 |---|---|---|---|---|---|
