@@ -130,6 +130,11 @@ def pass_cells(cells):
         marked = {"dont_use", "dont_touch"} <= cell.flags
         if cell.name.startswith(BAGEL_PREFIX) and marked and {"input", "output"} <= kinds:
             passing.add(cell.name)
+
+    # Refuse views that mark no pass cell, because both checks would then pass on anything
+    if not passing:
+        raise CheckError("no pass cell in the Liberty files (a BAGEL cell marked dont_use and dont_touch, "
+                         "with inputs and outputs), so no pass output can be checked")
     return passing
 
 
@@ -1084,7 +1089,7 @@ def main(argv=None):
         allowed = read_allowed(args.drivers, cells)
         passing = pass_cells(cells)
         receivers = read_receivers(args.receivers or RECEIVERS, cells, passing)
-        say(f"pass cells: {', '.join(sorted(passing)) or 'none'}, receivers: {', '.join(receivers)}")
+        say(f"pass cells: {', '.join(sorted(passing))}, receivers: {', '.join(receivers)}")
         library = read_spice_files(args.spice)
 
         # Flatten the netlist

@@ -237,9 +237,6 @@ def main(argv=None):
 
         # Read the views and the netlist
         cells, passing = read_cells(args.liberty)
-        if not passing:
-            raise CheckError("no pass cell in the Liberty files (a BAGEL cell marked dont_use and dont_touch, "
-                             "with inputs and outputs), so no stage can be counted")
         say(f"pass cells: {', '.join(sorted(passing))}")
         nets, count, fillers = read_netlist(args.netlist, cells, args.top)
         kinds, links = pass_graph(nets, cells, passing)

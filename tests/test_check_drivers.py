@@ -339,3 +339,10 @@ def test_bench_decks_against_the_allowed_drivers(deck, expected):
                        liberty=[liberty, VIEWS_LIBERTY], spice=[spice, CASE_SPICE[1]])
     assert result.returncode == (1 if expected else 0)
     assert reports(result) == expected
+
+
+def test_views_without_pass_cells_fail():
+    # The same netlist, with views that mark no cell as a pass cell, must not pass on nothing checked
+    result = run_check(CASES / "loads_fanout.v", liberty=[CASES / "stages_unflagged.lib", CASES / "check_drivers_kit.lib"])
+    assert result.returncode == 2
+    assert "no pass cell in the Liberty files" in result.stderr

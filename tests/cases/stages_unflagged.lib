@@ -1,5 +1,5 @@
 /* tests/cases/check_drivers_bagel.lib without dont_touch and dont_use, made by
-   grep -v 'dont_touch\|dont_use' and this header, for tests/test_count_pass_stages.py. */
+   grep -v 'dont_touch\|dont_use' and this header, for tests/test_count_pass_stages.py and tests/test_check_drivers.py. */
 
 library (check_drivers_bagel) {
   delay_model : table_lookup;
