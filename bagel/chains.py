@@ -173,6 +173,13 @@ RISE_AT_NS = 1.0
 FALL_AT_NS = 21.0
 STOP_NS = 41.0
 
+# Load on the output that a chain does not pass on, the least load of the tables
+OTHER_PF = 0.001
+
+
+def femtofarads(load_pf):
+    return f"{load_pf * 1000:g}".replace(".", "p")
+
 
 @dataclass(frozen=True)
 class Case:
@@ -181,12 +188,13 @@ class Case:
     side: tuple
     length: int
     load_pf: float
+    other_pf: float = OTHER_PF
 
     @property
     def name(self):
         side = "".join(f"{pin.lower()}{bit}" for pin, bit in self.side)
-        load = f"{self.load_pf * 1000:g}".replace(".", "p")
-        return f"{self.driver.removeprefix('sg13g2_').replace('_', '')}_{self.kind.replace('_', '')}_{side}_n{self.length}_l{load}"
+        return (f"{self.driver.removeprefix('sg13g2_').replace('_', '')}_{self.kind.replace('_', '')}_{side}"
+                f"_n{self.length}_l{femtofarads(self.load_pf)}_o{femtofarads(self.other_pf)}")
 
     @property
     def when(self):
@@ -230,7 +238,7 @@ def deck_body(cases):
             other = "S" if output == "CO" else "CO"
             nodes[other] = f"{tag}_o{stage}"
             lines.append(f"X{tag}_{stage} " + " ".join(nodes[port] for port in PORTS) + f" vdd 0 {CELL}")
-            lines.append(f"C{tag}_o{stage} {tag}_o{stage} 0 1f")
+            lines.append(f"C{tag}_o{stage} {tag}_o{stage} 0 {case.other_pf * 1000:g}f")
         lines.append(f"C{tag}_end {tag}_x{case.length} 0 {case.load_pf * 1000:g}f")
         end = f"{tag}_x{case.length}"
         measures.append(f"meas tran r_{tag} trig v(src) val={{half}} rise=1 targ v({end}) val={{half}} cross=1")

@@ -25,6 +25,8 @@ SWING_LIMIT_PCT = 2
 # Figure printed when no inverter in the deck drives the cell to a pass
 NO_DRIVE = 99
 
+OTHER_OUTPUT = {"S": "CO", "CO": "S"}
+
 
 def driver_lines(tag, pin, source, kind, supply="vdd"):
     # A weak gate is an inverter with its other inputs at their non-controlling level
@@ -176,7 +178,7 @@ def output_load(cell, output, name):
 
 
 def chain_cases(ours, drivers):
-    # One stage of every kind behind every driver, into the least load and into max_capacitance
+    # Every kind behind every driver, the end and the other output each at the least load and at max_capacitance
     cell = chains.cell_group(ours, CELL)
     limits, least = {}, {}
     for output in ("S", "CO"):
@@ -190,18 +192,28 @@ def chain_cases(ours, drivers):
     for kind, (pin, output) in chains.KINDS.items():
         fits = all(chains.pin_capacitance(ours, CELL, pin, edge) <= limits[output] for edge in ("rise", "fall"))
         lengths[kind] = 2 if fits else 1
-    cases = [chains.Case(driver, kind, side, length, load)
-             for driver in drivers for kind in chains.KINDS for side in chains.side_states(kind)
-             for length in range(1, lengths[kind] + 1)
-             for load in sorted({least[chains.KINDS[kind][1]], limits[chains.KINDS[kind][1]]})]
-    return cases, lengths
+    cases = []
+    for driver in drivers:
+        for kind, (_, output) in chains.KINDS.items():
+            other = OTHER_OUTPUT[output]
+            cases += [chains.Case(driver, kind, side, length, load, other_load)
+                      for side in chains.side_states(kind) for length in range(1, lengths[kind] + 1)
+                      for load in sorted({least[output], limits[output]})
+                      for other_load in sorted({least[other], limits[other]})]
+    return cases, lengths, limits
+
+
+def both_loaded(case, limits):
+    # The other output at its own max_capacitance, as a restored output always carries a load
+    other = OTHER_OUTPUT[chains.KINDS[case.kind][1]]
+    return case.other_pf == limits[other]
 
 
 def chain_timing(corner):
     # Simulate every case and compare it with its Liberty sum
     ours = libparse.read_liberty(ROOT / "views" / "lib" / f"bagel_{corner}.lib")
     kit = libparse.read_liberty(chains.kit_liberty(corner))
-    cases, lengths = chain_cases(ours, allowed_drivers())
+    cases, lengths, limits = chain_cases(ours, allowed_drivers())
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     print(f"driver: {len(cases)} chain timing cases", flush=True)
@@ -213,7 +225,8 @@ def chain_timing(corner):
             table.write(f"{case.name}\t{edge}\t{simulated * 1000:.2f}\t{total * 1000:.2f}\t{gap:.2f}\n")
             print(f"driver: {case.name} {edge}: {simulated * 1000:.1f} ps simulated, {total * 1000:.1f} ps summed, "
                   f"gap {gap:+.2f}%", flush=True)
-    return chains.optimism_pct([row[4] for row in rows]), max(lengths.values())
+    loaded = [row[4] for row in rows if both_loaded(row[0], limits)]
+    return chains.optimism_pct([row[4] for row in rows]), chains.optimism_pct(loaded), max(lengths.values())
 
 
 def main():
@@ -241,7 +254,7 @@ def main():
         print(f"driver: the longest chain in the deck, {LONGEST_CHAIN} stages, passes", flush=True)
     # Chain timing against the Liberty sums
     try:
-        optimism, allowed_length = chain_timing(os.environ.get("SIGNOFF_CORNER", ""))
+        optimism, loaded_optimism, allowed_length = chain_timing(os.environ.get("SIGNOFF_CORNER", ""))
     except chains.ChainError as error:
         raise adders.BenchError(str(error)) from None
     print(f"driver: max_capacitance allows chains of {allowed_length}", flush=True)
@@ -250,6 +263,7 @@ def main():
     print(f"chain_stages = {stages}")
     print(f"required_drive = {required}")
     print(f"chain_liberty_optimism_pct = {optimism:.4g}")
+    print(f"chain_liberty_optimism_both_loaded_pct = {loaded_optimism:.4g}")
     return 0
 
 

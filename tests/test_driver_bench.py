@@ -36,13 +36,14 @@ def test_chain_error_becomes_bench_error(clean_run, monkeypatch):
 
 
 def test_figures_printed_after_chain_timing(clean_run, monkeypatch, capsys):
-    monkeypatch.setattr(driver, "chain_timing", lambda corner: (4.25, 1))
+    monkeypatch.setattr(driver, "chain_timing", lambda corner: (4.25, 3.5, 1))
     assert driver.main() == 0
     printed = capsys.readouterr().out
     assert "weak_gate_errors = 0" in printed
     assert "chain_stages = 3" in printed
     assert "required_drive = 1" in printed
     assert "chain_liberty_optimism_pct = 4.25" in printed
+    assert "chain_liberty_optimism_both_loaded_pct = 3.5" in printed
 
 
 def test_garbled_driver_list_fails(tmp_path, monkeypatch):
@@ -203,7 +204,7 @@ def scripted_run(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "typ_1p20V_25C")
     monkeypatch.setattr(driver, "simulate", lambda name, body, nodes: simulated.append(name) or {"time": [0.0]})
     monkeypatch.setattr(driver, "outputs_judged", lambda columns, stages, sequence, vdd: outcomes[stages[0]])
-    monkeypatch.setattr(driver, "chain_timing", lambda corner: (1.0, 1))
+    monkeypatch.setattr(driver, "chain_timing", lambda corner: (1.0, 1.0, 1))
     return simulated, outcomes
 
 
@@ -269,21 +270,32 @@ def chain_loads(old=None, new=None):
 
 def test_chain_length_two_only_where_the_pin_fits():
     # A fits the S limit of 4 fF exactly, B is 4.1 fF on its rise and CI 4.1 fF on its fall
-    _, lengths = driver.chain_cases(chain_loads(), ["sg13g2_inv_1"])
+    _, lengths, _ = driver.chain_cases(chain_loads(), ["sg13g2_inv_1"])
     assert set(chains.KINDS) == {"co_ci", "co_a", "co_b", "s_a", "s_b", "s_ci"}
     assert lengths == {"s_a": 2, "s_b": 1, "s_ci": 1, "co_a": 2, "co_b": 2, "co_ci": 2}
 
 
 def test_chain_loads_are_the_least_and_max_capacitance():
-    cases, _ = driver.chain_cases(chain_loads(), ["sg13g2_inv_1"])
+    cases, _, limits = driver.chain_cases(chain_loads(), ["sg13g2_inv_1"])
+    assert limits == {"S": 0.004, "CO": 0.005}
     for kind, (_, output) in chains.KINDS.items():
         loads = sorted({case.load_pf for case in cases if case.kind == kind})
+        others = sorted({case.other_pf for case in cases if case.kind == kind})
         assert loads == ([0.001, 0.004] if output == "S" else [0.005]), kind
+        assert others == ([0.005] if output == "S" else [0.001, 0.004]), kind
 
-    # Four side states switch S and two switch CO, so 16 + 8 + 8 S cases and 3 x 4 CO cases
+    # Four side states switch S and two switch CO: 16 + 8 + 8 S cases, and 3 x 4 CO cases at two loads on S
     print(f"{len(cases)} cases behind one driver")
-    assert len(cases) == 44
-    assert len(driver.chain_cases(chain_loads(), ["sg13g2_inv_1", "sg13g2_nor4_1"])[0]) == 88
+    assert len(cases) == 56
+    assert len(driver.chain_cases(chain_loads(), ["sg13g2_inv_1", "sg13g2_nor4_1"])[0]) == 112
+
+
+def test_both_loaded_cases_carry_the_other_limit():
+    cases, _, limits = driver.chain_cases(chain_loads(), ["sg13g2_inv_1"])
+    loaded = [case for case in cases if driver.both_loaded(case, limits)]
+    assert {case.other_pf for case in loaded if case.kind.startswith("co")} == {0.004}
+    assert {case.other_pf for case in loaded if case.kind.startswith("s")} == {0.005}
+    assert len(loaded) == 32 + 12
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -295,3 +307,43 @@ def test_chain_loads_are_the_least_and_max_capacitance():
 def test_garbled_chain_loads_fail(old, new, message):
     with pytest.raises(chains.ChainError, match=message):
         driver.chain_cases(chain_loads(old, new), ["sg13g2_inv_1"])
+
+
+# Worst gap over every case and over the cases with both outputs loaded
+
+@pytest.fixture
+def gaps_by_case(tmp_path, monkeypatch):
+    # Skip ngspice and the Liberty reads: every case's gap comes from a rule on the case
+    rule = {}
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(driver.libparse, "read_liberty", lambda path: chain_loads())
+    monkeypatch.setattr(driver, "allowed_drivers", lambda: ["sg13g2_inv_1"])
+    monkeypatch.setattr(driver, "signoff_includes", lambda: [])
+    monkeypatch.setattr(driver, "run", lambda name, text: "")
+    monkeypatch.setattr(driver.chains, "read_measures", lambda text, cases: {})
+    monkeypatch.setattr(driver.chains, "judge", lambda cases, delays, kit, ours: [
+        (case, edge, 0.1, 0.1, rule["gap"](case)) for case in cases for edge in ("rise", "fall")])
+    return rule
+
+
+@pytest.mark.parametrize("loaded_gap, other_gap", [(6.0, 4.0), (4.0, 6.0)])
+def test_both_loaded_figure_in_either_order(gaps_by_case, loaded_gap, other_gap):
+    # The case library limits S to 4 fF and CO to 5 fF, and CO also has 5 fF as its least load
+    def gap(case):
+        other_limit = 0.004 if case.kind.startswith("co") else 0.005
+        return loaded_gap if case.other_pf == other_limit else other_gap
+
+    gaps_by_case["gap"] = gap
+    optimism, loaded, length = driver.chain_timing("typ_1p20V_25C")
+    print(f"both loaded {loaded_gap}%, others {other_gap}%: figures {optimism}, {loaded}")
+    assert optimism == pytest.approx(6.0)
+    assert loaded == pytest.approx(loaded_gap)
+    assert length == 2
+
+
+def test_both_loaded_figure_just_past_the_limit(gaps_by_case):
+    gaps_by_case["gap"] = lambda case: 5.01 if case.kind == "co_a" and case.other_pf == 0.004 else 5.0
+    optimism, loaded, _ = driver.chain_timing("typ_1p20V_25C")
+    assert loaded > chains.OPTIMISM_LIMIT_PCT
+    assert optimism == pytest.approx(5.01)
