@@ -50,7 +50,8 @@ DEFAULT_LOAD_FF = 7.0
 DAVIS_FIGURES = ("errors", "swing_loss_pct", "delay_max_ps", "reference_delay_max_ps", "delay_ratio")
 SWING_FIGURES = ("errors", "swing_loss_pct", "delay_max_ps")
 POWER_FIGURES = ("power_uw", "buffer_power_uw", "input_power_uw", "reference_power_uw", "power_ratio")
-DRIVER_FIGURES = ("required_drive", "chain_stages", "weak_gate_errors", "chain_liberty_optimism_pct")
+DRIVER_FIGURES = ("required_drive", "chain_stages", "weak_gate_errors", "chain_liberty_optimism_pct",
+                  "chain_liberty_optimism_both_loaded_pct")
 BENCH_RUNS = {"davis": (CORNERS, DAVIS_FIGURES), "power": ((TYPICAL,), POWER_FIGURES),
               "driver": (CORNERS, DRIVER_FIGURES), "swing": (CORNERS, SWING_FIGURES)}
 WHOLE_FIGURES = {"errors", "required_drive", "chain_stages", "weak_gate_errors"}
@@ -821,8 +822,10 @@ def load_section(data):
                  for corner in CORNERS if kit_corner(data["kit_inverter"][corner][0]) != corner]
     lines = ["## Output load", ""]
     if "driver" in sheet.benches:
-        lines += [f"The max_capacitance of {listing(outputs)} is the largest load at which one stage behind every "
-                  "allowed driver stays within 5% of its Liberty sum (see Driving and chaining)."]
+        lines += [f"The max_capacitance of {listing(outputs)} is the largest pair of loads up to which one stage "
+                  "behind every allowed driver stays within 5% of its Liberty sum, with both outputs loaded at "
+                  "once (see Driving and chaining). A Liberty arc cannot see the load on the other output, so "
+                  "each limit holds only while the other output stays within its own."]
     else:
         lines += [f"The max_capacitance of {listing(outputs)} is {data['table_loads_ff'][1]:g} fF at every corner. "
                   "That is the last load of the Liberty tables and not a measured limit, because the chain "
@@ -916,7 +919,8 @@ def driver_section(data):
     liberty = data["liberty"]
     rows = [[corner, driver_label(figures[corner]["required_drive"].value),
              whole(figures[corner]["weak_gate_errors"].value), whole(figures[corner]["chain_stages"].value),
-             f"{figures[corner]['chain_liberty_optimism_pct'].value:.2f}"]
+             f"{figures[corner]['chain_liberty_optimism_pct'].value:.2f}",
+             f"{figures[corner]['chain_liberty_optimism_both_loaded_pct'].value:.2f}"]
             for corner in CORNERS]
     stages = min(int(figures[corner]["chain_stages"].value) for corner in CORNERS)
 
@@ -937,14 +941,17 @@ def driver_section(data):
              "over the survey sequence when every input is driven by sg13g2_nor4_1 or sg13g2_nand4_1 instead. "
              "The chain stages are the longest chain of cells, CO into CI, that works. The optimism is how far "
              "the sum of the Liberty arcs, driver included, lies below the simulated delay of one stage behind "
-             "each allowed driver, worst over S and CO from every input and side state, at the least load and at "
-             f"max_capacitance (0 where the sum is not below). The limit is 5% ({data['provenance'].source()}, "
-             f"bench {data['benches']['driver']}):", ""]
-    lines += table(["corner", "required driver", "weak-gate errors", "chain stages", "optimism (%)"], rows)
+             "each allowed driver, worst over S and CO from every input and side state, with the end load and "
+             "the load on the other output each at the least load and at max_capacitance (0 where the sum is not "
+             "below). The last column takes only the cases whose other output carries its max_capacitance. The "
+             f"limit is 5% ({data['provenance'].source()}, bench {data['benches']['driver']}):", ""]
+    lines += table(["corner", "required driver", "weak-gate errors", "chain stages", "optimism (%)",
+                    "both loaded (%)"], rows)
     lines += ["", f"The allowed drivers are {names}, admitted by `{admitted}`, which simulates one stage behind "
-              "each candidate into loads from 1 fF up and keeps the drivers whose sums stay within 5% at the least "
-              "load. It sets max_capacitance at each corner to the largest load that stays within 5% behind every "
-              "allowed driver, and `scripts/check_drivers.py` holds a netlist to the list."]
+              "each candidate into loads from 1 fF up, with the other output at 1 fF, and keeps the drivers whose "
+              "sums stay within 5% at the least load. It then loads both outputs at once behind the allowed "
+              "drivers and sets max_capacitance of S and CO at each corner to the largest pair of loads within "
+              "which every stage stays within 5%, and `scripts/check_drivers.py` holds a netlist to the list."]
     if refused:
         lines.append(f"{' and '.join(refused)} drive the cell without errors but their sums are more than 5% "
                      "optimistic even at 1 fF, so they are not allowed.")

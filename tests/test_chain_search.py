@@ -105,7 +105,18 @@ def fake_search(tmp_path, monkeypatch):
         print(f"made-up rows at {corner}")
         return made_up_rows(corner, largest)
 
+    def loaded_rows_of(corner, build, jobs, drivers, limits):
+        # Both outputs loaded: every case passes, so the one-sided limits stand
+        print(f"made-up loaded rows at {corner} for {drivers}")
+        return [(chains.Case(driver, kind, side, 1, load, other), edge, 0.1, 0.1, 1.0)
+                for driver in drivers for output, kinds in search.OUTPUTS.items() for kind in kinds
+                for side in chains.side_states(kind)
+                for load in search.LOADS_PF if load <= limits[output]
+                for other in search.LOADS_PF if chains.OTHER_PF < other <= limits[search.OTHER[output]]
+                for edge in ("rise", "fall")]
+
     monkeypatch.setattr(search, "search", rows_of)
+    monkeypatch.setattr(search, "search_loaded", loaded_rows_of)
     monkeypatch.setattr(search, "LIMITS", tmp_path / "chain_limits.tsv")
     monkeypatch.setattr(search, "DRIVERS", tmp_path / "allowed_drivers.tsv")
     return tmp_path, largest
@@ -134,3 +145,100 @@ def test_main_without_an_allowed_driver(fake_search):
     assert search.main(["--corners", f"{TYP},{SLOW}", "--build", str(folder / "build")]) == 1
     assert not (folder / "chain_limits.tsv").exists()
     assert not (folder / "allowed_drivers.tsv").exists()
+
+
+# Limits with both outputs loaded
+
+def grid_rows(gap_of, limits):
+    # One case a kind, end load and other load on the search's grid, with its gap from gap_of(output, end, other)
+    rows = []
+    for output, kinds in search.OUTPUTS.items():
+        for kind in kinds:
+            side = chains.side_states(kind)[0]
+            for end in search.LOADS_PF:
+                if end > limits[output]:
+                    continue
+                for other in search.LOADS_PF:
+                    if other > limits[search.OTHER[output]]:
+                        continue
+                    case = chains.Case(INV, kind, side, 1, end, other)
+                    rows.append((case, "rise", 0.1, 0.1, gap_of(output, end, other)))
+    return rows
+
+
+ONE_SIDED = {"CO": 0.0025, "S": 0.004}
+
+
+def test_joint_limits_stand_where_every_case_passes():
+    assert search.joint_limits(grid_rows(lambda output, end, other: 4.9, ONE_SIDED), ONE_SIDED) == ONE_SIDED
+
+
+def test_load_on_s_cuts_the_limit_of_s():
+    # CO slows with the load on S, as in the extracted cell, and passes only up to 2 fF on S
+    def gap(output, end, other):
+        return 5.0 if output == "CO" and other <= 0.002 else (5.01 if output == "CO" else 1.0)
+
+    assert search.joint_limits(grid_rows(gap, ONE_SIDED), ONE_SIDED) == {"CO": 0.0025, "S": 0.002}
+
+
+@pytest.mark.parametrize("first, second", [(5.01, 1.0), (1.0, 5.01)])
+def test_joint_limits_take_the_worse_of_two_cases_in_either_order(first, second):
+    # Two cases at one grid point, CO into 1.5 fF with 3 fF on S: the worse one decides
+    rows = grid_rows(lambda output, end, other: 1.0, ONE_SIDED)
+    for gap in (first, second):
+        rows.append((chains.Case(INV, "co_a", chains.side_states("co_a")[1], 1, 0.0015, 0.003), "fall", 0.1, 0.1,
+                     gap))
+    assert search.joint_limits(rows, ONE_SIDED) == {"CO": 0.0025, "S": 0.0025}
+
+
+def test_joint_limits_keep_the_larger_share_of_both():
+    # CO passes to 2.5 fF only with S at 1 fF, and to 1.5 fF with S up to 3 fF: 0.6 of CO beats 0.25 of S
+    def gap(output, end, other):
+        if output == "CO":
+            return 1.0 if end <= 0.0015 or other <= 0.001 else 5.01
+        return 1.0 if end <= 0.003 or other <= 0.001 else 5.01
+
+    assert search.joint_limits(grid_rows(gap, ONE_SIDED), ONE_SIDED) == {"CO": 0.0015, "S": 0.003}
+
+
+def test_joint_limits_without_a_pass_at_the_least_loads():
+    assert search.joint_limits(grid_rows(lambda output, end, other: 5.01, ONE_SIDED), ONE_SIDED) is None
+
+
+def test_joint_limits_with_a_missing_grid_point_fail():
+    rows = [row for row in grid_rows(lambda output, end, other: 1.0, ONE_SIDED)
+            if not (row[0].kind.startswith("s") and row[0].load_pf == 0.002 and row[0].other_pf == 0.0015)]
+    with pytest.raises(chains.ChainError, match="no case of S into 2 fF with 1.5 fF on CO"):
+        search.joint_limits(rows, ONE_SIDED)
+
+
+def test_main_writes_the_joint_limits(fake_search, monkeypatch):
+    folder, _ = fake_search
+
+    def loaded_rows_of(corner, build, jobs, drivers, limits):
+        # Past 2 fF on S, every CO case fails
+        return [(chains.Case(driver, kind, side, 1, load, other), "rise", 0.1, 0.1,
+                 5.01 if output == "CO" and other > 0.002 else 1.0)
+                for driver in drivers for output, kinds in search.OUTPUTS.items() for kind in kinds
+                for side in chains.side_states(kind)
+                for load in search.LOADS_PF if load <= limits[output]
+                for other in search.LOADS_PF if chains.OTHER_PF < other <= limits[search.OTHER[output]]]
+
+    monkeypatch.setattr(search, "search_loaded", loaded_rows_of)
+    assert search.main(["--corners", f"{TYP},{SLOW}", "--build", str(folder / "build")]) == 0
+    limits = {(corner, output): float(value) for corner, output, value in table_rows(folder / "chain_limits.tsv")}
+    assert limits == {(TYP, "CO"): 0.003, (TYP, "S"): 0.002, (SLOW, "CO"): 0.002, (SLOW, "S"): 0.002}
+    assert (folder / "build" / SLOW / "gaps_loaded.tsv").is_file()
+
+
+def test_loaded_cases_reach_each_limit(monkeypatch):
+    captured = {}
+    monkeypatch.setattr(search, "run_groups", lambda corner, build, jobs, groups: captured.update(groups) or [])
+    search.search_loaded(TYP, Path("unused"), 1, [INV], {"CO": 0.0025, "S": 0.002})
+    cases = [case for group in captured.values() for case in group]
+    for output, other in (("CO", 0.002), ("S", 0.0025)):
+        mine = [case for case in cases if chains.KINDS[case.kind][1] == output]
+        print(f"{output}: {len(mine)} cases in {len({case.other_pf for case in mine})} decks")
+        assert max(case.load_pf for case in mine) == {"CO": 0.0025, "S": 0.002}[output]
+        assert sorted({case.other_pf for case in mine}) == [load for load in (0.0015, 0.002, 0.0025) if load <= other]
+    assert len(cases) == 6 * 4 * 2 + 12 * 3 * 3

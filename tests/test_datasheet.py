@@ -40,13 +40,17 @@ POWER = {"power_uw": "3.21", "buffer_power_uw": "14.7", "input_power_uw": "5.68"
          "reference_power_uw": "11.9", "power_ratio": "0.75"}
 DRIVER = {
     "typ_1p20V_25C": {"required_drive": "1", "chain_stages": "3", "weak_gate_errors": "0",
-                      "chain_liberty_optimism_pct": "1.25"},
+                      "chain_liberty_optimism_pct": "1.25",
+                      "chain_liberty_optimism_both_loaded_pct": "1.10"},
     "slow_1p08V_125C": {"required_drive": "2", "chain_stages": "2", "weak_gate_errors": "4",
-                        "chain_liberty_optimism_pct": "3.40"},
+                        "chain_liberty_optimism_pct": "3.40",
+                        "chain_liberty_optimism_both_loaded_pct": "3.30"},
     "slow_1p08V_m40C": {"required_drive": "4", "chain_stages": "1", "weak_gate_errors": "17",
-                        "chain_liberty_optimism_pct": "0.00"},
+                        "chain_liberty_optimism_pct": "0.00",
+                        "chain_liberty_optimism_both_loaded_pct": "0.00"},
     "fast_1p32V_m40C": {"required_drive": "1", "chain_stages": "3", "weak_gate_errors": "1",
-                        "chain_liberty_optimism_pct": "2.75"},
+                        "chain_liberty_optimism_pct": "2.75",
+                        "chain_liberty_optimism_both_loaded_pct": "2.60"},
 }
 
 KIT_LEF = """VERSION 5.8 ;
@@ -264,7 +268,8 @@ def test_page_holds_every_figure(sources, capsys):
                    figures["reference_delay_max_ps"], figures["delay_ratio"]) in lines
         figures = DRIVER[corner]
         assert row(corner, f"sg13g2_inv_{figures['required_drive']}", figures["weak_gate_errors"],
-                   figures["chain_stages"], figures["chain_liberty_optimism_pct"]) in lines
+                   figures["chain_stages"], figures["chain_liberty_optimism_pct"],
+                   figures["chain_liberty_optimism_both_loaded_pct"]) in lines
     assert row("bagel_fa14_1 cell", POWER["power_uw"]) in lines
     assert row("its sg13g2_inv_1 input drivers", POWER["input_power_uw"]) in lines
     assert row("its sg13g2_inv_1 output loads", POWER["buffer_power_uw"]) in lines
@@ -331,12 +336,13 @@ def test_page_compares_max_capacitance_with_one_inverter(sources, capsys):
         print(expected)
         assert expected in lines
 
-    # The committed S limit breaks at slow_1p08V_m40C and fits at typ_1p20V_25C; CO breaks at typ_1p20V_25C
-    assert ("S", "slow_1p08V_m40C", 2.5) in broken
+    # The committed limits of both outputs lie below one inverter at every corner
+    assert len(broken) == 2 * len(CORNERS)
+    assert ("S", "slow_1p08V_m40C", 1.5) in broken
     assert ("CO", "typ_1p20V_25C", 2.5) in broken
-    assert not any(pin == "S" and corner == "typ_1p20V_25C" for pin, corner, _ in broken)
     summary = [line for line in lines if " breaks the max_capacitance of " in line][0]
-    assert "S at slow_1p08V_m40C (2.50 fF against 2.75 fF)" in summary
+    assert summary.startswith("One sg13g2_inv_1 breaks the max_capacitance of S at typ_1p20V_25C")
+    assert "S at slow_1p08V_m40C (1.50 fF against 2.75 fF)" in summary
     assert "CO at typ_1p20V_25C (2.50 fF against 2.90 fF)" in summary
     page = "\n".join(lines)
     assert "The kit has no Liberty at slow_1p08V_m40C, so its slow_1p08V_125C Liberty stands in there" in page
