@@ -127,6 +127,42 @@ Severity is critical where the plan could not work as written, major where a sta
      - The BAGEL Verilog views carry delays from A to S, so S of the upper bits of rca8 glitches, while every path of the kit's Verilog models has zero delay, and OpenSTA would charge glitch power to the BAGEL block alone.
      - Both blocks are simulated with the delays of an SDF that OpenSTA writes from each flow's SPEF, and the ngspice check of power runs on the adder logic of rca8 and of rca8_kit.
      - Not yet covered. The row rca8_power_ratio stands in ``signoff/pending`` until the block_compare bench and its power check are built.
+   * - 19
+     - The compressor's characterisation was costed by job, not by simulated edge
+     - major
+     - Every pin of bagel_cmp42_1 has 16 sensitising side states against 4 for an adder, so twelve cells at four corners come to about 114 core-minutes of parallel work, past the 106 at which two cores break 60 minutes.
+     - The budget counts simulated edges, and the compressor joins CI only with a measured lever that keeps the parallel work under 80 core-minutes.
+     - Not yet covered. bagel_cmp42_1 is not designed yet (``signoff/pending``, cell/bagel_cmp42_1).
+   * - 20
+     - The receiver came after the cells that wait for the block
+     - major
+     - bagel_block must use bagel_fa14_1, whose outputs allow less than one sg13g2_inv_1, so the block cannot meet its limits without bagel_invrx_1.
+     - bagel_invrx_1 is a central cell, taken before the rest of bagel_fa14_2.
+     - Not yet covered. bagel_invrx_1 and its rows stand in ``signoff/pending``.
+   * - 21
+     - The compressor's chain row asked for a ripple that cannot exist
+     - major
+     - CO of bagel_cmp42_1 does not depend on CI, so a chain of three compressors has no edge that reaches the third cell.
+     - cmp42_1_chain_timing covers CO on CI of the next cell, S and CY on each input of the next level, and a two-level reduction of an 8x8 multiplier.
+     - Not yet covered. The row stands in ``signoff/pending`` until bagel_cmp42_1 and its driver bench exist.
+   * - 22
+     - Both width goals compared cells of different drive
+     - major
+     - bagel_fa14_2 keeps the devices of sg13g2_inv_2 and bagel_fa28_1 has drive-1 output inverters, and a drive-1 compressor would meet a goal against two bagel_fa14_2 on drive alone.
+     - fa14_2_width binds bagel_fa14_2 to the kit reference adder's 28 sites, and cmp42_1_margin_sites compares the compressor with its kit twin of the same drive.
+     - Not yet covered. Both rows stand in ``signoff/pending`` until the cells are drawn.
+   * - 23
+     - The receiver rule left pass-to-pass nets and the wire on CO open
+     - major
+     - Every BAGEL pass input breaks the max_capacitance of CO, and at slow_1p08V_m40C the receiver leaves 0.34 fF of CO's 1.5 fF for the wire.
+     - In bagel_block every pass output loads one bagel_invrx_1 and nothing else, placed against CO's pin at the cell's edge.
+     - Not yet covered. bagel_invrx_1 is not built (``signoff/pending``, views/restoring_load).
+   * - 24
+     - Liberty sums are blind to the load on the other output
+     - major
+     - With S at its max_capacitance, one stage into CO behind sg13g2_inv_1 was up to 12% slower than its sum.
+     - Both limits are searched together.
+     - The row fa14_1_chain_timing_both_loaded.
 
 Second review
 -------------

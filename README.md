@@ -80,7 +80,7 @@ The committed views in `views/` are copies of what `make` and `make corners` bui
 | Verilog | `views/verilog/CELL.v`, a functional model with a specify block from the typical Liberty |
 | CDL | `views/cdl/bagel.cdl`, the hand-written schematics |
 
-The Liberty files are made by the project's own ngspice runs on the extracted netlists. The method, the time step study and the energy definition are in `doc/characterisation.md`. Cells with pass outputs, such as bagel_fa14_1, carry `dont_touch` and `dont_use`, so you must instantiate them by hand. Drive every input of bagel_fa14_1 with a cell of `cells/bagel_fa14_1/allowed_drivers.tsv` (sg13g2_inv_1 for now) and restore every S and CO next to the cell. Their max_capacitance (S 2.5 to 5 fF, CO 1.5 to 3 fF over the four corners) is below every input of bagel_fa14_1 (5.76 fF or more), but not below A0 and A1 of bagel_mux2pg_1 or B of bagel_xor2tf_1 (3.35 to 3.67 fF), and X of those two cells keeps the 30 fF of its last table load. So the Liberty alone does not keep a pass output off another pass input: `scripts/count_pass_stages.py` does, on your netlist, and `make block` runs it. Note that one sg13g2_inv_1 on CO breaks its max_capacitance at every corner, and on S at slow_1p08V_m40C (`signoff/pending`, views/restoring_load). `doc/benches.md` gives the chain timing that sets these limits.
+The Liberty files are made by the project's own ngspice runs on the extracted netlists. The method, the time step study and the energy definition are in `doc/characterisation.md`. Cells with pass outputs, such as bagel_fa14_1, carry `dont_touch` and `dont_use`, so you must instantiate them by hand. Drive every input of bagel_fa14_1 with a cell of `cells/bagel_fa14_1/allowed_drivers.tsv` (sg13g2_inv_1 for now) and restore every S and CO next to the cell. Their max_capacitance (S 1.5 to 2.5 fF, CO 1.5 to 3 fF over the four corners) holds with both outputs loaded at once, so each limit holds only while the other output stays within its own. It is below every pass input of the library (3.35 fF or more), but X of bagel_xor2tf_1, bagel_xnor2tf_1 and bagel_mux2pg_1 keeps the 30 fF of its last table load. So the Liberty alone does not keep every pass output off another pass input: `scripts/count_pass_stages.py` does, on your netlist, and `make block` runs it. Note that one sg13g2_inv_1 on S or CO breaks its max_capacitance at every corner (`signoff/pending`, views/restoring_load). `doc/benches.md` gives the chain timing that sets these limits.
 
 Characterising bagel_fa14_1 takes 75 ngspice jobs a corner. On an 8-core machine, `bagel lib --views lib --corner CORNER --jobs 8` took the following CPU time (user and system, from `/usr/bin/time`):
 
@@ -158,7 +158,7 @@ The proof benches run inside the sign-off on the extracted netlists, with every 
 | davis_fa14_1 | the survey's 57 input states, with the kit reference adder in the same deck | fa14_1_errors, fa14_1_swing, fa14_1_delay_ratio |
 | power_fa14_1 | 1000 random states at the typical corner | fa14_1_power_ratio, fa14_1_power_ratio_goal |
 | davis_fa28_1, power_fa28_1 | the same for bagel_fa28_1, each with the kit reference adder in its deck | fa28_1_errors, fa28_1_swing, fa28_1_delay_ratio, fa28_1_power_ratio |
-| driver_fa14_1 | weak gates on every input, chains of one to three cells with CO into CI, and one stage behind each allowed driver against its Liberty sum | fa14_1_required_drive, fa14_1_weak_drivers, fa14_1_chain, fa14_1_chain_timing |
+| driver_fa14_1 | weak gates on every input, chains of one to three cells with CO into CI, and one stage behind each allowed driver against its Liberty sum, with the other output at the least load and at its max_capacitance | fa14_1_required_drive, fa14_1_weak_drivers, fa14_1_chain, fa14_1_chain_timing, fa14_1_chain_timing_both_loaded |
 | chain_fa14_1 | two cells with S into A, or into B, of the next cell | fa14_1_chain_into_ab |
 | swing_xor2tf_1, swing_mux2pg_1 | every input state and transition of bagel_xor2tf_1 and bagel_mux2pg_1 | xor2tf_1_errors, xor2tf_1_swing, mux2pg_1_errors, mux2pg_1_swing |
 
@@ -196,7 +196,7 @@ To use the cells in your own ORFS design, copy these settings from `blocks/bagel
 
 Synthesis keeps the hand-placed instances, but the resizer would buffer a pass output or resize the inverters around a pass cell. `dont_touch.tcl` marks every BAGEL instance, its signal nets and the cells on those nets dont_touch. Note that `global_connect` skips dont_touch instances, so the script connects VDD and VSS before it marks them, and it stops the flow if a marked cell is left without a supply.
 
-With a 5.0 ns clock the flow's final report (`build/block/reports/ihp-sg13g2/bagel_block/base/6_finish.rpt`) gives a worst setup slack of 2.06 ns and a least period of 2.94 ns at the typical corner, for 4351 um^2 of cells at 47% utilization. `/usr/bin/time make block` took 133 s of wall time and 5.82 core-minutes on an 8-core machine, with the cells and the fast Liberty already built. In a clean run of `.ci/run` on commit f5210cd the block stage took 69 s and 2.64 core-minutes, and the stages of `make ci` together took 42.4 core-minutes in 10.1 minutes of wall time on 8 cores (12.1 of them characterising four cells at four corners, 20.5 in the sign-off of the library and 0.8 in that of the primitives), within the 80 that the design review allows CI. Note that the platform times the block at the typical corner only. The max_capacitance of CO (1.5 to 3 fF) lies below the input of sg13g2_inv_1 at every corner, and that of S (2.5 fF) at slow_1p08V_m40C, which `signoff/pending` lists as views/restoring_load.
+With a 5.0 ns clock the flow's final report (`build/block/reports/ihp-sg13g2/bagel_block/base/6_finish.rpt`) gives a worst setup slack of 2.06 ns and a least period of 2.94 ns at the typical corner, for 4351 um^2 of cells at 47% utilization. `/usr/bin/time make block` took 133 s of wall time and 5.82 core-minutes on an 8-core machine, with the cells and the fast Liberty already built. In a clean run of `.ci/run` on commit f5210cd the block stage took 69 s and 2.64 core-minutes, and the stages of `make ci` together took 42.4 core-minutes in 10.1 minutes of wall time on 8 cores (12.1 of them characterising four cells at four corners, 20.5 in the sign-off of the library and 0.8 in that of the primitives), within the 80 that the design review allows CI. Note that the platform times the block at the typical corner only. The max_capacitance of S (1.5 to 2.5 fF) and CO (1.5 to 3 fF) lies below the input of sg13g2_inv_1 at every corner, which `signoff/pending` lists as views/restoring_load.
 
 ## Sign-off
 

@@ -74,23 +74,34 @@ The core time of each bench over its corners was taken with `/usr/bin/time signo
 
 ## Chain timing
 
-A Liberty arc is measured into a capacitor, so the sum of arcs along a path cannot see the load that a driver charges through a pass stage. The driver bench therefore simulates one stage of bagel_fa14_1 behind each allowed driver, for every chain kind and every side state that sensitises it, into the least load (1 fF) and into max_capacitance, and compares each delay from the source to the stage output with the sum of the driver's arc and the stage's conditional arc from the Liberty tables. Every input reaches both outputs through pass devices, so there are six kinds: A, B and CI each into S and into CO. Each arc is looked up at the slew that the arc before it gives and at the load that it sees (the next pin's capacitance, or the end load), by bilinear interpolation as OpenSTA does, and `tests/test_chains.py` holds the lookup to OpenSTA's own delay calculation at one point. chain_liberty_optimism_pct is the worst amount by which a sum lies below its simulation, and a sum that is not below counts as zero. Every case's signed gap is written to `chain_gaps.tsv` and printed in the bench's log.
+A Liberty arc is measured into a capacitor, so the sum of arcs along a path cannot see the load that a driver charges through a pass stage. The driver bench therefore simulates one stage of bagel_fa14_1 behind each allowed driver, for every chain kind and every side state that sensitises it, and compares each delay from the source to the stage output with the sum of the driver's arc and the stage's conditional arc from the Liberty tables. Every input reaches both outputs through pass devices, so there are six kinds: A, B and CI each into S and into CO. The end load is the least load (1 fF) and max_capacitance, and the output that the stage does not pass on carries its own least load and its own max_capacitance, in all four pairs. Each arc is looked up at the slew that the arc before it gives and at the load that it sees (the next pin's capacitance, or the end load), by bilinear interpolation as OpenSTA does, and `tests/test_chains.py` holds the lookup to OpenSTA's own delay calculation at one point. chain_liberty_optimism_pct is the worst amount by which a sum lies below its simulation over every case, and chain_liberty_optimism_both_loaded_pct the same over the cases whose other output carries its max_capacitance. A sum that is not below counts as zero. Every case's signed gap is written to `chain_gaps.tsv` and printed in the bench's log.
+
+Note that a load on S slows every stage that ends on CO. S and CO share the inner nodes H and HN, and no Liberty arc can see the load on another pin, so the limits of the two outputs are found together and each holds only while the other output stays within its own. In use both outputs always carry a load, because each one is restored.
 
 The allowed drivers and max_capacitance come from
 
     build/venv/bin/python scripts/chain_search.py
 
-which runs the same single stages behind sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1 into 1, 1.5, 2, 2.5, 3, 4, 5, 7 and 10 fF at the four corners. It admits a driver whose sums stay within 5% at 1 fF for S and CO at every corner, and sets max_capacitance of each output at each corner to the largest load up to which every case behind every allowed driver stays within 5%. It writes `cells/bagel_fa14_1/allowed_drivers.tsv` and `cells/bagel_fa14_1/chain_limits.tsv`. The table below comes from that command on the tree of commit 0e9c3cd, with all six kinds and the loads of 1.5 and 2.5 fF.
+which runs the same single stages behind sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1 into 1, 1.5, 2, 2.5, 3, 4, 5, 7 and 10 fF at the four corners, with the other output at 1 fF. It admits a driver whose sums stay within 5% at 1 fF for S and CO at every corner, and takes, for each output and corner, the largest load up to which every case behind every allowed driver stays within 5%. It then runs the allowed drivers again with the other output at each load of the same list up to that output's own limit, and sets max_capacitance of S and CO to the largest pair of loads within which every case stays within 5%, whatever the end load and the other output's load. Of the pairs that cannot grow, it takes the one that keeps the larger share of the smaller one-sided limit. It writes `cells/bagel_fa14_1/allowed_drivers.tsv` and `cells/bagel_fa14_1/chain_limits.tsv`. The tables below come from that command on the tree of commit 8baf32d.
 
-| corner | largest load within 5% (fF): sg13g2_inv_1 into S, CO | sg13g2_nand4_1 into S, CO | sg13g2_nor4_1 into S, CO |
+| corner | largest load within 5%, other output at 1 fF (fF): sg13g2_inv_1 into S, CO | sg13g2_nand4_1 into S, CO | sg13g2_nor4_1 into S, CO |
 |---|---|---|---|
 | typ_1p20V_25C | 4, 2.5 | none, 3 | none, 3 |
 | slow_1p08V_125C | 3, 2.5 | none, 3 | none, 2.5 |
 | slow_1p08V_m40C | 2.5, 1.5 | none, 4 | none, 2.5 |
 | fast_1p32V_m40C | 5, 3 | none, 3 | none, 3 |
 
-Only sg13g2_inv_1 is admitted. Behind sg13g2_nand4_1 and sg13g2_nor4_1 the sum into S is more than 5% optimistic even at 1 fF (A falling with B = CI = 0 is the worst case), although both gates drive the cell without an error. The max_capacitance of S is therefore 4, 3, 2.5 and 5 fF and that of CO 2.5, 2.5, 1.5 and 3 fF at typ_1p20V_25C, slow_1p08V_125C, slow_1p08V_m40C and fast_1p32V_m40C. Until the kinds A into CO, B into CO and CI into S were added, the search ran three kinds and gave CO 4, 4, 5 and 4 fF (commit c3ec48d), and with them but without the loads of 1.5 and 2.5 fF it gave CO 2, 2, 1 and 3 fF and S 2 fF at slow_1p08V_m40C (commit ac6a147). The half-femtofarad loads were added so that a receiver of about 1.2 fF can be judged at slow_1p08V_m40C. The stage that now sets CO is A into CO with B = 1 and CI = 0, where A passes to CO through MN13 and MP14: behind sg13g2_inv_1 at typ_1p20V_25C its sum is 14.8% below the simulation at 3 fF (117.1 ps simulated, 99.7 ps summed). At slow_1p08V_m40C the same stage is 2.2% below at 1.5 fF and 12.2% below at 2 fF.
+Only sg13g2_inv_1 is admitted. Behind sg13g2_nand4_1 and sg13g2_nor4_1 the sum into S is more than 5% optimistic even at 1 fF (A falling with B = CI = 0 is the worst case), although both gates drive the cell without an error. With both outputs loaded behind sg13g2_inv_1, the worst gap of any CO case (%) grows with the load on S and hardly with the load on CO:
 
-Every input of bagel_fa14_1 draws 5.76 fF or more in the committed Liberty at the four corners, so its own outputs cannot drive its inputs within max_capacitance, and the allowed chain length is one. That is not true of every pass input of the library: A0 and A1 of bagel_mux2pg_1 draw 3.35 to 3.67 fF and B of bagel_xor2tf_1 3.59 to 3.65 fF, below the 4 and 5 fF of S at typ_1p20V_25C and fast_1p32V_m40C, and X of both cells keeps the 30 fF of the last table load. Today only `scripts/count_pass_stages.py` on a netlist keeps a pass output off another pass input, and `signoff/pending` lists the gap (views/pass_cell_limits) until the chain search covers those cells. Note that one sg13g2_inv_1 (2.76 to 3.10 fF) on CO is past max_capacitance at every corner, and on S at slow_1p08V_m40C, so the sign-off timing of a block reports those outputs until a restoring cell with a smaller input exists.
+| corner | S at 1 fF | 1.5 fF | 2 fF | 2.5 fF | 3 fF | 4 fF | 5 fF | max_capacitance S, CO (fF) |
+|---|---|---|---|---|---|---|---|---|
+| typ_1p20V_25C | -0.1 | 1.7 | 3.8 | 5.8 | 7.7 | 11.2 | | 2, 2.5 |
+| slow_1p08V_125C | 0.6 | 2.2 | 4.3 | 6.3 | 8.1 | | | 2, 2.5 |
+| slow_1p08V_m40C | 2.4 | 4.5 | 6.9 | 9.1 | | | | 1.5, 1.5 |
+| fast_1p32V_m40C | 1.6 | 1.6 | 2.3 | 4.2 | 6.0 | 9.4 | 12.4 | 2.5, 3 |
 
-With these limits the driver bench gave chain_liberty_optimism_pct of 4.35% at typ_1p20V_25C, 4.51% at slow_1p08V_125C, 4.76% at slow_1p08V_m40C and 3.93% at fast_1p32V_m40C (`signoff run signoff/bagel.toml` of commit 0e9c3cd), within the specification's 5%. The chain timing deck took 7 to 9 s a corner with three kinds in a full `signoff run signoff/bagel.toml` on the tree of commit 2b5615f, from the times of its files in the run folders.
+Each figure is the signed worst gap over the CO loads up to max_capacitance of CO. The stages into S, up to max_capacitance of S with CO at its own limit, stay within 3.7%, 4.3%, 3.9% and 3.0% at the four corners. The worst CO case is A falling with B = 0 and CI = 1, where CO follows A through MN13 and MP14 while module 1 moves H and HN, and the load on S hangs on those nodes through module 2.
+
+Every input of the library draws 3.35 fF or more in the committed Liberty at the four corners, above every max_capacitance of S and CO, so no output of bagel_fa14_1 may drive a pass input, and the allowed chain length is one. X of bagel_xor2tf_1, bagel_xnor2tf_1 and bagel_mux2pg_1 keeps the 30 fF of the last table load, so `scripts/count_pass_stages.py` on a netlist keeps those outputs off another pass input, and `signoff/pending` lists the gap (views/pass_cell_limits) until the chain search covers those cells. Note that one sg13g2_inv_1 (2.76 to 3.10 fF) on S or CO is past max_capacitance at every corner, so the sign-off timing of a block reports those outputs until the receiver bagel_invrx_1 exists.
+
+With these limits `signoff sim signoff/bagel.toml driver_fa14_1` on the tree of commit 8baf32d gave chain_liberty_optimism_pct of 3.84% at typ_1p20V_25C, 4.37% at slow_1p08V_125C, 4.72% at slow_1p08V_m40C and 4.08% at fast_1p32V_m40C, within the specification's 5%, and the worst case at each corner has its other output at max_capacitance, so chain_liberty_optimism_both_loaded_pct is the same. The chain timing deck with its largest step of 200 ps agrees with a 10 ps run within 0.23% (0.9 ps) on every case at typ_1p20V_25C, in a run of the driver bench's own deck on the tree of commit bb37015.

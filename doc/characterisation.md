@@ -50,7 +50,7 @@ Each transient integrates the current of the VDD source and of every input sourc
 
 Pin capacitance is the charge that the switching pin delivers over its swing, with every output at the least load (1 fF, the load of the sign-off's own capacitance runs in `build/signoff/bagel/models/`) and at the fastest slew. `rise_capacitance` and `fall_capacitance` are the largest charge over the side states, and `capacitance` the larger of the two, because a driver timed with less charge than the side state really draws is optimistic, and the chain timing bounds only that side. `rise_capacitance_range` and `fall_capacitance_range` give the spread over side states. The charge of a pass input includes the load that it passes through, so the capacitance of A, B and CI grows with the load on S and CO.
 
-The `max_capacitance` of a pass output is the largest load at which one stage behind every allowed driver stays within 5% of its Liberty sum. `scripts/chain_search.py` finds it and the allowed drivers and writes `cells/bagel_fa14_1/chain_limits.tsv` and `allowed_drivers.tsv`, which the Liberty writer reads (`doc/benches.md`, Chain timing). The search runs at the four corners. A corner missing from that file takes the least limit of the others, and kit cells keep the last load of their table.
+The `max_capacitance` of the pass outputs of bagel_fa14_1 is the largest pair of loads on S and CO within which one stage behind every allowed driver stays within 5% of its Liberty sum, with both outputs loaded at once. `scripts/chain_search.py` finds it and the allowed drivers and writes `cells/bagel_fa14_1/chain_limits.tsv` and `allowed_drivers.tsv`, which the Liberty writer reads (`doc/benches.md`, Chain timing). The search runs at the four corners. A corner missing from that file takes the least limit of the others, and kit cells keep the last load of their table.
 
 Leakage is the power that every source delivers at the DC state, for each input state.
 
