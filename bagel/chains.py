@@ -253,8 +253,8 @@ def deck(cases, header_lines, vdd, step_ps=200):
     control = [".control", "set num_threads=1", f"tran {step_ps:g}p {STOP_NS:g}n 0 {step_ps:g}p",
                *[line.replace("{half}", half) for line in measures], ".endc", ".end"]
     return "\n".join(["Chains of bagel_fa14_1 behind their drivers", *header_lines,
-                      "* KLU, Gear, reltol 1e-4 and trtol 0.15, as the characteriser uses",
-                      ".option klu method=gear abstol=1e-9 reltol=1e-4 trtol=0.15",
+                      "* the characteriser's options",
+                      f".option {char.SPICE_OPTIONS}",
                       "VDD vdd 0 {vdd}", *body, *control]) + "\n"
 
 

@@ -26,6 +26,10 @@ SETTLED_PCT = 5
 # Input edges start here, after the DC state
 EDGE_START_NS = 0.1
 
+# KLU, Gear and a 1 nA abstol: with the defaults, ngspice stops on timestep failures at some edges.
+# trtol 0.15 and reltol 1e-4: with the defaults, a 50% crossing on a slow plateau of CO lands 4 ps late.
+SPICE_OPTIONS = "klu abstol=1e-9 method=gear trtol=0.15 reltol=1e-4"
+
 
 class CharError(Exception):
     pass
@@ -220,6 +224,7 @@ class Job:
     load_index: int
     step_ps: float
     folder: Path = None
+    options: str = SPICE_OPTIONS
 
     @property
     def slew_ns(self):
@@ -304,9 +309,7 @@ def deck_text(job, runs):
     lines = [f"{cell.name} {job.pin} slew {job.slew_ns} ns load {job.load_pf} pF at {corner.name}"]
     lines += model_lines(corner)
     lines += [f".include {netlist_path(cell)}", f".temp {corner.temp}",
-              "* KLU, Gear and a 1 nA abstol: with the defaults, ngspice stops on timestep failures at some edges.",
-              "* trtol 0.15 and reltol 1e-4: with the defaults, a 50% crossing on a slow plateau of CO lands 4 ps late",
-              ".option klu abstol=1e-9 method=gear trtol=0.15 reltol=1e-4",
+              f".option {job.options}",
               f"VDD vdd 0 {vdd}", "VSS vss 0 0"]
     for name in cell.inputs:
         lines.append(f"V{name.lower()} {nodes[name]} 0 pwl(0 0 1000 0)")
