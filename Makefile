@@ -40,7 +40,7 @@ stage = start=$$EPOCHREALTIME; $(2); status=$$?; \
 	  $$times_file; \
 	rm -f $$times_file; exit $$status
 
-.PHONY: lib venv core cells prims views-typ corners kitref views benches datasheets block test signoff provenance ci clean
+.PHONY: lib venv core cells prims views-typ corners last-slew kitref views benches datasheets block test signoff provenance ci clean
 
 # One graph for every goal, so that parallel goals never make one file twice
 lib: cells views-typ
@@ -104,6 +104,10 @@ $(CDL): $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) bagel/views.py $(VENV
 	$(BAGEL) lib --views cdl
 
 corners: $(LIBS)
+
+# Committed Liberty at the last slew index against a converged run
+last-slew: $(EXTRACTED) $(VENV_STAMP)
+	+$(VENV)/bin/python scripts/check_last_slew.py --jobs $(JOBS)
 
 $(KITREF_LIB): $(CHAR_SOURCES) $(VENV_STAMP)
 	+$(BAGEL) lib --views lib --corner typ --library kitref --cells $(KITREF_CELLS) --out build/kitref \
@@ -184,7 +188,7 @@ signoff: lib
 ci:
 	@$(call stage,build,$(MAKE) --no-print-directory lib prims)
 	@$(call stage,test,$(MAKE) --no-print-directory test)
-	@$(call stage,characterise,$(MAKE) --no-print-directory corners kitref)
+	@$(call stage,characterise,$(MAKE) --no-print-directory corners kitref last-slew)
 	@$(call stage,block,$(MAKE) --no-print-directory block)
 	@$(MAKE) --no-print-directory provenance
 	@status=0; \

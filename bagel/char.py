@@ -28,7 +28,9 @@ EDGE_START_NS = 0.1
 
 # KLU, Gear and a 1 nA abstol: with the defaults, ngspice stops on timestep failures at some edges.
 # trtol 0.15 and reltol 1e-4: with the defaults, a 50% crossing on a slow plateau of CO lands 4 ps late.
-SPICE_OPTIONS = "klu abstol=1e-9 method=gear trtol=0.15 reltol=1e-4"
+# chgtol 1e-15 C: the default 1e-14 C exceeds the charge on a cell's nodes, so the truncation control let the
+# step grow to its bound on a slow ramp and placed the crossings up to 7% early.
+SPICE_OPTIONS = "klu abstol=1e-9 method=gear trtol=0.15 reltol=1e-4 chgtol=1e-15"
 
 
 class CharError(Exception):

@@ -15,12 +15,12 @@ module bagel_xnor2tf_1 (X, A, B);
 	// Delays are the cell_rise and cell_fall entries at index_1[1] and index_2[1]
 	// (second input slew 0.0966 ns, second load 0.003 pF).
 	specify
-		if (B == 1'b0) (A => X) = (0.144649, 0.0650744);
-		if (B == 1'b1) (A => X) = (0.0749641, 0.0818798);
-		ifnone (A => X) = (0.144649, 0.0818798);
-		if (A == 1'b0) (B => X) = (0.12146, 0.0754168);
-		if (A == 1'b1) (B => X) = (0.0445942, 0.0439195);
-		ifnone (B => X) = (0.12146, 0.0754168);
+		if (B == 1'b0) (A => X) = (0.144754, 0.0651159);
+		if (B == 1'b1) (A => X) = (0.075194, 0.0819377);
+		ifnone (A => X) = (0.144754, 0.0819377);
+		if (A == 1'b0) (B => X) = (0.121531, 0.0754675);
+		if (A == 1'b1) (B => X) = (0.0448829, 0.0441198);
+		ifnone (B => X) = (0.121531, 0.0754675);
 	endspecify
 
 endmodule

@@ -15,12 +15,12 @@ module bagel_xor2tf_1 (X, A, B);
 	// Delays are the cell_rise and cell_fall entries at index_1[1] and index_2[1]
 	// (second input slew 0.0966 ns, second load 0.003 pF).
 	specify
-		if (B == 1'b0) (A => X) = (0.0916276, 0.0817155);
-		if (B == 1'b1) (A => X) = (0.0742572, 0.114753);
-		ifnone (A => X) = (0.0916276, 0.114753);
-		if (A == 1'b0) (B => X) = (0.0416468, 0.0462157);
-		if (A == 1'b1) (B => X) = (0.0862148, 0.0955595);
-		ifnone (B => X) = (0.0862148, 0.0955595);
+		if (B == 1'b0) (A => X) = (0.0917195, 0.0819816);
+		if (B == 1'b1) (A => X) = (0.0743404, 0.114866);
+		ifnone (A => X) = (0.0917195, 0.114866);
+		if (A == 1'b0) (B => X) = (0.0418706, 0.0463686);
+		if (A == 1'b1) (B => X) = (0.0863047, 0.095614);
+		ifnone (B => X) = (0.0863047, 0.095614);
 	endspecify
 
 endmodule
