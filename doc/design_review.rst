@@ -163,6 +163,12 @@ Severity is critical where the plan could not work as written, major where a sta
      - With S at its max_capacitance, one stage into CO behind sg13g2_inv_1 was up to 12% slower than its sum.
      - Both limits are searched together.
      - The row fa14_1_chain_timing_both_loaded.
+   * - 25
+     - Liberty short at the largest slew index
+     - major
+     - At the last slew index, delays of the pass cells were up to 7% short of a converged run, because ngspice's default chgtol hid the nodes' charge.
+     - chgtol 1e-15 C, by the extended step study.
+     - ``make last-slew`` in CI.
 
 Second review
 -------------

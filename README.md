@@ -8,7 +8,7 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT`, KLayout's Python module in `$PYTH
 
     make -j8                  # geometry core, every cell's GDS and LEF, extraction, typical Liberty, Verilog and CDL
     . build/venv/bin/activate # puts bagel on your PATH
-    make -j8 ci               # build, unit tests, Liberty at every corner, the block, both sign-offs, then the open items
+    make -j8 ci               # build, unit tests, Liberty at every corner and its last-slew check, the block, the sign-offs, then the open items
 
 Every inner step takes its width from your `-j`: the ngspice jobs of the characteriser, the compiler jobs of the geometry core and the `NUM_CORES` of the place-and-route flow. Without `-j` they run one at a time. `make` makes `build/venv` from `$PYTHON_EXE` and installs the package `bagel` into it, and the command `bagel` is on your PATH once you have sourced `build/venv/bin/activate` (or call it as `build/venv/bin/bagel`). The geometry core itself is `build/core/bagel-geo`.
 
@@ -21,6 +21,7 @@ Every inner step takes its width from your `-j`: the ngspice jobs of the charact
 | `make -j8` | builds `build/core/bagel-geo`, each cell's `build/gds/CELL.gds`, `build/views/lef/CELL.lef` and `build/shapes/CELL.tsv`, the extracted netlist `build/extracted/CELL.spice`, the typical Liberty, the Verilog views and the library CDL under `build/views/` |
 | `make test` | the core's ctest tests and the pytest tests |
 | `make -j8 corners` | Liberty at the four corners of the specification |
+| `make -j8 last-slew` | runs `scripts/check_last_slew.py`, which simulates every arc of the committed Liberty at the last slew index and the least load at every corner, with a 20 ps step, and fails when a delay or slew of `views/lib` lies outside 5% or 2 ps of it |
 | `make -j8 kitref` | Liberty of three kit cells from the kit's netlist, for `signoff/kitref.toml` |
 | `make views` | copies the built LEF, signed-off Liberty, Verilog and CDL into `views/` for a commit |
 | `make benches` | writes the bench decks `benches/davis_CELL.sp` and `benches/power_CELL.sp` of both adders and `benches/swing_CELL.sp` |
@@ -82,15 +83,15 @@ The committed views in `views/` are copies of what `make` and `make corners` bui
 
 The Liberty files are made by the project's own ngspice runs on the extracted netlists. The method, the time step study and the energy definition are in `doc/characterisation.md`. Cells with pass outputs, such as bagel_fa14_1, carry `dont_touch` and `dont_use`, so you must instantiate them by hand. Drive every input of bagel_fa14_1 with a cell of `cells/bagel_fa14_1/allowed_drivers.tsv` (sg13g2_inv_1 for now) and restore every S and CO next to the cell. Their max_capacitance (S 1.5 to 2.5 fF, CO 1.5 to 3 fF over the four corners) holds with both outputs loaded at once, so each limit holds only while the other output stays within its own. It is below every pass input of the library (3.35 fF or more), but X of bagel_xor2tf_1, bagel_xnor2tf_1 and bagel_mux2pg_1 keeps the 30 fF of its last table load. So the Liberty alone does not keep every pass output off another pass input: `scripts/count_pass_stages.py` does, on your netlist, and `make block` runs it. Note that one sg13g2_inv_1 on S or CO breaks its max_capacitance at every corner (`signoff/pending`, views/restoring_load). `doc/benches.md` gives the chain timing that sets these limits.
 
-Characterising bagel_fa14_1 takes 75 ngspice jobs a corner. On an 8-core machine, `bagel lib --views lib --corner CORNER --jobs 8` took the following CPU time (user and system, from `/usr/bin/time`):
+Characterising the five cells takes 325 ngspice jobs a corner, 75 of them for bagel_fa14_1. On an 8-core machine, `bagel lib --views lib --corner CORNER --jobs 8` took the following time on the tree of commit c983344, one corner after another (core-minutes are user and system time from `/usr/bin/time`):
 
 | corner | wall time (s) | core-minutes |
 |---|---|---|
-| typ_1p20V_25C | 13.8 | 1.47 |
-| slow_1p08V_125C | 14.1 | 1.51 |
-| slow_1p08V_m40C | 18.0 | 2.14 |
-| fast_1p32V_m40C | 12.1 | 1.48 |
-| three kit cells (kitref) at typ_1p20V_25C | 21.9 | 2.78 |
+| typ_1p20V_25C | 46.5 | 5.86 |
+| slow_1p08V_125C | 45.2 | 5.72 |
+| slow_1p08V_m40C | 55.9 | 7.21 |
+| fast_1p32V_m40C | 42.7 | 5.51 |
+| three kit cells (kitref) at typ_1p20V_25C | 24.2 | 2.77 |
 
 Note that cold jobs need the longest transients, because the feedback pair of bagel_fa14_1 settles slowly at ss, 1.08 V and -40 C.
 

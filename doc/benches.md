@@ -20,7 +20,7 @@ The driver bench runs one transient with the survey sequence. One copy of the ce
 
 ## Time steps
 
-The davis and driver decks use the options of the characteriser (KLU, Gear, reltol 1e-4, trtol 0.15) with a largest step of 200 ps, because their delays are compared at the same accuracy as the Liberty tables. The power bench is a 20 us transient, which took about 11 minutes with those options on the tree of commit f19523e (the command of that run is not recorded), so it uses reltol 3e-4 and trtol 1. Its largest step is chosen by
+The davis deck and the driver bench's survey deck use KLU, Gear, reltol 1e-4 and trtol 0.15 with a largest step of 200 ps. The driver bench's chain timing deck, whose delays are compared with the Liberty tables, takes the characteriser's own options, chgtol 1e-15 C included (`doc/characterisation.md`, Time step). The power bench is a 20 us transient, which took about 11 minutes with those options on the tree of commit f19523e (the command of that run is not recorded), so it uses reltol 3e-4 and trtol 1. Its largest step is chosen by
 
     build/venv/bin/python benches/adders.py power-study bagel_fa14_1
 
@@ -82,12 +82,12 @@ The allowed drivers and max_capacitance come from
 
     build/venv/bin/python scripts/chain_search.py
 
-which runs the same single stages behind sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1 into 1, 1.5, 2, 2.5, 3, 4, 5, 7 and 10 fF at the four corners, with the other output at 1 fF. It admits a driver whose sums stay within 5% at 1 fF for S and CO at every corner, and takes, for each output and corner, the largest load up to which every case behind every allowed driver stays within 5%. It then runs the allowed drivers again with the other output at each load of the same list up to that output's own limit, and sets max_capacitance of S and CO to the largest pair of loads within which every case stays within 5%, whatever the end load and the other output's load. Of the pairs that cannot grow, it takes the one that keeps the larger share of the smaller one-sided limit. It writes `cells/bagel_fa14_1/allowed_drivers.tsv` and `cells/bagel_fa14_1/chain_limits.tsv`. The tables below come from that command on the tree of commit 8baf32d.
+which runs the same single stages behind sg13g2_inv_1, sg13g2_nand4_1 and sg13g2_nor4_1 into 1, 1.5, 2, 2.5, 3, 4, 5, 7 and 10 fF at the four corners, with the other output at 1 fF. It admits a driver whose sums stay within 5% at 1 fF for S and CO at every corner, and takes, for each output and corner, the largest load up to which every case behind every allowed driver stays within 5%. It then runs the allowed drivers again with the other output at each load of the same list up to that output's own limit, and sets max_capacitance of S and CO to the largest pair of loads within which every case stays within 5%, whatever the end load and the other output's load. Of the pairs that cannot grow, it takes the one that keeps the larger share of the smaller one-sided limit. It writes `cells/bagel_fa14_1/allowed_drivers.tsv` and `cells/bagel_fa14_1/chain_limits.tsv`. The tables below come from that command on the tree of commit c983344.
 
 | corner | largest load within 5%, other output at 1 fF (fF): sg13g2_inv_1 into S, CO | sg13g2_nand4_1 into S, CO | sg13g2_nor4_1 into S, CO |
 |---|---|---|---|
 | typ_1p20V_25C | 4, 2.5 | none, 3 | none, 3 |
-| slow_1p08V_125C | 3, 2.5 | none, 3 | none, 2.5 |
+| slow_1p08V_125C | 3, 2.5 | none, 3 | none, 3 |
 | slow_1p08V_m40C | 2.5, 1.5 | none, 4 | none, 2.5 |
 | fast_1p32V_m40C | 5, 3 | none, 3 | none, 3 |
 
@@ -95,12 +95,12 @@ Only sg13g2_inv_1 is admitted. Behind sg13g2_nand4_1 and sg13g2_nor4_1 the sum i
 
 | corner | S at 1 fF | 1.5 fF | 2 fF | 2.5 fF | 3 fF | 4 fF | 5 fF | max_capacitance S, CO (fF) |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | -0.1 | 1.7 | 3.8 | 5.8 | 7.7 | 11.2 | | 2, 2.5 |
-| slow_1p08V_125C | 0.6 | 2.2 | 4.3 | 6.3 | 8.1 | | | 2, 2.5 |
-| slow_1p08V_m40C | 2.4 | 4.5 | 6.9 | 9.1 | | | | 1.5, 1.5 |
-| fast_1p32V_m40C | 1.6 | 1.6 | 2.3 | 4.2 | 6.0 | 9.4 | 12.4 | 2.5, 3 |
+| typ_1p20V_25C | -0.5 | 1.4 | 3.6 | 5.5 | 7.4 | 10.9 | | 2, 2.5 |
+| slow_1p08V_125C | 0.2 | 2.0 | 4.0 | 6.0 | 7.8 | | | 2, 2.5 |
+| slow_1p08V_m40C | 1.7 | 4.1 | 6.5 | 8.7 | | | | 1.5, 1.5 |
+| fast_1p32V_m40C | 1.6 | 1.6 | 2.0 | 4.0 | 5.8 | 9.2 | 12.2 | 2.5, 3 |
 
-Each figure is the signed worst gap over the CO loads up to max_capacitance of CO. The stages into S, up to max_capacitance of S with CO at its own limit, stay within 3.7%, 4.3%, 3.9% and 3.0% at the four corners. The worst CO case is A falling with B = 0 and CI = 1, where CO follows A through MN13 and MP14 while module 1 moves H and HN, and the load on S hangs on those nodes through module 2.
+Each figure is the signed worst gap over the CO loads up to max_capacitance of CO. The stages into S, up to max_capacitance of S with CO at its own limit, stay within 3.5%, 4.3%, 3.9% and 3.1% at the four corners. The worst CO case is A falling with B = 0 and CI = 1, where CO follows A through MN13 and MP14 while module 1 moves H and HN, and the load on S hangs on those nodes through module 2.
 
 Every input of the library draws 3.35 fF or more in the committed Liberty at the four corners, above every max_capacitance of S and CO, so no output of bagel_fa14_1 may drive a pass input, and the allowed chain length is one. X of bagel_xor2tf_1, bagel_xnor2tf_1 and bagel_mux2pg_1 keeps the 30 fF of the last table load, so `scripts/count_pass_stages.py` on a netlist keeps those outputs off another pass input, and `signoff/pending` lists the gap (views/pass_cell_limits) until the chain search covers those cells. Note that one sg13g2_inv_1 (2.76 to 3.10 fF) on S or CO is past max_capacitance at every corner, so the sign-off timing of a block reports those outputs until the receiver bagel_invrx_1 exists.
 

@@ -25,24 +25,27 @@ The cold corner's slew index reaches 10 ns because the sum output of bagel_fa14_
 
 ## Time step
 
-The deck uses KLU, Gear integration, abstol 1 nA, reltol 1e-4 and trtol 0.15, and the step is bounded by a largest step. With ngspice's defaults a 2 ps step stopped on a timestep failure at fast edges, and the 50% crossing of CO on A falling with B = 1 and CI = 0, where CO rests near half the supply for some tens of picoseconds, landed 4.5 ps late against a 2 ps run. Both come from runs on the tree of commit 2df8b71, whose commands are not recorded. The largest step is chosen by
+The deck uses KLU, Gear integration, abstol 1 nA, reltol 1e-4, trtol 0.15 and chgtol 1e-15 C, and the step is bounded by a largest step. With ngspice's defaults a 2 ps step stopped on a timestep failure at fast edges, and the 50% crossing of CO on A falling with B = 1 and CI = 0, where CO rests near half the supply for some tens of picoseconds, landed 4.5 ps late against a 2 ps run. Both come from runs on the tree of commit 2df8b71, whose commands are not recorded.
 
-    build/venv/bin/python scripts/step_study.py
+Note that ngspice's default chgtol of 1e-14 C is larger than the charge on a node of a cell (1 fF at 1.2 V holds 1.2e-15 C), so the truncation error control lets the step grow to its bound wherever the voltages move slowly. On a slow input ramp the output then crossed its thresholds up to 7% early at a 200 ps bound: `scripts/check_last_slew.py` found 16 of 800 delays and slews of the Liberty files of commit 8baf32d outside 5% or 2 ps at the last slew index (bagel_fa14_1, A rising into S with B = 1 and CI = 0 at fast_1p32V_m40C, 34.34 ps against 36.76 ps). A chgtol of 1e-15 C lets the control see those charges, and the step shrinks only where a node moves. It doubles the time points of a transient, all of them where the output switches, and 1e-17 C costs half as much again for no gain that the study below can see.
 
-which runs every pin of bagel_fa14_1 at typ_1p20V_25C at the fastest slew and the two least loads (the cell's fastest points, 144 delays and slews) with a 2 ps step and with each candidate, and reports the worst gap against the 5% or 2 ps of the sign-off's comparison.
+The largest step is chosen by
 
-| largest step (ps) | worst gap (ps) | allowed (ps) | where | seconds |
-|---|---|---|---|---|
-| 2 | reference | | 144 delays and slews | 43.3 |
-| 10 | 1.81 | 4.28 | slew A to CO (fall, B&!CI, 1 fF): 83.88 against 85.69 ps | 11.1 |
-| 20 | 1.81 | 4.28 | slew A to CO (fall, B&!CI, 1 fF): 83.88 against 85.69 ps | 8.3 |
-| 50 | 17.62 | 23.39 | delay A to S (fall, !B&!CI, 1 fF): 450.14 against 467.76 ps | 5.9 |
-| 100 | 18.96 | 23.47 | delay B to S (fall, !A&!CI, 1 fF): 450.49 against 469.45 ps | 5.7 |
-| 200 | 18.96 | 23.47 | delay B to S (fall, !A&!CI, 1 fF): 450.49 against 469.45 ps | 5.5 |
+    build/venv/bin/python scripts/step_study.py --jobs 8
 
-The table is the output of the command above on the tree of commit 2df8b71. The seconds are the study's own wall time for its 6 jobs a step, one after another.
+which runs every pin of every cell at the four corners at the fastest slew and the two least loads, the cells' fastest points, and at the largest slew and the least load, where the ramp is slowest (2,400 delays and slews), with a 2 ps step and with each candidate, and reports the worst gap of each kind of point against the 5% or 2 ps of the sign-off's comparison.
 
-The characteriser uses the largest step that agrees, 200 ps. Beyond 100 ps the step is set by the truncation error alone. Note that the worst gap at 200 ps is 4% of a slow feedback transition (S falling while A = B = 0), close to the sign-off's own 5%, so a change of the cell or of the options must repeat the study.
+| largest step (ps) | worst gap, fastest slew (ps) | allowed (ps) | where | worst gap, largest slew (ps) | allowed (ps) | where | core-seconds |
+|---|---|---|---|---|---|---|---|
+| 2 | reference | | 2,400 delays and slews | | | | 1956 |
+| 20 | 3.23 | 23.47 | delay bagel_fa14_1 B to S (fall, !A&!CI, 18.6 ps, 1 fF, typ_1p20V_25C): 466.20 against 469.42 ps | 1.29 | 4.33 | delay bagel_xor2tf_1 A to X (fall, !B, 2.5074 ns, 1 fF, fast_1p32V_m40C): 85.31 against 86.60 ps | 313 |
+| 50 | 4.59 | 23.47 | delay bagel_fa14_1 B to S (fall, !A&!CI, 18.6 ps, 1 fF, typ_1p20V_25C): 464.83 against 469.42 ps | 0.66 | 2.00 | delay bagel_fa14_1 A to S (rise, B&!CI, 2.5074 ns, 1 fF, fast_1p32V_m40C): 36.35 against 37.01 ps | 206 |
+| 100 | 4.59 | 23.47 | the same | 0.66 | 2.00 | the same | 161 |
+| 200 | 4.59 | 23.47 | the same | 2.23 | 5.49 | delay bagel_xnor2tf_1 B to X (rise, A, 2.5074 ns, 1 fF, slow_1p08V_125C): 107.67 against 109.90 ps | 155 |
+
+The table is the output of the command above on the tree of commit c983344, on 8 cores, with repeated places shortened to "the same". The core-seconds are the sum of the study's job times. The characteriser uses the largest step that agrees, 200 ps, whose worst gap is 41% of the allowed one at the largest slew (B into X of bagel_xnor2tf_1 at slow_1p08V_125C) and 20% at the fastest. A change of the cells or of the options must repeat the study. With ngspice's default chgtol, `scripts/step_study.py --jobs 2 --options "klu abstol=1e-9 method=gear trtol=0.15 reltol=1e-4" --steps 200 --cells bagel_fa14_1 --corners fast_1p32V_m40C` on the same tree finds no step that agrees: at 200 ps, A into S at the largest slew lies 2.67 ps from its 2 ps reference (34.34 against 37.01 ps), where 2 ps is allowed.
+
+`make ci` holds the committed Liberty to this at every corner with `scripts/check_last_slew.py` (`make last-slew`), which runs every arc of every cell at the last slew index and the least load with a 20 ps step and chgtol 1e-17 C, and fails when a delay or slew of the Liberty lies outside 5% or 2 ps of its run. With those options, `scripts/step_study.py --jobs 8 --options "klu abstol=1e-9 method=gear trtol=0.15 reltol=1e-4 chgtol=1e-17"` on the tree of commit c983344 put a 20 ps step within 0.59 ps of its own 2 ps reference at every largest-slew point, 14% of the allowed gap (bagel_xor2tf_1, A into X at fast_1p32V_m40C).
 
 ## Energy, capacitance and leakage
 
