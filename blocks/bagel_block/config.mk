@@ -25,6 +25,9 @@ export DONT_USE_CELLS += $(PASS_CELLS)
 # Freeze the pass cells, their input drivers and their restoring inverters
 export PRE_FLOORPLAN_TCL = $(BAGEL_ROOT)/blocks/bagel_block/dont_touch.tcl
 
+# Fill with plain fill cells: a decap cell beside some kit cells breaks M1.b in the kit's DRC
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.60
 export TNS_END_PERCENT = 100
