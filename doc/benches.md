@@ -40,7 +40,7 @@ A step agrees when every supply's average power and power_ratio lie within 2% of
 
 ## Results
 
-The figures below come from `signoff run signoff/bagel.toml` on the committed views and extracted netlists, in the run of commit c3ec48d, the first with fast_1p32V_m40C in the specification, except the driver_fa14_1 rows, which come from the run of commit 0e9c3cd, with all six chain kinds and the chain search's half-femtofarad loads (the davis and power figures of that run are the same).
+The figures below come from `signoff run signoff/bagel.toml` on the committed views and extracted netlists, in `make -j8 signoff` of commit 031c3bd. The davis and power figures are those of the run of commit c3ec48d, the first with fast_1p32V_m40C in the specification, to the last digit.
 
 | bench | corner | figures |
 |---|---|---|
@@ -49,10 +49,10 @@ The figures below come from `signoff run signoff/bagel.toml` on the committed vi
 | davis_fa14_1 | slow_1p08V_m40C | 0 errors, swing loss 0.000004%, worst delay 6527.2 ps against 553.3 ps, ratio 11.80 |
 | davis_fa14_1 | fast_1p32V_m40C | 0 errors, swing loss 0.00008%, worst delay 476.0 ps against 225.8 ps, ratio 2.11 |
 | power_fa14_1 | typ_1p20V_25C | cell 0.116 uW, input inverters 0.667 uW, output inverters 1.02 uW, reference with its inverters 1.65 uW, power_ratio 0.476 |
-| driver_fa14_1 | typ_1p20V_25C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 4.35 |
-| driver_fa14_1 | slow_1p08V_125C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 4.51 |
-| driver_fa14_1 | slow_1p08V_m40C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 4.76 |
-| driver_fa14_1 | fast_1p32V_m40C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 3.93 |
+| driver_fa14_1 | typ_1p20V_25C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 3.56, chain_liberty_optimism_both_loaded_pct 3.56 |
+| driver_fa14_1 | slow_1p08V_125C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 4.27, chain_liberty_optimism_both_loaded_pct 4.27 |
+| driver_fa14_1 | slow_1p08V_m40C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 4.19, chain_liberty_optimism_both_loaded_pct 4.19 |
+| driver_fa14_1 | fast_1p32V_m40C | weak_gate_errors 0, chain_stages 3, required_drive 1, chain_liberty_optimism_pct 3.90, chain_liberty_optimism_both_loaded_pct 3.90 |
 
 Every binding row of bagel_fa14_1 that these benches feed is met. The stretch row fa14_1_delay_ratio is missed at every corner, most of all when cold, where the feedback pair pulls H and HN to their rails slowly. The fault fa14_no_feedback, which removes MP5 and MN6 from the stick file and the schematic, was caught by the row fa14_1_swing with a swing loss of 35% to 65% at typ_1p20V_25C, slow_1p08V_125C and slow_1p08V_m40C and of 32% at fast_1p32V_m40C, in the faults check of `make -j8 signoff` on commit c3ec48d. At fast_1p32V_m40C, where the feedback pair's contention is hardest, the cell made no error and its worst delay was 2.11 times the kit reference's.
 
@@ -104,4 +104,4 @@ Each figure is the signed worst gap over the CO loads up to max_capacitance of C
 
 Every input of the library draws 3.35 fF or more in the committed Liberty at the four corners, above every max_capacitance of S and CO, so no output of bagel_fa14_1 may drive a pass input, and the allowed chain length is one. X of bagel_xor2tf_1, bagel_xnor2tf_1 and bagel_mux2pg_1 keeps the 30 fF of the last table load, so `scripts/count_pass_stages.py` on a netlist keeps those outputs off another pass input, and `signoff/pending` lists the gap (views/pass_cell_limits) until the chain search covers those cells. Note that one sg13g2_inv_1 (2.76 to 3.10 fF) on S or CO is past max_capacitance at every corner, so the sign-off timing of a block reports those outputs until the receiver bagel_invrx_1 exists.
 
-With these limits `signoff sim signoff/bagel.toml driver_fa14_1` on the tree of commit 8baf32d gave chain_liberty_optimism_pct of 3.84% at typ_1p20V_25C, 4.37% at slow_1p08V_125C, 4.72% at slow_1p08V_m40C and 4.08% at fast_1p32V_m40C, within the specification's 5%, and the worst case at each corner has its other output at max_capacitance, so chain_liberty_optimism_both_loaded_pct is the same. The chain timing deck with its largest step of 200 ps agrees with a 10 ps run within 0.23% (0.9 ps) on every case at typ_1p20V_25C, in a run of the driver bench's own deck on the tree of commit bb37015.
+With these limits the driver bench gave chain_liberty_optimism_pct of 3.56% at typ_1p20V_25C, 4.27% at slow_1p08V_125C, 4.19% at slow_1p08V_m40C and 3.90% at fast_1p32V_m40C in `make -j8 signoff` of commit 031c3bd, within the specification's 5%, and the worst case at each corner has its other output at max_capacitance, so chain_liberty_optimism_both_loaded_pct is the same. The chain timing deck of that run at typ_1p20V_25C, with its largest step of 200 ps, agrees with the same deck at 10 ps within 0.03% (0.09 ps) on all 144 delays, run by hand in ngspice on the run folder's files.

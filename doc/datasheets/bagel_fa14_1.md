@@ -6,13 +6,13 @@ bagel_fa14_1 is a 14-transistor full adder with S = A ^ B ^ CI and CO = maj(A, B
 
 ## Pins
 
-Pin capacitance at typ_1p20V_25C (`bagel lib --views lib --corner typ_1p20V_25C`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 0e9c3cd81d9a):
+Pin capacitance at typ_1p20V_25C (`bagel lib --views lib --corner typ_1p20V_25C`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit c98334487ce5):
 
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
-| A | input | addend | 14.52 |
-| B | input | addend | 11.52 |
-| CI | input | carry in | 5.80 |
+| A | input | addend | 14.54 |
+| B | input | addend | 11.55 |
+| CI | input | carry in | 5.81 |
 | S | output | sum, `(A^B^CI)` |  |
 | CO | output | carry out, `((A&B)\|(A&CI)\|(B&CI))` |  |
 | VDD | inout | power |  |
@@ -26,12 +26,12 @@ Input capacitance (fF) at typ_1p20V_25C and 18.6 ps input slew against the outpu
 
 | input | output | 1 fF | 3 fF | 7 fF | 15 fF | 30 fF |
 |---|---|---|---|---|---|---|
-| A | S | 9.72 | 10.42 | 11.77 | 14.39 | 19.21 |
-| A | CO | 9.80 | 11.05 | 13.29 | 17.51 | 25.15 |
-| B | S | 7.24 | 7.86 | 9.09 | 11.49 | 15.93 |
-| B | CO | 6.44 | 6.44 | 6.44 | 6.43 | 6.44 |
-| CI | S | 4.97 | 5.94 | 7.81 | 11.43 | 18.15 |
-| CI | CO | 5.80 | 7.80 | 11.80 | 19.78 | 34.77 |
+| A | S | 9.74 | 10.43 | 11.78 | 14.41 | 19.23 |
+| A | CO | 9.82 | 11.06 | 13.30 | 17.53 | 25.18 |
+| B | S | 7.26 | 7.88 | 9.10 | 11.51 | 15.95 |
+| B | CO | 6.45 | 6.45 | 6.45 | 6.45 | 6.45 |
+| CI | S | 4.98 | 5.95 | 7.81 | 11.44 | 18.16 |
+| CI | CO | 5.81 | 7.81 | 11.80 | 19.80 | 34.79 |
 
 ## Size
 
@@ -44,35 +44,35 @@ The cell is placed on CoreSite rows of 3.78 um, and its LEF is written by `bagel
 
 ## Timing
 
-The Liberty views hold an arc for each sensitising state and an unconditional arc that covers all of them. Use the Liberty tables for timing. The excerpt gives cell_rise and cell_fall of the unconditional arcs in ps at 18.6 ps input slew and 7 fF load (`bagel lib --views lib --corner CORNER`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 0e9c3cd81d9a, views/lib/bagel_slow_1p08V_125C.lib of commit 0e9c3cd81d9a, views/lib/bagel_slow_1p08V_m40C.lib of commit 0e9c3cd81d9a and views/lib/bagel_fast_1p32V_m40C.lib of commit 8f98da3db7f7):
+The Liberty views hold an arc for each sensitising state and an unconditional arc that covers all of them. Use the Liberty tables for timing. The excerpt gives cell_rise and cell_fall of the unconditional arcs in ps at 18.6 ps input slew and 7 fF load (`bagel lib --views lib --corner CORNER`, Liberty views/lib/bagel_CORNER.lib of commit c98334487ce5):
 
 | output | related pin | typ_1p20V_25C rise | typ_1p20V_25C fall | slow_1p08V_125C rise | slow_1p08V_125C fall | slow_1p08V_m40C rise | slow_1p08V_m40C fall | fast_1p32V_m40C rise | fast_1p32V_m40C fall |
 |---|---|---|---|---|---|---|---|---|---|
-| S | A | 661.8 | 885.5 | 1262.9 | 1641.7 | 7071.8 | 7120.1 | 301.6 | 404.7 |
-| S | B | 656.5 | 870.9 | 1251.7 | 1610.7 | 6986.6 | 6951.6 | 299.8 | 399.4 |
-| S | CI | 165.7 | 112.2 | 262.5 | 189.1 | 266.9 | 185.0 | 104.5 | 76.3 |
-| CO | A | 493.8 | 627.1 | 993.4 | 1181.9 | 4340.9 | 5618.3 | 237.2 | 299.7 |
-| CO | B | 487.7 | 620.7 | 978.5 | 1167.8 | 4235.9 | 5506.8 | 235.3 | 297.8 |
-| CO | CI | 53.1 | 53.2 | 92.6 | 91.6 | 101.0 | 99.9 | 32.4 | 33.0 |
+| S | A | 665.2 | 888.2 | 1271.1 | 1647.1 | 7120.9 | 7145.8 | 302.6 | 405.9 |
+| S | B | 659.9 | 873.5 | 1259.5 | 1616.9 | 7034.5 | 6980.0 | 301.0 | 400.6 |
+| S | CI | 165.7 | 112.2 | 262.6 | 189.1 | 267.0 | 185.0 | 104.5 | 76.3 |
+| CO | A | 495.8 | 629.6 | 998.6 | 1187.5 | 4372.8 | 5650.4 | 237.9 | 300.5 |
+| CO | B | 489.8 | 623.3 | 983.8 | 1173.7 | 4268.6 | 5542.1 | 236.0 | 298.6 |
+| CO | CI | 53.2 | 53.2 | 92.8 | 91.7 | 101.2 | 100.0 | 32.4 | 33.0 |
 
 ## Output load
 
-The max_capacitance of S and CO is the largest load at which one stage behind every allowed driver stays within 5% of its Liberty sum (see Driving and chaining).
+The max_capacitance of S and CO is the largest pair of loads up to which one stage behind every allowed driver stays within 5% of its Liberty sum, with both outputs loaded at once (see Driving and chaining). A Liberty arc cannot see the load on the other output, so each limit holds only while the other output stays within its own.
 
-Every pass output must be restored by one sg13g2_inv_1 placed next to it, before any wire. The table compares each max_capacitance with the input capacitance of that inverter, the larger of the rise_capacitance and fall_capacitance of its pin A in the kit's Liberty, and the wire to the inverter adds to that load. The kit has no Liberty at slow_1p08V_m40C, so its slow_1p08V_125C Liberty stands in there as the nearest. The limits come from Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 0e9c3cd81d9a, views/lib/bagel_slow_1p08V_125C.lib of commit 0e9c3cd81d9a, views/lib/bagel_slow_1p08V_m40C.lib of commit 0e9c3cd81d9a and views/lib/bagel_fast_1p32V_m40C.lib of commit 8f98da3db7f7 (`bagel lib --views lib --corner CORNER`), and the inverter from the kit's sg13g2_stdcell_CORNER.lib:
+Every pass output must be restored by one sg13g2_inv_1 placed next to it, before any wire. The table compares each max_capacitance with the input capacitance of that inverter, the larger of the rise_capacitance and fall_capacitance of its pin A in the kit's Liberty, and the wire to the inverter adds to that load. The kit has no Liberty at slow_1p08V_m40C, so its slow_1p08V_125C Liberty stands in there as the nearest. The limits come from Liberty views/lib/bagel_CORNER.lib of commit c98334487ce5 (`bagel lib --views lib --corner CORNER`), and the inverter from the kit's sg13g2_stdcell_CORNER.lib:
 
 | corner | max_capacitance S (fF) | max_capacitance CO (fF) | sg13g2_inv_1 A (fF) | kit Liberty | one sg13g2_inv_1 on S | one sg13g2_inv_1 on CO |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 4.00 | 2.50 | 2.92 | typ_1p20V_25C | fits | breaks max_capacitance |
-| slow_1p08V_125C | 3.00 | 2.50 | 2.76 | slow_1p08V_125C | fits | breaks max_capacitance |
-| slow_1p08V_m40C | 2.50 | 1.50 | 2.76 | slow_1p08V_125C | breaks max_capacitance | breaks max_capacitance |
-| fast_1p32V_m40C | 5.00 | 3.00 | 3.10 | fast_1p32V_m40C | fits | breaks max_capacitance |
+| typ_1p20V_25C | 2.00 | 2.50 | 2.92 | typ_1p20V_25C | breaks max_capacitance | breaks max_capacitance |
+| slow_1p08V_125C | 2.00 | 2.50 | 2.76 | slow_1p08V_125C | breaks max_capacitance | breaks max_capacitance |
+| slow_1p08V_m40C | 1.50 | 1.50 | 2.76 | slow_1p08V_125C | breaks max_capacitance | breaks max_capacitance |
+| fast_1p32V_m40C | 2.50 | 3.00 | 3.10 | fast_1p32V_m40C | breaks max_capacitance | breaks max_capacitance |
 
-One sg13g2_inv_1 breaks the max_capacitance of CO at typ_1p20V_25C (2.50 fF against 2.92 fF), CO at slow_1p08V_125C (2.50 fF against 2.76 fF), S at slow_1p08V_m40C (2.50 fF against 2.76 fF), CO at slow_1p08V_m40C (1.50 fF against 2.76 fF) and CO at fast_1p32V_m40C (3.00 fF against 3.10 fF). There a timing run reports a max_capacitance violation on that output, and no bench holds the Liberty arcs of the cell into the inverter to simulation.
+One sg13g2_inv_1 breaks the max_capacitance of S at typ_1p20V_25C (2.00 fF against 2.92 fF), CO at typ_1p20V_25C (2.50 fF against 2.92 fF), S at slow_1p08V_125C (2.00 fF against 2.76 fF), CO at slow_1p08V_125C (2.50 fF against 2.76 fF), S at slow_1p08V_m40C (1.50 fF against 2.76 fF), CO at slow_1p08V_m40C (1.50 fF against 2.76 fF), S at fast_1p32V_m40C (2.50 fF against 3.10 fF) and CO at fast_1p32V_m40C (3.00 fF against 3.10 fF). There a timing run reports a max_capacitance violation on that output, and no bench holds the Liberty arcs of the cell into the inverter to simulation.
 
 ## Power
 
-The power bench drives the cell and the kit reference adder through 1000 random input states, each input from an sg13g2_inv_1 and each output into an sg13g2_inv_1 with 20 fF, with a supply of its own for the cell, the input drivers and the output loads. Because the inputs pass current to the outputs, part of the cell's power is drawn through its input drivers, so the ratio compares the cell and its input drivers together with the reference adder and its drivers. Average power at typ_1p20V_25C (signoff run signoff/bagel.toml on commit 0e9c3cd81d9a, bench power_fa14_1):
+The power bench drives the cell and the kit reference adder through 1000 random input states, each input from an sg13g2_inv_1 and each output into an sg13g2_inv_1 with 20 fF, with a supply of its own for the cell, the input drivers and the output loads. Because the inputs pass current to the outputs, part of the cell's power is drawn through its input drivers, so the ratio compares the cell and its input drivers together with the reference adder and its drivers. Average power at typ_1p20V_25C (signoff run signoff/bagel.toml on commit 031c3bddf550, bench power_fa14_1):
 
 | supply | power (uW) |
 |---|---|
@@ -85,23 +85,23 @@ The power ratio is 0.48.
 
 ## Driving and chaining
 
-The inputs of bagel_fa14_1 carry current to its outputs, so each input must be driven by a cell that can hold its level and whose Liberty arc stays true into the input's load. The required driver is the smallest sg13g2_inv that drives every input with no wrong output and the levels within 2% of the rails, with sg13g2_inv_1 and 20 fF on each output. The weak-gate errors count the wrong outputs over the survey sequence when every input is driven by sg13g2_nor4_1 or sg13g2_nand4_1 instead. The chain stages are the longest chain of cells, CO into CI, that works. The optimism is how far the sum of the Liberty arcs, driver included, lies below the simulated delay of one stage behind each allowed driver, worst over S and CO from every input and side state, at the least load and at max_capacitance (0 where the sum is not below). The limit is 5% (signoff run signoff/bagel.toml on commit 0e9c3cd81d9a, bench driver_fa14_1):
+The inputs of bagel_fa14_1 carry current to its outputs, so each input must be driven by a cell that can hold its level and whose Liberty arc stays true into the input's load. The required driver is the smallest sg13g2_inv that drives every input with no wrong output and the levels within 2% of the rails, with sg13g2_inv_1 and 20 fF on each output. The weak-gate errors count the wrong outputs over the survey sequence when every input is driven by sg13g2_nor4_1 or sg13g2_nand4_1 instead. The chain stages are the longest chain of cells, CO into CI, that works. The optimism is how far the sum of the Liberty arcs, driver included, lies below the simulated delay of one stage behind each allowed driver, worst over S and CO from every input and side state, with the end load and the load on the other output each at the least load and at max_capacitance (0 where the sum is not below). The last column takes only the cases whose other output carries its max_capacitance. The limit is 5% (signoff run signoff/bagel.toml on commit 031c3bddf550, bench driver_fa14_1):
 
-| corner | required driver | weak-gate errors | chain stages | optimism (%) |
-|---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_inv_1 | 0 | 3 | 4.35 |
-| slow_1p08V_125C | sg13g2_inv_1 | 0 | 3 | 4.51 |
-| slow_1p08V_m40C | sg13g2_inv_1 | 0 | 3 | 4.76 |
-| fast_1p32V_m40C | sg13g2_inv_1 | 0 | 3 | 3.93 |
+| corner | required driver | weak-gate errors | chain stages | optimism (%) | both loaded (%) |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | sg13g2_inv_1 | 0 | 3 | 3.56 | 3.56 |
+| slow_1p08V_125C | sg13g2_inv_1 | 0 | 3 | 4.27 | 4.27 |
+| slow_1p08V_m40C | sg13g2_inv_1 | 0 | 3 | 4.19 | 4.19 |
+| fast_1p32V_m40C | sg13g2_inv_1 | 0 | 3 | 3.90 | 3.90 |
 
-The allowed drivers are sg13g2_inv_1, admitted by `python scripts/chain_search.py --corners typ_1p20V_25C,slow_1p08V_125C,slow_1p08V_m40C,fast_1p32V_m40C`, which simulates one stage behind each candidate into loads from 1 fF up and keeps the drivers whose sums stay within 5% at the least load. It sets max_capacitance at each corner to the largest load that stays within 5% behind every allowed driver, and `scripts/check_drivers.py` holds a netlist to the list.
+The allowed drivers are sg13g2_inv_1, admitted by `python scripts/chain_search.py --corners typ_1p20V_25C,slow_1p08V_125C,slow_1p08V_m40C,fast_1p32V_m40C`, which simulates one stage behind each candidate into loads from 1 fF up, with the other output at 1 fF, and keeps the drivers whose sums stay within 5% at the least load. It then loads both outputs at once behind the allowed drivers and sets max_capacitance of S and CO at each corner to the largest pair of loads within which every stage stays within 5%, and `scripts/check_drivers.py` holds a netlist to the list.
 sg13g2_nand4_1 and sg13g2_nor4_1 drive the cell without errors but their sums are more than 5% optimistic even at 1 fF, so they are not allowed.
 
-Every input of bagel_fa14_1 (5.76 fF or more) exceeds the max_capacitance of S and CO (5.00 fF or less), so no pass output may drive another pass input. The allowed chain length is one: restore every S and CO with an allowed driver placed next to it, before any wire. The function alone would allow 3 cells CO into CI.
+Every input of bagel_fa14_1 (5.77 fF or more) exceeds the max_capacitance of S and CO (3.00 fF or less), so no pass output may drive another pass input. The allowed chain length is one: restore every S and CO with an allowed driver placed next to it, before any wire. The function alone would allow 3 cells CO into CI.
 
 ## Survey sequence
 
-The survey bench steps the cell and the kit reference adder through every transition between the eight input states, with sg13g2_inv_1 drivers and sg13g2_inv_1 with 20 fF on each output. The swing loss is the settled level short of either rail as a share of the supply, and the worst delay is taken over the whole sequence (signoff run signoff/bagel.toml on commit 0e9c3cd81d9a, bench davis_fa14_1):
+The survey bench steps the cell and the kit reference adder through every transition between the eight input states, with sg13g2_inv_1 drivers and sg13g2_inv_1 with 20 fF on each output. The swing loss is the settled level short of either rail as a share of the supply, and the worst delay is taken over the whole sequence (signoff run signoff/bagel.toml on commit 031c3bddf550, bench davis_fa14_1):
 
 | corner | errors | swing loss (%) | worst delay (ps) | kit reference (ps) | ratio |
 |---|---|---|---|---|---|

@@ -6,13 +6,13 @@ bagel_fa28_1 is the 28-transistor mirror adder, the in-house reference for bagel
 
 ## Pins
 
-Pin capacitance at typ_1p20V_25C (`bagel lib --views lib --corner typ_1p20V_25C`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 0e9c3cd81d9a):
+Pin capacitance at typ_1p20V_25C (`bagel lib --views lib --corner typ_1p20V_25C`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit c98334487ce5):
 
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
-| A | input | addend | 6.63 |
+| A | input | addend | 6.64 |
 | B | input | addend | 7.60 |
-| CI | input | carry in | 5.51 |
+| CI | input | carry in | 5.52 |
 | S | output | sum, `(A^B^CI)` |  |
 | CO | output | carry out, `((A&B)\|(A&CI)\|(B&CI))` |  |
 | VDD | inout | power |  |
@@ -26,12 +26,12 @@ Input capacitance (fF) at typ_1p20V_25C and 18.6 ps input slew against the outpu
 
 | input | output | 1 fF | 3 fF | 7 fF | 15 fF | 30 fF |
 |---|---|---|---|---|---|---|
-| A | S | 6.45 | 6.45 | 6.45 | 6.45 | 6.45 |
-| A | CO | 6.39 | 6.39 | 6.39 | 6.39 | 6.40 |
+| A | S | 6.45 | 6.45 | 6.45 | 6.45 | 6.46 |
+| A | CO | 6.40 | 6.40 | 6.40 | 6.40 | 6.40 |
 | B | S | 7.25 | 7.25 | 7.25 | 7.25 | 7.25 |
-| B | CO | 7.58 | 7.58 | 7.58 | 7.57 | 7.58 |
-| CI | S | 5.29 | 5.30 | 5.30 | 5.29 | 5.29 |
-| CI | CO | 5.09 | 5.09 | 5.09 | 5.08 | 5.09 |
+| B | CO | 7.58 | 7.58 | 7.58 | 7.58 | 7.58 |
+| CI | S | 5.30 | 5.30 | 5.30 | 5.30 | 5.30 |
+| CI | CO | 5.09 | 5.09 | 5.09 | 5.09 | 5.09 |
 
 ## Size
 
@@ -44,20 +44,20 @@ The cell is placed on CoreSite rows of 3.78 um, and its LEF is written by `bagel
 
 ## Timing
 
-The Liberty views hold an arc for each sensitising state and an unconditional arc that covers all of them. Use the Liberty tables for timing. The excerpt gives cell_rise and cell_fall of the unconditional arcs in ps at 18.6 ps input slew and 7 fF load (`bagel lib --views lib --corner CORNER`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 0e9c3cd81d9a, views/lib/bagel_slow_1p08V_125C.lib of commit 0e9c3cd81d9a, views/lib/bagel_slow_1p08V_m40C.lib of commit 0e9c3cd81d9a and views/lib/bagel_fast_1p32V_m40C.lib of commit 8f98da3db7f7):
+The Liberty views hold an arc for each sensitising state and an unconditional arc that covers all of them. Use the Liberty tables for timing. The excerpt gives cell_rise and cell_fall of the unconditional arcs in ps at 18.6 ps input slew and 7 fF load (`bagel lib --views lib --corner CORNER`, Liberty views/lib/bagel_CORNER.lib of commit c98334487ce5):
 
 | output | related pin | typ_1p20V_25C rise | typ_1p20V_25C fall | slow_1p08V_125C rise | slow_1p08V_125C fall | slow_1p08V_m40C rise | slow_1p08V_m40C fall | fast_1p32V_m40C rise | fast_1p32V_m40C fall |
 |---|---|---|---|---|---|---|---|---|---|
-| S | A | 356.7 | 289.0 | 582.4 | 480.9 | 597.8 | 484.8 | 223.9 | 187.2 |
-| S | B | 377.4 | 312.1 | 617.1 | 518.9 | 631.8 | 525.8 | 236.4 | 201.9 |
-| S | CI | 332.1 | 286.7 | 543.8 | 476.4 | 558.0 | 477.5 | 208.7 | 184.9 |
-| CO | A | 205.2 | 266.6 | 339.8 | 435.2 | 336.8 | 446.7 | 135.2 | 166.1 |
-| CO | B | 218.7 | 289.7 | 363.4 | 473.9 | 364.7 | 485.4 | 143.4 | 180.0 |
-| CO | CI | 194.6 | 241.7 | 322.4 | 395.0 | 322.1 | 408.3 | 127.9 | 150.9 |
+| S | A | 356.6 | 288.9 | 582.2 | 480.9 | 597.7 | 484.6 | 223.9 | 187.3 |
+| S | B | 377.4 | 312.0 | 617.0 | 518.9 | 631.6 | 525.9 | 236.3 | 201.9 |
+| S | CI | 332.1 | 286.7 | 543.7 | 476.3 | 557.8 | 477.2 | 208.8 | 184.9 |
+| CO | A | 205.2 | 266.6 | 339.8 | 435.3 | 336.8 | 446.8 | 135.2 | 166.1 |
+| CO | B | 218.7 | 289.8 | 363.5 | 474.0 | 364.8 | 485.5 | 143.4 | 180.0 |
+| CO | CI | 194.7 | 241.8 | 322.5 | 395.3 | 322.2 | 408.5 | 127.9 | 151.0 |
 
 ## Output load
 
-The max_capacitance of S and CO at each corner (`bagel lib --views lib --corner CORNER`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 0e9c3cd81d9a, views/lib/bagel_slow_1p08V_125C.lib of commit 0e9c3cd81d9a, views/lib/bagel_slow_1p08V_m40C.lib of commit 0e9c3cd81d9a and views/lib/bagel_fast_1p32V_m40C.lib of commit 8f98da3db7f7):
+The max_capacitance of S and CO at each corner (`bagel lib --views lib --corner CORNER`, Liberty views/lib/bagel_CORNER.lib of commit c98334487ce5):
 
 | corner | max_capacitance S (fF) | max_capacitance CO (fF) |
 |---|---|---|
@@ -70,7 +70,7 @@ That is the last load of the Liberty tables. The outputs are driven by inverters
 
 ## Power
 
-The power bench drives the cell and the kit reference adder through 1000 random input states, each input from an sg13g2_inv_1 and each output into an sg13g2_inv_1 with 20 fF, with a supply of its own for the cell, the input drivers and the output loads. The ratio compares the cell and its input drivers together with the reference adder and its drivers, as for bagel_fa14_1, whose inputs pass current to its outputs. Average power at typ_1p20V_25C (signoff run signoff/bagel.toml on commit 0e9c3cd81d9a, bench power_fa28_1):
+The power bench drives the cell and the kit reference adder through 1000 random input states, each input from an sg13g2_inv_1 and each output into an sg13g2_inv_1 with 20 fF, with a supply of its own for the cell, the input drivers and the output loads. The ratio compares the cell and its input drivers together with the reference adder and its drivers, as for bagel_fa14_1, whose inputs pass current to its outputs. Average power at typ_1p20V_25C (signoff run signoff/bagel.toml on commit 031c3bddf550, bench power_fa28_1):
 
 | supply | power (uW) |
 |---|---|
@@ -83,7 +83,7 @@ The power ratio is 0.54.
 
 ## Survey sequence
 
-The survey bench steps the cell and the kit reference adder through every transition between the eight input states, with sg13g2_inv_1 drivers and sg13g2_inv_1 with 20 fF on each output. The swing loss is the settled level short of either rail as a share of the supply, and the worst delay is taken over the whole sequence (signoff run signoff/bagel.toml on commit 0e9c3cd81d9a, bench davis_fa28_1):
+The survey bench steps the cell and the kit reference adder through every transition between the eight input states, with sg13g2_inv_1 drivers and sg13g2_inv_1 with 20 fF on each output. The swing loss is the settled level short of either rail as a share of the supply, and the worst delay is taken over the whole sequence (signoff run signoff/bagel.toml on commit 031c3bddf550, bench davis_fa28_1):
 
 | corner | errors | swing loss (%) | worst delay (ps) | kit reference (ps) | ratio |
 |---|---|---|---|---|---|

@@ -6,12 +6,12 @@ bagel_mux2pg_1 is a 6-transistor 2:1 multiplexer with X = S ? A1 : A0. An invert
 
 ## Pins
 
-Pin capacitance at typ_1p20V_25C (`bagel lib --views lib --corner typ_1p20V_25C`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 0e9c3cd81d9a):
+Pin capacitance at typ_1p20V_25C (`bagel lib --views lib --corner typ_1p20V_25C`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit c98334487ce5):
 
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
-| A0 | input | data, selected by S = 0 | 3.59 |
-| A1 | input | data, selected by S = 1 | 3.39 |
+| A0 | input | data, selected by S = 0 | 3.60 |
+| A1 | input | data, selected by S = 1 | 3.40 |
 | S | input | select | 4.11 |
 | X | output | selected data, `((!S&A0)\|(S&A1))` |  |
 | VDD | inout | power |  |
@@ -25,8 +25,8 @@ Input capacitance (fF) at typ_1p20V_25C and 18.6 ps input slew against the outpu
 
 | input | output | 1 fF | 3 fF | 7 fF | 15 fF | 30 fF |
 |---|---|---|---|---|---|---|
-| A0 | X | 3.59 | 5.59 | 9.59 | 17.58 | 32.56 |
-| A1 | X | 3.39 | 5.39 | 9.39 | 17.37 | 32.35 |
+| A0 | X | 3.60 | 5.60 | 9.59 | 17.58 | 32.56 |
+| A1 | X | 3.40 | 5.40 | 9.39 | 17.38 | 32.36 |
 | S | X | 3.69 | 3.69 | 3.69 | 3.69 | 3.69 |
 
 ## Size
@@ -40,19 +40,19 @@ The cell is placed on CoreSite rows of 3.78 um, and its LEF is written by `bagel
 
 ## Timing
 
-The Liberty views hold an arc for each sensitising state and an unconditional arc that covers all of them. Use the Liberty tables for timing. The excerpt gives cell_rise and cell_fall of the unconditional arcs in ps at 18.6 ps input slew and 7 fF load (`bagel lib --views lib --corner CORNER`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 0e9c3cd81d9a, views/lib/bagel_slow_1p08V_125C.lib of commit 0e9c3cd81d9a, views/lib/bagel_slow_1p08V_m40C.lib of commit 0e9c3cd81d9a and views/lib/bagel_fast_1p32V_m40C.lib of commit 8f98da3db7f7):
+The Liberty views hold an arc for each sensitising state and an unconditional arc that covers all of them. Use the Liberty tables for timing. The excerpt gives cell_rise and cell_fall of the unconditional arcs in ps at 18.6 ps input slew and 7 fF load (`bagel lib --views lib --corner CORNER`, Liberty views/lib/bagel_CORNER.lib of commit c98334487ce5):
 
 | output | related pin | typ_1p20V_25C rise | typ_1p20V_25C fall | slow_1p08V_125C rise | slow_1p08V_125C fall | slow_1p08V_m40C rise | slow_1p08V_m40C fall | fast_1p32V_m40C rise | fast_1p32V_m40C fall |
 |---|---|---|---|---|---|---|---|---|---|
-| X | A0 | 42.4 | 44.3 | 70.0 | 73.0 | 73.1 | 73.7 | 27.2 | 29.2 |
-| X | A1 | 46.9 | 40.0 | 77.2 | 65.7 | 80.4 | 65.9 | 29.8 | 26.9 |
-| X | S | 74.0 | 78.5 | 119.7 | 126.1 | 123.6 | 129.1 | 48.8 | 51.4 |
+| X | A0 | 42.5 | 44.3 | 70.1 | 73.2 | 73.3 | 73.8 | 27.2 | 29.2 |
+| X | A1 | 46.9 | 40.1 | 77.4 | 65.7 | 80.6 | 65.9 | 29.8 | 26.9 |
+| X | S | 74.0 | 78.6 | 119.7 | 126.2 | 123.8 | 129.2 | 48.8 | 51.5 |
 
 ## Output load
 
 The max_capacitance of X is 30 fF at every corner. That is the last load of the Liberty tables and not a measured limit, because the chain search (scripts/chain_search.py) that sets max_capacitance for bagel_fa14_1 has not been run for bagel_mux2pg_1. No simulated stage behind a driver has checked the Liberty arcs of the cell, and it has no allowed driver list and no power, driver or survey bench.
 
-Every pass output must be restored by one sg13g2_inv_1 placed next to it, before any wire. The table compares each max_capacitance with the input capacitance of that inverter, the larger of the rise_capacitance and fall_capacitance of its pin A in the kit's Liberty, and the wire to the inverter adds to that load. The kit has no Liberty at slow_1p08V_m40C, so its slow_1p08V_125C Liberty stands in there as the nearest. The limits come from Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 0e9c3cd81d9a, views/lib/bagel_slow_1p08V_125C.lib of commit 0e9c3cd81d9a, views/lib/bagel_slow_1p08V_m40C.lib of commit 0e9c3cd81d9a and views/lib/bagel_fast_1p32V_m40C.lib of commit 8f98da3db7f7 (`bagel lib --views lib --corner CORNER`), and the inverter from the kit's sg13g2_stdcell_CORNER.lib:
+Every pass output must be restored by one sg13g2_inv_1 placed next to it, before any wire. The table compares each max_capacitance with the input capacitance of that inverter, the larger of the rise_capacitance and fall_capacitance of its pin A in the kit's Liberty, and the wire to the inverter adds to that load. The kit has no Liberty at slow_1p08V_m40C, so its slow_1p08V_125C Liberty stands in there as the nearest. The limits come from Liberty views/lib/bagel_CORNER.lib of commit c98334487ce5 (`bagel lib --views lib --corner CORNER`), and the inverter from the kit's sg13g2_stdcell_CORNER.lib:
 
 | corner | max_capacitance X (fF) | sg13g2_inv_1 A (fF) | kit Liberty | one sg13g2_inv_1 on X |
 |---|---|---|---|---|
@@ -67,7 +67,7 @@ Like the inputs of bagel_fa14_1, A0 and A1 pass current on to X, so the charge t
 
 ## Swing bench
 
-The swing bench steps the cell through every input state and every transition between them, with A0, A1 and S each driven by an sg13g2_inv_1 and X loading an sg13g2_inv_1 with 20 fF. The errors count the sampled outputs that differ from the function, and the swing loss is the settled level short of either rail as a share of the supply. The worst delay is taken from the source edge to the buffered output over the whole sequence and is given for information only (signoff run signoff/bagel.toml on commit 0e9c3cd81d9a, bench swing_mux2pg_1):
+The swing bench steps the cell through every input state and every transition between them, with A0, A1 and S each driven by an sg13g2_inv_1 and X loading an sg13g2_inv_1 with 20 fF. The errors count the sampled outputs that differ from the function, and the swing loss is the settled level short of either rail as a share of the supply. The worst delay is taken from the source edge to the buffered output over the whole sequence and is given for information only (signoff run signoff/bagel.toml on commit 031c3bddf550, bench swing_mux2pg_1):
 
 | corner | errors | swing loss (%) | worst delay (ps) |
 |---|---|---|---|

@@ -6,11 +6,11 @@ bagel_xor2tf_1 is a 6-transistor XOR gate with X = A ^ B. An inverter makes AN f
 
 ## Pins
 
-Pin capacitance at typ_1p20V_25C (`bagel lib --views lib --corner typ_1p20V_25C`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 0e9c3cd81d9a):
+Pin capacitance at typ_1p20V_25C (`bagel lib --views lib --corner typ_1p20V_25C`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit c98334487ce5):
 
 | pin | direction | function | capacitance (fF) |
 |---|---|---|---|
-| A | input | operand | 5.84 |
+| A | input | operand | 5.85 |
 | B | input | operand | 3.62 |
 | X | output | exclusive or, `(A^B)` |  |
 | VDD | inout | power |  |
@@ -24,8 +24,8 @@ Input capacitance (fF) at typ_1p20V_25C and 18.6 ps input slew against the outpu
 
 | input | output | 1 fF | 3 fF | 7 fF | 15 fF | 30 fF |
 |---|---|---|---|---|---|---|
-| A | X | 3.87 | 4.45 | 5.58 | 7.78 | 11.86 |
-| B | X | 3.33 | 4.30 | 6.16 | 9.79 | 16.51 |
+| A | X | 3.88 | 4.46 | 5.59 | 7.79 | 11.87 |
+| B | X | 3.33 | 4.30 | 6.17 | 9.80 | 16.52 |
 
 ## Size
 
@@ -38,18 +38,18 @@ The cell is placed on CoreSite rows of 3.78 um, and its LEF is written by `bagel
 
 ## Timing
 
-The Liberty views hold an arc for each sensitising state and an unconditional arc that covers all of them. Use the Liberty tables for timing. The excerpt gives cell_rise and cell_fall of the unconditional arcs in ps at 18.6 ps input slew and 7 fF load (`bagel lib --views lib --corner CORNER`, Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 0e9c3cd81d9a, views/lib/bagel_slow_1p08V_125C.lib of commit 0e9c3cd81d9a, views/lib/bagel_slow_1p08V_m40C.lib of commit 0e9c3cd81d9a and views/lib/bagel_fast_1p32V_m40C.lib of commit 8f98da3db7f7):
+The Liberty views hold an arc for each sensitising state and an unconditional arc that covers all of them. Use the Liberty tables for timing. The excerpt gives cell_rise and cell_fall of the unconditional arcs in ps at 18.6 ps input slew and 7 fF load (`bagel lib --views lib --corner CORNER`, Liberty views/lib/bagel_CORNER.lib of commit c98334487ce5):
 
 | output | related pin | typ_1p20V_25C rise | typ_1p20V_25C fall | slow_1p08V_125C rise | slow_1p08V_125C fall | slow_1p08V_m40C rise | slow_1p08V_m40C fall | fast_1p32V_m40C rise | fast_1p32V_m40C fall |
 |---|---|---|---|---|---|---|---|---|---|
-| X | A | 80.5 | 123.0 | 123.1 | 207.5 | 121.7 | 202.4 | 53.6 | 83.1 |
-| X | B | 84.1 | 108.7 | 129.4 | 183.0 | 128.1 | 178.9 | 55.1 | 73.8 |
+| X | A | 80.6 | 123.1 | 123.1 | 207.7 | 121.7 | 202.6 | 53.6 | 83.1 |
+| X | B | 84.1 | 108.7 | 129.6 | 183.0 | 128.2 | 178.9 | 55.2 | 73.8 |
 
 ## Output load
 
 The max_capacitance of X is 30 fF at every corner. That is the last load of the Liberty tables and not a measured limit, because the chain search (scripts/chain_search.py) that sets max_capacitance for bagel_fa14_1 has not been run for bagel_xor2tf_1. No simulated stage behind a driver has checked the Liberty arcs of the cell, and it has no allowed driver list and no power, driver or survey bench.
 
-Every pass output must be restored by one sg13g2_inv_1 placed next to it, before any wire. The table compares each max_capacitance with the input capacitance of that inverter, the larger of the rise_capacitance and fall_capacitance of its pin A in the kit's Liberty, and the wire to the inverter adds to that load. The kit has no Liberty at slow_1p08V_m40C, so its slow_1p08V_125C Liberty stands in there as the nearest. The limits come from Liberty views/lib/bagel_typ_1p20V_25C.lib of commit 0e9c3cd81d9a, views/lib/bagel_slow_1p08V_125C.lib of commit 0e9c3cd81d9a, views/lib/bagel_slow_1p08V_m40C.lib of commit 0e9c3cd81d9a and views/lib/bagel_fast_1p32V_m40C.lib of commit 8f98da3db7f7 (`bagel lib --views lib --corner CORNER`), and the inverter from the kit's sg13g2_stdcell_CORNER.lib:
+Every pass output must be restored by one sg13g2_inv_1 placed next to it, before any wire. The table compares each max_capacitance with the input capacitance of that inverter, the larger of the rise_capacitance and fall_capacitance of its pin A in the kit's Liberty, and the wire to the inverter adds to that load. The kit has no Liberty at slow_1p08V_m40C, so its slow_1p08V_125C Liberty stands in there as the nearest. The limits come from Liberty views/lib/bagel_CORNER.lib of commit c98334487ce5 (`bagel lib --views lib --corner CORNER`), and the inverter from the kit's sg13g2_stdcell_CORNER.lib:
 
 | corner | max_capacitance X (fF) | sg13g2_inv_1 A (fF) | kit Liberty | one sg13g2_inv_1 on X |
 |---|---|---|---|---|
@@ -64,7 +64,7 @@ Like the inputs of bagel_fa14_1, A and B pass current on to X, so the charge tha
 
 ## Swing bench
 
-The swing bench steps the cell through every input state and every transition between them, with A and B each driven by an sg13g2_inv_1 and X loading an sg13g2_inv_1 with 20 fF. The errors count the sampled outputs that differ from the function, and the swing loss is the settled level short of either rail as a share of the supply. The worst delay is taken from the source edge to the buffered output over the whole sequence and is given for information only (signoff run signoff/bagel.toml on commit 0e9c3cd81d9a, bench swing_xor2tf_1):
+The swing bench steps the cell through every input state and every transition between them, with A and B each driven by an sg13g2_inv_1 and X loading an sg13g2_inv_1 with 20 fF. The errors count the sampled outputs that differ from the function, and the swing loss is the settled level short of either rail as a share of the supply. The worst delay is taken from the source edge to the buffered output over the whole sequence and is given for information only (signoff run signoff/bagel.toml on commit 031c3bddf550, bench swing_xor2tf_1):
 
 | corner | errors | swing loss (%) | worst delay (ps) |
 |---|---|---|---|
