@@ -190,7 +190,7 @@ A second review of the plan gave five cases, found by reading and not by simulat
    * - 2
      - The chain limit is measured from CO into CI only, but S also drives A or B of the next adder.
      - Held for the first sizing (MP5 0.70/0.25). S into A or B stalled at a middle level at ss, ff and fs at -40 C, because MN4, MN10 and MN4' in series could not beat MP5 of the next cell.
-     - Fixed. MP5 is now 0.60/0.30, chosen by the sizing sweep with the two-cell chain as a pass condition. The row fa14_1_chain_into_ab of signoff/bagel.toml runs the chain bench benches/chain_fa14_1.sp on the extracted netlists at both corners, at -40 C and 125 C.
+     - Not fixed. S into A or B still fails at slow_1p08V_m40C when the next cell's other addend and CI are 0. The datasheet allows a chain of one pass stage, and scripts/count_pass_stages.py holds a netlist to it. MP5 is 0.60/0.30 from the sizing sweep, and the row fa14_1_chain_into_ab runs benches/chain_fa14_1.sp at both corners, at -40 C and 125 C.
    * - 3
      - Liberty times legal chains of pass stages optimistically, and the driver bench ignores delay.
      - Holds. In scripts/chain_search.py one stage into S behind sg13g2_nand4_1 or sg13g2_nor4_1 is more than 5% optimistic even at 1 fF, and one stage behind sg13g2_inv_1 is past 5% above 1.5 to 5 fF, depending on the output and corner, because the driver charges the load through the pass devices (the search on the tree of commit 0e9c3cd).

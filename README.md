@@ -167,7 +167,7 @@ The decks `benches/davis_CELL.sp`, `benches/power_CELL.sp` and `benches/swing_CE
 
 The survey's input sequence and its printed Sum and cout lists are copied from "Survey and Evaluation of Low-Power Full-Adder Cells", Section 3, by `scripts/survey_lists.py` into `tests/fixtures/survey_lists.json`. The benches check the outputs against the Boolean equations (`bagel/survey.py`, written out in `tests/cases/davis_expected.tsv`), and `doc/survey_lists.md` lists where the printed lists differ from them.
 
-The chain bench matters because the sum reaches the next cell's feedback pair through two pass stages. The sign-off runs it at typ_1p20V_25C and slow_1p08V_125C, each at -40 C and 125 C, as the row fa14_1_chain_into_ab. The cold corner would repeat the slow corner at -40 C, so the row leaves it out. `benches/sizing/` holds the schematic sizing sweep and `benches/review2/` the runs behind `doc/review2_cases.md`.
+The chain bench matters because the sum reaches the next cell's feedback pair through two pass stages. The sign-off runs it at typ_1p20V_25C and slow_1p08V_125C, each at -40 C and 125 C, as the row fa14_1_chain_into_ab. Its deck holds the next cell's other addend at 1. With that addend and CI at 0, a rising S leaves the next cell in a wrong state at slow_1p08V_m40C, so S must never drive A or B of another cell. The cold corner would repeat the slow corner at -40 C, so the row leaves it out. `benches/sizing/` holds the schematic sizing sweep and `benches/review2/` the runs behind `doc/review2_cases.md`.
 
 ## Blocks
 
