@@ -1,10 +1,11 @@
 # Last-slew check of the Liberty files
 
 import importlib.util
-import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
+from test_char_sim import RC_CELL, RC_INSIDE_PF, RC_OHMS, ramp_response
 
 from bagel import char, libparse
 
@@ -122,28 +123,9 @@ def test_missing_netlist_fails(tmp_path):
 
 # The check's own run against the closed form
 
-RC_OHMS = 20e3
-RC_INSIDE_PF = 0.004
-
-
-def ramp_response(rc, ramp, level):
-    # Time after the ramp's start at which a ramp through RC reaches level (share of the swing)
-    def output(t):
-        if t <= ramp:
-            return (t - rc * (1 - math.exp(-t / rc))) / ramp
-        return 1 - rc / ramp * (math.exp(ramp / rc) - 1) * math.exp(-t / rc)
-
-    low, high = 0.0, ramp + 20 * rc
-    for _ in range(200):
-        middle = (low + high) / 2
-        low, high = (middle, high) if output(middle) < level else (low, middle)
-    return (low + high) / 2
-
-
 def test_rc_cell_at_the_last_slew_matches_the_closed_form(tmp_path):
     # 20 kohm into 4 fF and the 1 fF load behind a 4.18 ns ramp, with the check's step and options
-    cell = char.Cell("test_rc_1", ("A", "Y", "VDD", "VSS"), ("A",), {"Y": "A"}, str(CASES / "char_rc.spice"), "",
-                     (0.001, 0.006), slews_ns=(0.0186, 2.5074))
+    cell = replace(RC_CELL, slews_ns=(0.0186, 2.5074))
     job = check.jobs_of([cell], CORNER, tmp_path)[0]
     assert (job.slew_ns, job.load_pf, job.step_ps, job.options) == (2.5074, 0.001, check.CHECK_STEP_PS,
                                                                      check.CHECK_OPTIONS)
