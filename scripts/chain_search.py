@@ -141,6 +141,9 @@ def main(argv=None):
 
     # One stage behind every driver, the other output at the least load
     corners = args.corners.split(",")
+    unknown = [name for name in corners if name not in char.CORNERS]
+    if unknown:
+        raise chains.ChainError(f"unknown corner {', '.join(unknown)} (known: {', '.join(char.CORNERS)})")
     largest, single = {}, {}
     for corner in corners:
         rows = search(corner, args.build, args.jobs)
@@ -192,4 +195,8 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (chains.ChainError, char.CharError, libparse.LibertyError) as error:
+        print(f"chain_search: error: {error}", file=sys.stderr)
+        sys.exit(1)

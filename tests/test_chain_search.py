@@ -1,6 +1,8 @@
 # Chain search admission and limits
 
 import importlib.util
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -242,3 +244,13 @@ def test_loaded_cases_reach_each_limit(monkeypatch):
         assert max(case.load_pf for case in mine) == {"CO": 0.0025, "S": 0.002}[output]
         assert sorted({case.other_pf for case in mine}) == [load for load in (0.0015, 0.002, 0.0025) if load <= other]
     assert len(cases) == 6 * 4 * 2 + 12 * 3 * 3
+
+
+def test_unknown_corner_fails_before_any_run(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "chain_search.py"), "--corners",
+                             "typ_1p20V_25C,nokit_1p20V_25C", "--build", str(tmp_path)],
+                            capture_output=True, text=True)
+    print(result.stderr)
+    assert result.returncode == 1
+    assert "unknown corner nokit_1p20V_25C" in result.stderr
+    assert not any(tmp_path.iterdir())
