@@ -173,7 +173,8 @@ RISE_AT_NS = 1.0
 FALL_AT_NS = 21.0
 STOP_NS = 41.0
 
-# Load on the output that a chain does not pass on, the least load of the tables
+# The output that a chain does not pass on, and its load: the least load of the tables
+OTHER_OUTPUT = {"S": "CO", "CO": "S"}
 OTHER_PF = 0.001
 
 
@@ -235,8 +236,7 @@ def deck_body(cases):
             nodes = {name: ("vdd" if bit else "0") for name, bit in case.side}
             nodes[pin] = f"{tag}_x{stage - 1}"
             nodes[output] = f"{tag}_x{stage}"
-            other = "S" if output == "CO" else "CO"
-            nodes[other] = f"{tag}_o{stage}"
+            nodes[OTHER_OUTPUT[output]] = f"{tag}_o{stage}"
             lines.append(f"X{tag}_{stage} " + " ".join(nodes[port] for port in PORTS) + f" vdd 0 {CELL}")
             lines.append(f"C{tag}_o{stage} {tag}_o{stage} 0 {case.other_pf * 1000:g}f")
         lines.append(f"C{tag}_end {tag}_x{case.length} 0 {case.load_pf * 1000:g}f")

@@ -25,8 +25,6 @@ SWING_LIMIT_PCT = 2
 # Figure printed when no inverter in the deck drives the cell to a pass
 NO_DRIVE = 99
 
-OTHER_OUTPUT = {"S": "CO", "CO": "S"}
-
 
 def driver_lines(tag, pin, source, kind, supply="vdd"):
     # A weak gate is an inverter with its other inputs at their non-controlling level
@@ -195,7 +193,7 @@ def chain_cases(ours, drivers):
     cases = []
     for driver in drivers:
         for kind, (_, output) in chains.KINDS.items():
-            other = OTHER_OUTPUT[output]
+            other = chains.OTHER_OUTPUT[output]
             cases += [chains.Case(driver, kind, side, length, load, other_load)
                       for side in chains.side_states(kind) for length in range(1, lengths[kind] + 1)
                       for load in sorted({least[output], limits[output]})
@@ -205,7 +203,7 @@ def chain_cases(ours, drivers):
 
 def both_loaded(case, limits):
     # The other output at its own max_capacitance, as a restored output always carries a load
-    other = OTHER_OUTPUT[chains.KINDS[case.kind][1]]
+    other = chains.OTHER_OUTPUT[chains.KINDS[case.kind][1]]
     return case.other_pf == limits[other]
 
 

@@ -14,7 +14,6 @@ from bagel import chains, char, libparse  # noqa: E402
 
 LOADS_PF = (0.001, 0.0015, 0.002, 0.0025, 0.003, 0.004, 0.005, 0.007, 0.010)
 OUTPUTS = {output: tuple(kind for kind, (_, out) in chains.KINDS.items() if out == output) for output in ("CO", "S")}
-OTHER = {"CO": "S", "S": "CO"}
 LIMITS = ROOT / "cells" / "bagel_fa14_1" / "chain_limits.tsv"
 DRIVERS = ROOT / "cells" / "bagel_fa14_1" / "allowed_drivers.tsv"
 COMMAND = "python scripts/chain_search.py"
@@ -58,7 +57,7 @@ def search_loaded(corner_name, build, jobs, drivers, limits):
     groups = {}
     for driver in drivers:
         for output, kinds in OUTPUTS.items():
-            other = OTHER[output]
+            other = chains.OTHER_OUTPUT[output]
             for other_load in (load for load in LOADS_PF if chains.OTHER_PF < load <= limits[other]):
                 groups[f"{driver}_{output}_o{chains.femtofarads(other_load)}"] = [
                     chains.Case(driver, kind, side, 1, load, other_load) for kind in kinds
@@ -80,12 +79,13 @@ def joint_limits(rows, limits):
     def passes(pair):
         for output in OUTPUTS:
             ends = [load for load in LOADS_PF if load <= pair[output]]
-            others = [chains.OTHER_PF] + [load for load in LOADS_PF if chains.OTHER_PF < load <= pair[OTHER[output]]]
+            other_limit = pair[chains.OTHER_OUTPUT[output]]
+            others = [chains.OTHER_PF] + [load for load in LOADS_PF if chains.OTHER_PF < load <= other_limit]
             for end in ends:
                 for other in others:
                     if (output, end, other) not in worst:
                         raise chains.ChainError(f"no case of {output} into {end * 1000:g} fF "
-                                                f"with {other * 1000:g} fF on {OTHER[output]}")
+                                                f"with {other * 1000:g} fF on {chains.OTHER_OUTPUT[output]}")
                     if worst[(output, end, other)] > chains.OPTIMISM_LIMIT_PCT:
                         return False
         return True

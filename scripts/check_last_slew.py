@@ -160,8 +160,8 @@ def main(argv=None):
                                   for name in names) + f"\t{allowed_ps(row['simulated_ps']):.3f}\n")
     for name in libraries:
         for cell in dict.fromkeys(row["cell"] for row in rows if row["corner"] == name):
-            print(f"last slew: worst {described(worst([row for row in rows if row['corner'] == name and row['cell'] == cell]))}",
-                  flush=True)
+            mine = [row for row in rows if row["corner"] == name and row["cell"] == cell]
+            print(f"last slew: worst {described(worst(mine))}", flush=True)
     failing = [row for row in rows if gap_ratio(row) > 1]
     for row in failing:
         print(f"last slew: outside {described(row)}", file=sys.stderr)

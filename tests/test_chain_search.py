@@ -114,7 +114,7 @@ def fake_search(tmp_path, monkeypatch):
                 for driver in drivers for output, kinds in search.OUTPUTS.items() for kind in kinds
                 for side in chains.side_states(kind)
                 for load in search.LOADS_PF if load <= limits[output]
-                for other in search.LOADS_PF if chains.OTHER_PF < other <= limits[search.OTHER[output]]
+                for other in search.LOADS_PF if chains.OTHER_PF < other <= limits[chains.OTHER_OUTPUT[output]]
                 for edge in ("rise", "fall")]
 
     monkeypatch.setattr(search, "search", rows_of)
@@ -161,7 +161,7 @@ def grid_rows(gap_of, limits):
                 if end > limits[output]:
                     continue
                 for other in search.LOADS_PF:
-                    if other > limits[search.OTHER[output]]:
+                    if other > limits[chains.OTHER_OUTPUT[output]]:
                         continue
                     case = chains.Case(INV, kind, side, 1, end, other)
                     rows.append((case, "rise", 0.1, 0.1, gap_of(output, end, other)))
@@ -224,7 +224,7 @@ def test_main_writes_the_joint_limits(fake_search, monkeypatch):
                 for driver in drivers for output, kinds in search.OUTPUTS.items() for kind in kinds
                 for side in chains.side_states(kind)
                 for load in search.LOADS_PF if load <= limits[output]
-                for other in search.LOADS_PF if chains.OTHER_PF < other <= limits[search.OTHER[output]]]
+                for other in search.LOADS_PF if chains.OTHER_PF < other <= limits[chains.OTHER_OUTPUT[output]]]
 
     monkeypatch.setattr(search, "search_loaded", loaded_rows_of)
     assert search.main(["--corners", f"{TYP},{SLOW}", "--build", str(folder / "build")]) == 0
