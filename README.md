@@ -163,7 +163,7 @@ The proof benches run inside the sign-off on the extracted netlists, with every 
 | chain_fa14_1 | two cells with S into A, or into B, of the next cell | fa14_1_chain_into_ab |
 | swing_xor2tf_1, swing_mux2pg_1 | every input state and transition of bagel_xor2tf_1 and bagel_mux2pg_1 | xor2tf_1_errors, xor2tf_1_swing, mux2pg_1_errors, mux2pg_1_swing |
 
-The decks `benches/davis_CELL.sp`, `benches/power_CELL.sp` and `benches/swing_CELL.sp` are written by `make benches` (`benches/adders.py`), and a test holds them equal to what the generator writes. The driver bench is a script that the sign-off runs once a corner. Timed one at a time with `/usr/bin/time signoff sim signoff/bagel.toml BENCH` on an 8-core machine, the davis, power and driver benches took 1.69, 3.25 and 6.14 core-minutes over their corners, 11.1 in all, and the chain bench took 2.87. Inside the driver bench, the chain timing deck took 38 to 48 s a corner in `make -j8 signoff` of commit 031c3bd (the times of its files in the run folders), 2.75 core-minutes at the four corners. Every binding row of the five drawn cells is met at the four corners. The rows of the cells and blocks not built yet stand in `signoff/pending`. The delay ratio of bagel_fa14_1, a stretch row, is 2.79 at typ_1p20V_25C, 3.14 at slow_1p08V_125C, 11.80 at slow_1p08V_m40C and 2.11 at fast_1p32V_m40C against a goal of 2. bagel_fa28_1 meets both of its stretch rows, with a delay ratio of 1.32, 1.36, 1.37 and 1.29 at the four corners and a power ratio of 0.537.
+The decks `benches/davis_CELL.sp`, `benches/power_CELL.sp` and `benches/swing_CELL.sp` are written by `make benches` (`benches/adders.py`), and a test holds them equal to what the generator writes. The driver bench is a script that the sign-off runs once a corner. Timed one at a time with `/usr/bin/time signoff sim signoff/bagel.toml BENCH` on an 8-core machine, on the tree of commit 2b5615f, the davis and power benches took 1.69 and 3.25 core-minutes over their corners and the chain bench 2.87, and the driver bench took 6.07 over the four corners on the tree of commit 021882e. Inside the driver bench, the chain timing deck took 38 to 48 s a corner in `make -j8 signoff` of commit 031c3bd (the times of its files in the run folders), 2.75 core-minutes at the four corners. Every binding row of the five drawn cells is met at the four corners. The rows of the cells and blocks not built yet stand in `signoff/pending`. The delay ratio of bagel_fa14_1, a stretch row, is 2.79 at typ_1p20V_25C, 3.14 at slow_1p08V_125C, 11.80 at slow_1p08V_m40C and 2.11 at fast_1p32V_m40C against a goal of 2. bagel_fa28_1 meets both of its stretch rows, with a delay ratio of 1.32, 1.36, 1.37 and 1.29 at the four corners and a power ratio of 0.537.
 
 The survey's input sequence and its printed Sum and cout lists are copied from "Survey and Evaluation of Low-Power Full-Adder Cells", Section 3, by `scripts/survey_lists.py` into `tests/fixtures/survey_lists.json`. The benches check the outputs against the Boolean equations (`bagel/survey.py`, written out in `tests/cases/davis_expected.tsv`), and `doc/survey_lists.md` lists where the printed lists differ from them.
 
@@ -197,7 +197,7 @@ To use the cells in your own ORFS design, copy these settings from `blocks/bagel
 
 Synthesis keeps the hand-placed instances, but the resizer would buffer a pass output or resize the inverters around a pass cell. `dont_touch.tcl` marks every BAGEL instance, its signal nets and the cells on those nets dont_touch. Note that `global_connect` skips dont_touch instances, so the script connects VDD and VSS before it marks them, and it stops the flow if a marked cell is left without a supply.
 
-With a 5.0 ns clock the flow's final report (`build/block/reports/ihp-sg13g2/bagel_block/base/6_finish.rpt`) gave a worst setup slack of 2.08 ns and a least period of 2.92 ns at the typical corner in `make -j8 signoff` of commit 031c3bd, and the flow's log gives a design area of 4850 um^2 at 50% utilization. The block fills with sg13g2_fill_1 and sg13g2_fill_2 alone, because a sg13g2_decap_4 beside a sg13g2_and2_1 broke M1.b in the routed DRC. `/usr/bin/time make block` took 133 s of wall time and 5.82 core-minutes on an 8-core machine, with the cells and the fast Liberty already built. In a clean run of `.ci/run` on commit f5210cd the block stage took 69 s and 2.64 core-minutes, and the stages of `make ci` together took 42.4 core-minutes in 10.1 minutes of wall time on 8 cores (12.1 of them characterising four cells at four corners, 20.5 in the sign-off of the library and 0.8 in that of the primitives), within the 80 that the design review allows CI. Note that the platform times the block at the typical corner only. The max_capacitance of S (1.5 to 2.5 fF) and CO (1.5 to 3 fF) lies below the input of sg13g2_inv_1 at every corner, which `signoff/pending` lists as views/restoring_load.
+With a 5.0 ns clock the flow's final report (`build/block/reports/ihp-sg13g2/bagel_block/base/6_finish.rpt`) gave a worst setup slack of 2.08 ns and a least period of 2.92 ns at the typical corner in `make -j8 signoff` of commit 031c3bd, and the flow's log gives a design area of 4850 um^2 at 50% utilization. The block fills with sg13g2_fill_1 and sg13g2_fill_2 alone, because a sg13g2_decap_4 beside a sg13g2_and2_1 broke M1.b in the routed DRC. `/usr/bin/time make block` took 133 s of wall time and 5.82 core-minutes on an 8-core machine, with the cells and the fast Liberty already built. In a clean run of `.ci/run` on commit a69f387 the block stage took 104 s and 4.40 core-minutes, and the stages of `make ci` together took 65.8 core-minutes in 14.5 minutes of wall time on 8 cores: build 6.19 (the typical Liberty included), test 3.27, characterise 22.91 (three corners, the kit cells and the last-slew check), block 4.40, the sign-off of the library 27.86, kitref 0.24 and the primitives 0.89, within the 80 that the design review allows CI. Note that the platform times the block at the typical corner only. The max_capacitance of S (1.5 to 2.5 fF) and CO (1.5 to 3 fF) lies below the input of sg13g2_inv_1 at every corner, which `signoff/pending` lists as views/restoring_load.
 
 ## Sign-off
 

@@ -72,6 +72,8 @@ The core time of each bench over its corners was taken with `/usr/bin/time signo
 | all three | | 11.1, within their 15 |
 | chain_fa14_1 (own row) | 2, each at -40 C and 125 C | 2.87 |
 
+The driver bench now runs at four corners, with the chain timing cases of both outputs loaded and the characteriser's chgtol, and took 6.07 core-minutes (105 s of wall time) in the same way on the tree of commit 021882e. The clean CI run of commit a69f387 spent 27.9 core-minutes in the whole sign-off of the library, benches included.
+
 ## Chain timing
 
 A Liberty arc is measured into a capacitor, so the sum of arcs along a path cannot see the load that a driver charges through a pass stage. The driver bench therefore simulates one stage of bagel_fa14_1 behind each allowed driver, for every chain kind and every side state that sensitises it, and compares each delay from the source to the stage output with the sum of the driver's arc and the stage's conditional arc from the Liberty tables. Every input reaches both outputs through pass devices, so there are six kinds: A, B and CI each into S and into CO. The end load is the least load (1 fF) and max_capacitance, and the output that the stage does not pass on carries its own least load and its own max_capacitance, in all four pairs. Each arc is looked up at the slew that the arc before it gives and at the load that it sees (the next pin's capacitance, or the end load), by bilinear interpolation as OpenSTA does, and `tests/test_chains.py` holds the lookup to OpenSTA's own delay calculation at one point. chain_liberty_optimism_pct is the worst amount by which a sum lies below its simulation over every case, and chain_liberty_optimism_both_loaded_pct the same over the cases whose other output carries its max_capacitance. A sum that is not below counts as zero. Every case's signed gap is written to `chain_gaps.tsv` and printed in the bench's log.

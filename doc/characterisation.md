@@ -67,8 +67,8 @@ Units and thresholds are the kit's (ns, pF, pW, 50/20/80%), so BAGEL and kit cel
 
 ## Runs
 
-With the committed views of the four cells, `signoff run signoff/bagel.toml` passed logic (49 items), liberty (100) and arcs (2829) at the four corners in `make -j8 signoff` of commit c3ec48d, and rebuilt found every committed Liberty equal to the one just built. The arcs check compares delays and slews with fresh ngspice runs within 5% or 2 ps, and capacitance, leakage and energy within a factor of 1.35.
+With the committed views of the five cells, `signoff run signoff/bagel.toml` passed logic (57 items), liberty (121) and arcs (3162) at the four corners in `make -j8 signoff` of commit 031c3bd, and rebuilt found every committed Liberty equal to the one just built. The arcs check compares delays and slews with fresh ngspice runs within 5% or 2 ps, and capacitance, leakage and energy within a factor of 1.35.
 
-`signoff run signoff/kitref.toml` ended SIGNOFF PASS in the clean CI run of commit f5210cd (`bash .ci/run` in a fresh clone). The median error of the kit cells' delays and slews against the kit's own tables (the figure kit_median_error_typ_1p20V_25C_plain_pct) was 1.52%, against the 25% that the sign-off allows for a plain netlist.
+`signoff run signoff/kitref.toml` ended SIGNOFF PASS in the clean CI run of commit a69f387 (`bash .ci/run` in a fresh clone). The median error of the kit cells' delays and slews against the kit's own tables (the figure kit_median_error_typ_1p20V_25C_plain_pct) was 1.53%, against the 25% that the sign-off allows for a plain netlist.
 
 The tighter checks are in `tests/test_char_sim.py`. On an RC cell of 20 kohm and 4 fF, delay and slew agree with the closed-form ramp response within 1%, the pin capacitance is the 5 fF that the input charges, and the internal energy is zero. On sg13g2_inv_1 at 18.6 ps and 300 fF, each of cell_rise, cell_fall, rise_transition and fall_transition lies within 8% of the kit's table, where rise and fall differ by a quarter. Its rise plus fall energy at 1 fF lies within 5% of a second ngspice deck that integrates the supply current with `meas`, and its leakage within 10% of the kit's.
