@@ -21,8 +21,6 @@ CHECK_OPTIONS = "klu abstol=1e-9 method=gear trtol=0.15 reltol=1e-4 chgtol=1e-17
 TOLERANCE_PCT = 5
 TOLERANCE_PS = 2
 
-CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "slow_1p08V_m40C", "fast_1p32V_m40C")
-
 
 class CheckError(Exception):
     pass
@@ -113,7 +111,7 @@ def described(row):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Hold every arc of the Liberty files at the last slew index and "
                                                  "the least load to a converged ngspice run.")
-    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--corners", default=",".join(char.CORNERS))
     parser.add_argument("--liberty", type=Path, default=ROOT / "views" / "lib", help="folder of bagel_CORNER.lib")
     parser.add_argument("--build", type=Path, default=ROOT / "build" / "last_slew")
     parser.add_argument("--jobs", type=int, default=1)

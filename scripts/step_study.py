@@ -15,8 +15,6 @@ REFERENCE_PS = 2
 TOLERANCE_PCT = 5
 TOLERANCE_PS = 2
 
-CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C", "slow_1p08V_m40C", "fast_1p32V_m40C")
-
 
 def library_cells():
     return [name for name, cell in char.CELLS.items() if cell.netlist != "kit:spice"]
@@ -88,7 +86,7 @@ def label(worst):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compare characterisation steps with a fine reference run.")
     parser.add_argument("--cells", default=",".join(library_cells()))
-    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--corners", default=",".join(char.CORNERS))
     parser.add_argument("--steps", default="20,50,100,200")
     parser.add_argument("--reference", type=float, default=REFERENCE_PS, metavar="PS")
     parser.add_argument("--options", default=char.SPICE_OPTIONS, help="ngspice options (default: the characteriser's)")
